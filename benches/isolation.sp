@@ -1,0 +1,23 @@
+* isolation: LO leakage to the RF port, receive and transmit
+.include fixture.spice
+
+vsupply vdd 0 {vdd}
+vlogate lo_gate 0 1
+vrfgate rf_gate 0 0
+vbbgate bb_gate 0 0
+vmode mode_drive 0 {mode_level*vdd}
+vrange range_drive 0 {range_level*vdd}
+
+* 40 ns of settle, then 100 LO periods
+.control
+set wr_singlescale
+set wr_vecnames
+save v(rf)
+tran 10p 82n 38n 10p
+wrdata isolation_rx.txt v(rf)
+alterparam mode_level=1
+reset
+tran 10p 82n 38n 10p
+wrdata isolation_tx.txt v(rf)
+.endc
+.end

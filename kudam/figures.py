@@ -1,0 +1,109 @@
+# ----------------------------------------------------------------------------
+# figures.py  Gain, compression, rejection, isolation, peaking, settling
+# ----------------------------------------------------------------------------
+import math
+
+import numpy as np
+
+from . import tones
+from .waves import WaveError
+
+LOAD_OHMS = 50.0
+
+
+# --- conversion gain --------------------------------------------------------
+
+def differential_dbm(wave, plus, minus, frequency, start, length):
+    """Power of one tone of (plus - minus) into two 50 ohm loads in series."""
+    times = wave["time"]
+    peak = tones.amplitude(times, wave[plus] - wave[minus], frequency, start, length)
+    return tones.dbm(peak, 2.0 * LOAD_OHMS)
+
+
+def single_dbm(wave, node, frequency, start, length):
+    """Power of one tone at a node across a 50 ohm load."""
+    peak = tones.amplitude(wave["time"], wave[node], frequency, start, length)
+    return tones.dbm(peak, LOAD_OHMS)
+
+
+def gain_db(output_dbm, source_dbm):
+    """Power gain against the power available from the source."""
+    return output_dbm - source_dbm
+
+
+# --- compression -------------------------------------------------------------
+
+def input_1db_dbm(inputs_dbm, outputs_dbm):
+    """Input power at which the gain has fallen 1 dB below that of the lowest input.
+
+    Returns (power, reached). Where the last point is still within 1 dB, the highest
+    input is returned with reached False: a lower bound, not a measured point.
+    """
+    inputs = np.asarray(inputs_dbm, dtype=float)
+    outputs = np.asarray(outputs_dbm, dtype=float)
+    if len(inputs) != len(outputs) or not 2 <= len(inputs) <= 6:
+        raise ValueError("compression takes two to six points, each with an input and an output power")
+    if np.any(np.diff(inputs) <= 0):
+        raise ValueError("compression points must rise in input power")
+    if not np.all(np.isfinite(outputs)):
+        raise ValueError("an output power is not finite")
+
+    drop = (outputs - inputs) - (outputs[0] - inputs[0])
+    for index in range(1, len(inputs)):
+        if drop[index] <= -1.0:
+            previous, now = drop[index - 1], drop[index]
+            share = (-1.0 - previous) / (now - previous)
+            return inputs[index - 1] + share * (inputs[index] - inputs[index - 1]), True
+    return float(inputs[-1]), False
+
+
+# --- rejection and isolation -------------------------------------------------
+
+def rejection_db(ripple_peak_volts, output_peak_volts):
+    """Supply ripple over what of it reaches the output, in dB."""
+    if output_peak_volts <= 0:
+        raise WaveError("no ripple at the output at all: the measurement saw nothing")
+    return 20.0 * math.log10(ripple_peak_volts / output_peak_volts)
+
+
+def isolation_db(lo_available_dbm, leaked_dbm):
+    return lo_available_dbm - leaked_dbm
+
+
+def worst(values, lowest=True):
+    """The worst of several named figures: (name, value)."""
+    if not values:
+        raise ValueError("no figures to choose the worst of")
+    pick = min if lowest else max
+    name = pick(values, key=values.get)
+    return name, values[name]
+
+
+# --- closed-loop peaking -----------------------------------------------------
+
+def peaking_db(frequencies, magnitudes, reference=10e6, low=1e6, high=20e9):
+    """Highest response between low and high above the response at the reference."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    decibels = 20.0 * np.log10(np.abs(np.asarray(magnitudes, dtype=float)))
+    if frequencies[0] > low * 1.001 or frequencies[-1] < high * 0.999:
+        raise WaveError(f"the sweep covers {frequencies[0]:.3g} to {frequencies[-1]:.3g} Hz, not {low:.3g} to {high:.3g} Hz")
+    inside = (frequencies >= low * 0.999) & (frequencies <= high * 1.001)
+    at_reference = np.interp(math.log10(reference), np.log10(frequencies), decibels)
+    return float(decibels[inside].max() - at_reference)
+
+
+# --- settling ----------------------------------------------------------------
+
+def settle_time(times, values, final, tolerance=0.01):
+    """Last time at which a waveform lies outside final +- tolerance.
+
+    Returns (time, settled). A waveform still outside at the end of the run gives the
+    end of the run with settled False: a lower bound.
+    """
+    outside = np.abs(np.asarray(values) - final) > tolerance
+    if not outside.any():
+        return float(times[0]), True
+    last = int(np.nonzero(outside)[0][-1])
+    if last == len(times) - 1:
+        return float(times[-1]), False
+    return float(times[last + 1]), True

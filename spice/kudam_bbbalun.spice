@@ -1,0 +1,47 @@
+* ======================================================================
+* kudam_bbbalun.spice : baseband single-ended to differential stage
+* ======================================================================
+
+.subckt kudam_bbbalun VDD VSS BB BBP BBN IBT
+
+* ----------------------------------------------------------------------
+* Bias string
+* ----------------------------------------------------------------------
+* IBT (20 uA) runs down the string into the tail diode. The taps put the
+* input common mode and the cascode gate one and two resistor drops above
+* the tail Vgs, so the stack follows the NMOS threshold.
+xrcas   IBT      input_cm VSS sky130_fd_pr__res_high_po_0p35 l=6.6             $ 7.5 kohm, pair Vds
+xrcm    input_cm tail_ref VSS sky130_fd_pr__res_high_po_0p35 l=11.6            $ 12.5 kohm, tail Vds
+xntdio  tail_ref tail_ref VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58       $ 1 unit, 4 uA/um
+xctail  tail_ref VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15                      $ 0.45 pF
+
+* ----------------------------------------------------------------------
+* Input coupling
+* ----------------------------------------------------------------------
+* The reference gate gets the same RC to VSS, so it stays quiet at 10 MHz.
+xcin    BB       gate_in  sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2             $ 1.5 pF, 75 ns with xrbin
+xrbin   input_cm gate_in  VSS sky130_fd_pr__res_high_po_0p35 l=49.3            $ 50 kohm
+xcref   gate_ref VSS      sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2             $ 1.5 pF
+xrbref  input_cm gate_ref VSS sky130_fd_pr__res_high_po_0p35 l=49.3            $ 50 kohm
+
+* ----------------------------------------------------------------------
+* Cascode pair with split tail
+* ----------------------------------------------------------------------
+* The pair is degenerated, so the gain rests mostly on the resistor ratio.
+xnpin   drain_in  gate_in  source_in  VSS sky130_fd_pr__nfet_01v8 W=64 L=0.15 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9  $ 2.5 uA/um, gm/Id near 17
+xnpref  drain_ref gate_ref source_ref VSS sky130_fd_pr__nfet_01v8 W=64 L=0.15 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9  $ 2.5 uA/um, gm/Id near 17
+xrdeg   source_in source_ref VSS sky130_fd_pr__res_high_po_0p69 l=1.0               $ 1 kohm, gain 2.5
+
+xncin   BBN IBT drain_in  VSS sky130_fd_pr__nfet_01v8 W=64 L=0.15 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9              $ wide for a low Vgs
+xncref  BBP IBT drain_ref VSS sky130_fd_pr__nfet_01v8 W=64 L=0.15 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9              $ wide for a low Vgs
+
+xntin   source_in  tail_ref VSS VSS sky130_fd_pr__nfet_01v8 W=45 L=0.5 nf=9 ad=7.25 as=7.25 pd=52.9 ps=52.9         $ 9 units, 160 uA at 0.24 V
+xntref  source_ref tail_ref VSS VSS sky130_fd_pr__nfet_01v8 W=45 L=0.5 nf=9 ad=7.25 as=7.25 pd=52.9 ps=52.9         $ 9 units, 160 uA at 0.24 V
+
+* ----------------------------------------------------------------------
+* Loads
+* ----------------------------------------------------------------------
+xrlp    VDD BBP VSS sky130_fd_pr__res_high_po_0p69 l=5.5                       $ 3.1 kohm, 0.5 V drop
+xrln    VDD BBN VSS sky130_fd_pr__res_high_po_0p69 l=5.5                       $ 3.1 kohm, 0.5 V drop
+
+.ends kudam_bbbalun

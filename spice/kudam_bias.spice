@@ -1,0 +1,76 @@
+* ======================================================================
+* kudam_bias.spice : bias mirrors, centre-tap source and mode switches
+* ======================================================================
+
+.subckt kudam_bias VDD VSS IREF MODE CT IGP IBL ITX IBP IBT
+
+* ----------------------------------------------------------------------
+* Mode inverters
+* ----------------------------------------------------------------------
+* rx_on is high in receive, tx_on is high in transmit
+xinv1n  rx_on MODE  VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ minimum, static pin
+xinv1p  rx_on MODE  VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ 2x for equal drive
+xinv2n  tx_on rx_on VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ minimum, static pin
+xinv2p  tx_on rx_on VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ 2x for equal drive
+
+* ----------------------------------------------------------------------
+* Reference diode and NMOS sinks
+* ----------------------------------------------------------------------
+* unit finger W=4 L=1 at 10 uA
+xnref   IREF     IREF VSS VSS sky130_fd_pr__nfet_01v8 W=8  L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16     $ 2 units, 20 uA
+xnigp   IGP      IREF VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74     $ 5 units, 50 uA, saturated from 0.2 V
+xnitd   pbias_tx IREF VSS VSS sky130_fd_pr__nfet_01v8 W=8  L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16     $ 2 units, 20 uA
+xnshift shift    IREF VSS VSS sky130_fd_pr__nfet_01v8 W=4  L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58     $ 1 unit, 10 uA
+
+* The gate line carries only 20 uA, so it is held against the drain kicks
+* of the mode switches. It is VSS-referred like the sinks.
+xciref  IREF VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27                  $ 1.5 pF
+
+* Receive-only sinks. In transmit their current is steered to VDD, so the
+* sinks stay saturated and IREF sees no channel-charge step.
+xnibp   ibp_switch IREF  VSS        VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74     $ 5 units, 50 uA
+xnict   ct_switch  IREF  VSS        VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74     $ 5 units, 50 uA
+xnibpsw IBP        rx_on ibp_switch VSS sky130_fd_pr__nfet_01v8 W=4  L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ about 10 mV drop at 50 uA
+xnictsw pbias_ct   rx_on ct_switch  VSS sky130_fd_pr__nfet_01v8 W=4  L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ fits under 0.4 V at ss_cold
+xnibpst VDD        tx_on ibp_switch VSS sky130_fd_pr__nfet_01v8 W=4  L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as the receive switch
+xnictst VDD        tx_on ct_switch  VSS sky130_fd_pr__nfet_01v8 W=4  L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as the receive switch
+
+* ----------------------------------------------------------------------
+* Centre-tap source, its diode and the bleed replica
+* ----------------------------------------------------------------------
+* Unit finger W=4 L=0.5 at 6.25 uA. The diode and the replica drains are
+* held at CT by the cascodes, so channel-length modulation is the same in
+* all three devices and I(CT)/I(IBL) stays at 56.
+xpdiode diode_drain   pbias_ct VDD VDD sky130_fd_pr__pfet_01v8 W=32   L=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9    $ 8 units, 50 uA
+xprep   replica_drain pbias_ct VDD VDD sky130_fd_pr__pfet_01v8 W=32   L=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9    $ 8 units, 50 uA
+xpct    CT            ct_gate  VDD VDD sky130_fd_pr__pfet_01v8 W=1792 L=0.5 nf=448 ad=259.84 as=261 pd=1921.92 ps=1930.5  $ 56 x 8 units, 2.8 mA, saturated at 0.2 V
+
+* The cascode gate sits one Vsg under CT. Both cascodes run at the level
+* shifter's current density, so the diode and replica drains follow CT.
+xpshift shift    shift CT            VDD sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16   $ 1 uA/um, short for headroom
+xpdcas  pbias_ct shift diode_drain   VDD sky130_fd_pr__pfet_01v8 W=50 L=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48  $ same density at 50 uA
+xprcas  IBL      shift replica_drain VDD sky130_fd_pr__pfet_01v8 W=50 L=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48  $ same density at 50 uA
+
+* ----------------------------------------------------------------------
+* Centre-tap switch
+* ----------------------------------------------------------------------
+* In transmit the source gate is pulled to VSS and xpsw closes, so both
+* carry the tap current. The diode line is parked at VDD, which turns the
+* bleed replica off.
+xtgn    pbias_ct rx_on ct_gate VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ no DC current
+xtgp    pbias_ct tx_on ct_gate VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ no DC current
+xnctoff ct_gate  tx_on VSS     VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ no DC current, 8 pF in about 20 ns
+xppark  pbias_ct rx_on VDD     VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ no DC current
+xpsw    CT       rx_on VDD     VDD sky130_fd_pr__pfet_01v8 W=600 L=0.15 nf=60 ad=87 as=89.9 pd=617.4 ps=637.98  $ 8 ohm, with xpct 11 mV at 3.2 mA
+
+* ----------------------------------------------------------------------
+* Always-on PMOS mirror
+* ----------------------------------------------------------------------
+* Unit finger W=4 L=1 at 5 uA. The gate line is decoupled to VDD, never to
+* VSS, to keep the supply rejection.
+xcptx   pbias_tx VDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22                      $ 1 pF
+xptd    pbias_tx pbias_tx VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74        $ 4 units, 20 uA
+xpitx   ITX      pbias_tx VDD VDD sky130_fd_pr__pfet_01v8 W=40 L=1 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48       $ 10 units, 50 uA
+xpibt   IBT      pbias_tx VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74        $ 4 units, 20 uA
+
+.ends kudam_bias

@@ -1,0 +1,74 @@
+* ==============================================================================
+* kudam_ifbuf.spice : class-AB IF buffers driving 50 ohm
+* ==============================================================================
+
+.subckt kudam_ifbuf VDD VSS XP XN IFP IFN IBP
+
+* ------------------------------------------------------------------------------
+* PMOS bias diode
+* ------------------------------------------------------------------------------
+* IBP sinks 50 uA in receive and nothing in transmit. With no current IBP drifts
+* up to VDD, both output PMOS turn off and every gate stays high impedance, so
+* the coupling capacitors do not load X.
+XMD   IBP  IBP  VDD  VDD  sky130_fd_pr__pfet_01v8 W=7 L=0.18 nf=1 ad=2.030 as=2.030 pd=14.580 ps=14.580             $ one finger of XMPP, 1:21
+
+* ------------------------------------------------------------------------------
+* Side P (XP to IFP)
+* ------------------------------------------------------------------------------
+* coupling, top plates on X
+XCNP  XP   GNP  sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5                                                         $ 2.0 pF, with RFP/(1+A) 62 ns (50 ns ff_hot)
+XCPP  XP   GPP  sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5                                                         $ 4.0 pF, with RBP 71 ns (58 ns ff_hot)
+
+* gate bias
+XRFP  IFP  GNP  VSS  sky130_fd_pr__res_high_po_0p35 l=56                                                          $ 57 kohm, RFP*CNP 113 ns sets start-up damping
+XRBP  IBP  GPP  VSS  sky130_fd_pr__res_high_po_0p35 l=17                                                          $ 18 kohm, X loading 2.5 % at 300 ohm
+
+* inverter
+XMNP  IFP  GNP  VSS  VSS  sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=5 ad=5.568 as=5.568 pd=40.140 ps=40.140           $ gm matched to XMPP for linearity
+XMPP  IFP  GPP  VDD  VDD  sky130_fd_pr__pfet_01v8 W=147 L=0.18 nf=21 ad=22.330 as=22.330 pd=160.380 ps=160.380     $ 1.03 mA, L=0.18 holds the ratio over VDD
+
+* start-up boost
+* The 1 nF DC block must be charged after power-up and after each return to
+* receive. While IFP is below one NMOS threshold (tracking the output level)
+* XMSP sources several mA into it. Above that XMIP takes the 3 uA reference,
+* XMJP releases JP and XMSP is off with no static current. In transmit XMUP
+* carries nothing, so the boost stays off.
+XMUP  KP   IBP  VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 nf=1 ad=0.122 as=0.122 pd=1.420 ps=1.420          $ 3 uA reference
+XMIP  KP   IFP  VSS  VSS  sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ad=1.740 as=1.740 pd=12.580 ps=12.580              $ trips 75 mV or more under IFP at full swing
+XMBP  KP   KP   VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.122 as=0.122 pd=1.420 ps=1.420            $ holds KP low when idle
+XMJP  JP   KP   VSS  VSS  sky130_fd_pr__nfet_01v8 W=4.2 L=0.5 nf=1 ad=1.218 as=1.218 pd=8.980 ps=8.980             $ 10x XMBP, 30 uA against 18 uA in XRJP
+XRJP  VDD  JP   VSS  sky130_fd_pr__res_high_po_0p35 l=100                                                         $ 100 kohm pull-up
+XMSP  IFP  JP   VDD  VDD  sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=8 ad=5.800 as=7.250 pd=42.320 ps=52.900           $ 4 to 10 mA at IFP = 0
+
+* ------------------------------------------------------------------------------
+* Side N (XN to IFN), a copy of side P
+* ------------------------------------------------------------------------------
+XCNN  XN   GNN  sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5                                                         $ 2.0 pF, 62 ns
+XCPN  XN   GPN  sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5                                                         $ 4.0 pF, 71 ns
+
+XRFN  IFN  GNN  VSS  sky130_fd_pr__res_high_po_0p35 l=56                                                          $ 57 kohm
+XRBN  IBP  GPN  VSS  sky130_fd_pr__res_high_po_0p35 l=17                                                          $ 18 kohm
+
+XMNN  IFN  GNN  VSS  VSS  sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=5 ad=5.568 as=5.568 pd=40.140 ps=40.140           $ as XMNP
+XMPN  IFN  GPN  VDD  VDD  sky130_fd_pr__pfet_01v8 W=147 L=0.18 nf=21 ad=22.330 as=22.330 pd=160.380 ps=160.380     $ as XMPP
+
+XMUN  KN   IBP  VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 nf=1 ad=0.122 as=0.122 pd=1.420 ps=1.420          $ as XMUP
+XMIN  KN   IFN  VSS  VSS  sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ad=1.740 as=1.740 pd=12.580 ps=12.580              $ as XMIP
+XMBN  KN   KN   VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.122 as=0.122 pd=1.420 ps=1.420            $ as XMBP
+XMJN  JN   KN   VSS  VSS  sky130_fd_pr__nfet_01v8 W=4.2 L=0.5 nf=1 ad=1.218 as=1.218 pd=8.980 ps=8.980             $ as XMJP
+XRJN  VDD  JN   VSS  sky130_fd_pr__res_high_po_0p35 l=100                                                         $ as XRJP
+XMSN  IFN  JN   VDD  VDD  sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=8 ad=5.800 as=7.250 pd=42.320 ps=52.900           $ as XMSP
+
+* ------------------------------------------------------------------------------
+* Wire estimates (until the cell is drawn)
+* ------------------------------------------------------------------------------
+CWXP   XP   VSS  10f
+CWXN   XN   VSS  10f
+CWGNP  GNP  VSS  5f
+CWGNN  GNN  VSS  5f
+CWGPP  GPP  VSS  5f
+CWGPN  GPN  VSS  5f
+CWIFP  IFP  VSS  30f
+CWIFN  IFN  VSS  30f
+
+.ends kudam_ifbuf

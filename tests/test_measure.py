@@ -1,0 +1,239 @@
+# ----------------------------------------------------------------------------
+# test_measure.py  Measurement code on signals with known answers
+# ----------------------------------------------------------------------------
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from kudam import figures, post, tones, waves
+
+CASES = Path(__file__).parent / "cases"
+STEP = 5e-12
+STOP = 450e-9
+
+
+def write_table(path, times, columns):
+    names = " ".join(["time", *columns])
+    rows = np.column_stack([times, *columns.values()])
+    np.savetxt(path, rows, header=names, comments="", fmt="%.12e")
+    return path
+
+
+def if_wave(folder, peak_plus, peak_minus, phase=0.0, extra=None, name="rx.txt"):
+    times = np.arange(0.0, STOP + STEP / 2, STEP)
+    angle = 2 * math.pi * post.IF_HZ * times + phase
+    plus = peak_plus * np.sin(angle)
+    minus = -peak_minus * np.sin(angle)
+    if extra is not None:
+        plus, minus = plus + extra(times), minus + extra(times)
+    path = write_table(folder / name, times, {"v(ifp_load)": plus, "v(ifn_load)": minus})
+    return waves.read(path, ["v(ifp_load)", "v(ifn_load)"])
+
+
+def peak_for_gain(gain_db, rf_dbm=-30.0):
+    """Peak voltage on each pin for a balanced output of this power gain."""
+    watts = 1e-3 * 10 ** ((rf_dbm + gain_db) / 10)
+    return math.sqrt(2 * 100 * watts) / 2
+
+
+# --- conversion gain ---------------------------------------------------------
+
+@pytest.mark.parametrize("gain", [-6.0, 2.0, 5.5])
+def test_known_gain_reads_within_005_db(tmp_path, gain):
+    wave = if_wave(tmp_path, peak_for_gain(gain), peak_for_gain(gain))
+    assert post.rx_gain_db(wave, rf_dbm=-30) == pytest.approx(gain, abs=0.05)
+
+
+def test_factor_of_two_is_seen(tmp_path):
+    wave = if_wave(tmp_path, 2 * peak_for_gain(2.0), 2 * peak_for_gain(2.0))
+    assert post.rx_gain_db(wave, rf_dbm=-30) == pytest.approx(2.0 + 20 * math.log10(2), abs=0.05)
+
+
+def test_swapped_lo_phase_keeps_the_gain(tmp_path):
+    straight = if_wave(tmp_path, peak_for_gain(4.0), peak_for_gain(4.0), name="a.txt")
+    swapped = if_wave(tmp_path, peak_for_gain(4.0), peak_for_gain(4.0), phase=math.pi, name="b.txt")
+    assert post.rx_gain_db(swapped, -30) == pytest.approx(post.rx_gain_db(straight, -30), abs=0.01)
+
+
+def test_wrong_sign_on_one_pin_collapses_the_gain(tmp_path):
+    peak = peak_for_gain(4.0)
+    wave = if_wave(tmp_path, peak, -peak)
+    assert post.rx_gain_db(wave, -30) < -40
+
+
+def test_one_dead_pin_loses_6_db(tmp_path):
+    wave = if_wave(tmp_path, 2 * peak_for_gain(4.0), 0.0)
+    assert post.rx_gain_db(wave, -30) == pytest.approx(4.0, abs=0.05)
+    half = if_wave(tmp_path, peak_for_gain(4.0), 0.0, name="half.txt")
+    assert post.rx_gain_db(half, -30) == pytest.approx(4.0 - 6.02, abs=0.05)
+
+
+def test_decaying_step_after_the_settle_is_harmless(tmp_path):
+    times = np.arange(0.0, STOP + STEP / 2, STEP)
+    ripple = 0.1e-3 * np.sin(2 * math.pi * 5e6 * times)
+    residue = 6e-3 * np.exp(-times / 45e-9)
+    wave = waves.read(write_table(tmp_path / "supply.txt", times, {"v(d)": ripple + residue}))
+    late = tones.amplitude(wave["time"], wave["v(d)"], 5e6, post.SETTLE, post.WINDOW)
+    early = tones.amplitude(wave["time"], wave["v(d)"], 5e6, 0.0, post.WINDOW)
+    assert late == pytest.approx(0.1e-3, rel=0.05)
+    assert early > 2 * 0.1e-3
+
+
+def test_upper_sideband_power(tmp_path):
+    times = np.arange(0.0, 250e-9 + 1e-12 / 2, 1e-12)
+    watts = 1e-3 * 10 ** ((-20 + 1.5) / 10)
+    peak = math.sqrt(2 * 50 * watts)
+    rf = peak * np.sin(2 * math.pi * post.RF_HZ * times) + 3 * peak * np.sin(2 * math.pi * (post.LO_HZ - post.IF_HZ) * times)
+    wave = waves.read(write_table(tmp_path / "tx.txt", times, {"v(rf)": rf}))
+    assert post.tx_gain_db(wave, bb_dbm=-20, start=50e-9) == pytest.approx(1.5, abs=0.05)
+
+
+def test_incoherent_window_is_refused(tmp_path):
+    wave = if_wave(tmp_path, 0.01, 0.01)
+    with pytest.raises(waves.WaveError, match="not coherent"):
+        tones.amplitude(wave["time"], wave["v(ifp_load)"], 10e6, 250e-9, 150e-9)
+
+
+def test_window_outside_the_run_is_refused(tmp_path):
+    wave = if_wave(tmp_path, 0.01, 0.01)
+    with pytest.raises(waves.WaveError, match="not the window"):
+        tones.amplitude(wave["time"], wave["v(ifp_load)"], 10e6, 300e-9, 200e-9)
+
+
+def test_source_levels():
+    assert tones.open_peak_volts(-30) == pytest.approx(0.02, rel=1e-3)
+    assert tones.open_peak_volts(0) == pytest.approx(0.6325, rel=1e-3)
+    assert tones.available_dbm(tones.open_peak_volts(-20)) == pytest.approx(-20, abs=1e-9)
+
+
+# --- compression, worst, rejection ---------------------------------------------
+
+def compressing(inputs, point):
+    """Output powers of a stage of 0 dB gain whose gain falls 1 dB at point."""
+    inputs = np.asarray(inputs, dtype=float)
+    return inputs - 10 ** ((inputs - point) / 10)
+
+
+def test_compression_point_is_found():
+    inputs = [-20, -11, -8, -5, -2]
+    point, reached = figures.input_1db_dbm(inputs, compressing(inputs, -6.0))
+    assert reached
+    assert point == pytest.approx(-6.0, abs=0.3)
+
+
+def test_compression_beyond_the_points_is_a_lower_bound():
+    inputs = [-20, -11, -8, -5, -2]
+    point, reached = figures.input_1db_dbm(inputs, compressing(inputs, 10.0))
+    assert not reached and point == -2
+
+
+@pytest.mark.parametrize("bad", [[-20], [-20, -11, -8, -5, -2, 0, 1], [-8, -11]])
+def test_compression_refuses_bad_points(bad):
+    with pytest.raises(ValueError):
+        figures.input_1db_dbm(bad, [0.0] * len(bad))
+
+
+@pytest.mark.parametrize("values, expected", [({"rx": 38.0, "tx": 45.0}, ("rx", 38.0)),
+                                              ({"rx": 45.0, "tx": 38.0}, ("tx", 38.0))])
+def test_worst_lowest_in_both_orders(values, expected):
+    assert figures.worst(values) == expected
+
+
+@pytest.mark.parametrize("values, expected", [({"rx_hg": 9.0, "tx_hg": 6.0}, ("rx_hg", 9.0)),
+                                              ({"rx_hg": 6.0, "tx_hg": 9.0}, ("tx_hg", 9.0))])
+def test_worst_highest_in_both_orders(values, expected):
+    assert figures.worst(values, lowest=False) == expected
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(ValueError):
+        figures.worst({})
+
+
+def test_rejection():
+    assert figures.rejection_db(0.01, 0.316e-3) == pytest.approx(30.0, abs=0.01)
+    with pytest.raises(waves.WaveError):
+        figures.rejection_db(0.01, 0.0)
+
+
+# --- peaking and settling ----------------------------------------------------------
+
+def test_peaking_of_a_known_resonance():
+    frequencies = np.logspace(6, math.log10(20e9), 400)
+    natural, damping = 3e9, 0.25
+    s = 2j * math.pi * frequencies / (2 * math.pi * natural)
+    response = np.abs(1.0 / (s ** 2 + 2 * damping * s + 1))
+    expected = -20 * math.log10(2 * damping * math.sqrt(1 - damping ** 2))
+    assert figures.peaking_db(frequencies, response) == pytest.approx(expected, abs=0.1)
+
+
+def test_flat_response_has_no_peaking():
+    frequencies = np.logspace(6, math.log10(20e9), 100)
+    assert figures.peaking_db(frequencies, np.ones_like(frequencies)) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_short_sweep_is_refused():
+    frequencies = np.logspace(6, 9, 50)
+    with pytest.raises(waves.WaveError):
+        figures.peaking_db(frequencies, np.ones_like(frequencies))
+
+
+def test_settle_time_of_an_exponential():
+    times = np.linspace(0, 1500e-9, 15001)
+    wave = 0.8 * (1 - np.exp(-times / 100e-9))
+    time, settled = figures.settle_time(times, wave, 0.8, 0.01)
+    assert settled
+    assert time == pytest.approx(100e-9 * math.log(80), rel=0.01)
+
+
+def test_settle_time_of_a_falling_edge():
+    times = np.linspace(0, 1500e-9, 15001)
+    wave = 0.8 * np.exp(-times / 100e-9)
+    time, settled = figures.settle_time(times, wave, 0.0, 0.01)
+    assert settled and time == pytest.approx(100e-9 * math.log(80), rel=0.01)
+
+
+def test_never_settling_node_is_a_lower_bound():
+    times = np.linspace(0, 1500e-9, 1501)
+    time, settled = figures.settle_time(times, np.zeros_like(times), 0.8, 0.01)
+    assert not settled and time == times[-1]
+
+
+# --- bad waveform files ---------------------------------------------------------------
+
+@pytest.mark.parametrize("case, message", [("empty.txt", "empty"), ("truncated.txt", "columns"),
+                                           ("garbled.txt", "not numeric"), ("no_header.txt", "vector names"),
+                                           ("not_finite.txt", "not finite"), ("header_only.txt", "rows of data")])
+def test_bad_files_fail(case, message):
+    with pytest.raises(waves.WaveError, match=message):
+        waves.read(CASES / case, ["v(ifp_load)", "v(ifn_load)"])
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(waves.WaveError, match="no such waveform file"):
+        waves.read(tmp_path / "absent.txt")
+
+
+def test_missing_vector_fails(tmp_path):
+    wave_path = write_table(tmp_path / "w.txt", np.arange(3.0), {"v(a)": np.zeros(3)})
+    with pytest.raises(waves.WaveError, match="no vector"):
+        waves.read(wave_path, ["v(b)"])
+
+
+def test_post_refuses_a_missing_folder(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(SystemExit):
+        post.wave("rx.txt", ["v(ifp_load)"])
+
+
+def test_post_refuses_a_missing_file(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit, match="no such waveform file"):
+        post.wave("rx.txt", ["v(ifp_load)"])
+
+
+def test_post_refuses_a_nan_figure(capsys):
+    with pytest.raises(SystemExit):
+        post.report("gain_db", math.nan)
