@@ -11,7 +11,7 @@ from kudam import figures, post, tones, waves
 
 CASES = Path(__file__).parent / "cases"
 STEP = 5e-12
-STOP = 450e-9
+STOP = post.SETTLE + post.WINDOW
 
 
 def write_table(path, times, columns):
@@ -99,7 +99,7 @@ def test_incoherent_window_is_refused(tmp_path):
 def test_window_outside_the_run_is_refused(tmp_path):
     wave = if_wave(tmp_path, 0.01, 0.01)
     with pytest.raises(waves.WaveError, match="not the window"):
-        tones.amplitude(wave["time"], wave["v(ifp_load)"], 10e6, 300e-9, 200e-9)
+        tones.amplitude(wave["time"], wave["v(ifp_load)"], 10e6, STOP - 100e-9, 200e-9)
 
 
 def test_source_levels():
