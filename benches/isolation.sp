@@ -8,7 +8,7 @@ vbbgate bb_gate 0 0
 vmode mode_drive 0 {mode_level*vdd}
 vrange range_drive 0 {range_level*vdd}
 
-* 40 ns of settle, then 100 LO periods
+* 40 ns of settle, then 100 LO periods; a transmit sample read 1.2 dB worse here than after 500 ns
 .control
 set wr_singlescale
 set wr_vecnames

@@ -47,14 +47,16 @@ case, its severity, the fix taken into the circuit, and the bench or test that c
      - 0 dBm of LO through a Q 10 balun puts 0.65 V on each gate, so at ss_cold and 1.62 V the conducting switch
        enters triode or the centre-tap source drops out.
      - major
-     - The LO balun's divider sets about 0.3 V per gate in receive, and X stays under 0.9 V at ss_cold.
+     - A capacitive divider in the core (coupling and shunt capacitors) sets about 0.3 V per gate in receive, and X
+       stays under 0.9 V at ss_cold.
      - rx_gain and rx_compression at ss_cold
    * - R6
      - A 50 ns settle is shorter than the coupling time constants, so a decaying DC step leaks into the 5 MHz and
        10 MHz bins.
      - blocker
-     - Every coupling time constant is stated, and each bench settles 250 ns (five of the longest) before its
-       window.
+     - Every coupling time constant is stated beside its devices. Receive benches settle 450 ns (five of the
+       buffer's longest, 86 ns at ss_cold), transmit 300 ns, and the function bench returns to receive 800 ns
+       after the MODE edge.
      - rx_supply, rx_compression, function; ``test_decaying_step_after_the_settle_is_harmless``
    * - R7
      - In the function bench a running RF tone lands on the transmit output at 2.44 GHz, the transmit window opens
@@ -100,7 +102,8 @@ The minor points below were taken into the circuit or noted as follows.
      - rx_gain, rx_compression
    * - M2
      - The transmit gate bias may be set at the receive diode voltage, which removes one step at a MODE edge.
-     - Considered in the core's bias.
+     - Not taken. The transmit gate bias comes from its own diode fed by ITX, and the function bench opens its
+       transmit window 300 ns after the edge.
      - function
    * - M3
      - Transmit LO feedthrough with a small pair is near 40 dB in the worst of ten samples.
@@ -135,7 +138,8 @@ A second reading of the plan, made without simulation, gave the cases below.
      - function; ``test_worst_lowest_in_both_orders``
    * - C3
      - With 0.3 V of LO and one gate bias, the off switch never opens in transmit because Y sits at VDD.
-     - Transmit has its own gate bias.
+     - Transmit has its own gate bias from a narrower replica, and MODE switches the shunt capacitor out of the LO
+       divider, raising the gate swing from 0.30 V to 0.50 V.
      - tx_gain, every corner
    * - C4
      - A start-up bench that takes its final values from the end of the ramp passes a circuit that never starts.
