@@ -28,7 +28,7 @@ the RF balun. The baluns are lumped transformer models with a Q of 10, outside t
 ## Results
 
 The table below gives the figures of the last whole sign-off run, `signoff run signoff/kudam.toml` under
-`.ci/run` in a clean clone of commit 3918a55 on 2026-12-21, at tt (1.80 V, 27 C) and as the worst of the three corners tt, ss_cold
+`.ci/run` in clean clones of commits 3918a55 and ee6b036 on 2026-12-21 (both gave the same figures), at tt (1.80 V, 27 C) and as the worst of the three corners tt, ss_cold
 (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C). Every figure is from the schematic with estimated wire loads,
 and mismatch rows take the worst of their fixed-seed samples. No figure is from an extracted layout or the model yet.
 
@@ -56,7 +56,7 @@ at its peak and the conversion gain from a transient, so it leaves out the noise
 
 ## Simulation time
 
-The same CI run took 461 s in all on 8 cores, of which 431 s were the sign-off run. Its ngspice runs add up to
+The run of commit 3918a55 took 461 s in all on 8 cores, of which 431 s were the sign-off run (472 s and 441 s at ee6b036). Its ngspice runs add up to
 2818 s of one thread, so two cores would need about 25 minutes (estimated, not run). A transient of the whole IP with the LO running costs
 about 15 s of one thread for each 250 ns at tt (rx_gain: 79 s for two 650 ns transients and their operating
 points).
