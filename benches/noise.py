@@ -11,8 +11,7 @@ SOURCE_OHMS = 50.0
 REFERENCE_KELVIN = 290.0
 
 wave = post.wave("noise_gain.txt", ["v(ifp_load)", "v(ifn_load)"])
-output = post.tone_peak({"time": wave["time"], "d": wave["v(ifp_load)"] - wave["v(ifn_load)"]}, "d",
-                        post.IF_HZ, post.SETTLE, post.WINDOW)
+output = post.differential_peak(wave, post.IF_HZ, post.SETTLE, post.WINDOW)
 voltage_gain = output / tones.open_peak_volts(-30.0)
 
 density = post.wave("noise_density.txt", ["frequency", "onoise_spectrum"])

@@ -1,18 +1,19 @@
 # ----------------------------------------------------------------------------
 # startup.py  Settling of the self-biased nodes after the supply ramp
 # ----------------------------------------------------------------------------
-from kudam import figures, post, waves
+from kudam import figures, post
 
-NODES = ["v(ifp)", "v(ifn)", "v(xdut.xp)", "v(xdut.xn)", "v(xdut.ct)", "v(xdut.igp)", "v(xdut.ibl)",
-         "v(xdut.itx)", "v(xdut.ibp)", "v(xdut.ibt)", "v(xdut.bbp)", "v(xdut.bbn)", "v(xdut.xifb.gnp)",
-         "v(xdut.xifb.gnn)", "v(xdut.xifb.gpp)", "v(xdut.xifb.gpn)", "v(xdut.xifb.jp)", "v(xdut.xifb.jn)"]
 TOLERANCE = 0.01
 
-final = post.wave("startup_op.txt", NODES, minimum_rows=1)
-ramp = post.wave("startup.txt", NODES)
+# the operating point's table names the probes; its first column is ngspice's scale
+final = post.wave("startup_op.txt", [], minimum_rows=1)
+nodes = list(final)[1:]
+if not nodes:
+    raise SystemExit("post: startup_op.txt holds no probed node")
+ramp = post.wave("startup.txt", nodes)
 
 latest, stuck = 0.0, []
-for node in NODES:
+for node in nodes:
     time, settled = figures.settle_time(ramp["time"], ramp[node], final[node][0], TOLERANCE)
     latest = max(latest, time)
     if not settled:
@@ -23,3 +24,4 @@ for node in stuck:
     print(f"startup: {node} ends {ramp[node][-1]:.4f} V against {final[node][0]:.4f} V at the operating point")
 post.report("settle_ns", 1e9 * latest)
 post.report("unsettled_nodes", float(len(stuck)))
+post.report("probed_nodes", float(len(nodes)))

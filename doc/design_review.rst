@@ -98,7 +98,7 @@ The minor points below were taken into the circuit or noted as follows.
    * - M1
      - The RF balun may present the quad a source near 380 ohm, which raises the compression point of the
        common-gate input at a small cost in gain.
-     - Balun ratio chosen in simulation against gain and compression.
+     - Not taken. The balun presents about 170 ohm, and the 1 dB point stays above -2 dBm at every corner.
      - rx_gain, rx_compression
    * - M2
      - The transmit gate bias may be set at the receive diode voltage, which removes one step at a MODE edge.

@@ -72,3 +72,7 @@ def at_frequency(wave, vector, frequency):
 
 def tone_peak(wave, node, frequency, start, length):
     return tones.amplitude(wave["time"], wave[node], frequency, start, length)
+
+
+def differential_peak(wave, frequency, start, length, plus="v(ifp_load)", minus="v(ifn_load)"):
+    return tones.amplitude(wave["time"], wave[plus] - wave[minus], frequency, start, length)

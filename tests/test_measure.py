@@ -237,3 +237,11 @@ def test_post_refuses_a_missing_file(monkeypatch, tmp_path):
 def test_post_refuses_a_nan_figure(capsys):
     with pytest.raises(SystemExit):
         post.report("gain_db", math.nan)
+
+
+def test_differential_peak_and_its_sign(tmp_path):
+    peak = peak_for_gain(0.0)
+    straight = if_wave(tmp_path, peak, peak, name="straight.txt")
+    crossed = if_wave(tmp_path, peak, -peak, name="crossed.txt")
+    assert post.differential_peak(straight, post.IF_HZ, post.SETTLE, post.WINDOW) == pytest.approx(2 * peak, rel=1e-3)
+    assert post.differential_peak(crossed, post.IF_HZ, post.SETTLE, post.WINDOW) < 1e-3 * peak
