@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := rx_gain tx_gain rx_compression rx_supply isolation power noise function ifbuf_loop startup
 CORNER  ?= tt
 
-.PHONY: all sim test pytest signoff clean
+.PHONY: all sim test pytest signoff crossings clean
 
 all: test
 
@@ -40,6 +40,10 @@ signoff: $(VENV)/done
 	done
 
 test: pytest signoff
+
+# shortest benches at the corner crossings, outside CI; rewrites the table in doc/crossings.rst
+crossings: $(VENV)/done
+	$(PYTHON) scripts/crossings.py 4
 
 clean:
 	rm -rf build

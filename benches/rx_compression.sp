@@ -9,12 +9,12 @@ vbbgate bb_gate 0 0
 vmode mode_drive 0 {mode_level*vdd}
 vrange range_drive 0 {range_level*vdd}
 
-* five powers, each from its own operating point with 450 ns of settle
+* six powers, each from its own operating point with 450 ns of settle
 .control
 set wr_singlescale
 set wr_vecnames
 save v(ifp_load) v(ifn_load)
-foreach power -20 -11 -8 -5 -2
+foreach power -20 -12 -8 -6 -4 -2
   alterparam rf_dbm=$power
   reset
   tran 10p 650n 440n 10p

@@ -34,10 +34,11 @@ def gain_db(output_dbm, source_dbm):
 # --- compression -------------------------------------------------------------
 
 def input_1db_dbm(inputs_dbm, outputs_dbm):
-    """Input power at which the gain has fallen 1 dB below that of the lowest input.
+    """Lowest input at which the gain has moved 1 dB either way from that of the lowest input.
 
-    Returns (power, reached). Where the last point is still within 1 dB, the highest
-    input is returned with reached False: a lower bound, not a measured point.
+    Returns (power, reached, direction). direction is -1 where the gain fell (compression)
+    and +1 where it rose (expansion). Where no point has moved 1 dB, the highest input is
+    returned with reached False and direction 0: a lower bound, not a measured point.
     """
     inputs = np.asarray(inputs_dbm, dtype=float)
     outputs = np.asarray(outputs_dbm, dtype=float)
@@ -48,13 +49,29 @@ def input_1db_dbm(inputs_dbm, outputs_dbm):
     if not np.all(np.isfinite(outputs)):
         raise ValueError("an output power is not finite")
 
-    drop = (outputs - inputs) - (outputs[0] - inputs[0])
+    moved = gain_moves_db(inputs, outputs)
     for index in range(1, len(inputs)):
-        if drop[index] <= -1.0:
-            previous, now = drop[index - 1], drop[index]
-            share = (-1.0 - previous) / (now - previous)
-            return inputs[index - 1] + share * (inputs[index] - inputs[index - 1]), True
-    return float(inputs[-1]), False
+        if abs(moved[index]) >= 1.0:
+            level = math.copysign(1.0, moved[index])
+            previous, now = moved[index - 1], moved[index]
+            share = (level - previous) / (now - previous)
+            point = inputs[index - 1] + share * (inputs[index] - inputs[index - 1])
+            return float(point), True, int(level)
+    return float(inputs[-1]), False, 0
+
+
+def gain_moves_db(inputs_dbm, outputs_dbm):
+    """Gain at each point less the gain at the lowest input, in dB."""
+    gains = np.asarray(outputs_dbm, dtype=float) - np.asarray(inputs_dbm, dtype=float)
+    return gains - gains[0]
+
+
+def at_input(inputs_dbm, values, point):
+    """A figure of each point read at an input between the points, linear in dB."""
+    inputs = np.asarray(inputs_dbm, dtype=float)
+    if not inputs[0] <= point <= inputs[-1]:
+        raise ValueError(f"{point:.2f} dBm lies outside the points {inputs[0]:.2f} to {inputs[-1]:.2f} dBm")
+    return float(np.interp(point, inputs, np.asarray(values, dtype=float)))
 
 
 # --- rejection and isolation -------------------------------------------------

@@ -116,20 +116,70 @@ def compressing(inputs, point):
     return inputs - 10 ** ((inputs - point) / 10)
 
 
-def test_compression_point_is_found():
-    inputs = [-20, -11, -8, -5, -2]
-    point, reached = figures.input_1db_dbm(inputs, compressing(inputs, -6.0))
-    assert reached
-    assert point == pytest.approx(-6.0, abs=0.3)
+def expanding(inputs, point):
+    """Output powers of a stage of 0 dB gain whose gain rises 1 dB at point."""
+    inputs = np.asarray(inputs, dtype=float)
+    return inputs + 10 ** ((inputs - point) / 10)
 
 
-def test_compression_beyond_the_points_is_a_lower_bound():
-    inputs = [-20, -11, -8, -5, -2]
-    point, reached = figures.input_1db_dbm(inputs, compressing(inputs, 10.0))
-    assert not reached and point == -2
+POINTS = [-20, -12, -8, -6, -4, -2]
 
 
-@pytest.mark.parametrize("bad", [[-20], [-20, -11, -8, -5, -2, 0, 1], [-8, -11]])
+def test_compressing_curve():
+    point, reached, direction = figures.input_1db_dbm(POINTS, compressing(POINTS, -5.0))
+    assert reached and direction == -1
+    assert point == pytest.approx(-5.0, abs=0.3)
+
+
+def test_expanding_curve_is_a_1db_point_too():
+    point, reached, direction = figures.input_1db_dbm(POINTS, expanding(POINTS, -10.0))
+    assert reached and direction == +1
+    assert point == pytest.approx(-10.0, abs=0.5)
+    assert point < -8.0
+
+
+def test_expansion_then_compression_reads_the_expansion():
+    gains = np.array([0.0, 0.4, 1.6, 0.2, -2.0, -4.0])
+    point, reached, direction = figures.input_1db_dbm(POINTS, np.array(POINTS) + gains)
+    assert reached and direction == +1
+    assert point == pytest.approx(-12 + 4 * (1.0 - 0.4) / (1.6 - 0.4), abs=1e-9)
+
+
+def test_compression_then_expansion_reads_the_compression():
+    gains = np.array([0.0, -0.5, -1.5, 0.5, 2.0, 3.0])
+    point, reached, direction = figures.input_1db_dbm(POINTS, np.array(POINTS) + gains)
+    assert reached and direction == -1
+    assert point == pytest.approx(-12 + 4 * (-1.0 + 0.5) / (-1.5 + 0.5), abs=1e-9)
+
+
+def test_curve_that_never_moves_is_a_lower_bound():
+    point, reached, direction = figures.input_1db_dbm(POINTS, np.array(POINTS) + 5.0)
+    assert not reached and direction == 0 and point == -2
+
+
+def test_gain_moves_are_against_the_lowest_input():
+    moves = figures.gain_moves_db([-20, -8], [-14.0, -3.0])
+    assert list(moves) == pytest.approx([0.0, -1.0])
+
+
+def test_figure_read_between_points():
+    assert figures.at_input([-8, -6], [-40.0, -30.0], -7.0) == pytest.approx(-35.0)
+    with pytest.raises(ValueError):
+        figures.at_input([-8, -6], [-40.0, -30.0], -1.0)
+
+
+def test_third_harmonic_level(tmp_path):
+    times = np.arange(0.0, STOP + STEP / 2, STEP)
+    angle = 2 * math.pi * post.IF_HZ * times
+    plus = 0.1 * np.sin(angle) + 0.001 * np.sin(3 * angle)
+    wave = waves.read(write_table(tmp_path / "h.txt", times, {"v(ifp_load)": plus, "v(ifn_load)": -plus}),
+                      ["v(ifp_load)", "v(ifn_load)"])
+    fundamental = post.differential_peak(wave, post.IF_HZ, post.SETTLE, post.WINDOW)
+    third = post.differential_peak(wave, 3 * post.IF_HZ, post.SETTLE, post.WINDOW)
+    assert post.decibels(third / fundamental) == pytest.approx(-40.0, abs=0.05)
+
+
+@pytest.mark.parametrize("bad", [[-20], [-20, -12, -8, -6, -4, -2, 0], [-8, -12]])
 def test_compression_refuses_bad_points(bad):
     with pytest.raises(ValueError):
         figures.input_1db_dbm(bad, [0.0] * len(bad))
