@@ -10,7 +10,7 @@
 * IBT (20 uA) runs down the string into the tail diode. The taps put the
 * input common mode and the cascode gate one and two resistor drops above
 * the tail Vgs, so the stack follows the NMOS threshold.
-xrcas   IBT      input_cm VSS sky130_fd_pr__res_high_po_0p35 l=6.6             $ 7.5 kohm, pair Vds
+xrcas   IBT      input_cm VSS sky130_fd_pr__res_high_po_0p35 l=10.6            $ 11.5 kohm, pair Vds near 0.2 V at ss
 xrcm    input_cm tail_ref VSS sky130_fd_pr__res_high_po_0p35 l=11.6            $ 12.5 kohm, tail Vds
 xntdio  tail_ref tail_ref VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58       $ 1 unit, 4 uA/um
 xctail  tail_ref VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15                      $ 0.45 pF
