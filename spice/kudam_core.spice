@@ -46,10 +46,10 @@ xrepx     rpx  vgp  sr   VDD sky130_fd_pr__pfet_01v8 W=10 L=0.18 nf=2 ad=1.45 as
 xrepsw    rpx  mb   vgp  VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---- shared pair ---------------------------------------------------
-xap       XP   gap  VSS  VSS sky130_fd_pr__nfet_01v8 W=96 L=0.25 nf=48 ad=13.92 as=14.5 pd=109.9 ps=114.5  $ pair a, 1/gm near 300 ohm at 0.17 mA, 24 um2
-xan       XN   gan  VSS  VSS sky130_fd_pr__nfet_01v8 W=96 L=0.25 nf=48 ad=13.92 as=14.5 pd=109.9 ps=114.5
-xbp       XP   gbp  VSS  VSS sky130_fd_pr__nfet_01v8 W=120 L=0.5 nf=75 ad=17.63 as=17.63 pd=143.6 ps=143.6  $ pair b, 25 times the bleed diode, 60 um2
-xbn       XN   gbn  VSS  VSS sky130_fd_pr__nfet_01v8 W=120 L=0.5 nf=75 ad=17.63 as=17.63 pd=143.6 ps=143.6
+xap       XP   gap  VSS  VSS sky130_fd_pr__nfet_01v8 W=48 L=0.5 nf=24 ad=6.96 as=7.25 pd=55.92 ps=58.25  $ pair a, moderate inversion at 0.25 mA, strong at 1.4 mA
+xan       XN   gan  VSS  VSS sky130_fd_pr__nfet_01v8 W=48 L=0.5 nf=24 ad=6.96 as=7.25 pd=55.92 ps=58.25
+xbp       XP   gbp  VSS  VSS sky130_fd_pr__nfet_01v8 W=88 L=1 nf=22 ad=12.76 as=13.34 pd=101.5 ps=106.1  $ pair b, 22 times the bleed diode, L 1 for a low gds on X
+xbn       XN   gbn  VSS  VSS sky130_fd_pr__nfet_01v8 W=88 L=1 nf=22 ad=12.76 as=13.34 pd=101.5 ps=106.1
 
 * receive diode connection
 * The PMOS halves of the mid-rail switches sit in their own wells, each tied to
@@ -61,38 +61,46 @@ xtgnn     XN   mb   gan  VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=
 xtgnp     XN   mt   gan  XN  sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * receive bleed
-xrbpn     gbp  mb   IBL  VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrbpp     gbp  mt   IBL  IBL sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xrbnn     gbn  mb   IBL  VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrbnp     gbn  mt   IBL  IBL sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xbl       IBL  IBL  VSS  VSS sky130_fd_pr__nfet_01v8 W=4.8 L=0.5 nf=3 ad=0.928 as=0.928 pd=7.56 ps=7.56  $ 3 of pair b's 75 fingers, ratio 25
-xblx      IBL  gbx  VSS  VSS sky130_fd_pr__nfet_01v8 W=1.6 L=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78  $ one more finger, ratio 18.75 in high linearity
-xblon     IBL  rt   gbx  VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbloff    gbx  rb   VSS  VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbl       IBL  IBL  VSS  VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ one of pair b's 22 fingers
 
-* transmit input
+* pair a input
 xcbbp     BBP  gtp  sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85  $ 5 pF against about 0.5 pF of pair gates
 xcbbn     BBN  gtn  sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 xrtp      ITX  gtp  VSS sky130_fd_pr__res_high_po_0p35 l=19.1  $ 20 kohm, tau 110 ns
 xrtn      ITX  gtn  VSS sky130_fd_pr__res_high_po_0p35 l=19.1
 xtapn     gap  mt   gtp  VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtapp     gap  mb   gtp  gtp sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xtbp1     tbp  mb   gtp  gtp sky130_fd_pr__pfet_01v8 W=24 L=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-xtbp2     gbp  rt   tbp  tbp sky130_fd_pr__pfet_01v8 W=24 L=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-xofp1     gbp  mt   ofp  VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xofp2     ofp  rt   VSS  VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtann     gan  mt   gtn  VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtanp     gan  mb   gtn  gtn sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xtbn1     tbn  mb   gtn  gtn sky130_fd_pr__pfet_01v8 W=24 L=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-xtbn2     gbn  rt   tbn  tbn sky130_fd_pr__pfet_01v8 W=24 L=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-xofn1     gbn  mt   ofn  VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xofn2     ofn  rt   VSS  VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* pair b input
+* The baseband reaches pair b through two capacitors in series. In receive
+* their middle node is shorted to VSS, so the idle balun's supply ripple and
+* noise stop there, and the gate is held quiet by 10 pF while its DC comes
+* from the bleed diode through the bias resistor.
+xcbp1     BBP  mbp  sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5  $ 10 pF
+xcbp2     mbp  gbp  sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5  $ 10 pF, about 1.6 kohm at 10 MHz
+xrmp      mbp  VSS  VSS sky130_fd_pr__res_high_po_0p35 l=47  $ 50 kohm, DC path in transmit
+xsmp      mbp  mb   VSS  VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74  $ source on VSS, full gate drive at every corner
+xrbp      gbp  IBL  VSS sky130_fd_pr__res_high_po_0p35 l=9.8  $ 10 kohm, 100 ns with xcbp2 in receive
+xcbn1     BBN  mbn  sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5
+xcbn2     mbn  gbn  sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5
+xrmn      mbn  VSS  VSS sky130_fd_pr__res_high_po_0p35 l=47
+xsmn      mbn  mb   VSS  VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xrbn      gbn  IBL  VSS sky130_fd_pr__res_high_po_0p35 l=9.8
+
+* pair b bias
+* Both gates follow the bleed diode in every mode. In transmit a copy of IGP is
+* steered into it, and in the high-linearity receive range it is pulled to VSS.
+* The steering switches sit in series with a current source, so their drop
+* does not set the current.
+xitb      itb  IGP  VDD  VDD sky130_fd_pr__pfet_01v8 W=20 L=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74  $ as the IGP diode, 50 uA
+xitbs     IBL  mb   itb  VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xiblo1    IBL  rt   iblo VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ takes the 50 uA replica current
+xiblo2    iblo mb   VSS  VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * transmit bias diode
-xtxa      ITX  ITX  VSS  VSS sky130_fd_pr__nfet_01v8 W=4 L=0.25 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ pair a over 24
-xtxb      ITX  gtb  VSS  VSS sky130_fd_pr__nfet_01v8 W=4.8 L=0.5 nf=3 ad=0.928 as=0.928 pd=7.56 ps=7.56  $ pair b over 25, out in high linearity
-xtxon     ITX  rb   gtb  VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtxoff    gtb  rt   VSS  VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtxa      ITX  ITX  VSS  VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ one of pair a's 24 fingers
 
 * ---- wire estimates ------------------------------------------------
 cwxp XP VSS 30f
