@@ -13,7 +13,8 @@ IF_HZ = 10e6
 
 GROUPS = (
     ("pair b",                 r"xcore\.xb[pn]\d*$"),
-    ("bleed switches",         r"xcore\.xrb\w+$"),
+    ("bleed switches",         r"xcore\.xrb[pn][pn]$"),
+    ("pair b gate network",    r"xcore\.x(rb[pn]|sm[pn]|rm[pn]|itb\w*|iblo\d)$"),
     ("pair b bias",            r"xcore\.x(bl\w*|cb[pn]|rb[pn]\d*|ofp\d|ofn\d|tb\w+)$"),
     ("pair a",                 r"xcore\.xa[pn]\d*$"),
     ("receive diode switches", r"xcore\.xtg\w+$"),

@@ -66,8 +66,8 @@ xbl       IBL  IBL  VSS  VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.1
 * pair a input
 xcbbp     BBP  gtp  sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85  $ 5 pF against about 0.5 pF of pair gates
 xcbbn     BBN  gtn  sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
-xrtp      ITX  gtp  VSS sky130_fd_pr__res_high_po_0p35 l=19.1  $ 20 kohm, tau 110 ns
-xrtn      ITX  gtn  VSS sky130_fd_pr__res_high_po_0p35 l=19.1
+xrtp      ITX  gtp  VSS sky130_fd_pr__res_high_po_0p35 l=37.8  $ 40 kohm, light load on the balun, tau 200 ns
+xrtn      ITX  gtn  VSS sky130_fd_pr__res_high_po_0p35 l=37.8
 xtapn     gap  mt   gtp  VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtapp     gap  mb   gtp  gtp sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xtann     gan  mt   gtn  VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -79,15 +79,15 @@ xtanp     gan  mb   gtn  gtn sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=2 ad=2.32 as
 * noise stop there, and the gate is held quiet by 10 pF while its DC comes
 * from the bleed diode through the bias resistor.
 xcbp1     BBP  mbp  sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5  $ 10 pF
-xcbp2     mbp  gbp  sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5  $ 10 pF, about 1.6 kohm at 10 MHz
+xcbp2     mbp  gbp  sky130_fd_pr__cap_mim_m3_1 w=59 l=59  $ 7 pF, about 2.3 kohm at 10 MHz
 xrmp      mbp  VSS  VSS sky130_fd_pr__res_high_po_0p35 l=47  $ 50 kohm, DC path in transmit
 xsmp      mbp  mb   VSS  VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74  $ source on VSS, full gate drive at every corner
-xrbp      gbp  IBL  VSS sky130_fd_pr__res_high_po_0p35 l=9.8  $ 10 kohm, 100 ns with xcbp2 in receive
+xrbp      gbp  IBL  VSS sky130_fd_pr__res_high_po_0p35 l=14.45  $ 15 kohm, 105 ns with xcbp2 in receive
 xcbn1     BBN  mbn  sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5
-xcbn2     mbn  gbn  sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5
+xcbn2     mbn  gbn  sky130_fd_pr__cap_mim_m3_1 w=59 l=59
 xrmn      mbn  VSS  VSS sky130_fd_pr__res_high_po_0p35 l=47
 xsmn      mbn  mb   VSS  VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xrbn      gbn  IBL  VSS sky130_fd_pr__res_high_po_0p35 l=9.8
+xrbn      gbn  IBL  VSS sky130_fd_pr__res_high_po_0p35 l=14.45
 
 * pair b bias
 * Both gates follow the bleed diode in every mode. In transmit a copy of IGP is
@@ -100,7 +100,7 @@ xiblo1    IBL  rt   iblo VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=
 xiblo2    iblo mb   VSS  VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * transmit bias diode
-xtxa      ITX  ITX  VSS  VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ one of pair a's 24 fingers
+xtxa      ITX  ITX  VSS  VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ one of pair a's 24 fingers, 1.2 mA in transmit
 
 * ---- wire estimates ------------------------------------------------
 cwxp XP VSS 30f
