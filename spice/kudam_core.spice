@@ -48,20 +48,20 @@ xrepsw    rpx  mb   vgp  VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=
 * ---- shared pair ---------------------------------------------------
 xap       XP   gap  VSS  VSS sky130_fd_pr__nfet_01v8 W=48 L=0.5 nf=24 ad=6.96 as=7.25 pd=55.92 ps=58.25  $ pair a, moderate inversion at 0.25 mA, strong at 1.4 mA
 xan       XN   gan  VSS  VSS sky130_fd_pr__nfet_01v8 W=48 L=0.5 nf=24 ad=6.96 as=7.25 pd=55.92 ps=58.25
-xbp       XP   gbp  VSS  VSS sky130_fd_pr__nfet_01v8 W=88 L=1 nf=22 ad=12.76 as=13.34 pd=101.5 ps=106.1  $ pair b, 22 times the bleed diode, L 1 for a low gds on X
-xbn       XN   gbn  VSS  VSS sky130_fd_pr__nfet_01v8 W=88 L=1 nf=22 ad=12.76 as=13.34 pd=101.5 ps=106.1
+xbp       XP   gbp  VSS  VSS sky130_fd_pr__nfet_01v8 W=86 L=1 nf=43 ad=12.76 as=12.76 pd=56.76 ps=56.76  $ pair b, 21.5 times the bleed diode, L 1 for a low gds on X
+xbn       XN   gbn  VSS  VSS sky130_fd_pr__nfet_01v8 W=86 L=1 nf=43 ad=12.76 as=12.76 pd=56.76 ps=56.76
 
 * receive diode connection
 * The PMOS halves of the mid-rail switches sit in their own wells, each tied to
 * the terminal that stays highest. With the well on VDD both halves are near
 * threshold at 0.8 V at ss_cold and 1.62 V, and the switch opens.
-xtgpn     XP   mb   gap  VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ wide, both halves are weak at mid-rail
-xtgpp     XP   mt   gap  XP  sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xtgnn     XN   mb   gan  VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtgnp     XN   mt   gan  XN  sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xtgpn     XP   mb   gap  VSS sky130_fd_pr__nfet_01v8 W=48 L=0.15 nf=8 ad=6.96 as=8.7 pd=51.48 ps=64.32  $ wide, both halves are weak at mid-rail and their noise reaches X through pair a
+xtgpp     XP   mt   gap  XP  sky130_fd_pr__pfet_01v8 W=64 L=0.15 nf=12 ad=9.28 as=10.83 pd=74.1 ps=84.8
+xtgnn     XN   mb   gan  VSS sky130_fd_pr__nfet_01v8 W=48 L=0.15 nf=8 ad=6.96 as=8.7 pd=51.48 ps=64.32
+xtgnp     XN   mt   gan  XN  sky130_fd_pr__pfet_01v8 W=64 L=0.15 nf=12 ad=9.28 as=10.83 pd=74.1 ps=84.8
 
 * receive bleed
-xbl       IBL  IBL  VSS  VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ one of pair b's 22 fingers
+xbl       IBL  IBL  VSS  VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=2 ad=0.58 as=1.16 pd=2.58 ps=5.16  $ two of pair b's 2 um fingers, pair a keeps about 0.33 mA
 
 * pair a input
 xcbbp     BBP  gtp  sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85  $ 5 pF against about 0.5 pF of pair gates
