@@ -40,16 +40,16 @@ xnictst VDD        tx_on ct_switch  VSS sky130_fd_pr__nfet_01v8 W=4  L=0.15 nf=1
 * ----------------------------------------------------------------------
 * Unit finger W=4 L=0.5 at 6.25 uA. The diode and the replica drains are
 * held at CT by the cascodes, so channel-length modulation is the same in
-* all three devices and I(CT)/I(IBL) stays at 56.
+* all three devices and I(CT)/I(IBL) stays at 28.
 xpdiode diode_drain   pbias_ct VDD VDD sky130_fd_pr__pfet_01v8 W=32   L=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9    $ 8 units, 50 uA
-xprep   replica_drain pbias_ct VDD VDD sky130_fd_pr__pfet_01v8 W=32   L=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9    $ 8 units, 50 uA
+xprep   replica_drain pbias_ct VDD VDD sky130_fd_pr__pfet_01v8 W=64   L=0.5 nf=16 ad=9.28 as=10.44 pd=68.6 ps=77.2    $ 16 units, 100 uA, charges the pair b gate filters quickly
 xpct    CT            ct_gate  VDD VDD sky130_fd_pr__pfet_01v8 W=1792 L=0.5 nf=448 ad=259.84 as=261 pd=1921.92 ps=1930.5  $ 56 x 8 units, 2.8 mA, saturated at 0.2 V
 
 * The cascode gate sits one Vsg under CT. Both cascodes run at the level
 * shifter's current density, so the diode and replica drains follow CT.
 xpshift shift    shift CT            VDD sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16   $ 1 uA/um, short for headroom
 xpdcas  pbias_ct shift diode_drain   VDD sky130_fd_pr__pfet_01v8 W=50 L=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48  $ same density at 50 uA
-xprcas  IBL      shift replica_drain VDD sky130_fd_pr__pfet_01v8 W=50 L=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48  $ same density at 50 uA
+xprcas  IBL      shift replica_drain VDD sky130_fd_pr__pfet_01v8 W=100 L=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4  $ same density at 100 uA
 
 * ----------------------------------------------------------------------
 * Centre-tap switch

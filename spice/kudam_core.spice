@@ -61,7 +61,7 @@ xtgnn     XN   mb   gan  VSS sky130_fd_pr__nfet_01v8 W=48 L=0.15 nf=8 ad=6.96 as
 xtgnp     XN   mt   gan  XN  sky130_fd_pr__pfet_01v8 W=64 L=0.15 nf=12 ad=9.28 as=10.83 pd=74.1 ps=84.8
 
 * receive bleed
-xbl       IBL  IBL  VSS  VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=2 ad=0.58 as=1.16 pd=2.58 ps=5.16  $ two of pair b's 2 um fingers, pair a keeps about 0.33 mA
+xbl       IBL  IBL  VSS  VSS sky130_fd_pr__nfet_01v8 W=8 L=1 nf=4 ad=1.16 as=1.74 pd=5.16 ps=7.74  $ four of pair b's 43 fingers at 100 uA, pair a keeps about 0.33 mA
 
 * pair a input
 xcbbp     BBP  gtp  sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85  $ 5 pF against about 0.5 pF of pair gates
@@ -79,24 +79,24 @@ xtanp     gan  mb   gtn  gtn sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=2 ad=2.32 as
 * noise stop there, and the gate is held quiet by 10 pF while its DC comes
 * from the bleed diode through the bias resistor.
 xcbp1     BBP  mbp  sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5  $ 10 pF
-xcbp2     mbp  gbp  sky130_fd_pr__cap_mim_m3_1 w=59 l=59  $ 7 pF, about 2.3 kohm at 10 MHz
+xcbp2     mbp  gbp  sky130_fd_pr__cap_mim_m3_1 w=41.7 l=41.7  $ 3.5 pF, about 4.5 kohm at 10 MHz
 xrmp      mbp  VSS  VSS sky130_fd_pr__res_high_po_0p35 l=47  $ 50 kohm, DC path in transmit
 xsmp      mbp  mb   VSS  VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74  $ source on VSS, full gate drive at every corner
-xrbp      gbp  IBL  VSS sky130_fd_pr__res_high_po_0p35 l=14.45  $ 15 kohm, 105 ns with xcbp2 in receive
+xrbp      gbp  IBL  VSS sky130_fd_pr__res_high_po_0p35 l=7.44  $ 7.5 kohm, 26 ns with xcbp2 in receive
 xcbn1     BBN  mbn  sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5
-xcbn2     mbn  gbn  sky130_fd_pr__cap_mim_m3_1 w=59 l=59
+xcbn2     mbn  gbn  sky130_fd_pr__cap_mim_m3_1 w=41.7 l=41.7
 xrmn      mbn  VSS  VSS sky130_fd_pr__res_high_po_0p35 l=47
 xsmn      mbn  mb   VSS  VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xrbn      gbn  IBL  VSS sky130_fd_pr__res_high_po_0p35 l=14.45
+xrbn      gbn  IBL  VSS sky130_fd_pr__res_high_po_0p35 l=7.44
 
 * pair b bias
 * Both gates follow the bleed diode in every mode. In transmit a copy of IGP is
 * steered into it, and in the high-linearity receive range it is pulled to VSS.
 * The steering switches sit in series with a current source, so their drop
 * does not set the current.
-xitb      itb  IGP  VDD  VDD sky130_fd_pr__pfet_01v8 W=20 L=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74  $ as the IGP diode, 50 uA
-xitbs     IBL  mb   itb  VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xiblo1    IBL  rt   iblo VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ takes the 50 uA replica current
+xitb      itb  IGP  VDD  VDD sky130_fd_pr__pfet_01v8 W=40 L=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9  $ twice the IGP diode, 100 uA
+xitbs     IBL  mb   itb  VDD sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xiblo1    IBL  rt   iblo VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ takes the 100 uA replica current
 xiblo2    iblo mb   VSS  VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * transmit bias diode
