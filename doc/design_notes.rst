@@ -40,6 +40,53 @@ simulations of the block in its own testbench at tt unless a run is named.
    550 ns after every LO start and MODE edge. The resistors are now 8 kohm (about 12 ns), which is still a high
    impedance against the 1.1 pF of the LO divider at 2.43 GHz.
 
+1.8 Transmit gain through switches below threshold
+   In high-gain transmit the baseband reached pair b only through two PMOS switches in series, below threshold at
+   ss_cold, which cost 3.1 dB (tx_gain 2.85 dB against 5.98 dB with the switches shorted, ss_cold). Pair b now has
+   its own coupling capacitors from BBP and BBN and takes its bias from the bleed diode through a resistor, so no
+   switch carries its signal. This input alone gave 6.12 dB at ss_cold, before the pairs were resized. In the present
+   circuit the one switch left in a signal path, the transmission gate to pair a's gate, costs 0.17 dB at ss_cold
+   (3.31 dB against 3.48 dB with 1 ohm across it).
+
+1.9 Supply ripple on pair b's new coupling capacitors
+   A coupling capacitor straight onto pair b's gate brings the idle balun's supply ripple and noise to X in receive,
+   and the gate switches that held it were above 27 kohm at ss_cold. The baseband now reaches pair b through two
+   capacitors in series whose middle node is shorted to VSS in receive by an NMOS with its source on VSS, which has
+   full gate drive at every corner. The gate switches are gone, and with them the PMOS wells tied to IBL that were
+   forward biased in transmit.
+
+1.10 Gain expansion in the high-linearity range
+   Pair a carried about 0.45 mA a side in the high-linearity range, ran out of current near -13 dBm, and the gain
+   rose by 8 dB at -8 dBm. Pair b is now off in that range (its diode pulled to VSS) and pair a carries the whole
+   1.4 mA. Pair a is W 48 um, L 0.5 um, in moderate inversion at 0.33 mA and strong inversion at 1.4 mA, so the
+   step stays near 6 dB. L 0.5 um rather than 0.15 um keeps its drain conductance, its matching and its flicker
+   noise in hand. Pair b is L 1 um for a low drain conductance on X in the high-gain range.
+
+1.11 Transmit collapse with both pairs at full current
+   With pair a at 1.2 mA and pair b at 0.8 mA a side the transmit operating point without LO put X at 0.38 V.
+   With the LO running X stays at 1.46 V mean (ss_cold), so the collapse is an artefact of the frozen quad, but
+   operating points taken for transmit must be read with the LO on.
+
+1.12 High-linearity transmit gain with pair a alone
+   A pair a sized for the receive step has only about 7 mS at 1.2 mA, and high-linearity transmit with pair a alone
+   read -3.8 dB at tt and -5.7 dB at ff_hot. Pair b now conducts in transmit in both ranges, fed from a copy of IGP
+   that is steered into its bleed diode, so RANGE acts in receive only.
+
+1.13 Baseband loading by the bias resistors
+   Each gate bias resistor loads the balun's 3.1 kohm outputs. With 20 kohm on pair a and 10 kohm on pair b the
+   baseband at the gates fell by 2 dB against the first circuit. Pair a's resistor is now 40 kohm and pair b's
+   middle-node resistor 50 kohm.
+
+1.14 Noise of pair a's receive diode switch at ss_cold
+   The smaller pair a moved X to 0.81 V at ss_cold, where both halves of the transmission gate that diode-connects
+   pair a are weak. It made 58 % of the output noise there. The gate was widened to 48 um (NMOS) and 64 um (PMOS).
+
+1.15 Start-up of X slowed by the pair b gate filter
+   With 7 pF and 15 kohm on each pair b gate, charged from a 50 uA bleed diode, X settled after 935 ns and
+   if_buffer_startup read 1131 ns at tt. The bleed replica now carries 100 uA and the filter is 3.5 pF with
+   7.5 kohm, which gives 793 ns at tt and 945 ns at ss_cold. The price is noise (the filter's resistor makes 41 %
+   of the output noise at tt) and a pair b coupling time constant under 45 ns.
+
 2 IF buffer
 ===========
 
@@ -83,3 +130,89 @@ simulations of the block in its own testbench at tt unless a run is named.
    After transmit the centre-tap source's gate (about 8 pF) recharges through a 50 uA diode, so I_CT and IBL need
    190 to 220 ns to settle within 1 %. A wider diode cascode saved only a third of that and halved the output
    resistance, so the matched version was kept and the benches settle longer.
+
+4 Receive noise
+===============
+
+The shares below are of the output noise power at 10 MHz in the high-gain range, from the noise bench's ``.noise``
+analysis with the LO frozen, summed device by device by ``benches/noise_share.py``. The noise figure is the bench's
+single-sideband estimate. The first circuit is commit fa4935a, and the present one is the circuit of this note.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - Share (%)
+     - tt, first
+     - tt, present
+     - ss_cold, first
+     - ss_cold, present
+     - ff_hot, first
+     - ff_hot, present
+   * - Pair b
+     - 33.9
+     - 18.1
+     - 4.5
+     - 16.6
+     - 42.7
+     - 16.0
+   * - Bleed switches or pair b gate network
+     - 41.4
+     - 41.4
+     - 91.6
+     - 31.7
+     - 21.4
+     - 44.1
+   * - Pair a
+     - 6.0
+     - 12.9
+     - 0.7
+     - 12.0
+     - 7.9
+     - 11.3
+   * - Pair a diode switches
+     - 1.1
+     - 0.5
+     - 1.2
+     - 18.6
+     - 0.9
+     - 0.2
+   * - Quad
+     - 5.7
+     - 7.6
+     - 0.6
+     - 5.3
+     - 8.5
+     - 7.8
+   * - IF buffer
+     - 11.1
+     - 18.2
+     - 1.2
+     - 14.7
+     - 17.6
+     - 19.5
+   * - Others
+     - 0.8
+     - 1.3
+     - 0.2
+     - 1.1
+     - 1.0
+     - 1.1
+   * - Output noise (nV/rtHz)
+     - 16.33
+     - 12.76
+     - 43.66
+     - 12.64
+     - 14.99
+     - 14.27
+   * - Noise figure estimate (dB)
+     - 22.3
+     - 21.2
+     - 30.4
+     - 21.6
+     - 21.7
+     - 22.1
+
+In the present circuit the largest share is the thermal noise of pair b's gate bias resistors, which the 3.5 pF
+filter capacitors do not remove at 10 MHz. A 7 pF and 15 kohm filter gave 19.5 dB at tt but failed the start-up
+row (note 1.15).

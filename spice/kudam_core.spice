@@ -55,7 +55,7 @@ xbn       XN   gbn  VSS  VSS sky130_fd_pr__nfet_01v8 W=86 L=1 nf=43 ad=12.76 as=
 * The PMOS halves of the mid-rail switches sit in their own wells, each tied to
 * the terminal that stays highest. With the well on VDD both halves are near
 * threshold at 0.8 V at ss_cold and 1.62 V, and the switch opens.
-xtgpn     XP   mb   gap  VSS sky130_fd_pr__nfet_01v8 W=48 L=0.15 nf=8 ad=6.96 as=8.7 pd=51.48 ps=64.32  $ wide, both halves are weak at mid-rail and their noise reaches X through pair a
+xtgpn     XP   mb   gap  VSS sky130_fd_pr__nfet_01v8 W=48 L=0.15 nf=8 ad=6.96 as=8.7 pd=51.48 ps=64.32  $ wide, weak at mid-rail and its noise reaches X through pair a
 xtgpp     XP   mt   gap  XP  sky130_fd_pr__pfet_01v8 W=64 L=0.15 nf=12 ad=9.28 as=10.83 pd=74.1 ps=84.8
 xtgnn     XN   mb   gan  VSS sky130_fd_pr__nfet_01v8 W=48 L=0.15 nf=8 ad=6.96 as=8.7 pd=51.48 ps=64.32
 xtgnp     XN   mt   gan  XN  sky130_fd_pr__pfet_01v8 W=64 L=0.15 nf=12 ad=9.28 as=10.83 pd=74.1 ps=84.8
@@ -64,7 +64,7 @@ xtgnp     XN   mt   gan  XN  sky130_fd_pr__pfet_01v8 W=64 L=0.15 nf=12 ad=9.28 a
 xbl       IBL  IBL  VSS  VSS sky130_fd_pr__nfet_01v8 W=8 L=1 nf=4 ad=1.16 as=1.74 pd=5.16 ps=7.74  $ four of pair b's 43 fingers at 100 uA, pair a keeps about 0.33 mA
 
 * pair a input
-xcbbp     BBP  gtp  sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85  $ 5 pF against about 0.5 pF of pair gates
+xcbbp     BBP  gtp  sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85  $ 5 pF against about 0.2 pF of pair a's gate
 xcbbn     BBN  gtn  sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 xrtp      ITX  gtp  VSS sky130_fd_pr__res_high_po_0p35 l=37.8  $ 40 kohm, light load on the balun, tau 200 ns
 xrtn      ITX  gtn  VSS sky130_fd_pr__res_high_po_0p35 l=37.8
@@ -76,8 +76,9 @@ xtanp     gan  mb   gtn  gtn sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=2 ad=2.32 as
 * pair b input
 * The baseband reaches pair b through two capacitors in series. In receive
 * their middle node is shorted to VSS, so the idle balun's supply ripple and
-* noise stop there, and the gate is held quiet by 10 pF while its DC comes
-* from the bleed diode through the bias resistor.
+* noise stop there, and the gate is held quiet by xcbp2 while its DC comes
+* from the bleed diode through xrbp. A larger xcbp2 or xrbp is quieter but
+* slows the start-up of X past 1 us, because the bleed diode charges it.
 xcbp1     BBP  mbp  sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5  $ 10 pF
 xcbp2     mbp  gbp  sky130_fd_pr__cap_mim_m3_1 w=41.7 l=41.7  $ 3.5 pF, about 4.5 kohm at 10 MHz
 xrmp      mbp  VSS  VSS sky130_fd_pr__res_high_po_0p35 l=47  $ 50 kohm, DC path in transmit
