@@ -15,7 +15,7 @@ GROUPS = (
     ("pair b",                 r"xcore\.xb[pn]\d*$"),
     ("bleed switches",         r"xcore\.xrb[pn][pn]$"),
     ("pair b gate network",    r"xcore\.x(rb[pn]|sm[pn]|rm[pn]|itb\w*|iblo\d)$"),
-    ("pair b bias",            r"xcore\.x(bl\w*|cb[pn]|rb[pn]\d*|ofp\d|ofn\d|tb\w+)$"),
+    ("pair b bias",            r"xcore\.x(bl|txa)$"),
     ("pair a",                 r"xcore\.xa[pn]\d*$"),
     ("receive diode switches", r"xcore\.xtg\w+$"),
     ("quad",                   r"xcore\.xq\d$"),
@@ -41,16 +41,43 @@ def read_ascii_raw(path):
         start = lines.index("Variables:")
         values = lines.index("Values:")
     except ValueError:
-        sys.exit(f"noise_share: {path} is not an ASCII raw file")
+        raise ValueError(f"{path} is not an ASCII raw file")
     names = [line.split()[1] for line in lines[start + 1:values]]
     numbers = " ".join(lines[values + 1:]).split()
     count = len(names)
     if not names or len(numbers) % (count + 1):
-        sys.exit(f"noise_share: a short point in {path}")
+        raise ValueError(f"a short point in {path}")
     points = []
     for position in range(0, len(numbers), count + 1):
         points.append([float(value) for value in numbers[position + 1:position + 1 + count]])
     return names, points
+
+
+def device_powers(row):
+    """Output noise power of each instance (xdut.block.device), from generator totals only."""
+    devices = {}
+    for name, value in row.items():
+        if not name.startswith("onoise") or name == "onoise_spectrum":
+            continue
+        if re.search(r"(_1overf|_thermal|\.(1overf|id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs))$", name):
+            continue
+        parts = name[len("onoise."):].split(".")
+        instance = ".".join(parts[1:4]) if parts[1:2] == ["xdut"] else "bench " + parts[-1]
+        devices[instance] = devices.get(instance, 0.0) + value ** 2
+    return devices
+
+
+def group_powers(devices):
+    grouped = {label: 0.0 for label, _ in GROUPS}
+    grouped["others"] = 0.0
+    for device, power in devices.items():
+        for label, pattern in GROUPS:
+            if re.search(pattern, device):
+                grouped[label] += power
+                break
+        else:
+            grouped["others"] += power
+    return grouped
 
 
 def main():
@@ -69,38 +96,25 @@ def main():
     if run.returncode != 0 or not (folder / "noise_share.raw").exists():
         sys.exit(f"noise_share: ngspice failed\n{run.stdout[-2000:]}\n{run.stderr[-2000:]}")
 
-    names, points = read_ascii_raw(folder / "noise_share.raw")
+    try:
+        names, points = read_ascii_raw(folder / "noise_share.raw")
+    except (OSError, ValueError) as error:
+        sys.exit(f"noise_share: {error}")
     frequencies = [row[0] for row in points]
     point = min(range(len(points)), key=lambda k: abs(frequencies[k] - IF_HZ))
     row = dict(zip(names, points[point]))
     total = row["onoise_spectrum"] ** 2
-
-    # generator totals only, then summed by instance (xdut.block.device)
-    devices = {}
-    for name, value in row.items():
-        if name in ("onoise_spectrum", "inoise_spectrum", "frequency"):
-            continue
-        if re.search(r"(_1overf|_thermal|\.(1overf|id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs))$", name):
-            continue
-        parts = name[len("onoise."):].split(".")
-        instance = ".".join(parts[1:4]) if parts[1:2] == ["xdut"] else "bench " + parts[-1]
-        devices[instance] = devices.get(instance, 0.0) + value ** 2
+    devices = device_powers(row)
     accounted = sum(devices.values())
+    if abs(accounted / total - 1) > 0.02:
+        sys.exit(f"noise_share: the devices add up to {100 * accounted / total:.1f} % of the output noise")
 
     print(f"run            {folder}")
     print(f"frequency      {frequencies[point] / 1e6:.1f} MHz")
     print(f"output noise   {row['onoise_spectrum'] * 1e9:.2f} nV/rtHz")
     print(f"devices sum    {100 * accounted / total:.1f} % of the total")
     print()
-    grouped = {label: 0.0 for label, _ in GROUPS}
-    grouped["others"] = 0.0
-    for device, power in devices.items():
-        for label, pattern in GROUPS:
-            if re.search(pattern, device):
-                grouped[label] += power
-                break
-        else:
-            grouped["others"] += power
+    grouped = group_powers(devices)
     print(f"{'group':26s} {'share':>7s}")
     for label, power in grouped.items():
         print(f"{label:26s} {100 * power / total:6.1f} %")
