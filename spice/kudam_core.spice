@@ -81,12 +81,12 @@ xtanp     gan  mb   gtn  gtn sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=2 ad=2.32 as
 * slows the start-up of X past 1 us, because the bleed diode charges it.
 xcbp1     BBP  mbp  sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5  $ 10 pF
 xcbp2     mbp  gbp  sky130_fd_pr__cap_mim_m3_1 w=41.7 l=41.7  $ 3.5 pF, about 4.5 kohm at 10 MHz
-xrmp      mbp  VSS  VSS sky130_fd_pr__res_high_po_0p35 l=47  $ 50 kohm, DC path in transmit
+xrmp      mbp  VSS  VSS sky130_fd_pr__res_high_po_0p35 l=94  $ 100 kohm, DC path in transmit
 xsmp      mbp  mb   VSS  VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74  $ source on VSS, full gate drive at every corner
 xrbp      gbp  IBL  VSS sky130_fd_pr__res_high_po_0p35 l=7.44  $ 7.5 kohm, 26 ns with xcbp2 in receive
 xcbn1     BBN  mbn  sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5
 xcbn2     mbn  gbn  sky130_fd_pr__cap_mim_m3_1 w=41.7 l=41.7
-xrmn      mbn  VSS  VSS sky130_fd_pr__res_high_po_0p35 l=47
+xrmn      mbn  VSS  VSS sky130_fd_pr__res_high_po_0p35 l=94
 xsmn      mbn  mb   VSS  VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xrbn      gbn  IBL  VSS sky130_fd_pr__res_high_po_0p35 l=7.44
 
@@ -95,7 +95,7 @@ xrbn      gbn  IBL  VSS sky130_fd_pr__res_high_po_0p35 l=7.44
 * steered into it, and in the high-linearity receive range it is pulled to VSS.
 * The steering switches sit in series with a current source, so their drop
 * does not set the current.
-xitb      itb  IGP  VDD  VDD sky130_fd_pr__pfet_01v8 W=40 L=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9  $ twice the IGP diode, 100 uA
+xitb      itb  IGP  VDD  VDD sky130_fd_pr__pfet_01v8 W=50 L=0.5 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48  $ 2.5 times the IGP diode, 125 uA, pair b at 1.34 mA in transmit
 xitbs     IBL  mb   itb  VDD sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xiblo1    IBL  rt   iblo VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ takes the 100 uA replica current
 xiblo2    iblo mb   VSS  VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
