@@ -75,7 +75,7 @@ simulations of the block in its own testbench at tt unless a run is named.
 1.13 Baseband loading by the bias resistors
    Each gate bias resistor loads the balun's 3.1 kohm outputs. With 20 kohm on pair a and 10 kohm on pair b the
    baseband at the gates fell by 2 dB against the first circuit. Pair a's resistor is now 40 kohm and pair b's
-   middle-node resistor 50 kohm.
+   middle-node resistor 100 kohm, and pair b runs at 1.34 mA in transmit, which together gave 1.2 dB back.
 
 1.14 Noise of pair a's receive diode switch at ss_cold
    The smaller pair a moved X to 0.81 V at ss_cold, where both halves of the transmission gate that diode-connects
