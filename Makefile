@@ -6,7 +6,7 @@ PYTHON  := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := rx_gain tx_gain rx_compression rx_supply isolation power noise function ifbuf_loop startup
+BENCHES := rx_gain tx_gain rx_compression rx_supply isolation power noise function ifbuf_loop startup device_voltage
 CORNER  ?= tt
 
 .PHONY: all sim test pytest signoff clean

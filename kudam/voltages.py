@@ -1,0 +1,247 @@
+# ----------------------------------------------------------------------------
+# voltages.py  Largest voltage across transistor terminals
+# ----------------------------------------------------------------------------
+import math
+import re
+from dataclasses import dataclass
+from itertools import combinations
+from pathlib import Path
+
+TERMINALS = ("d", "g", "s", "b")
+GROUNDS = {"0", "gnd"}
+TRANSISTOR = re.compile(r"[np]fet")
+OTHER_DEVICE = re.compile(r"(cap|res|ind|diode)")
+MARK = "terminal_pair"
+NETS_PER_SAVE = 16
+
+
+class NetlistError(Exception):
+    """A netlist, a deck or a simulation log that can't be read completely."""
+
+
+@dataclass(frozen=True)
+class Transistor:
+    name: str
+    model: str
+    nets: tuple
+
+
+# --- netlist text -------------------------------------------------------------
+
+def logical_lines(text):
+    """Lines in lower case, continuations joined, comments and control blocks dropped."""
+    lines, control = [], False
+    for raw in text.splitlines():
+        line = re.sub(r"(^|\s)[$;].*$", "", raw).strip().lower()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith(".control"):
+            control = True
+        if control:
+            control = not line.startswith(".endc")
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise NetlistError(f"a continuation line with nothing to continue: {raw.strip()!r}")
+            lines[-1] += " " + line[1:].strip()
+            continue
+        lines.append(re.sub(r"\s*=\s*", "=", line))
+    return lines
+
+
+def subcircuits(lines):
+    """Subcircuit definitions {name: (ports, body)} and the lines outside them."""
+    found, top, stack = {}, [], []
+    for line in lines:
+        words = line.split()
+        if words[0] == ".subckt":
+            if len(words) < 2:
+                raise NetlistError(f"a subcircuit with no name: {line!r}")
+            ports = [word for word in words[2:] if "=" not in word and word != "params:"]
+            stack.append((words[1], ports, []))
+        elif words[0] == ".ends":
+            if not stack:
+                raise NetlistError(f".ends with no open subcircuit: {line!r}")
+            name, ports, body = stack.pop()
+            found[name] = (ports, body)
+        elif stack:
+            stack[-1][2].append(line)
+        else:
+            top.append(line)
+    if stack:
+        raise NetlistError(f"subcircuit {stack[-1][0]} has no .ends")
+    return found, top
+
+
+def _positional(line):
+    return [word for word in line.split() if "=" not in word]
+
+
+def transistors(lines):
+    """Every transistor under the top-level instances, with its drain, gate, source and bulk nets.
+
+    Nets are named as ngspice names them (xdut.xifb.gnp), ground as 0. An instance of any
+    other model than a subcircuit of the lines, a transistor, a passive device or a diode
+    is refused, so that no device is left out unseen.
+    """
+    definitions, top = subcircuits(lines)
+    found = []
+
+    def resolve(node, prefix, ports):
+        if node in ports:
+            return ports[node]
+        if node in GROUNDS:
+            return "0"
+        return prefix + node
+
+    def walk(body, prefix, ports, depth):
+        if depth > 20:
+            raise NetlistError(f"subcircuits nest deeper than 20 levels under {prefix}")
+        for line in body:
+            letter = line[0]
+            if letter not in "xm":
+                continue
+            words = _positional(line)
+            if letter == "m":
+                if len(words) < 6:
+                    raise NetlistError(f"a MOS line with fewer than four nets: {line!r}")
+                name, nodes, model = words[0], words[1:5], words[5]
+            else:
+                if len(words) < 3:
+                    raise NetlistError(f"an instance with no nets: {line!r}")
+                name, nodes, model = words[0], words[1:-1], words[-1]
+            full = prefix + name
+            nets = [resolve(node, prefix, ports) for node in nodes]
+
+            if letter == "x" and model in definitions:
+                inner, body_lines = definitions[model]
+                if len(inner) != len(nets):
+                    raise NetlistError(f"{full} gives {len(nets)} nets to {model}, which has {len(inner)} ports")
+                walk(body_lines, full + ".", dict(zip(inner, nets)), depth + 1)
+            elif letter == "m" or TRANSISTOR.search(model):
+                if len(nets) != 4:
+                    raise NetlistError(f"transistor {full} has {len(nets)} nets, not drain, gate, source and bulk")
+                found.append(Transistor(full, model, tuple(nets)))
+            elif not OTHER_DEVICE.search(model):
+                raise NetlistError(f"{full}: {model} is not a subcircuit of the netlist, a transistor, a passive device or a diode")
+
+    walk(top, "", {}, 0)
+    if not found:
+        raise NetlistError("the netlist holds no transistor")
+    return found
+
+
+# --- deck ----------------------------------------------------------------------
+
+def expand(path, replaced):
+    """A deck's text with its includes written out, less the files that define replaced cells."""
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"{path}: no such file")
+    text = path.read_text()
+    defined = {line.split()[1] for line in logical_lines(text) if line.startswith(".subckt ")}
+    if defined and defined <= replaced:
+        return ""
+    if defined & replaced:
+        raise NetlistError(f"{path} defines {sorted(defined & replaced)} of the netlist's cells beside others")
+
+    out = []
+    for raw in text.splitlines():
+        words = raw.split()
+        if words and words[0].lower() == ".include":
+            if len(words) != 2:
+                raise NetlistError(f"{path}: an include that names no single file: {raw!r}")
+            out.append(expand(path.parent / words[1].strip("\"'"), replaced))
+        else:
+            out.append(raw)
+    return "\n".join(out)
+
+
+def terminal_pairs(devices):
+    """Every pair of different nets that some transistor has across two of its terminals."""
+    pairs = set()
+    for device in devices:
+        for first, second in combinations(device.nets, 2):
+            if first != second:
+                pairs.add(tuple(sorted((first, second))))
+    return sorted(pairs)
+
+
+def _volts(net):
+    return "0" if net == "0" else f"v({net})"
+
+
+def save_lines(pairs):
+    nets = sorted({net for pair in pairs for net in pair if net != "0"})
+    return ["save " + " ".join(_volts(net) for net in nets[start:start + NETS_PER_SAVE])
+            for start in range(0, len(nets), NETS_PER_SAVE)]
+
+
+def reduction_lines(pairs):
+    """ngspice lines that print the highest and lowest difference of each pair over the run.
+
+    Each pair gets its own vector names, because a failed let keeps the old value of a name.
+    """
+    lines = []
+    for index, (first, second) in enumerate(pairs):
+        difference = f"{_volts(first)} - {_volts(second)}"
+        lines += [f"let pair{index}_hi = vecmax({difference})",
+                  f"let pair{index}_lo = vecmin({difference})",
+                  f"echo {MARK} {index} $&pair{index}_hi $&pair{index}_lo"]
+    return lines
+
+
+# --- results --------------------------------------------------------------------
+
+def read_extremes(log_text, pairs):
+    """{pair: (highest, lowest)} of first minus second, from the lines that reduction_lines printed."""
+    values = {}
+    for line in log_text.splitlines():
+        words = line.split()
+        if not words or words[0] != MARK:
+            continue
+        if len(words) != 4:
+            raise NetlistError(f"a pair was not read by ngspice: {line.strip()!r}")
+        try:
+            index, highest, lowest = int(words[1]), float(words[2]), float(words[3])
+        except ValueError:
+            raise NetlistError(f"a pair line is not numeric: {line.strip()!r}") from None
+        if not 0 <= index < len(pairs) or index in values:
+            raise NetlistError(f"pair {index} is out of range or printed twice")
+        if not (math.isfinite(highest) and math.isfinite(lowest)) or highest < lowest:
+            raise NetlistError(f"pair {index} has no usable extremes: {highest}, {lowest}")
+        values[index] = (highest, lowest)
+    missing = [pairs[index] for index in range(len(pairs)) if index not in values]
+    if missing:
+        raise NetlistError(f"{len(missing)} of {len(pairs)} pairs were not read, first {missing[0][0]} to {missing[0][1]}")
+    return {pairs[index]: values[index] for index in values}
+
+
+def device_maxima(devices, extremes):
+    """{device name: (volts, terminal pair)}, the pair named with its higher terminal first."""
+    result = {}
+    for device in devices:
+        best = (0.0, "-")
+        for (one, first), (two, second) in combinations(zip(TERMINALS, device.nets), 2):
+            if first == second:
+                continue
+            if (first, second) in extremes:
+                highest, lowest = extremes[(first, second)]
+            else:
+                lowest, highest = (-value for value in extremes[(second, first)])
+            if highest >= -lowest:
+                candidate = (highest, f"{one}-{two}")
+            else:
+                candidate = (-lowest, f"{two}-{one}")
+            if candidate[0] > best[0]:
+                best = candidate
+        result[device.name] = best
+    return result
+
+
+def worst_device(maxima):
+    """(device, volts, terminal pair) of the highest device voltage."""
+    if not maxima:
+        raise NetlistError("no device voltages to choose the worst of")
+    name = max(maxima, key=lambda key: maxima[key][0])
+    return name, maxima[name][0], maxima[name][1]

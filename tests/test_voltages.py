@@ -1,0 +1,154 @@
+# ----------------------------------------------------------------------------
+# test_voltages.py  Device voltages from netlists and known waveforms
+# ----------------------------------------------------------------------------
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from kudam import voltages
+from kudam.voltages import NetlistError, Transistor
+
+CASES = Path(__file__).parent / "cases"
+
+
+def run_reduction(folder, pairs, sources):
+    """Runs the bench's reduction lines on a deck of PWL sources and returns ngspice's output."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on the PATH")
+    lines = ["* known waveforms", *sources,
+             ".control", *voltages.save_lines(pairs), "tran 10p 3n 0 10p",
+             *voltages.reduction_lines(pairs), ".endc", ".end"]
+    deck = folder / "known.cir"
+    deck.write_text("\n".join(lines) + "\n")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    return result.stdout + result.stderr
+
+
+# a rises to 1.9 V and falls back, b falls from 1.0 to -0.6 V, c stays at 0.5 V
+SOURCES = ["va a 0 pwl(0 0.2 1n 1.9 2n 0.2)",
+           "vb b 0 pwl(0 1.0 1.5n 1.0 2.5n -0.6)",
+           "vc c 0 0.5",
+           "ra a 0 1k", "rb b 0 1k", "rc c 0 1k"]
+
+
+# --- reduction in ngspice --------------------------------------------------------
+
+def test_known_waveforms_give_known_extremes(tmp_path):
+    pairs = [("a", "b"), ("a", "c"), ("b", "c"), ("0", "b")]
+    extremes = voltages.read_extremes(run_reduction(tmp_path, pairs, SOURCES), pairs)
+    assert extremes[("a", "b")] == pytest.approx((0.9, -0.8), abs=2e-3)
+    assert extremes[("a", "c")] == pytest.approx((1.4, -0.3), abs=2e-3)
+    assert extremes[("b", "c")] == pytest.approx((0.5, -1.1), abs=2e-3)
+    assert extremes[("0", "b")] == pytest.approx((0.6, -1.0), abs=2e-3)
+
+
+def test_known_device_voltage_and_its_terminals(tmp_path):
+    device = Transistor("x1", "sky130_fd_pr__nfet_01v8", ("c", "b", "c", "0"))
+    pairs = voltages.terminal_pairs([device])
+    extremes = voltages.read_extremes(run_reduction(tmp_path, pairs, SOURCES), pairs)
+    volts, terminals = voltages.device_maxima([device], extremes)["x1"]
+    # drain and source at 0.5 V over a gate at -0.6 V
+    assert volts == pytest.approx(1.1, abs=2e-3)
+    assert terminals == "d-g"
+
+
+def test_missing_node_fails(tmp_path):
+    pairs = [("a", "b"), ("a", "nothere")]
+    output = run_reduction(tmp_path, pairs, SOURCES)
+    with pytest.raises(NetlistError, match="not read"):
+        voltages.read_extremes(output, pairs)
+
+
+# --- picking the worst --------------------------------------------------------------
+
+LOW = Transistor("xlow", "nfet", ("a", "b", "0", "0"))
+HIGH = Transistor("xhigh", "pfet", ("b", "a", "c", "c"))
+EXTREMES = {("a", "b"): (0.4, -0.2), ("0", "a"): (0.1, -1.2), ("0", "b"): (0.0, -0.3),
+            ("a", "c"): (0.3, -2.1), ("b", "c"): (0.2, -0.5)}
+
+
+@pytest.mark.parametrize("order", [[LOW, HIGH], [HIGH, LOW]])
+def test_worst_device_in_both_orders(order):
+    maxima = voltages.device_maxima(order, EXTREMES)
+    assert maxima["xlow"] == (pytest.approx(1.2), "d-s")
+    assert voltages.worst_device(maxima) == ("xhigh", pytest.approx(2.1), "s-g")
+
+
+def test_pair_named_higher_terminal_first():
+    device = Transistor("x1", "nfet", ("a", "b", "0", "0"))
+    rising = voltages.device_maxima([device], {**EXTREMES, ("a", "b"): (1.5, -0.2)})
+    falling = voltages.device_maxima([device], {**EXTREMES, ("a", "b"): (0.2, -1.5)})
+    assert rising["x1"] == (pytest.approx(1.5), "d-g")
+    assert falling["x1"] == (pytest.approx(1.5), "g-d")
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(NetlistError):
+        voltages.worst_device({})
+
+
+@pytest.mark.parametrize("line", ["terminal_pair 0 1.2", "terminal_pair 0 1.2 x", "terminal_pair 5 1 0",
+                                  "terminal_pair 0 nan 0", "terminal_pair 0 0.1 0.4"])
+def test_garbled_pair_lines_fail(line):
+    with pytest.raises(NetlistError):
+        voltages.read_extremes(line, [("a", "b")])
+
+
+def test_pair_printed_twice_fails():
+    with pytest.raises(NetlistError):
+        voltages.read_extremes("terminal_pair 0 1 0\nterminal_pair 0 1 0", [("a", "b")])
+
+
+# --- netlists --------------------------------------------------------------------------
+
+def test_transistors_of_a_hierarchy():
+    lines = voltages.logical_lines((CASES / "device_netlist.spice").read_text())
+    devices = {device.name: device.nets for device in voltages.transistors(lines)}
+    assert devices == {
+        "xtop.x1.xn": ("xtop.mid", "input", "0", "0"),
+        "xtop.x1.xp": ("xtop.mid", "input", "supply", "supply"),
+        "xtop.x2.xn": ("output", "xtop.mid", "0", "0"),
+        "xtop.x2.xp": ("output", "xtop.mid", "supply", "supply"),
+    }
+    assert len(voltages.terminal_pairs(voltages.transistors(lines))) == 8
+
+
+def test_mos_lines_and_diodes_of_an_extracted_netlist():
+    text = (".subckt cell a b vss\n"
+            "m1 a b vss vss nch w=1 l=0.15\n"
+            "x2 vss a sky130_fd_pr__diode_pw2nd_05v5 area=1\n"
+            "c3 a_1_2# vss 0.5f\n"
+            "x4 a_1_2# a b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
+            ".ends\n"
+            "xdut p q 0 cell\n")
+    devices = {device.name: device.nets for device in voltages.transistors(voltages.logical_lines(text))}
+    assert devices == {"xdut.m1": ("p", "q", "0", "0"), "xdut.x4": ("xdut.a_1_2#", "p", "q", "0")}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("x1 a b c d sky130_fd_pr__esd_thing\n", "not a subcircuit"),
+    (".subckt two a b\nxn a b a b sky130_fd_pr__nfet_01v8\n.ends\nx1 p q r two\n", "has 2 ports"),
+    (".subckt two a b\nxn a b a sky130_fd_pr__nfet_01v8\n.ends\nx1 p q two\n", "3 nets"),
+    (".subckt open a b\nxn a b a b sky130_fd_pr__nfet_01v8\n", "no .ends"),
+    ("r1 a b 1k\n", "no transistor"),
+])
+def test_unreadable_netlists_fail(text, message):
+    with pytest.raises(NetlistError, match=message):
+        voltages.transistors(voltages.logical_lines(text))
+
+
+def test_included_cells_give_way_to_the_netlist(tmp_path):
+    (tmp_path / "cell.spice").write_text(".subckt cell a b\nr1 a b 1k\n.ends cell\n")
+    (tmp_path / "top.spice").write_text(".include cell.spice\n.subckt top a\nx1 a 0 cell\n.ends top\n")
+    (tmp_path / "deck.sp").write_text("* deck\n.include top.spice\nx1 n top\n")
+    text = voltages.expand(tmp_path / "deck.sp", {"cell"})
+    assert ".subckt top" in text and ".subckt cell" not in text
+    assert ".subckt cell" in voltages.expand(tmp_path / "deck.sp", set())
+
+
+def test_missing_include_fails(tmp_path):
+    (tmp_path / "deck.sp").write_text("* deck\n.include gone.spice\n")
+    with pytest.raises(NetlistError, match="no such file"):
+        voltages.expand(tmp_path / "deck.sp", set())
