@@ -28,12 +28,18 @@ xciref  IREF VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27                  $ 1.5 pF
 
 * Receive-only sinks. In transmit their current is steered to VDD, so the
 * sinks stay saturated and IREF sees no channel-charge step.
-xnibp   ibp_switch IREF  VSS        VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74     $ 5 units, 50 uA
+xnibp   ibp_switch IREF  VSS        VSS sky130_fd_pr__nfet_01v8 W=12 L=1 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16     $ 3 units, 30 uA
 xnict   ct_switch  IREF  VSS        VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74     $ 5 units, 50 uA
-xnibpsw IBP        rx_on ibp_switch VSS sky130_fd_pr__nfet_01v8 W=4  L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ about 10 mV drop at 50 uA
+xnibpsw IBP        rx_on ibp_switch VSS sky130_fd_pr__nfet_01v8 W=4  L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ a few mV drop at 30 uA
 xnictsw pbias_ct   rx_on ct_switch  VSS sky130_fd_pr__nfet_01v8 W=4  L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ fits under 0.4 V at ss_cold
 xnibpst VDD        tx_on ibp_switch VSS sky130_fd_pr__nfet_01v8 W=4  L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as the receive switch
 xnictst VDD        tx_on ct_switch  VSS sky130_fd_pr__nfet_01v8 W=4  L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as the receive switch
+
+* IBP keeps 20 uA in transmit. The buffer's gates carry the baseband of X
+* (up to 0.5 V at ff_hot), so a PMOS gate held at VDD would see VDD plus that
+* swing against an output near VSS. At 0.4 mA the outputs sit above one NMOS
+* threshold, which also keeps the start-up boost off.
+xnibpq  IBP        IREF  VSS        VSS sky130_fd_pr__nfet_01v8 W=8  L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16    $ 2 units, 20 uA in both modes
 
 * ----------------------------------------------------------------------
 * Centre-tap source, its diode and the bleed replica
@@ -54,14 +60,17 @@ xprcas  IBL      shift replica_drain VDD sky130_fd_pr__pfet_01v8 W=50 L=0.15 nf=
 * ----------------------------------------------------------------------
 * Centre-tap switch
 * ----------------------------------------------------------------------
-* In transmit the source gate is pulled to VSS and xpsw closes, so both
-* carry the tap current. The diode line is parked at VDD, which turns the
-* bleed replica off.
+* In transmit the source and the diode line are parked at VDD, which also
+* turns the bleed replica off, and xpsw alone feeds the tap. Its on-resistance
+* keeps CT about 0.2 V under VDD, so that X stays under VDD with the
+* baseband on top and steps by less at each MODE edge. The quad gate bias
+* follows the drop. Back in receive the source gate slews down through the
+* 50 uA diode sink, so CT sits low for about 150 ns after the edge.
 xtgn    pbias_ct rx_on ct_gate VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ no DC current
 xtgp    pbias_ct tx_on ct_gate VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ no DC current
-xnctoff ct_gate  tx_on VSS     VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ no DC current, 8 pF in about 20 ns
+xpctoff ct_gate  rx_on VDD     VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ no DC current
 xppark  pbias_ct rx_on VDD     VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ no DC current
-xpsw    CT       rx_on VDD     VDD sky130_fd_pr__pfet_01v8 W=600 L=0.15 nf=60 ad=87 as=89.9 pd=617.4 ps=637.98  $ 8 ohm, with xpct 11 mV at 3.2 mA
+xpsw    CT       rx_on VDD     VDD sky130_fd_pr__pfet_01v8 W=48 L=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9  $ near 60 ohm, 0.2 V at 3.5 mA
 
 * ----------------------------------------------------------------------
 * Always-on PMOS mirror

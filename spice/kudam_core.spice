@@ -26,10 +26,15 @@ xrgp      vgp  gp   VSS sky130_fd_pr__res_high_po_0p35 l=7.9   $ 8 kohm, gate bi
 xrgn      vgp  gn   VSS sky130_fd_pr__res_high_po_0p35 l=7.9
 
 * receive divider, switched out in transmit for a larger swing
+* One switch joins the two shunt capacitors, at the LO's virtual ground, and
+* each capacitor has a resistor across it. The switch then sits at the gate
+* bias instead of VSS, so the LO ripple never takes a terminal below VSS while
+* its gate is at VDD, and both ends keep a DC level when it is open.
 xcshp     gp   shp  sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17  $ 0.6 pF, 0.3 V per gate in receive
 xcshn     gn   shn  sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17
-xshsp     shp  mb   VSS  VSS sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9  $ on-resistance well under the 110 ohm of the cap
-xshsn     shn  mb   VSS  VSS sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xrshp     gp   shp  VSS sky130_fd_pr__res_high_po_0p35 l=100  $ 100 kohm, negligible across 110 ohm
+xrshn     gn   shn  VSS sky130_fd_pr__res_high_po_0p35 l=100
+xshs      shp  mb   shn  VSS sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9  $ half its on-resistance in each leg
 
 * ---- switch gate bias ----------------------------------------------
 * IGP is turned around by a PMOS and an NMOS mirror, because the receive gate bias
@@ -39,8 +44,13 @@ xigm      igt  IGP  VDD  VDD sky130_fd_pr__pfet_01v8 W=20 L=0.5 nf=4 ad=2.9 as=4
 xignd     igt  igt  VSS  VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xigns     vgp  igt  VSS  VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ low saturation voltage, VGP falls to 0.24 V
 
-xrtop     VDD  sr   VSS sky130_fd_pr__res_high_po_0p35 l=5  $ 0.3 V at 50 uA, the centre-tap source headroom
-xtopsh    sr   mb   VDD  VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ shorts the drop in transmit
+* The replica source follows the centre tap: 0.3 V under VDD in receive and
+* 0.17 V in transmit, where CT is fed through xpsw alone. A larger drop
+* in transmit takes VGP to its floor at ss_cold, where the LO trough then puts
+* the quad gates 0.38 V under VSS.
+xrtop     VDD  sr1  VSS sky130_fd_pr__res_high_po_0p35 l=2.8  $ 0.17 V at 50 uA
+xrtop2    sr1  sr   VSS sky130_fd_pr__res_high_po_0p35 l=2.2  $ 0.13 V more in receive, the centre-tap source headroom
+xtopsh    sr   mb   sr1  VDD sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16  $ shorts xrtop2 in transmit
 xrep      vgp  vgp  sr   VDD sky130_fd_pr__pfet_01v8 W=10 L=0.18 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16  $ VGP near VDD - |Vtp| - A in transmit
 xrepx     rpx  vgp  sr   VDD sky130_fd_pr__pfet_01v8 W=10 L=0.18 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16  $ halves the density in receive
 xrepsw    rpx  mb   vgp  VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

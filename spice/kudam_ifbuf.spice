@@ -7,9 +7,9 @@
 * ------------------------------------------------------------------------------
 * PMOS bias diode
 * ------------------------------------------------------------------------------
-* IBP sinks 50 uA in receive and nothing in transmit. With no current IBP drifts
-* up to VDD, both output PMOS turn off and every gate stays high impedance, so
-* the coupling capacitors do not load X.
+* IBP sinks 50 uA in receive and 20 uA in transmit, where both sides idle with
+* every gate and output at a defined level. Gates left floating in transmit
+* were carried past VDD by the step of X at the MODE edge and stayed there.
 XMD   IBP  IBP  VDD  VDD  sky130_fd_pr__pfet_01v8 W=7 L=0.18 nf=1 ad=2.030 as=2.030 pd=14.580 ps=14.580             $ one finger of XMPP, 1:21
 
 * ------------------------------------------------------------------------------
@@ -31,14 +31,21 @@ XMPP  IFP  GPP  VDD  VDD  sky130_fd_pr__pfet_01v8 W=147 L=0.18 nf=21 ad=22.330 a
 * The 1 nF DC block must be charged after power-up and after each return to
 * receive. While IFP is below one NMOS threshold (tracking the output level)
 * XMSP sources several mA into it. Above that XMIP takes the 3 uA reference,
-* XMJP releases JP and XMSP is off with no static current. In transmit XMUP
-* carries nothing, so the boost stays off.
+* XMJP releases JP and XMSP is off with no static current. In transmit the
+* idling outputs sit above the trip level, so the boost is off once the DC
+* blocks have settled after the MODE edge.
 XMUP  KP   IBP  VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 nf=1 ad=0.122 as=0.122 pd=1.420 ps=1.420          $ 3 uA reference
 XMIP  KP   IFP  VSS  VSS  sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ad=1.740 as=1.740 pd=12.580 ps=12.580              $ trips 75 mV or more under IFP at full swing
 XMBP  KP   KP   VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.122 as=0.122 pd=1.420 ps=1.420            $ holds KP low when idle
 XMJP  JP   KP   VSS  VSS  sky130_fd_pr__nfet_01v8 W=4.2 L=0.5 nf=1 ad=1.218 as=1.218 pd=8.980 ps=8.980             $ 10x XMBP, 30 uA against 18 uA in XRJP
 XRJP  VDD  JP   VSS  sky130_fd_pr__res_high_po_0p35 l=100                                                         $ 100 kohm pull-up
 XMSP  IFP  JP   VDD  VDD  sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=8 ad=5.800 as=7.250 pd=42.320 ps=52.900           $ 4 to 10 mA at IFP = 0
+
+* IFP steps by 0.4 to 0.5 V at each MODE edge and carries the LO ripple of X
+* in transmit. Through the gate overlaps of XMIP and XMSP this pushed KP under
+* VSS and JP over VDD, so both get a capacitor to their own rail.
+XCKP  KP   VSS  sky130_fd_pr__cap_mim_m3_1 w=7 l=7                                                               $ 100 fF
+XCJP  JP   VDD  sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7                                                           $ 150 fF
 
 * ------------------------------------------------------------------------------
 * Side N (XN to IFN), a copy of side P
@@ -58,6 +65,8 @@ XMBN  KN   KN   VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.122 as=
 XMJN  JN   KN   VSS  VSS  sky130_fd_pr__nfet_01v8 W=4.2 L=0.5 nf=1 ad=1.218 as=1.218 pd=8.980 ps=8.980             $ as XMJP
 XRJN  VDD  JN   VSS  sky130_fd_pr__res_high_po_0p35 l=100                                                         $ as XRJP
 XMSN  IFN  JN   VDD  VDD  sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=8 ad=5.800 as=7.250 pd=42.320 ps=52.900           $ as XMSP
+XCKN  KN   VSS  sky130_fd_pr__cap_mim_m3_1 w=7 l=7                                                               $ as XCKP
+XCJN  JN   VDD  sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7                                                           $ as XCJP
 
 * ------------------------------------------------------------------------------
 * Wire estimates (until the cell is drawn)
