@@ -49,7 +49,7 @@ xnibpq  IBP        IREF  VSS        VSS sky130_fd_pr__nfet_01v8 W=8  L=1 nf=2 ad
 * all three devices and I(CT)/I(IBL) stays at 56.
 xpdiode diode_drain   pbias_ct VDD VDD sky130_fd_pr__pfet_01v8 W=32   L=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9    $ 8 units, 50 uA
 xprep   replica_drain pbias_ct VDD VDD sky130_fd_pr__pfet_01v8 W=32   L=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9    $ 8 units, 50 uA
-xpct    CT            ct_gate  VDD VDD sky130_fd_pr__pfet_01v8 W=1792 L=0.5 nf=448 ad=259.84 as=261 pd=1921.92 ps=1930.5  $ 56 x 8 units, 2.8 mA, saturated at 0.2 V
+xpct    CT            pbias_ct VDD VDD sky130_fd_pr__pfet_01v8 W=1792 L=0.5 nf=448 ad=259.84 as=261 pd=1921.92 ps=1930.5  $ 56 x 8 units, 2.8 mA, saturated at 0.2 V
 
 * The cascode gate sits one Vsg under CT. Both cascodes run at the level
 * shifter's current density, so the diode and replica drains follow CT.
@@ -60,17 +60,15 @@ xprcas  IBL      shift replica_drain VDD sky130_fd_pr__pfet_01v8 W=50 L=0.15 nf=
 * ----------------------------------------------------------------------
 * Centre-tap switch
 * ----------------------------------------------------------------------
-* In transmit the source and the diode line are parked at VDD, which also
-* turns the bleed replica off, and xpsw alone feeds the tap. Its on-resistance
-* keeps CT about 0.2 V under VDD, so that X stays under VDD with the
-* baseband on top and steps by less at each MODE edge. The quad gate bias
-* follows the drop. Back in receive the source gate slews down through the
-* 50 uA diode sink, so CT sits low for about 150 ns after the edge.
-xtgn    pbias_ct rx_on ct_gate VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ no DC current
-xtgp    pbias_ct tx_on ct_gate VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ no DC current
-xpctoff ct_gate  rx_on VDD     VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ no DC current
-xppark  pbias_ct rx_on VDD     VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ no DC current
-xpsw    CT       rx_on VDD     VDD sky130_fd_pr__pfet_01v8 W=48 L=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9  $ near 60 ohm, 0.2 V at 3.5 mA
+* In transmit xpsw feeds the tap and the source stays on its mirror at a
+* trickle, so xpct carries about 0.3 mA and the bleed replica 5 uA. The
+* on-resistance of xpsw keeps CT 0.1 to 0.2 V under VDD, so that X stays
+* under VDD with the baseband on top and steps by less at each MODE edge.
+* The quad gate bias follows the drop. Because the mirror line stays near
+* its receive level, the source is back soon after the return to receive.
+xpsw    CT       rx_on VDD     VDD sky130_fd_pr__pfet_01v8 W=72 L=0.15 nf=12 ad=10.44 as=12.18 pd=75.48 ps=88.06  $ near 40 ohm, 0.11 V at ff_hot, 0.2 V at ss_cold
+xnitrk  trickle    IREF  VSS        VSS sky130_fd_pr__nfet_01v8 W=4  L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58     $ half a unit, near 5 uA
+xnitrsw pbias_ct   tx_on trickle    VSS sky130_fd_pr__nfet_01v8 W=4  L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ transmit only
 
 * ----------------------------------------------------------------------
 * Always-on PMOS mirror

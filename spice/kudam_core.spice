@@ -45,11 +45,11 @@ xignd     igt  igt  VSS  VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2
 xigns     vgp  igt  VSS  VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ low saturation voltage, VGP falls to 0.24 V
 
 * The replica source follows the centre tap: 0.3 V under VDD in receive and
-* 0.17 V in transmit, where CT is fed through xpsw alone. A larger drop
+* near 0.15 V in transmit, where CT is fed mostly through xpsw. A larger drop
 * in transmit takes VGP to its floor at ss_cold, where the LO trough then puts
 * the quad gates 0.38 V under VSS.
-xrtop     VDD  sr1  VSS sky130_fd_pr__res_high_po_0p35 l=2.8  $ 0.17 V at 50 uA
-xrtop2    sr1  sr   VSS sky130_fd_pr__res_high_po_0p35 l=2.2  $ 0.13 V more in receive, the centre-tap source headroom
+xrtop     VDD  sr1  VSS sky130_fd_pr__res_high_po_0p35 l=2.0  $ 0.12 V at 50 uA
+xrtop2    sr1  sr   VSS sky130_fd_pr__res_high_po_0p35 l=3.0  $ 0.3 V in all in receive, the centre-tap source headroom
 xtopsh    sr   mb   sr1  VDD sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16  $ shorts xrtop2 in transmit
 xrep      vgp  vgp  sr   VDD sky130_fd_pr__pfet_01v8 W=10 L=0.18 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16  $ VGP near VDD - |Vtp| - A in transmit
 xrepx     rpx  vgp  sr   VDD sky130_fd_pr__pfet_01v8 W=10 L=0.18 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16  $ halves the density in receive

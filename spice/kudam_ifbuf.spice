@@ -11,6 +11,7 @@
 * every gate and output at a defined level. Gates left floating in transmit
 * were carried past VDD by the step of X at the MODE edge and stayed there.
 XMD   IBP  IBP  VDD  VDD  sky130_fd_pr__pfet_01v8 W=7 L=0.18 nf=1 ad=2.030 as=2.030 pd=14.580 ps=14.580             $ one finger of XMPP, 1:21
+XCD   IBP  VDD  sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                                             $ 1 pF to VDD, absorbs the MODE-edge kick through both 18 kohm
 
 * ------------------------------------------------------------------------------
 * Side P (XP to IFP)
