@@ -108,6 +108,28 @@ simulations of the block in its own testbench at tt unless a run is named.
    After transmit the buffer needs 640 to 730 ns to rebias its 1 nF DC blocks. The function bench therefore opens
    its second receive window 800 ns after the MODE edge.
 
+2.5 Buffer gates past VDD in transmit
+   Nothing held IBP or the buffer gates in transmit, and the 0.6 to 1.8 V step of X, which takes about 3 ns, carried
+   them to 2.3 to 2.45 V at ff_hot. Holding IBP at VDD did not help, because the gates then carry X's baseband on
+   top of VDD (xmpn reached 2.02 V). IBP now keeps 20 uA in transmit (30 uA switched and 20 uA always on, 50 uA in
+   receive), so every buffer node sits at a defined level, and the gates stay behind their 18 kohm and 57 kohm bias
+   resistors, so X does not see the coupling capacitors.
+
+2.6 Start-up boost tripped by the transmit idle
+   A 10 uA idle left the outputs below the trip level of the start-up boost, which then ran in transmit. The idle
+   is 20 uA.
+
+2.7 IBP and the boost nodes kicked at MODE edges
+   IBP reached 2.017 V after an edge, and KP and JP were pushed 13 mV and 10 mV past the rails through the gate
+   overlaps of XMIP and XMSP. IBP has 1 pF to VDD, KP and KN 100 fF to VSS, and JP and JN 150 fF to VDD.
+
+2.8 Buffer gates kicked by X at the return to receive
+   With the transmit pair at 2.5 mA a side, X fell from 1.5 V to 0.1 V for about 50 ns after the transmit to
+   receive edge, because pair b's gate and the centre-tap source need tens of ns to return to their receive levels.
+   GNP followed X through its 2 pF to -0.75 V while IFP sat at 1.5 V, so XMNP saw 2.31 V from drain to gate at
+   ff_hot. The centre-tap switch now turns over through 50 kohm and 1 pF (about 50 ns), X moves slowly enough in
+   both directions, and the largest device voltage at ff_hot fell to 1.9985 V.
+
 3 Baseband balun and bias
 =========================
 
@@ -130,6 +152,33 @@ simulations of the block in its own testbench at tt unless a run is named.
    After transmit the centre-tap source's gate (about 8 pF) recharges through a 50 uA diode, so I_CT and IBL need
    190 to 220 ns to settle within 1 %. A wider diode cascode saved only a third of that and halved the output
    resistance, so the matched version was kept and the benches settle longer.
+
+3.6 X over VDD in transmit
+   With the centre tap switched to VDD through 8 ohm, Y's RF swing took X to 2.03 V at ff_hot. The tap switch is now
+   about 22 ohm (0.11 V at the 5 mA of transmit at ff_hot) and the tap source keeps a trickle of about 5 uA on its
+   mirror, so it returns to receive quickly. The quad replica drop is split so that it is 0.3 V in receive and
+   about 0.12 V in transmit, matched to the tap. With the replica drop left at 0.3 V the off quad devices did not
+   turn off and transmit gain fell to 2.3 dB at tt, and with a 0.2 V drop VGP reached its floor at ss_cold and the
+   LO trough took the quad gates under VSS.
+
+3.7 Tap switch sized for the old transmit current
+   The tap switch was first sized for 3 mA of transmit current. With pair b conducting in transmit the pair draws
+   about 5 mA, the drop grew to 0.2 V against the 0.12 V of the replica, and transmit gain at ff_hot fell to
+   -2.8 dB. The switch was widened to W = 120 um.
+
+3.8 Mode line pushed past the rails
+   The wide transmission gates at X couple X's swing onto their gate line mt, which reached 2.04 V at ff_hot in
+   transmit and 22 mV under VSS in receive. The mode inverters are four times wider and mt has 0.5 pF to each rail.
+
+3.9 LO divider switch under VSS
+   The shunt switches of the LO divider had their sources on VSS, and the LO ripple took their drains 53 mV under
+   VSS with the gate at VDD (2.03 V). One switch now joins the two shunt capacitors at the LO's virtual ground, with
+   100 kohm across each capacitor so that both ends keep a DC level when it is open.
+
+3.10 Baseband balun input pair in triode at ss
+   At ss, -40 C with the low passive corner the input pair of the baseband balun had 0.13 V from drain to source.
+   The cascode bias resistor was raised from 7.5 to 11.5 kohm, which gives the pair 0.17 V there and keeps the
+   cascode gate 0.37 V under VDD at ss_cold.
 
 4 Receive noise
 ===============

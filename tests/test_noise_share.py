@@ -15,7 +15,7 @@ spec.loader.exec_module(noise_share)
 
 
 def test_powers_sum_generator_totals_only():
-    names, points = noise_share.read_ascii_raw(CASES / "noise_share.raw")
+    names, points = noise_share.read_ascii_raw(CASES / "noise_share_spectrum.txt")
     assert len(points) == 2
     row = dict(zip(names, points[1]))
     devices = noise_share.device_powers(row)
@@ -45,7 +45,7 @@ def test_not_a_raw_file_fails(name):
 
 
 def test_short_point_fails(tmp_path):
-    text = (CASES / "noise_share.raw").read_text().splitlines()
+    text = (CASES / "noise_share_spectrum.txt").read_text().splitlines()
     (tmp_path / "short.raw").write_text("\n".join(text[:-1]) + "\n")
     with pytest.raises(ValueError):
         noise_share.read_ascii_raw(tmp_path / "short.raw")
