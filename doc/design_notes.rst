@@ -180,6 +180,12 @@ simulations of the block in its own testbench at tt unless a run is named.
    The cascode bias resistor was raised from 7.5 to 11.5 kohm, which gives the pair 0.17 V there and keeps the
    cascode gate 0.37 V under VDD at ss_cold.
 
+3.11 Quad gates under VSS at the receive to transmit edge
+   At ss_cold the LO divider's shunt switch opened at once at the receive to transmit edge, so the gate swing grew
+   to 0.5 V before VGP had risen to its transmit level, and the quad gates reached -0.46 V (2.08 V from body to
+   gate). The shunt switch's gate now turns over through 50 kohm and 1 pF, and the worst device voltage at
+   ss_cold fell to 1.99 V.
+
 4 Receive noise
 ===============
 

@@ -39,7 +39,9 @@ xcshp     gp   shp  sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17  $ 0.6 pF, 0.3 V 
 xcshn     gn   shn  sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17
 xrshp     gp   shp  VSS sky130_fd_pr__res_high_po_0p35 l=100  $ 100 kohm, negligible across 110 ohm
 xrshn     gn   shn  VSS sky130_fd_pr__res_high_po_0p35 l=100
-xshs      shp  mb   shn  VSS sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9  $ half its on-resistance in each leg
+xrshg     mb   shg  VSS sky130_fd_pr__res_high_po_0p35 l=49.3  $ 50 kohm
+xcshg     shg  VSS  sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF, the swing grows over about 50 ns while VGP rises
+xshs      shp  shg  shn  VSS sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9  $ half its on-resistance in each leg
 
 * ---- switch gate bias ----------------------------------------------
 * IGP is turned around by a PMOS and an NMOS mirror, because the receive gate bias
