@@ -19,3 +19,38 @@ The table below gives each figure against the limit of its row.
 
 .. table written by make crossings
 .. end of the table written by make crossings
+
+3 Transmit gain with slow transistors and low passives
+======================================================
+
+Before the repairs of the review, the lowest transmit gain of the crossings was 1.46 dB, with slow transistors at
+-40 C and 1.62 V and the low passive corner, against 2.85 dB at ss_cold with the high passive corner. A transient
+of the transmit path at both passive corners, read at the baseband balun's outputs and at the pair's gates, gave
+the split below (circuit of commit fa4935a).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Node, 10 MHz amplitude
+     - R and C low
+     - R and C high
+   * - Baseband balun output, differential
+     - 0.145 V
+     - 0.168 V
+   * - Pair a gates, differential
+     - 0.131 V
+     - 0.157 V
+   * - Pair b gates, differential
+     - 0.041 V
+     - 0.051 V
+   * - Transmit gain
+     - 1.46 dB
+     - 2.85 dB
+
+The balun's gain is its load resistance over its degeneration resistance plus 2/gm of its input pair. At the low
+passive corner both resistances fall while 2/gm of the cold slow pair does not, so the balun lost 1.3 dB. The
+balun's bias string falls with the resistors too, which left its input pair with 0.13 V from drain to source. The
+rest of the loss came from pair b's input through the switches below threshold of review finding R13. The
+repaired circuit feeds pair b through its own capacitors, and the balun's cascode bias resistor was raised from 7.5
+to 11.5 kohm, which gives the input pair 0.17 V at that crossing.

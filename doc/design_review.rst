@@ -146,3 +146,174 @@ A second reading of the plan, made without simulation, gave the cases below.
      - Final values come from the operating point at full supply, and a node that never reaches it is reported
        with the whole run as its settle time.
      - startup; ``test_never_settling_node_is_a_lower_bound``
+
+4 Findings on the first circuit
+===============================
+
+The first circuit was reviewed once it met every row on the schematic at tt, ss_cold and ff_hot. The review read
+the netlists and benches and ran variant decks of the fixture, one bench at one corner at a time. The table below
+holds each finding with its failing case, the fix built and the run or test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 32 23
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - In the high-linearity range pair a ran out of current near -13 dBm, X fell towards VSS on each trough and
+       the gain rose by 8.3 dB at -8 dBm (third IF harmonic -11.5 dBc at tt), while the bench, looking only for a
+       fall, printed a lower bound of -2 dBm.
+     - blocker
+     - The 1 dB point is the lowest input at which the gain has moved 1 dB either way from its value at -20 dBm,
+       read at -20, -12, -8, -6, -4 and -2 dBm, with the third harmonic printed. Pair b is off in the
+       high-linearity range and pair a (W 48 um, L 0.5 um) carries the whole 1.4 mA side current there.
+     - rx_compression (``rx_ip1db``), every corner; ``test_expanding_curve_is_a_1db_point_too`` and the other
+       compression tests. The first circuit reads -15.9 dBm (an expansion) with the new bench at tt.
+   * - R12
+     - The IF buffer's bias and gate nodes floated in transmit and were kicked past VDD by the step of X (IBP at
+       2.25 to 2.32 V and the PMOS gates at 2.45 V at ff_hot).
+     - major
+     - The buffer idles in transmit at 20 uA of IBP, IBP and the boost nodes are decoupled to a rail, the centre
+       tap is held about 0.1 V under VDD through a switch that turns over in about 50 ns, and the mode lines are
+       stiffened. The device_voltage bench prints the largest voltage across any two terminals of every
+       transistor of the netlists simulated, through receive, transmit and receive.
+     - device_voltage (own row ``device_voltage``, at most 2.0 V), every corner; ``tests/test_voltages.py``
+   * - R13
+     - In high-gain transmit the baseband reached pair b through PMOS switches below threshold at ss_cold, which
+       cost 3.1 dB of transmit gain.
+     - major
+     - Pair b takes the baseband through its own series capacitors (10 pF and 3.5 pF, middle node shorted to VSS in
+       receive) and its DC from the bleed diode through 7.5 kohm. No signal passes through a switch below
+       threshold. At ss_cold the transmit gain read 3.31 dB against 3.48 dB with the one switch left in a signal
+       path (pair a's transmission gate) shorted by 1 ohm.
+     - tx_gain (``tx_gain``, ``tx_gain_hl``), every corner
+   * - R14
+     - The PMOS halves of the bleed switches had their wells on IBL, which fell below their other terminals in
+       transmit.
+     - minor
+     - The bleed switches are gone with the new pair b input. The one new PMOS on the bleed line (xitbs) has its
+       well on VDD.
+     - netlist reading; device_voltage
+   * - R15
+     - About 20 fF of gate-to-Y imbalance takes the worst mismatch sample of LO isolation under 35 dB.
+     - layout
+     - The quad is a common-centroid array with dummies, its gate lines and Y lines routed as mirror images, and
+       the extracted capacitances of X, Y and the gates are compared side against side in doc/layout.rst.
+     - isolation (``lo_rf_isolation``) on the extracted core, 10 samples at every corner
+   * - R16
+     - The bleed path made about 80 % of the output noise at 10 MHz at tt and 92 % at ss_cold, and the noise figure
+       estimate was 22.3 dB at tt and 30.4 dB at ss_cold.
+     - stretch
+     - The noisy bleed switches are gone. Pair b is long (L 1 um) and its gate network is filtered. The estimate
+       is near 21 to 22 dB at every corner, with the 7.5 kohm gate resistors now the largest share, because a larger
+       filter slows the start-up of X past its row. The row stays printed as unmet.
+     - noise (``rx_noise_figure``, stretch), every corner; the share table in doc/design_notes.rst
+
+5 Review of the high-linearity load
+===================================
+
+The new high-linearity load of R11 changes the architecture, so the changed plan was reviewed before it was built,
+by a reviewer who had only the specification and the changed plan. The plan turned pair b off in the
+high-linearity range and ran a short-channel pair a at the whole 1.4 mA side current there and near 0.3 mA in the
+high-gain range. The reviewer modelled one receive core with single devices of the kit and ran it at five corners.
+The findings and the action taken on each are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 32 23
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Action
+     - Covered by
+   * - F1
+     - The step taken from pair a's gm alone (6.3 dB) ignores the other conductances on X. With the quad's output
+       conductance and a short pair b (W 44 um, L 0.15 um) loading X in high gain only, the step fell to 3.9 to
+       4.9 dB over five corners.
+     - major
+     - Pair b is L 1 um (about 0.07 mS on X), and the bleed ratio was chosen on the whole circuit rather than
+       from pair a's gm alone.
+     - rx_gain (``rx_gain_step``), every corner
+   * - F2
+     - Pair a's high-gain current is a small remainder (1.4 less 1.1 mA), so a bleed error e moves it by 3.7 e. A
+       plain 22:1 mirror at L 0.15 um, its diode at Vds = Vgs and pair b at X, gave a step of 8.3 to 9.1 dB at
+       three corners, and with mismatch the bleed exceeded 1.4 mA in 4 of 12 samples.
+     - major
+     - Pair a's share stays a remainder, but the bleed is a replica of the centre-tap source held at its voltage,
+       and the bleed diode is L 1 um. Pair a is W 48 um, L 0.5 um, near 0.33 mA in high gain. An operating point
+       over 12 mismatch seeds with the LO frozen gave pair a 0.27 to 0.34 mA at tt and 0.26 to 0.36 mA at
+       ss_cold, so it never cuts off. The step row has no mismatch samples.
+     - rx_gain (``rx_gain_step``), every corner; the mismatch operating point was run once, outside CI
+   * - F3
+     - Two pair a devices of W 16 um and L 0.15 um at 0.85 mA mismatch by 3.9 % rms (worst 6.4 % of 12), which
+       uses up the plan's 40 dB transmit isolation budget (about 38 dB).
+     - minor
+     - Pair a is L 0.5 um and 24 um2 rather than L 0.15 um.
+     - isolation (``lo_rf_isolation``), 10 samples at every corner
+   * - F4
+     - A re-ratioed transmit diode at L 0.15 um sets pair a 40 % high, and the current moves with VDD through
+       drain-induced barrier lowering while X sits near VDD in transmit.
+     - minor
+     - Pair a is L 0.5 um, and its transmit diode is one of its own fingers.
+     - tx_gain, every corner
+   * - F5
+     - Pair a's flicker noise as a diode at 0.3 mA dominates the output noise at 10 MHz, near 19 dB of noise
+       figure from pair a alone against the 16 dB stretch limit.
+     - minor
+     - Pair a's larger area lowers its flicker noise. The noise figure stays unmet (stretch).
+     - noise (``rx_noise_figure``, stretch)
+
+6 Review of the transmit setting
+================================
+
+Building the new load showed that pair a, sized for the receive step, cannot carry high-linearity transmit alone
+(-5.7 dB at ff_hot). Pair b therefore conducts in transmit in both ranges, pair b takes the baseband through two
+series capacitors, and RANGE acts in receive only. That change was reviewed in the same way, with the specification
+and the changed plan alone. The findings and the action taken on each are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 32 23
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Action
+     - Covered by
+   * - G1
+     - RANGE does nothing in transmit, and a pull-down of the bleed diode that followed RANGE alone would turn pair
+       b off in high-linearity transmit (-5.7 dB at ff_hot) unnoticed.
+     - major
+     - The pull-down is two NMOS in series, one on RANGE and one on the receive mode line, so it acts in receive
+       only. Transmit gain is measured in both ranges.
+     - tx_gain (``tx_gain_hl``, own row), every corner
+   * - G2
+     - Pair b's gate network (7.5 kohm against about 3.1 pF) has a 23 ns time constant, under the plan's 45 ns,
+       and passes 0.69 of the balun output at 10 MHz.
+     - major
+     - Not taken. A larger filter slows the start-up of X past 1000 ns at ss_cold (1131 ns at tt with 7 pF and
+       15 kohm). The loss is in the transmit figures, which meet their row at every corner.
+     - tx_gain, startup, every corner
+   * - G3
+     - The 7.5 kohm gate resistors stay in circuit in receive, and their thermal noise alone sets about 19 dB of
+       noise figure.
+     - minor
+     - Not taken. A switch from each gate to the bleed diode is weak at mid-rail at ss_cold, which is what made the
+       first circuit's noise (R16). The stretch row stays unmet.
+     - noise (``rx_noise_figure``, stretch)
+   * - G4
+     - The node between pair b's two input capacitors floats in transmit.
+     - minor
+     - It is held by 100 kohm to VSS (xrmp, xrmn), which the reviewed plan did not state.
+     - device_voltage, every corner
+   * - G5
+     - The plan's transmit and power budgets are out of date: the pair now draws about 5 mA in transmit, and the
+       tap switch carries it.
+     - minor
+     - The tap switch was widened to W = 120 um for 0.11 V at ff_hot. Supply power is measured in all four settings.
+     - power (``supply_power``), tt
