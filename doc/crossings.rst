@@ -18,6 +18,49 @@ its row's limit is marked as missed, and a run that gave no figure is listed bel
 The table below gives each figure against the limit of its row.
 
 .. table written by make crossings
+
+The figures below come from ``make crossings`` (commit f6e37d3, 2026-12-22), with every block simulated from its schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - Figure (limit)
+     - ff, 85 C, 1.62 V
+     - ss, -40 C, 1.98 V
+     - ss, -40 C, 1.62 V, R and C low
+     - ff, 85 C, 1.98 V, R and C high
+   * - rx_gain.gain_hg_db (at least 2)
+     - 3.74
+     - 5.31
+     - 3.52
+     - 4.93
+   * - rx_gain.step_db (4.5 to 7.5)
+     - 5.58
+     - 5.48
+     - 5.82
+     - 5.28
+   * - tx_gain.gain_db (at least -4)
+     - -0.80
+     - 4.78
+     - -0.58
+     - 1.28
+   * - tx_gain.gain_hl_db (at least -4)
+     - -0.80
+     - 4.78
+     - -0.58
+     - 1.28
+   * - ifbuf_loop.peaking_db (at most 1)
+     - 0.17
+     - 0.03
+     - 0.23
+     - 0.02
+   * - startup.settle_ns (at most 1000)
+     - 616.46
+     - 890.27
+     - 668.36
+     - 933.84
+
 .. end of the table written by make crossings
 
 3 Transmit gain with slow transistors and low passives

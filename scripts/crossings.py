@@ -91,6 +91,14 @@ def run(crossing, bench):
     return found, None
 
 
+def netlists():
+    """Which blocks the configuration simulates from their extracted layout."""
+    drawn = [cell["name"] for cell in tomllib.loads(CONFIG.read_text()).get("cell", []) if cell.get("layout")]
+    if not drawn:
+        return "with every block simulated from its schematic"
+    return f"with {' and '.join(drawn)} simulated from their extracted layout and the other blocks from schematics"
+
+
 def verdict(value, lowest, highest):
     if value is None:
         return "no figure"
@@ -99,8 +107,8 @@ def verdict(value, lowest, highest):
 
 
 def table(results, failures, stamp):
-    lines = [BEGIN, "", f"The figures below come from ``make crossings`` ({stamp}), on the netlists that "
-             "signoff/kudam.toml names.", "", ".. list-table::", "   :header-rows: 1",
+    lines = [BEGIN, "", f"The figures below come from ``make crossings`` ({stamp}), {netlists()}.", "",
+             ".. list-table::", "   :header-rows: 1",
              "   :widths: 24 19 19 19 19", "", "   * - Figure (limit)"]
     lines += [f"     - {crossing[5]}" for crossing in CROSSINGS]
     for figure, limit, lowest, highest in FIGURES:
