@@ -8,8 +8,10 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := rx_gain tx_gain rx_compression rx_supply isolation power noise function ifbuf_loop startup
 CORNER  ?= tt
+LAYOUTS := kudam_ifbuf
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all sim test pytest signoff clean
+.PHONY: all sim test pytest signoff layout layout-png clean
 
 all: test
 
@@ -28,11 +30,20 @@ sim: $(VENV)/done
 	    grep -E '^\s*[A-Za-z_]+\s*=' build/sim/$$bench.log || true; \
 	done
 
+# Magic scripts to .mag and GDS under build/; always redrawn, each takes seconds
+layout:
+	@mkdir -p build/mag build/gds
+	@for cell in $(LAYOUTS); do \
+	    echo "== layout $$cell"; \
+	    $(MAGIC) layout/$$cell.tcl > build/mag/$$cell.log 2>&1 < /dev/null \
+	        || { tail -5 build/mag/$$cell.log; exit 1; }; \
+	done
+
 pytest: $(VENV)/done
 	$(PYTHON) -m pytest -q tests
 
 # signoff run on each configuration; SIGNOFF FAIL or ERROR exits non-zero
-signoff: $(VENV)/done
+signoff: $(VENV)/done layout
 	@echo "== signoff/pending"; cat signoff/pending
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \

@@ -59,16 +59,4 @@ XMJN  JN   KN   VSS  VSS  sky130_fd_pr__nfet_01v8 W=4.2 L=0.5 nf=1 ad=1.218 as=1
 XRJN  VDD  JN   VSS  sky130_fd_pr__res_high_po_0p35 l=100                                                         $ as XRJP
 XMSN  IFN  JN   VDD  VDD  sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=8 ad=5.800 as=7.250 pd=42.320 ps=52.900           $ as XMSP
 
-* ------------------------------------------------------------------------------
-* Wire estimates (until the cell is drawn)
-* ------------------------------------------------------------------------------
-CWXP   XP   VSS  10f
-CWXN   XN   VSS  10f
-CWGNP  GNP  VSS  5f
-CWGNN  GNN  VSS  5f
-CWGPP  GPP  VSS  5f
-CWGPN  GPN  VSS  5f
-CWIFP  IFP  VSS  30f
-CWIFN  IFN  VSS  30f
-
 .ends kudam_ifbuf
