@@ -8,7 +8,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := rx_gain tx_gain rx_compression rx_supply isolation power noise function ifbuf_loop startup
 CORNER  ?= tt
-LAYOUTS := kudam_ifbuf
+LAYOUTS := kudam_ifbuf kudam_core
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all sim test pytest signoff layout layout-png clean

@@ -19,6 +19,8 @@ namespace eval kd {
     variable gap      2.5
     variable pitch    0.8
     variable lines    {}
+    variable narrow   {}
+    variable inner    {}
 }
 
 # ----------------------------------------------------------------------------
@@ -114,7 +116,7 @@ proc kd::floorplan {stack} {
     foreach entry $stack {
         lassign $entry kind name detail
         if {$kind eq "row"} {
-            dict set rows $name [dict create side $detail height 0.0 right 0.0]
+            dict set rows $name [dict create side $detail height 0.0 left 1e9 right -1e9]
         } else {
             dict set channels $name [dict create lanes $detail]
         }
@@ -150,13 +152,22 @@ proc kd::outline {short parameters} {
     error "no outline for $short"
 }
 
-# A position "+G" places a device G um right of the last one in its row.
+# A position ">G" ("<G") places a device G um right (left) of the row so far.
 proc kd::row_x {row x width} {
     variable rows
-    if {[string index $x 0] eq "+"} {
-        set x [expr {[dict get $rows $row right] + [string range $x 1 end] + $width / 2.0}]
+    set row_left  [dict get $rows $row left]
+    set row_right [dict get $rows $row right]
+    if {[string index $x 0] eq ">"} {
+        set x [expr {$row_right + [string range $x 1 end] + $width / 2.0}]
+    } elseif {[string index $x 0] eq "<"} {
+        set x [expr {$row_left - [string range $x 1 end] - $width / 2.0}]
     }
-    dict set rows $row right [expr {$x + $width / 2.0}]
+    if {$row_left > $row_right} {
+        set row_left  [expr {$x - $width / 2.0}]
+        set row_right [expr {$x + $width / 2.0}]
+    }
+    dict set rows $row left  [expr {min($row_left,  $x - $width / 2.0)}]
+    dict set rows $row right [expr {max($row_right, $x + $width / 2.0)}]
     return [kd::grid $x]
 }
 
@@ -212,8 +223,9 @@ proc kd::add_array {name short parameters row x pattern body top bottom bulk} {
     set overlap [expr {[string match nfet* $short] ? 0.42 : 0.53}]
     set step [expr {$width - $overlap}]
     set total [expr {$step * ([llength $pattern] - 1) + $width}]
-    set x [kd::row_x $row $x [expr {$total + 2 * (0.8 * [llength $top] + 1.0)}]]
-    set extra [expr {0.65 * ([llength $top] - 1)}]
+    set gates [expr {max([llength $top], [llength $bottom])}]
+    set extra [expr {0.65 * max($gates - 1, 0)}]
+    set x [kd::row_x $row $x [expr {$total + 2 * (0.8 * $gates + 1.0)}]]
     set height [expr {$height + 2 * $extra}]
     dict set devices $name [dict create short $short parameters $parameters \
         row $row x $x width $total height $height pitch $pitch kind array \
@@ -247,6 +259,10 @@ proc kd::stack_up {} {
             set y [expr {$y - 0.6}]
             foreach lane [dict get $channels $name lanes] {
                 set width [lindex $lane 0]
+                if {[llength $lane] == 1} {
+                    set y [expr {$y - $width}]
+                    continue
+                }
                 set center [expr {$y - $width / 2.0}]
                 foreach net [lrange $lane 1 end] {
                     dict set tracks $net [list [kd::grid $center] $width]
@@ -291,7 +307,7 @@ proc kd::device_y {name} {
 proc kd::free {x y1 y2 {width 0.4} {net ""}} {
     foreach used $::kd::usage {
         lassign $used ux uy1 uy2 uwidth unet
-        if {$net ne "" && $net eq $unet} continue
+        if {$net ne "" && $net eq $unet && abs($ux - $x) < 0.001} continue
         if {abs($ux - $x) < ($width + $uwidth) / 2.0 + 0.3 \
                 && min($y2, $uy2) > max($y1, $uy1) - 0.3} {
             return 0
@@ -355,7 +371,7 @@ proc kd::stub {channel net x ys} {
 proc kd::mos_access {name xc yc terminals facing} {
     set device [dict get $::kd::devices $name]
     set parameters [dict get $device parameters]
-    set w  [dict get $parameters w]
+    set w  [expr {double([dict get $parameters w])}]
     set l  [dict get $parameters l]
     set nf [dict get $parameters nf]
     set pitch [dict get $device pitch]
@@ -536,7 +552,7 @@ proc kd::route_access {name access channel facing} {
 proc kd::route_cap {name terminals} {
     set device [dict get $::kd::devices $name]
     set parameters [dict get $device parameters]
-    set w [dict get $parameters w]
+    set w [expr {double([dict get $parameters w])}]
     set l [dict get $parameters l]
     set xc [dict get $device x]
     set yc [dict get $device y]
@@ -562,7 +578,7 @@ proc kd::draw_array {name} {
     set device [dict get $::kd::devices $name]
     dict with device {}
     set yc [kd::device_y $name]
-    set w  [dict get $parameters w]
+    set w  [expr {double([dict get $parameters w])}]
     set nf [dict get $parameters nf]
     set count [llength $pattern]
     set x0 [expr {$x - ($count - 1) * $step / 2.0}]
@@ -590,8 +606,12 @@ proc kd::draw_array {name} {
 
     # line positions
     set lines [llength $body]
-    set spacing [expr {$w / $lines}]
+    set spacing [expr {double($w) / $lines}]
     set height [expr {min($spacing - 0.2, 0.9)}]
+    set heights {}
+    foreach net $body {
+        dict set heights $net [expr {[lsearch $::kd::narrow $net] >= 0 ? 0.32 : $height}]
+    }
     set body_y {}
     for {set k 0} {$k < $lines} {incr k} {
         dict set body_y [lindex $body $k] [expr {$yc + $w / 2.0 - $spacing * ($k + 0.5)}]
@@ -619,16 +639,25 @@ proc kd::draw_array {name} {
         if {$first eq ""} { set first $ux }
         set last $ux
         lassign [dict get $::kd::nets $member] drain gate source
+        # the channel is symmetric, so a net listed as inner takes the odd strips
+        if {[lsearch $::kd::inner $drain] >= 0} {
+            lassign [list $drain $source] source drain
+        }
         for {set i 0} {$i <= $nf} {incr i} {
             set sx [expr {$ux + ($i - $nf / 2.0) * $pitch}]
             set net [expr {$i % 2 == 0 ? $drain : $source}]
             set ly [dict get $body_y $net]
-            kd::rect via1   [expr {$sx - 0.13}] [expr {$ly - $height / 2.0 + 0.03}] [expr {$sx + 0.13}] [expr {$ly + $height / 2.0 - 0.03}]
-            kd::rect metal1 [expr {$sx - 0.13}] [expr {$ly - $height / 2.0}] [expr {$sx + 0.13}] [expr {$ly + $height / 2.0}]
+            set lh [dict get $heights $net]
+            kd::rect via1   [expr {$sx - 0.13}] [expr {$ly - $lh / 2.0 + 0.03}] [expr {$sx + 0.13}] [expr {$ly + $lh / 2.0 - 0.03}]
+            kd::rect metal1 [expr {$sx - 0.13}] [expr {$ly - $lh / 2.0}] [expr {$sx + 0.13}] [expr {$ly + $lh / 2.0}]
         }
         for {set j 0} {$j < $nf} {incr j} {
             set gx [expr {$ux + ($j + 0.5 - $nf / 2.0) * $pitch}]
-            set sides [expr {[dict get $parameters l] >= 0.26 || $j % 2 == 0 ? "bottom" : "top"}]
+            if {[dict get $parameters l] >= 0.26} {
+                set sides [expr {[llength $top] ? "top" : "bottom"}]
+            } else {
+                set sides [expr {$j % 2 == 0 ? "bottom" : "top"}]
+            }
             foreach side $sides {
                 set sign [expr {$side eq "top" ? 1 : -1}]
                 set pad_y [expr {$yc + $sign * ($w / 2.0 + $pad)}]
@@ -648,7 +677,8 @@ proc kd::draw_array {name} {
     set x2 [expr {$last  + [dict get $device unit] / 2.0 - 0.3}]
     foreach net $body {
         set ly [dict get $body_y $net]
-        kd::rect metal2 $x1 [expr {$ly - $height / 2.0}] $x2 [expr {$ly + $height / 2.0}]
+        set lh [dict get $heights $net]
+        kd::rect metal2 $x1 [expr {$ly - $lh / 2.0}] $x2 [expr {$ly + $lh / 2.0}]
     }
     dict set ::kd::devices $name line_x [list $x1 $x2]
     dict set ::kd::devices $name line_height $height
@@ -690,25 +720,31 @@ proc kd::route_array {name stubs gate_ends} {
         if {[dict exists $body_y $net]} { lappend ys [dict get $body_y $net] }
         if {[dict exists $top_y $net]} { lappend ys [dict get $top_y $net] }
         if {[dict exists $bottom_y $net]} { lappend ys [dict get $bottom_y $net] }
-        set x [kd::grid $x]
         set track [lindex [dict get [dict get $::kd::channels $channel tracks] $net] 0]
-        kd::claim $x [tcl::mathfunc::min $track {*}$ys] [tcl::mathfunc::max $track {*}$ys] 0.4 $net
+        set ya [tcl::mathfunc::min $track {*}$ys]
+        set yb [tcl::mathfunc::max $track {*}$ys]
+        set x [kd::pick_x [expr {$x - 3.0}] [expr {$x + 3.0}] $x $ya $yb 0.4 $net]
+        kd::claim $x $ya $yb 0.4 $net
         kd::stub $channel $net $x $ys
     }
 
     # gate connectors beside the array: innermost net closest
+    set gates [dict get $device top]
+    if {![llength $gates]} { set gates [dict get $device bottom] }
     lassign [dict get $device ends] left right
     foreach side {left right} end [list $left $right] sign {-1 1} {
         set k 0
-        foreach net [dict get $device top] {
+        foreach net $gates {
             set x [kd::grid [expr {$end + $sign * (1.0 + 0.8 * $k)}]]
-            set ys [list [dict get $top_y $net] [dict get $bottom_y $net]]
+            set ys {}
+            if {[dict exists $top_y $net]} { lappend ys [dict get $top_y $net] }
+            if {[dict exists $bottom_y $net]} { lappend ys [dict get $bottom_y $net] }
             if {[lsearch [dict get $gate_ends $side] $net] >= 0} {
                 set track [lindex [dict get [dict get $::kd::channels $channel tracks] $net] 0]
-                kd::claim $x [tcl::mathfunc::min $track {*}$ys] [tcl::mathfunc::max $track {*}$ys]
+                kd::claim $x [tcl::mathfunc::min $track {*}$ys] [tcl::mathfunc::max $track {*}$ys] 0.4 $net
                 kd::stub $channel $net $x $ys
-            } else {
-                kd::claim $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
+            } elseif {[llength $ys] > 1} {
+                kd::claim $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.4 $net
                 kd::rect metal3 [expr {$x - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] [expr {$x + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
                 foreach y $ys { kd::via2 $x $y }
             }

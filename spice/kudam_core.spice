@@ -94,12 +94,4 @@ xtxb      ITX  gtb  VSS  VSS sky130_fd_pr__nfet_01v8 W=4.8 L=0.5 nf=3 ad=0.928 a
 xtxon     ITX  rb   gtb  VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtxoff    gtb  rt   VSS  VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ---- wire estimates ------------------------------------------------
-cwxp XP VSS 30f
-cwxn XN VSS 30f
-cwyp YP VSS 30f
-cwyn YN VSS 30f
-cwgp gp VSS 20f
-cwgn gn VSS 20f
-
 .ends kudam_core

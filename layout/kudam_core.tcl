@@ -1,0 +1,153 @@
+# ============================================================================
+# kudam_core.tcl  Layout of the switching quad and shared pair
+# ============================================================================
+source [file join [file dirname [info script]] kudam_draw.tcl]
+
+set cell kudam_core
+kd::read_schematic spice/$cell.spice $cell
+
+# ----------------------------------------------------------------------------
+# Floorplan
+# ----------------------------------------------------------------------------
+# The quad and its LO networks sit above channel A, gp on the left and gn on
+# the right. The pair and the X switches hang below it, the bias, mode and
+# transmit devices face channel B, and the baseband capacitors sit last.
+kd::floorplan {
+    {row     quad down}
+    {channel A {
+        {0.4 LOP LON} {0.4 shp shn} {0.6 gp gn} {0.4 vgp} {1.0 VDD}
+        {0.6} {0.4 XP} {1.0} {0.4 XN} {0.6}
+        {0.4 mb} {0.4 mt} {0.4 gap} {0.4 gan} {0.4 gbp} {0.4 gbn} {1.0 VSS}
+    }}
+    {row     pair up}
+    {row     bias down}
+    {channel B {
+        {1.0 VDD} {0.4 MODE} {0.4 RANGE} {0.4 rb} {0.4 IGP} {0.4 igt}
+        {0.4 vgp} {0.4 sr} {0.4 rpx} {0.4 IBL} {0.4 gbx} {0.4 gtb}
+        {0.4 mb} {0.4 mt} {0.4 rt} {0.4 gbp} {0.4 gbn} {0.4 ITX} {1.0 VSS}
+        {0.4 gap} {0.4 gan} {0.4 tbp} {0.4 tbn} {0.4 ofp} {0.4 ofn}
+        {0.4 gtp} {0.4 gtn} {0.4 BBP} {0.4 BBN}
+    }}
+    {row     input up}
+}
+
+# ----------------------------------------------------------------------------
+# Arrays
+# ----------------------------------------------------------------------------
+# Quad: four units of six fingers a device in a common-centroid row. The
+# pattern is symmetric about its centre with q1 and q3 (q2 and q4) swapped.
+# Y lines run at the top and bottom of the body and X lines between them.
+# Each gate has one line above and one below the row, gp inside and gn
+# outside on both sides, so each gate line sees both Y lines alike.
+set quad_pattern {
+    dummy xq1 xq2 xq3 xq4 xq4 xq3 xq2 xq1 xq3 xq4 xq1 xq2 xq2 xq1 xq4 xq3 dummy
+}
+set kd::narrow {XP XN}
+set kd::inner  {XP XN}
+kd::add_array quad pfet_01v8 {w 5 l 0.18 nf 6} quad 0 $quad_pattern \
+    {YP XP XN YN} {gp gn} {gp gn} VDD
+
+# Pair a and pair b: each device's units alternate with its mirror image's.
+set pair_a_pattern [concat dummy [lrepeat 6 xap xan xan xap] dummy]
+set pair_b_pattern [concat dummy xbp xbn [lrepeat 7 xbn xbp xbp xbn] dummy]
+kd::add_array pair_b nfet_01v8 {w 1.6 l 0.5 nf 5}  pair 0   $pair_b_pattern {XP VSS XN} {gbp gbn} {} VSS
+kd::add_array pair_a nfet_01v8 {w 2 l 0.25 nf 4}   pair >3  $pair_a_pattern {XP VSS XN} {gap gan} {gap gan} VSS
+
+# ----------------------------------------------------------------------------
+# Devices
+# ----------------------------------------------------------------------------
+#  name     generator          parameters                row    x
+set devices {
+    {xclop    cap_mim_m3_1       {w 15.66 l 15.66}          quad   <3}
+    {xcshp    cap_mim_m3_1       {w 17.17 l 17.17}          quad   <3}
+    {xrgp     res_high_po_0p35   {l 7.9}                    quad   <3}
+    {xshsp    nfet_01v8          {w 5 l 0.15 nf 8}          quad   <2.5}
+    {xclon    cap_mim_m3_1       {w 15.66 l 15.66}          quad   >3}
+    {xcshn    cap_mim_m3_1       {w 17.17 l 17.17}          quad   >3}
+    {xrgn     res_high_po_0p35   {l 7.9}                    quad   >3}
+    {xshsn    nfet_01v8          {w 5 l 0.15 nf 8}          quad   >2.5}
+
+    {xtgpp    pfet_01v8          {w 8 l 0.15 nf 2}          pair   <3}
+    {xtgpn    nfet_01v8          {w 8 l 0.15 nf 1}          pair   <2.5}
+    {xtgnp    pfet_01v8          {w 8 l 0.15 nf 2}          pair   >3}
+    {xtgnn    nfet_01v8          {w 8 l 0.15 nf 1}          pair   >2.5}
+
+    {xinvmn   nfet_01v8          {w 1 l 0.15 nf 1}          bias   -90}
+    {xinvmp   pfet_01v8          {w 2 l 0.15 nf 1}          bias   >2.5}
+    {xbufmn   nfet_01v8          {w 1 l 0.15 nf 1}          bias   >2.5}
+    {xbufmp   pfet_01v8          {w 2 l 0.15 nf 1}          bias   >2.5}
+    {xinvrn   nfet_01v8          {w 1 l 0.15 nf 1}          bias   >2.5}
+    {xinvrp   pfet_01v8          {w 2 l 0.15 nf 1}          bias   >2.5}
+    {xbufrn   nfet_01v8          {w 1 l 0.15 nf 1}          bias   >2.5}
+    {xbufrp   pfet_01v8          {w 2 l 0.15 nf 1}          bias   >2.5}
+    {xigd     pfet_01v8          {w 5 l 0.5 nf 4}           bias   >2.5}
+    {xigm     pfet_01v8          {w 5 l 0.5 nf 4}           bias   >2.5}
+    {xignd    nfet_01v8          {w 4 l 0.5 nf 2}           bias   >2.5}
+    {xigns    nfet_01v8          {w 4 l 0.5 nf 2}           bias   >2.5}
+    {xrtop    res_high_po_0p35   {l 5}                      bias   >2.5}
+    {xtopsh   pfet_01v8          {w 4 l 0.15 nf 1}          bias   >2.5}
+    {xrep     pfet_01v8          {w 5 l 0.18 nf 2}          bias   >2.5}
+    {xrepx    pfet_01v8          {w 5 l 0.18 nf 2}          bias   >2.5}
+    {xrepsw   nfet_01v8          {w 4 l 0.15 nf 1}          bias   >2.5}
+    {xrbpn    nfet_01v8          {w 4 l 0.15 nf 1}          bias   >2.5}
+    {xrbpp    pfet_01v8          {w 8 l 0.15 nf 2}          bias   >2.5}
+    {xrbnn    nfet_01v8          {w 4 l 0.15 nf 1}          bias   >2.5}
+    {xrbnp    pfet_01v8          {w 8 l 0.15 nf 2}          bias   >2.5}
+    {xbl      nfet_01v8          {w 1.6 l 0.5 nf 3}         bias   >2.5}
+    {xblx     nfet_01v8          {w 1.6 l 0.5 nf 1}         bias   >2.5}
+    {xblon    nfet_01v8          {w 1 l 0.15 nf 1}          bias   >2.5}
+    {xbloff   nfet_01v8          {w 1 l 0.15 nf 1}          bias   >2.5}
+    {xtxa     nfet_01v8          {w 2 l 0.25 nf 2}          bias   >2.5}
+    {xtxb     nfet_01v8          {w 1.6 l 0.5 nf 3}         bias   >2.5}
+    {xtxon    nfet_01v8          {w 1 l 0.15 nf 1}          bias   >2.5}
+    {xtxoff   nfet_01v8          {w 1 l 0.15 nf 1}          bias   >2.5}
+
+    {xrtp     res_high_po_0p35   {l 19.1}                   input  -100}
+    {xtapn    nfet_01v8          {w 4 l 0.15 nf 1}          input  >2.5}
+    {xtapp    pfet_01v8          {w 8 l 0.15 nf 2}          input  >2.5}
+    {xtbp1    pfet_01v8          {w 6 l 0.15 nf 4}          input  >2.5}
+    {xtbp2    pfet_01v8          {w 6 l 0.15 nf 4}          input  >2.5}
+    {xofp1    nfet_01v8          {w 2 l 0.15 nf 1}          input  >2.5}
+    {xofp2    nfet_01v8          {w 2 l 0.15 nf 1}          input  >2.5}
+    {xcbbp    cap_mim_m3_1       {w 49.85 l 49.85}          input  >3}
+    {xcbbn    cap_mim_m3_1       {w 49.85 l 49.85}          input  >3}
+    {xofn2    nfet_01v8          {w 2 l 0.15 nf 1}          input  >3}
+    {xofn1    nfet_01v8          {w 2 l 0.15 nf 1}          input  >2.5}
+    {xtbn2    pfet_01v8          {w 6 l 0.15 nf 4}          input  >2.5}
+    {xtbn1    pfet_01v8          {w 6 l 0.15 nf 4}          input  >2.5}
+    {xtanp    pfet_01v8          {w 8 l 0.15 nf 2}          input  >2.5}
+    {xtann    nfet_01v8          {w 4 l 0.15 nf 1}          input  >2.5}
+    {xrtn     res_high_po_0p35   {l 19.1}                   input  >2.5}
+}
+kd::add_devices $devices
+
+# ----------------------------------------------------------------------------
+# Drawing
+# ----------------------------------------------------------------------------
+# X leaves the quad at mirrored points, the gates at the ends of the quad, gp
+# on the left and gn on the right. The pair's lines drop to channel A along
+# the rows.
+kd::build $cell {
+    kd::route_array quad {XP -10 XP 10 XN -12 XN 12} {left gp right gn}
+
+    set stubs {}
+    foreach offset {-60 -20 20 60} {
+        set x [expr {[dict get $kd::devices pair_b x] + $offset}]
+        lappend stubs XP $x VSS [expr {$x + 2}] XN [expr {$x + 4}]
+    }
+    kd::route_array pair_b $stubs {left gbp right gbn}
+
+    set stubs {}
+    foreach offset {-25 5 25} {
+        set x [expr {[dict get $kd::devices pair_a x] + $offset}]
+        lappend stubs XP $x VSS [expr {$x + 2}] XN [expr {$x + 4}]
+    }
+    kd::route_array pair_a $stubs {left gap right gan}
+
+    # Y ports on the quad's own lines
+    set quad [dict get $kd::devices quad]
+    set left [lindex [dict get $quad line_x] 0]
+    foreach net {YP YN} {
+        dict set kd::lines $net [list [expr {$left + 0.3}] [dict get $quad body_y $net]]
+    }
+}
