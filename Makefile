@@ -10,6 +10,7 @@ BENCHES := rx_gain tx_gain rx_compression rx_supply isolation power noise functi
 CORNER  ?= tt
 LAYOUTS := kudam_ifbuf kudam_core
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PLOT    ?= $(or $(PYTHON_EXE),python3)
 
 .PHONY: all sim test pytest signoff layout layout-png clean
 
@@ -38,6 +39,11 @@ layout:
 	    $(MAGIC) layout/$$cell.tcl > build/mag/$$cell.log 2>&1 < /dev/null \
 	        || { tail -5 build/mag/$$cell.log; exit 1; }; \
 	done
+
+# layout plots for the documentation; needs Python with the klayout module
+layout-png: layout
+	$(PLOT) layout/plot.py build/gds/kudam_core.gds doc/kudam_core_layout.png 1400
+	$(PLOT) layout/plot.py build/gds/kudam_ifbuf.gds doc/kudam_ifbuf_layout.png 700
 
 pytest: $(VENV)/done
 	$(PYTHON) -m pytest -q tests

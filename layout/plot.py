@@ -36,9 +36,9 @@ def main():
         properties.frame_color = int(colour[1:], 16)
         properties.dither_pattern = dither
         view.insert_layer(view.end_layers(), properties)
-    view.zoom_fit()
-    box = view.box()
-    height = max(200, int(width * box.height() / box.width()))
+    box = view.cellview(0).layout().top_cell().dbbox().enlarged(2.0, 2.0)
+    height = max(100, int(width * box.height() / box.width()))
+    view.zoom_box(box)
     view.save_image(target, width, height)
 
 
