@@ -16,15 +16,15 @@ kd::floorplan {
     {row     quad down}
     {channel A {
         {0.4 LOP LON} {0.4 shp shn} {0.6 gp gn} {0.4 vgp} {1.0 VDD}
-        {0.6} {0.4 XP} {1.0} {0.4 XN} {0.6}
-        {0.4 mb} {0.4 mt} {0.4 gap} {0.4 gan} {0.4 gbp} {0.4 gbn} {1.0 VSS}
+        {1.0} {0.4 XP} {1.0} {0.4 XN} {1.0} {1.0 VSS}
+        {0.4 gap} {0.4 mt} {0.4 gan} {0.4 gbp} {0.4 mb} {0.4 gbn}
     }}
     {row     pair up}
     {row     bias down}
     {channel B {
         {1.0 VDD} {0.4 MODE} {0.4 RANGE} {0.4 rb} {0.4 IGP} {0.4 igt}
         {0.4 vgp} {0.4 sr} {0.4 rpx} {0.4 IBL} {0.4 gbx} {0.4 gtb}
-        {0.4 mb} {0.4 mt} {0.4 rt} {0.4 gbp} {0.4 gbn} {0.4 ITX} {1.0 VSS}
+        {0.4 mb} {0.4 mt} {0.4 rt} {0.4 gbp} {0.4 ITX} {0.4 gbn} {1.0 VSS}
         {0.4 gap} {0.4 gan} {0.4 tbp} {0.4 tbn} {0.4 ofp} {0.4 ofn}
         {0.4 gtp} {0.4 gtn} {0.4 BBP} {0.4 BBN}
     }}
@@ -48,10 +48,12 @@ kd::add_array quad pfet_01v8 {w 5 l 0.18 nf 6} quad 0 $quad_pattern \
     {YP XP XN YN} {gp gn} {gp gn} VDD
 
 # Pair a and pair b: each device's units alternate with its mirror image's.
+# XP runs at the top of the body and XN at the bottom, and the gate lines are
+# mirrored with them, so XP meets gap (gbp) as XN meets gan (gbn).
 set pair_a_pattern [concat dummy [lrepeat 6 xap xan xan xap] dummy]
 set pair_b_pattern [concat dummy xbp xbn [lrepeat 7 xbn xbp xbp xbn] dummy]
-kd::add_array pair_b nfet_01v8 {w 1.6 l 0.5 nf 5}  pair 0   $pair_b_pattern {XP VSS XN} {gbp gbn} {} VSS
-kd::add_array pair_a nfet_01v8 {w 2 l 0.25 nf 4}   pair >3  $pair_a_pattern {XP VSS XN} {gap gan} {gap gan} VSS
+kd::add_array pair_b nfet_01v8 {w 1.6 l 0.5 nf 5}  pair 0   $pair_b_pattern {XP VSS XN} {gbp} {gbn} VSS
+kd::add_array pair_a nfet_01v8 {w 2 l 0.25 nf 4}   pair >3  $pair_a_pattern {XP VSS XN} {gap gan} {gan gap} VSS
 
 # ----------------------------------------------------------------------------
 # Devices

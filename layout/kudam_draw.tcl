@@ -654,7 +654,7 @@ proc kd::draw_array {name} {
         for {set j 0} {$j < $nf} {incr j} {
             set gx [expr {$ux + ($j + 0.5 - $nf / 2.0) * $pitch}]
             if {[dict get $parameters l] >= 0.26} {
-                set sides [expr {[llength $top] ? "top" : "bottom"}]
+                set sides [expr {[lsearch $top $gate] >= 0 ? "top" : "bottom"}]
             } else {
                 set sides [expr {$j % 2 == 0 ? "bottom" : "top"}]
             }
@@ -684,13 +684,15 @@ proc kd::draw_array {name} {
     dict set ::kd::devices $name line_height $height
     set ends [list [expr {$x0 - [dict get $device unit] / 2.0}] [expr {$x0 + ($count - 1) * $step + [dict get $device unit] / 2.0}]]
     dict set ::kd::devices $name ends $ends
+    set gates {}
+    foreach net [concat $top $bottom] {
+        if {[lsearch $gates $net] < 0} { lappend gates $net }
+    }
     foreach side {top bottom} {
-        set k 0
         foreach net [set $side] {
             set ly [dict get [set ${side}_y] $net]
-            set reach [expr {1.0 + 0.8 * $k + 0.2}]
+            set reach [expr {1.0 + 0.8 * [lsearch $gates $net] + 0.2}]
             kd::rect metal2 [expr {[lindex $ends 0] - $reach}] [expr {$ly - 0.16}] [expr {[lindex $ends 1] + $reach}] [expr {$ly + 0.16}]
-            incr k
         }
     }
 }
@@ -729,8 +731,10 @@ proc kd::route_array {name stubs gate_ends} {
     }
 
     # gate connectors beside the array: innermost net closest
-    set gates [dict get $device top]
-    if {![llength $gates]} { set gates [dict get $device bottom] }
+    set gates {}
+    foreach net [concat [dict get $device top] [dict get $device bottom]] {
+        if {[lsearch $gates $net] < 0} { lappend gates $net }
+    }
     lassign [dict get $device ends] left right
     foreach side {left right} end [list $left $right] sign {-1 1} {
         set k 0
@@ -741,7 +745,10 @@ proc kd::route_array {name stubs gate_ends} {
             if {[dict exists $bottom_y $net]} { lappend ys [dict get $bottom_y $net] }
             if {[lsearch [dict get $gate_ends $side] $net] >= 0} {
                 set track [lindex [dict get [dict get $::kd::channels $channel tracks] $net] 0]
-                kd::claim $x [tcl::mathfunc::min $track {*}$ys] [tcl::mathfunc::max $track {*}$ys] 0.4 $net
+                set ya [tcl::mathfunc::min $track {*}$ys]
+                set yb [tcl::mathfunc::max $track {*}$ys]
+                if {![kd::free $x $ya $yb 0.4 $net]} { error "$name: the $net connector at $x is taken" }
+                kd::claim $x $ya $yb 0.4 $net
                 kd::stub $channel $net $x $ys
             } elseif {[llength $ys] > 1} {
                 kd::claim $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.4 $net
@@ -757,9 +764,11 @@ proc kd::route_array {name stubs gate_ends} {
         lassign $unit member ux
         if {$member ne "dummy"} continue
         set net [dict get $device bulk]
-        set x [kd::grid $ux]
         set track [lindex [dict get [dict get $::kd::channels $channel tracks] $net] 0]
-        kd::claim $x [expr {min($yc, $track)}] [expr {max($yc, $track)}]
+        set ya [expr {min($yc, $track)}]
+        set yb [expr {max($yc, $track)}]
+        set x [kd::pick_x [expr {$ux - 1.0}] [expr {$ux + 1.0}] $ux $ya $yb 0.4 $net]
+        kd::claim $x $ya $yb 0.4 $net
         kd::via1 $x $yc v
         kd::stub $channel $net $x [list $yc]
     }

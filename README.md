@@ -63,7 +63,7 @@ points).
 
 ## Use
 
-The project needs ngspice (45), the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy, scipy and pytest (the
+The project needs ngspice (45), Magic (8.3), the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy, scipy and pytest (the
 Makefile installs them into `build/venv` from `requirements.txt`), and the sign-off command `signoff`. Only a last
 line of `SIGNOFF PASS` from `signoff run` means signed off; `SIGNOFF OPEN` means that every failing item is on the
 list in `signoff/pending`.
@@ -71,7 +71,9 @@ list in `signoff/pending`.
 | Command | What it does |
 |---|---|
 | `make sim` | runs every bench at tt through `signoff sim` and prints its figures (`CORNER=ss_cold` for another corner) |
-| `make test` | runs the tests of the measurement code, prints `signoff/pending`, and runs `signoff run` on each configuration in `signoff/`; it fails on `SIGNOFF FAIL` or `SIGNOFF ERROR` |
+| `make layout` | draws the core and the IF buffer with Magic into `build/mag` (.mag) and `build/gds` (GDS) |
+| `make layout-png` | redraws the layout plots in `doc/` (needs `$PYTHON_EXE` or a `python3` with the klayout module) |
+| `make test` | runs the tests of the measurement code, prints `signoff/pending`, draws the layout, and runs `signoff run` on each configuration in `signoff/`; it fails on `SIGNOFF FAIL` or `SIGNOFF ERROR` |
 
 CI runs `.ci/run`, which installs its system packages and calls `make test`.
 
@@ -81,7 +83,8 @@ CI runs `.ci/run`, which installs its system packages and calls `make test`.
 |---|---|
 | `spice/` | one subcircuit a file, `kudam.spice` the top cell |
 | `benches/` | one ngspice deck and one post-script a bench, and `fixture.spice` with the sources and loads |
+| `layout/` | Magic Tcl scripts of the drawn cells, their shared placement and routing procedures, and the plot script |
 | `kudam/` | measurement code: waveform tables, coherent tones, gain, compression, rejection, isolation, peaking, settling |
 | `tests/` | pytest cases for the measurement code, `cases/` with its input files, `faults/` with planted faults |
-| `signoff/` | the sign-off configuration, the locked limits and the list of open items |
-| `doc/` | the design review table, the design notes and the crossing runs |
+| `signoff/` | the sign-off configuration, one configuration for each drawn cell, the locked limits and the list of open items |
+| `doc/` | the design review table, the design notes, the crossing runs and the layout |
