@@ -12,7 +12,7 @@ LAYOUTS := kudam_ifbuf kudam_core
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PLOT    ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all sim test pytest signoff layout layout-png clean
+.PHONY: all sim test pytest signoff layout extract layout-png clean
 
 all: test
 
@@ -40,6 +40,16 @@ layout:
 	        || { tail -5 build/mag/$$cell.log; exit 1; }; \
 	done
 
+# Magic's netlists of the drawn cells, their fingers merged into one instance
+# a transistor, which the benches simulate five times faster
+extract: layout $(VENV)/done
+	@for cell in $(LAYOUTS); do \
+	    echo "== extract $$cell"; \
+	    signoff extract layout/extraction.toml $$cell > build/mag/$$cell.extract.log 2>&1 \
+	        || { tail -5 build/mag/$$cell.extract.log; exit 1; }; \
+	    $(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/extracted/$${cell}_merged.spice || exit 1; \
+	done
+
 # layout plots for the documentation; needs Python with the klayout module
 layout-png: layout
 	$(PLOT) layout/plot.py build/gds/kudam_core.gds doc/kudam_core_layout.png 1400
@@ -49,7 +59,7 @@ pytest: $(VENV)/done
 	$(PYTHON) -m pytest -q tests
 
 # signoff run on each configuration; SIGNOFF FAIL or ERROR exits non-zero
-signoff: $(VENV)/done layout
+signoff: $(VENV)/done extract
 	@echo "== signoff/pending"; cat signoff/pending
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \

@@ -50,8 +50,8 @@ the left is given in the following table.
 -------------------------
 
 The capacitance of each node below is the sum of Magic's wiring capacitance on that net, read from
-``build/extracted/kudam_ifbuf.spice`` as written by ``signoff extract signoff/kudam_ifbuf.toml kudam_ifbuf`` on
-2026-12-21.
+``build/extracted/kudam_ifbuf.spice`` as written by ``signoff extract layout/extraction.toml kudam_ifbuf``
+(``make extract``) on 2026-12-22 at 00:03.
 
 .. list-table::
    :header-rows: 1
@@ -80,7 +80,7 @@ against XN is 0.4 fF.
 3.1 Placement
 -------------
 
-The cell measures 300.5 um by 142.0 um (42,677 um\ :sup:`2`). The quad sits at the top in the middle, with the LO
+The cell measures 300.5 um by 142.8 um (42,910 um\ :sup:`2`). The quad sits at the top in the middle, with the LO
 networks of gp on its left (xclop, xcshp, xrgp, xshsp) and of gn on its right in mirror order. Channel A below it
 carries X, the gates, the LO pins and the pair's gate nets. Under channel A hang pair b (left) and pair a (right),
 with the receive switches of side P at the far left and of side N at the far right. The bias, mode and range
@@ -97,17 +97,21 @@ left with xq1 and xq3, and xq2 and xq4, exchanged.
 
 Pair a is a row of 24 units of four fingers in the order xap xan xan xap, six times, and pair b a row of 30 units of
 five fingers, xbp xbn and then xbn xbp xbp xbn seven times, each with dummies on VSS at both ends. In all three arrays
-X takes the inner strips of each unit, so each unit has one X strip fewer than strips of its other terminal.
+X takes the inner strips of each unit, so that X has as few strips as the finger count allows.
 
 3.2 Routing
 -----------
 
 Four metal2 lines run along the quad over the channel: YP at the top, XP and XN in the middle and YN at the bottom.
-Each gate has one line above and one below the row, gp inside and gn outside on both sides, so that the gate lines,
-like the Y lines, are mirror images about the row's axis and each gate line sees YP and YN alike. The gp lines are
-joined and taken down to channel A at the left end of the quad, the gn lines at the right end. X leaves the quad by
-two stubs a side at mirrored points (XP at -10 um and +10 um, XN at -12 um and +12 um). The pair's X and VSS lines
-drop to channel A at several points along each row.
+Each gate has one line above and one below the row, gp inside and gn outside on both sides. The layout of the quad's
+lines is therefore its own mirror image about the row's axis with YP and YN (and XP and XN) exchanged, so each gate
+line sees YP and YN alike. The gp lines are joined and taken down to channel A at the left end of the quad, the gn
+lines at the right end. X leaves the quad by two stubs a side at mirrored points (XP at -10 um and +10 um, XN at
+-12 um and +12 um).
+
+In both pairs XP runs at the top of the body and XN at the bottom, and the gate lines follow: gap above and gan
+below the inner positions of pair a, gbp above and gbn below pair b. XP thus meets gap and gbp exactly as XN meets gan
+and gbn. In channel A the XP and XN tracks lie between VDD and VSS, 1 um from each and from each other.
 
 .. image:: kudam_core_layout.png
    :width: 100 %
@@ -116,8 +120,8 @@ drop to channel A at several points along each row.
 -------------------------
 
 The capacitances below are sums of Magic's wiring capacitance, read from ``build/extracted/kudam_core.spice`` as
-written by ``signoff extract signoff/kudam_core.toml kudam_core`` on 2026-12-21. The first table gives each node's
-total.
+written by ``signoff extract layout/extraction.toml kudam_core`` (``make extract``) on 2026-12-22 at 00:03. The
+first table gives each node's total.
 
 .. list-table::
    :header-rows: 1
@@ -127,8 +131,11 @@ total.
      - Side P
      - Side N
    * - X (XP, XN)
-     - 215.4 fF
-     - 206.6 fF
+     - 215.3 fF
+     - 213.8 fF
+   * - X to VSS and substrate
+     - 90.7 fF
+     - 94.7 fF
    * - Y (YP, YN)
      - 75.0 fF
      - 75.1 fF
@@ -153,10 +160,53 @@ The gate-to-Y capacitances, which set the layout's share of LO leakage, are give
      - 2.485 fF
      - 2.485 fF
 
-Each X node stands at about 210 fF, over the 150 fF that the transmit budget allows for. About 60 fF of XP lies in
+Each X node stands at about 215 fF, over the 150 fF that the transmit budget allows for. About 60 fF of XP lies in
 the quad, 62 fF in pair b, 33 fF in pair a and 17 fF in the receive switch, and the rest in channel A. Most of it
 is the kit's own strips and contacts inside the devices (drain strips beside gate fingers and source strips), not
-the routing.
+the routing. With this layout the transmit gain at ff_hot is 2.84 dB in the high-gain range and 2.38 dB in the
+high-linearity range (``signoff sim signoff/kudam.toml tx_gain --corner ff_hot``, core and IF buffer extracted,
+2026-12-21), against the limit of -4 dB.
+
+The LO isolation of the layout alone was read with ``signoff sim signoff/kudam.toml isolation --corner tt
+--samples 0`` (no mismatch, core and IF buffer extracted) on 2026-12-21: 82.0 dB in transmit and 106.7 dB in
+receive, where the schematic gives 127.9 dB and 165.6 dB.
+
+3.4 Simulated netlist
+---------------------
+
+Magic extracts every gate finger as a transistor of its own, 476 in the core against 57 in its schematic, and a
+transient of the whole IP then runs about five times longer. ``make extract`` therefore extracts both cells with
+``signoff extract`` and writes each parallel group of fingers back as one transistor with its total width, its
+finger count and its summed junction areas (``layout/merge_fingers.py``), keeping every extracted capacitor. The
+configurations simulate these merged netlists (``build/extracted/CELL_merged.spice``), and signoff checks that each
+still matches its schematic and holds Magic's wiring capacitance. A merged transistor is then modelled exactly as in
+its schematic, so the difference between the two is the wiring alone.
+
+The core's row read from both netlists of the same layout is given in the following table (``signoff sim`` of
+``core_gain``, 2026-12-22). The finger-by-finger netlist moves the gain at the extreme corners by about 0.45 dB in
+opposite directions, which comes from the kit's models of a 5 um finger on its own against 24 fingers of one
+device, not from the wiring.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Netlist
+     - tt
+     - ss_cold
+     - ff_hot
+   * - merged (57 transistors)
+     - 5.95 dB, 47 s
+     - 5.51 dB
+     - 6.01 dB
+   * - finger by finger (476 transistors)
+     - 5.97 dB, 248 s
+     - 5.08 dB, 238 s
+     - 6.48 dB, 237 s
+   * - schematic
+     - 6.04 dB, 40 s
+     -
+     -
 
 4 Verification
 ==============
@@ -177,18 +227,19 @@ specification and one row on the block alone. The results of the runs are given 
      - ``ifbuf_gain``, at least -2.3 dB
      - 0 errors
      - match
-     - -1.91 dB at ff_hot (-1.78 dB at tt, -1.34 dB at ss_cold)
+     - -1.94 dB at ff_hot (-1.78 dB at tt, -1.30 dB at ss_cold)
    * - ``signoff/kudam_core.toml``
      - ``core_gain``, at least 2 dB
      - 0 errors
      - match
-     - 5.17 dB at ss_cold (5.97 dB at tt, 6.48 dB at ff_hot)
+     - 5.51 dB at ss_cold (5.95 dB at tt, 6.01 dB at ff_hot)
 
 The IF buffer's row is its gain from X into the two 50 ohm loads at 10 MHz, with X driven through 300 ohm, and its
 bound is the budget's gain of 0.8 less the 0.4 dB of the DC blocks. The core's row is its down-conversion gain in the
 high-gain range at -30 dBm, through the RF and LO balun models into the IF buffer and its loads. Both rows simulate
-the extracted netlist of the drawn cell. The runs were ``signoff run signoff/kudam_ifbuf.toml`` and
-``signoff run -j 2 signoff/kudam_core.toml`` on 2026-12-21.
+the merged extracted netlist of the drawn cell (section 3.4). The runs were ``signoff run -j 2
+signoff/kudam_ifbuf.toml`` at 00:02 and ``signoff run -j 2 signoff/kudam_core.toml`` at 00:03 on 2026-12-22, both
+ending in SIGNOFF PASS.
 
 5 Planted fault
 ===============
