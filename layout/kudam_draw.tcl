@@ -221,16 +221,26 @@ proc kd::add_array {name short parameters row x pattern body top bottom bulk} {
     variable rows
     lassign [kd::outline $short $parameters] width height pitch
     set overlap [expr {[string match nfet* $short] ? 0.42 : 0.53}]
-    set step [expr {$width - $overlap}]
-    set total [expr {$step * ([llength $pattern] - 1) + $width}]
+
+    # units: "name" takes the array's nf, "name/N" N fingers
+    set units {}
+    set total 0.0
+    foreach entry $pattern {
+        lassign [split $entry /] member fingers
+        if {$fingers eq ""} { set fingers [dict get $parameters nf] }
+        set unit [lindex [kd::outline $short [dict replace $parameters nf $fingers]] 0]
+        set center [expr {[llength $units] ? $total - $overlap + $unit / 2.0 : $unit / 2.0}]
+        lappend units [list $member $fingers $unit $center]
+        set total [expr {$center + $unit / 2.0}]
+    }
+
     set gates [expr {max([llength $top], [llength $bottom])}]
     set extra [expr {0.65 * max($gates - 1, 0)}]
     set x [kd::row_x $row $x [expr {$total + 2 * (0.8 * $gates + 1.0)}]]
     set height [expr {$height + 2 * $extra}]
     dict set devices $name [dict create short $short parameters $parameters \
         row $row x $x width $total height $height pitch $pitch kind array \
-        step $step unit $width pattern $pattern body $body top $top \
-        bottom $bottom bulk $bulk extra $extra]
+        layout $units body $body top $top bottom $bottom bulk $bulk extra $extra]
     kd::grow $row $height
 }
 
@@ -455,8 +465,8 @@ proc kd::draw_devices {} {
             dict set parameters $key 100
         }
         if {[string match cap_mim* $short]} {
-            dict set parameters wmax 60
-            dict set parameters lmax 60
+            dict set parameters wmax 100
+            dict set parameters lmax 100
         }
         kd::instance $name [kd::makecell $short $parameters] $xc $yc
     }
@@ -579,27 +589,25 @@ proc kd::draw_array {name} {
     dict with device {}
     set yc [kd::device_y $name]
     set w  [expr {double([dict get $parameters w])}]
-    set nf [dict get $parameters nf]
-    set count [llength $pattern]
-    set x0 [expr {$x - ($count - 1) * $step / 2.0}]
     set nmos [string match nfet* $short]
     set pad [expr {$nmos ? 0.275 : 0.32}]
 
     # units
-    set unit_cell [kd::makecell $short $parameters]
-    set left_cell  [kd::makecell $short [dict merge $parameters {viagl 100}]]
-    set right_cell [kd::makecell $short [dict merge $parameters {viagr 100}]]
+    set start [expr {$x - $width / 2.0}]
     set units {}
-    for {set i 0} {$i < $count} {incr i} {
-        set member [lindex $pattern $i]
-        set ux [expr {$x0 + $i * $step}]
-        lappend units [list $member $ux]
+    set count [llength $layout]
+    set i 0
+    foreach unit $layout {
+        lassign $unit member fingers size offset
+        set ux [expr {$start + $offset}]
+        set unit_parameters [dict replace $parameters nf $fingers]
         if {$member eq "dummy"} {
-            set cell [expr {$i < $count / 2 ? $left_cell : $right_cell}]
-        } else {
-            set cell $unit_cell
+            set side [expr {$i < $count / 2 ? "viagl" : "viagr"}]
+            dict set unit_parameters $side 100
         }
-        kd::instance "${name}_$i" $cell $ux $yc
+        lappend units [list $member $ux $fingers $size]
+        kd::instance "${name}_$i" [kd::makecell $short $unit_parameters] $ux $yc
+        incr i
     }
     dict set ::kd::devices $name y $yc
     dict set ::kd::devices $name units $units
@@ -630,14 +638,13 @@ proc kd::draw_array {name} {
     set first ""
     set last ""
     foreach unit $units {
-        lassign $unit member ux
-        set pitch [dict get $device pitch]
+        lassign $unit member ux nf size
         if {$member eq "dummy"} {
-            kd::dummy_fill $ux $yc $w $nf $pitch $pad [dict get $device unit] $nmos
+            kd::dummy_fill $ux $yc $w $nf $pitch $pad $size $nmos
             continue
         }
-        if {$first eq ""} { set first $ux }
-        set last $ux
+        if {$first eq ""} { set first [expr {$ux - $size / 2.0}] }
+        set last [expr {$ux + $size / 2.0}]
         lassign [dict get $::kd::nets $member] drain gate source
         # the channel is symmetric, so a net listed as inner takes the odd strips
         if {[lsearch $::kd::inner $drain] >= 0} {
@@ -673,8 +680,8 @@ proc kd::draw_array {name} {
     }
 
     # lines over the real units
-    set x1 [expr {$first - [dict get $device unit] / 2.0 + 0.3}]
-    set x2 [expr {$last  + [dict get $device unit] / 2.0 - 0.3}]
+    set x1 [expr {$first + 0.3}]
+    set x2 [expr {$last - 0.3}]
     foreach net $body {
         set ly [dict get $body_y $net]
         set lh [dict get $heights $net]
@@ -682,7 +689,7 @@ proc kd::draw_array {name} {
     }
     dict set ::kd::devices $name line_x [list $x1 $x2]
     dict set ::kd::devices $name line_height $height
-    set ends [list [expr {$x0 - [dict get $device unit] / 2.0}] [expr {$x0 + ($count - 1) * $step + [dict get $device unit] / 2.0}]]
+    set ends [list $start [expr {$start + $width}]]
     dict set ::kd::devices $name ends $ends
     set gates {}
     foreach net [concat $top $bottom] {
