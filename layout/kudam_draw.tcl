@@ -846,6 +846,23 @@ proc kd::label_ports {{lines {}}} {
     }
 }
 
+# Every instance of the schematic must have a table line or an array unit.
+proc kd::check_drawn {} {
+    set drawn {}
+    dict for {name device} $::kd::devices {
+        if {[dict get $device kind] eq "array"} {
+            foreach unit [dict get $device units] { lappend drawn [lindex $unit 0] }
+        } else {
+            lappend drawn $name
+        }
+    }
+    set missing {}
+    foreach name [dict keys $::kd::nets] {
+        if {[lsearch $drawn $name] < 0} { lappend missing $name }
+    }
+    if {[llength $missing]} { error "not drawn: [join $missing {, }]" }
+}
+
 # Draws the cell, runs the cell's own routing steps, writes its .mag and GDS
 # under build/ and leaves Magic. Any error ends Magic with status 1.
 proc kd::build {cell {steps {}}} {
@@ -856,6 +873,7 @@ proc kd::build {cell {steps {}}} {
         kd::draw_devices
         kd::route_devices
         uplevel #0 $steps
+        kd::check_drawn
         kd::draw_tracks
         kd::label_ports $::kd::lines
         set here [pwd]
