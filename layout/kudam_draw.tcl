@@ -41,6 +41,8 @@ proc kd::rect {layer x1 y1 x2 y2} {
 
 # via1 on a vertical strip ("v") or a horizontal pad ("h")
 proc kd::via1 {x y {direction v}} {
+    set x [kd::grid $x]
+    set y [kd::grid $y]
     kd::rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
     if {$direction eq "v"} {
         kd::rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
@@ -51,12 +53,16 @@ proc kd::via1 {x y {direction v}} {
 }
 
 proc kd::via2 {x y} {
+    set x [kd::grid $x]
+    set y [kd::grid $y]
     kd::rect via2   [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
     kd::rect metal2 [expr {$x - 0.2}]  [expr {$y - 0.16}] [expr {$x + 0.2}]  [expr {$y + 0.16}]
     kd::rect metal3 [expr {$x - 0.2}]  [expr {$y - 0.2}]  [expr {$x + 0.2}]  [expr {$y + 0.2}]
 }
 
 proc kd::via3 {x y} {
+    set x [kd::grid $x]
+    set y [kd::grid $y]
     kd::rect via3   [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
     kd::rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
     kd::rect metal4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
