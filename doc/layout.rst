@@ -26,9 +26,11 @@ labelled on its metal2 track in the top cell, and YP and YN on the quad's own Y 
 2.1 Placement
 -------------
 
-The cell measures 148.7 um by 230.4 um (34,258 um\ :sup:`2`). Side P is placed above a single channel and side N
-below it, device for device at the same x, so the two sides are mirror images about the channel. The row order from
-the left is given in the following table.
+The cell measures 154.6 um by 108.8 um (16,820 um\ :sup:`2`). Side P is placed above a single channel and side N
+below it, device for device at the same x, so the two sides are mirror images about the channel. The 57 kohm
+feedback resistors are drawn as two bodies in series and the 100 kohm pull-ups as four, joined by metal1 and sharing
+their guard rings, which LVS merges back into one resistor each. The row order from the left is given in the
+following table.
 
 .. list-table::
    :header-rows: 1
@@ -51,7 +53,7 @@ the left is given in the following table.
 
 The capacitance of each node below is the sum of Magic's wiring capacitance on that net, read from
 ``build/extracted/kudam_ifbuf.spice`` as written by ``signoff extract layout/extraction.toml kudam_ifbuf``
-(``make extract``) on 2026-12-22 at 00:03.
+(``make extract``) on 2026-12-22 at 00:27.
 
 .. list-table::
    :header-rows: 1
@@ -67,8 +69,8 @@ The capacitance of each node below is the sum of Magic's wiring capacitance on t
      - 11.0 fF
      - 11.0 fF
    * - IF output (IFP, IFN), total
-     - 60.4 fF
-     - 60.2 fF
+     - 62.6 fF
+     - 60.0 fF
 
 Nearly all of the X total lies across the two coupling capacitors (173 fF to the PMOS gate and 87 fF to the NMOS
 gate), in parallel with their 4 pF and 2 pF, and so adds about 4 % to them. X itself sees 11 fF to VSS, and XP
@@ -227,7 +229,7 @@ specification and one row on the block alone. The results of the runs are given 
      - ``ifbuf_gain``, at least -2.3 dB
      - 0 errors
      - match
-     - -1.94 dB at ff_hot (-1.78 dB at tt, -1.30 dB at ss_cold)
+     - -1.93 dB at ff_hot (-1.77 dB at tt, -1.29 dB at ss_cold)
    * - ``signoff/kudam_core.toml``
      - ``core_gain``, at least 2 dB
      - 0 errors
@@ -238,7 +240,7 @@ The IF buffer's row is its gain from X into the two 50 ohm loads at 10 MHz, with
 bound is the budget's gain of 0.8 less the 0.4 dB of the DC blocks. The core's row is its down-conversion gain in the
 high-gain range at -30 dBm, through the RF and LO balun models into the IF buffer and its loads. Both rows simulate
 the merged extracted netlist of the drawn cell (section 3.4). The runs were ``signoff run -j 2
-signoff/kudam_ifbuf.toml`` at 00:02 and ``signoff run -j 2 signoff/kudam_core.toml`` at 00:03 on 2026-12-22, both
+signoff/kudam_ifbuf.toml`` at 00:27 and ``signoff run -j 2 signoff/kudam_core.toml`` at 00:03 on 2026-12-22, both
 ending in SIGNOFF PASS.
 
 5 Planted fault

@@ -147,8 +147,9 @@ proc kd::outline {short parameters} {
             return [list [expr {$nf * $pitch + 1.67}] [expr {$w + 2.19}] $pitch]
         }
         res_high_po* {
-            set l [dict get $parameters l]
-            return [list 1.9 [expr {$l + 5.71}] 0]
+            set segments [expr {[dict exists $parameters segments] ? [dict get $parameters segments] : 1}]
+            set l [expr {double([dict get $parameters l]) / $segments}]
+            return [list [expr {1.9 + 1.48 * ($segments - 1)}] [expr {$l + 5.71}] 0]
         }
         cap_mim* {
             set l [dict get $parameters l]
@@ -432,17 +433,47 @@ proc kd::mos_access {name xc yc terminals facing} {
     return $access
 }
 
+# A resistor of N segments is a row of N bodies in series, sharing ring
+# sides. Its ends are the first body's top and the last body's free end.
 proc kd::res_access {name xc yc terminals facing} {
     set device [dict get $::kd::devices $name]
-    set l [dict get $device parameters l]
+    set parameters [dict get $device parameters]
+    set segments [expr {[dict exists $parameters segments] ? [dict get $parameters segments] : 1}]
+    set l [expr {double([dict get $parameters l]) / $segments}]
     lassign $terminals first second body
     set side [expr {$facing eq "up" ? 1 : -1}]
-    set ends [list [expr {$yc + $l / 2.0 + 1.0}] [expr {$yc - $l / 2.0 - 1.0}]]
-    if {$facing eq "down"} { set ends [lreverse $ends] }
+    set top    [expr {$yc + $l / 2.0 + 1.0}]
+    set bottom [expr {$yc - $l / 2.0 - 1.0}]
+    set x0 [expr {$xc - 0.74 * ($segments - 1)}]
+    set last [expr {$x0 + 1.48 * ($segments - 1)}]
+    set end [expr {$segments % 2 ? $bottom : $top}]
+    set left  [expr {$segments > 1 ? "left" : ""}]
+    set right [expr {$segments > 1 ? "right" : ""}]
     return [list \
-        [list $first  [lindex $ends 0] [list $xc] v] \
-        [list $second [lindex $ends 1] [list $xc] v] \
+        [list $first  $top [list $x0] v $left] \
+        [list $second $end [list $last] v $right] \
         [list $body   [expr {$yc + $side * ($l / 2.0 + 2.645)}] {} ring]]
+}
+
+# metal1 links between the bodies of a segmented resistor
+proc kd::res_links {name} {
+    set device [dict get $::kd::devices $name]
+    set parameters [dict get $device parameters]
+    set segments [dict get $parameters segments]
+    set l [expr {double([dict get $parameters l]) / $segments}]
+    set xc [dict get $device x]
+    set yc [dict get $device y]
+    set x0 [expr {$xc - 0.74 * ($segments - 1)}]
+    for {set i 0} {$i < $segments - 1} {incr i} {
+        set y [expr {$i % 2 ? $yc + $l / 2.0 + 1.0 : $yc - $l / 2.0 - 1.0}]
+        set xa [expr {$x0 + 1.48 * $i}]
+        kd::rect metal1 [expr {$xa - 0.125}] [expr {$y - 0.5}] [expr {$xa + 1.48 + 0.125}] [expr {$y + 0.5}]
+    }
+
+    # the ring sides facing the channel carry metal1 in pieces; join them
+    set side [expr {[dict get $device facing] eq "up" ? 1 : -1}]
+    set ring [expr {$yc + $side * ($l / 2.0 + 2.645)}]
+    kd::rect metal1 [expr {$x0 - 0.715}] [expr {$ring - 0.115}] [expr {$x0 + 1.48 * ($segments - 1) + 0.715}] [expr {$ring + 0.115}]
 }
 
 # ----------------------------------------------------------------------------
@@ -473,6 +504,17 @@ proc kd::draw_devices {} {
         if {[string match cap_mim* $short]} {
             dict set parameters wmax 100
             dict set parameters lmax 100
+        }
+        if {[dict exists $parameters segments]} {
+            set segments [dict get $parameters segments]
+            set parameters [dict remove $parameters segments]
+            dict set parameters l [expr {double([dict get $parameters l]) / $segments}]
+            set x0 [expr {$xc - 0.74 * ($segments - 1)}]
+            for {set i 0} {$i < $segments} {incr i} {
+                kd::instance "${name}_$i" [kd::makecell $short $parameters] [expr {$x0 + 1.48 * $i}] $yc
+            }
+            kd::res_links $name
+            continue
         }
         kd::instance $name [kd::makecell $short $parameters] $xc $yc
     }
