@@ -27,7 +27,7 @@ labelled on its metal2 track in the top cell, and YP and YN on the quad's own Y 
 -------------
 
 The cell measures 154.6 um by 108.8 um (16,820 um\ :sup:`2`). Side P is placed above a single channel and side N
-below it, device for device at the same x, so the two sides are mirror images about the channel. The 57 kohm
+below it, each device of side N under its twin of side P. The 57 kohm
 feedback resistors are drawn as two bodies in series and the 100 kohm pull-ups as four, joined by metal1 and sharing
 their guard rings, which LVS merges back into one resistor each. The row order from the left is given in the
 following table.
