@@ -6,13 +6,13 @@ PYTHON  := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := rx_gain tx_gain rx_compression rx_supply isolation power noise function ifbuf_loop startup
+BENCHES := rx_gain tx_gain rx_compression rx_supply isolation power noise function ifbuf_loop startup device_voltage
 CORNER  ?= tt
 LAYOUTS := kudam_ifbuf kudam_core
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PLOT    ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all sim test pytest signoff layout extract layout-png clean
+.PHONY: all sim test pytest signoff crossings layout extract layout-png clean
 
 all: test
 
@@ -67,6 +67,10 @@ signoff: $(VENV)/done extract
 	done
 
 test: pytest signoff
+
+# shortest benches at the corner crossings, outside CI; rewrites the table in doc/crossings.rst
+crossings: $(VENV)/done
+	$(PYTHON) scripts/crossings.py 4
 
 clean:
 	rm -rf build

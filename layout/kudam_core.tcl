@@ -15,7 +15,7 @@ kd::read_schematic spice/$cell.spice $cell
 kd::floorplan {
     {row     quad down}
     {channel A {
-        {0.4 LOP LON} {0.4 shp shn} {0.6 gp gn} {0.4 vgp} {1.0 VDD}
+        {0.4 LOP LON} {0.4 shp} {0.4 shn} {0.4 shg} {0.6 gp gn} {0.4 vgp} {1.0 VDD}
         {1.0} {0.4 XP} {1.0} {0.4 XN} {1.0} {1.0 VSS}
         {0.4 gap} {0.4 mt} {0.4 gan} {0.4 gbp} {0.4 mb} {0.4 gbn}
     }}
@@ -23,10 +23,10 @@ kd::floorplan {
     {row     bias down}
     {channel B {
         {1.0 VDD} {0.4 MODE} {0.4 RANGE} {0.4 rb} {0.4 IGP} {0.4 igt}
-        {0.4 vgp} {0.4 sr} {0.4 rpx} {0.4 IBL} {0.4 gbx} {0.4 gtb}
+        {0.4 vgp} {0.4 sr} {0.4 sr1} {0.4 rpx} {0.4 IBL} {0.4 gbx} {0.4 gtb}
         {0.4 mb} {0.4 mt} {0.4 rt} {0.4 gbp} {0.4 ITX} {0.4 gbn} {1.0 VSS}
         {0.4 gap} {0.4 gan} {0.4 tbp} {0.4 tbn} {0.4 ofp} {0.4 ofn}
-        {0.4 gtp} {0.4 gtn} {0.4 BBP} {0.4 BBN}
+        {0.4 gtp} {0.4 gtn} {0.4 BBP} {0.4 BBN} {0.4 mbp} {0.4 mbn} {0.4 itb} {0.4 iblo}
     }}
     {row     input up}
 }
@@ -44,16 +44,25 @@ set quad_pattern {
 }
 set kd::narrow {XP XN}
 set kd::inner  {XP XN}
+
+# Spines from the rows outwards: each pair gate between its twin and a quiet
+# line, so that side P and side N see alike neighbours.
+set kd::spines {VDD gap gan VSS gbp gbn mb mt}
 kd::add_array quad pfet_01v8 {w 5 l 0.18 nf 6} quad 0 $quad_pattern \
     {YP XP XN YN} {gp gn} {gp gn} VDD
 
 # Pair a and pair b: each device's units alternate with its mirror image's.
 # XP runs at the top of the body and XN at the bottom, and the gate lines are
 # mirrored with them, so XP meets gap (gbp) as XN meets gan (gbn).
-set pair_a_pattern [concat dummy [lrepeat 6 xap xan xan xap] dummy]
-set pair_b_pattern [concat dummy xbp xbn [lrepeat 7 xbn xbp xbp xbn] dummy]
-kd::add_array pair_b nfet_01v8 {w 1.6 l 0.5 nf 5}  pair 0   $pair_b_pattern {XP VSS XN} {gbp} {gbn} VSS
-kd::add_array pair_a nfet_01v8 {w 2 l 0.25 nf 4}   pair >3  $pair_a_pattern {XP VSS XN} {gap gan} {gan gap} VSS
+set pair_a_pattern [concat dummy [lrepeat 3 xap xan xan xap] dummy]
+set pair_b_pattern [concat dummy xbp/3 [lrepeat 5 xbn xbp] xbn/3 dummy]
+kd::add_array pair_b nfet_01v8 {w 2 l 1 nf 8}      pair 0   $pair_b_pattern {XP VSS XN} {gbp} {gbn} VSS
+kd::add_devices {
+    {xshs     nfet_01v8          {w 5 l 0.15 nf 8}          pair   >3}
+    {xrshg    res_high_po_0p35   {l 49.3 segments 2}        pair   >2.5}
+    {xcshg    cap_mim_m3_1       {w 22 l 22}                pair   >3}
+}
+kd::add_array pair_a nfet_01v8 {w 2 l 0.5 nf 4}    pair >3  $pair_a_pattern {XP VSS XN} {gap} {gan} VSS
 
 # ----------------------------------------------------------------------------
 # Devices
@@ -63,21 +72,24 @@ set devices {
     {xclop    cap_mim_m3_1       {w 15.66 l 15.66}          quad   <3}
     {xcshp    cap_mim_m3_1       {w 17.17 l 17.17}          quad   <3}
     {xrgp     res_high_po_0p35   {l 7.9}                    quad   <3}
-    {xshsp    nfet_01v8          {w 5 l 0.15 nf 8}          quad   <2.5}
+    {xrshp    res_high_po_0p35   {l 100 segments 4}         quad   <3}
     {xclon    cap_mim_m3_1       {w 15.66 l 15.66}          quad   >3}
     {xcshn    cap_mim_m3_1       {w 17.17 l 17.17}          quad   >3}
     {xrgn     res_high_po_0p35   {l 7.9}                    quad   >3}
-    {xshsn    nfet_01v8          {w 5 l 0.15 nf 8}          quad   >2.5}
+    {xrshn    res_high_po_0p35   {l 100 segments 4}         quad   >3}
 
-    {xtgpp    pfet_01v8          {w 8 l 0.15 nf 2}          pair   <3}
-    {xtgpn    nfet_01v8          {w 8 l 0.15 nf 1}          pair   <2.5}
-    {xtgnp    pfet_01v8          {w 8 l 0.15 nf 2}          pair   >3}
-    {xtgnn    nfet_01v8          {w 8 l 0.15 nf 1}          pair   >2.5}
+    {xtgpp    pfet_01v8          {w 5.33 l 0.15 nf 12}      pair   <3}
+    {xtgpn    nfet_01v8          {w 6 l 0.15 nf 8}          pair   <2.5}
+    {xtgnp    pfet_01v8          {w 5.33 l 0.15 nf 12}      pair   >3}
+    {xtgnn    nfet_01v8          {w 6 l 0.15 nf 8}          pair   >2.5}
 
-    {xinvmn   nfet_01v8          {w 1 l 0.15 nf 1}          bias   -90}
-    {xinvmp   pfet_01v8          {w 2 l 0.15 nf 1}          bias   >2.5}
-    {xbufmn   nfet_01v8          {w 1 l 0.15 nf 1}          bias   >2.5}
-    {xbufmp   pfet_01v8          {w 2 l 0.15 nf 1}          bias   >2.5}
+    {xcbbp    cap_mim_m3_1       {w 49.85 l 49.85}          bias   -120}
+    {xinvmn   nfet_01v8          {w 4 l 0.15 nf 1}          bias   >3}
+    {xinvmp   pfet_01v8          {w 4 l 0.15 nf 2}          bias   >2.5}
+    {xbufmn   nfet_01v8          {w 4 l 0.15 nf 1}          bias   >2.5}
+    {xbufmp   pfet_01v8          {w 4 l 0.15 nf 2}          bias   >2.5}
+    {xcmtd    cap_mim_m3_1       {w 15.66 l 15.66}          bias   >3}
+    {xcmts    cap_mim_m3_1       {w 15.66 l 15.66}          bias   >3}
     {xinvrn   nfet_01v8          {w 1 l 0.15 nf 1}          bias   >2.5}
     {xinvrp   pfet_01v8          {w 2 l 0.15 nf 1}          bias   >2.5}
     {xbufrn   nfet_01v8          {w 1 l 0.15 nf 1}          bias   >2.5}
@@ -86,40 +98,36 @@ set devices {
     {xigm     pfet_01v8          {w 5 l 0.5 nf 4}           bias   >2.5}
     {xignd    nfet_01v8          {w 4 l 0.5 nf 2}           bias   >2.5}
     {xigns    nfet_01v8          {w 4 l 0.5 nf 2}           bias   >2.5}
-    {xrtop    res_high_po_0p35   {l 5}                      bias   >2.5}
-    {xtopsh   pfet_01v8          {w 4 l 0.15 nf 1}          bias   >2.5}
+    {xrtop    res_high_po_0p35   {l 2}                      bias   >2.5}
+    {xrtop2   res_high_po_0p35   {l 3}                      bias   >2.5}
+    {xtopsh   pfet_01v8          {w 6 l 0.15 nf 2}          bias   >2.5}
     {xrep     pfet_01v8          {w 5 l 0.18 nf 2}          bias   >2.5}
     {xrepx    pfet_01v8          {w 5 l 0.18 nf 2}          bias   >2.5}
     {xrepsw   nfet_01v8          {w 4 l 0.15 nf 1}          bias   >2.5}
-    {xrbpn    nfet_01v8          {w 4 l 0.15 nf 1}          bias   >2.5}
-    {xrbpp    pfet_01v8          {w 8 l 0.15 nf 2}          bias   >2.5}
-    {xrbnn    nfet_01v8          {w 4 l 0.15 nf 1}          bias   >2.5}
-    {xrbnp    pfet_01v8          {w 8 l 0.15 nf 2}          bias   >2.5}
-    {xbl      nfet_01v8          {w 1.6 l 0.5 nf 3}         bias   >2.5}
-    {xblx     nfet_01v8          {w 1.6 l 0.5 nf 1}         bias   >2.5}
-    {xblon    nfet_01v8          {w 1 l 0.15 nf 1}          bias   >2.5}
-    {xbloff   nfet_01v8          {w 1 l 0.15 nf 1}          bias   >2.5}
-    {xtxa     nfet_01v8          {w 2 l 0.25 nf 2}          bias   >2.5}
-    {xtxb     nfet_01v8          {w 1.6 l 0.5 nf 3}         bias   >2.5}
-    {xtxon    nfet_01v8          {w 1 l 0.15 nf 1}          bias   >2.5}
-    {xtxoff   nfet_01v8          {w 1 l 0.15 nf 1}          bias   >2.5}
+    {xitb     pfet_01v8          {w 5 l 0.5 nf 10}          bias   >2.5}
+    {xitbs    pfet_01v8          {w 4 l 0.15 nf 4}          bias   >2.5}
+    {xiblo1   nfet_01v8          {w 4 l 0.15 nf 1}          bias   >2.5}
+    {xiblo2   nfet_01v8          {w 4 l 0.15 nf 1}          bias   >2.5}
+    {xbl      nfet_01v8          {w 2 l 1 nf 4}             bias   >2.5}
+    {xtxa     nfet_01v8          {w 2 l 0.5 nf 1}           bias   >2.5}
+    {xsmp     nfet_01v8          {w 5 l 0.15 nf 4}          bias   >2.5}
+    {xsmn     nfet_01v8          {w 5 l 0.15 nf 4}          bias   >2.5}
+    {xrbp     res_high_po_0p35   {l 7.44}                   bias   >2.5}
+    {xrbn     res_high_po_0p35   {l 7.44}                   bias   >2.5}
+    {xcbbn    cap_mim_m3_1       {w 49.85 l 49.85}          bias   >3}
 
-    {xrtp     res_high_po_0p35   {l 19.1}                   input  -100}
+    {xrtp     res_high_po_0p35   {l 37.8}                   input  -120}
+    {xrmp     res_high_po_0p35   {l 94 segments 2}          input  >2.5}
     {xtapn    nfet_01v8          {w 4 l 0.15 nf 1}          input  >2.5}
     {xtapp    pfet_01v8          {w 8 l 0.15 nf 2}          input  >2.5}
-    {xtbp1    pfet_01v8          {w 6 l 0.15 nf 4}          input  >2.5}
-    {xtbp2    pfet_01v8          {w 6 l 0.15 nf 4}          input  >2.5}
-    {xofp1    nfet_01v8          {w 2 l 0.15 nf 1}          input  >2.5}
-    {xofp2    nfet_01v8          {w 2 l 0.15 nf 1}          input  >2.5}
-    {xcbbp    cap_mim_m3_1       {w 49.85 l 49.85}          input  >3}
-    {xcbbn    cap_mim_m3_1       {w 49.85 l 49.85}          input  >3}
-    {xofn2    nfet_01v8          {w 2 l 0.15 nf 1}          input  >3}
-    {xofn1    nfet_01v8          {w 2 l 0.15 nf 1}          input  >2.5}
-    {xtbn2    pfet_01v8          {w 6 l 0.15 nf 4}          input  >2.5}
-    {xtbn1    pfet_01v8          {w 6 l 0.15 nf 4}          input  >2.5}
-    {xtanp    pfet_01v8          {w 8 l 0.15 nf 2}          input  >2.5}
+    {xcbp1    cap_mim_m3_1       {w 70.5 l 70.5}            input  >3}
+    {xcbp2    cap_mim_m3_1       {w 41.7 l 41.7}            input  >3}
+    {xcbn2    cap_mim_m3_1       {w 41.7 l 41.7}            input  >3}
+    {xcbn1    cap_mim_m3_1       {w 70.5 l 70.5}            input  >3}
+    {xtanp    pfet_01v8          {w 8 l 0.15 nf 2}          input  >3}
     {xtann    nfet_01v8          {w 4 l 0.15 nf 1}          input  >2.5}
-    {xrtn     res_high_po_0p35   {l 19.1}                   input  >2.5}
+    {xrmn     res_high_po_0p35   {l 94 segments 2}          input  >2.5}
+    {xrtn     res_high_po_0p35   {l 37.8}                   input  >2.5}
 }
 kd::add_devices $devices
 
@@ -133,14 +141,14 @@ kd::build $cell {
     kd::route_array quad {XP -10 XP 10 XN -12 XN 12} {left gp right gn}
 
     set stubs {}
-    foreach offset {-60 -20 20 60} {
+    foreach offset {-40 0 40} {
         set x [expr {[dict get $kd::devices pair_b x] + $offset}]
         lappend stubs XP $x VSS [expr {$x + 2}] XN [expr {$x + 4}]
     }
     kd::route_array pair_b $stubs {left gbp right gbn}
 
     set stubs {}
-    foreach offset {-25 5 25} {
+    foreach offset {-15 15} {
         set x [expr {[dict get $kd::devices pair_a x] + $offset}]
         lappend stubs XP $x VSS [expr {$x + 2}] XN [expr {$x + 4}]
     }

@@ -17,9 +17,10 @@ namespace eval kd {
     variable usage    {}
     variable cells    {}
     variable gap      2.5
-    variable pitch    0.8
+    variable pitch    1.2
     variable lines    {}
     variable narrow   {}
+    variable spines   {}
     variable inner    {}
 }
 
@@ -846,8 +847,14 @@ proc kd::draw_tracks {} {
     dict for {name device} $::kd::devices {
         set left [expr {min($left, [dict get $device x] - [dict get $device width] / 2.0)}]
     }
+    set order $::kd::spines
+    foreach net [dict keys $spread] {
+        if {[lsearch $order $net] < 0} { lappend order $net }
+    }
     set x [kd::grid [expr {$left - 4.0}]]
-    dict for {net names} $spread {
+    foreach net $order {
+        if {![dict exists $spread $net]} continue
+        set names [dict get $spread $net]
         if {[llength $names] < 2} continue
         set ys {}
         foreach name $names {

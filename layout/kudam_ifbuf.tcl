@@ -38,6 +38,8 @@ set devices {
     {xmjp  nfet_01v8             {w 4.2 l 0.5 nf 1}            P  >2.5}
     {xrjp  res_high_po_0p35      {l 100 segments 4}            P  >2.5}
     {xmd   pfet_01v8             {w 7 l 0.18 nf 1}             P  >2.5}
+    {xckp  cap_mim_m3_1          {w 7 l 7}                     P  >3}
+    {xcjp  cap_mim_m3_1          {w 8.7 l 8.7}                 P  >3}
 
     {xcpn  cap_mim_m3_1          {w 44.5 l 44.5}               N  0}
     {xcnn  cap_mim_m3_1          {w 31.5 l 31.5}               N  >3}
@@ -51,6 +53,9 @@ set devices {
     {xmbn  nfet_01v8             {w 0.42 l 0.5 nf 1}           N  >2.5}
     {xmjn  nfet_01v8             {w 4.2 l 0.5 nf 1}            N  >2.5}
     {xrjn  res_high_po_0p35      {l 100 segments 4}            N  >2.5}
+    {xcd   cap_mim_m3_1          {w 22 l 22}                   N  >3}
+    {xckn  cap_mim_m3_1          {w 7 l 7}                     N  >3}
+    {xcjn  cap_mim_m3_1          {w 8.7 l 8.7}                 N  >3}
 }
 kd::add_devices $devices
 

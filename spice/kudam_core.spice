@@ -4,10 +4,15 @@
 .subckt kudam_core VDD VSS YP YN XP XN LOP LON BBP BBN IGP IBL ITX MODE RANGE
 
 * ---- mode and range drivers ----------------------------------------
-xinvmn    mb   MODE VSS  VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum, drives switch gates only
-xinvmp    mb   MODE VDD  VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbufmn    mt   mb   VSS  VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbufmp    mt   mb   VDD  VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The mode lines hold the gates of the wide transmission gates at X, whose
+* channels carry X's LO ripple onto them, so the drivers are sized to keep
+* mb and mt within their rails.
+xinvmn    mb   MODE VSS  VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ stiff against the ripple on its gates
+xinvmp    mb   MODE VDD  VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xbufmn    mt   mb   VSS  VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbufmp    mt   mb   VDD  VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xcmtd     mt   VDD  sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66  $ 0.5 pF, holds mt at VDD against X's swing in transmit
+xcmts     mt   VSS  sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66  $ 0.5 pF, and at VSS in receive
 xinvrn    rb   RANGE VSS  VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinvrp    rb   RANGE VDD  VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbufrn    rt   rb   VSS  VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -26,10 +31,17 @@ xrgp      vgp  gp   VSS sky130_fd_pr__res_high_po_0p35 l=7.9   $ 8 kohm, gate bi
 xrgn      vgp  gn   VSS sky130_fd_pr__res_high_po_0p35 l=7.9
 
 * receive divider, switched out in transmit for a larger swing
+* One switch joins the two shunt capacitors, at the LO's virtual ground, and
+* each capacitor has a resistor across it. The switch then sits at the gate
+* bias instead of VSS, so the LO ripple never takes a terminal below VSS while
+* its gate is at VDD, and both ends keep a DC level when it is open.
 xcshp     gp   shp  sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17  $ 0.6 pF, 0.3 V per gate in receive
 xcshn     gn   shn  sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17
-xshsp     shp  mb   VSS  VSS sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9  $ on-resistance well under the 110 ohm of the cap
-xshsn     shn  mb   VSS  VSS sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xrshp     gp   shp  VSS sky130_fd_pr__res_high_po_0p35 l=100  $ 100 kohm, negligible across 110 ohm
+xrshn     gn   shn  VSS sky130_fd_pr__res_high_po_0p35 l=100
+xrshg     mb   shg  VSS sky130_fd_pr__res_high_po_0p35 l=49.3  $ 50 kohm
+xcshg     shg  VSS  sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF, the swing grows over about 50 ns while VGP rises
+xshs      shp  shg  shn  VSS sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9  $ half its on-resistance in each leg
 
 * ---- switch gate bias ----------------------------------------------
 * IGP is turned around by a PMOS and an NMOS mirror, because the receive gate bias
@@ -39,59 +51,73 @@ xigm      igt  IGP  VDD  VDD sky130_fd_pr__pfet_01v8 W=20 L=0.5 nf=4 ad=2.9 as=4
 xignd     igt  igt  VSS  VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xigns     vgp  igt  VSS  VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ low saturation voltage, VGP falls to 0.24 V
 
-xrtop     VDD  sr   VSS sky130_fd_pr__res_high_po_0p35 l=5  $ 0.3 V at 50 uA, the centre-tap source headroom
-xtopsh    sr   mb   VDD  VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ shorts the drop in transmit
+* The replica source follows the centre tap: 0.3 V under VDD in receive and
+* near 0.15 V in transmit, where CT is fed mostly through xpsw. A larger drop
+* in transmit takes VGP to its floor at ss_cold, where the LO trough then puts
+* the quad gates 0.38 V under VSS.
+xrtop     VDD  sr1  VSS sky130_fd_pr__res_high_po_0p35 l=2.0  $ 0.12 V at 50 uA
+xrtop2    sr1  sr   VSS sky130_fd_pr__res_high_po_0p35 l=3.0  $ 0.3 V in all in receive, the centre-tap source headroom
+xtopsh    sr   mb   sr1  VDD sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16  $ shorts xrtop2 in transmit
 xrep      vgp  vgp  sr   VDD sky130_fd_pr__pfet_01v8 W=10 L=0.18 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16  $ VGP near VDD - |Vtp| - A in transmit
 xrepx     rpx  vgp  sr   VDD sky130_fd_pr__pfet_01v8 W=10 L=0.18 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16  $ halves the density in receive
 xrepsw    rpx  mb   vgp  VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---- shared pair ---------------------------------------------------
-xap       XP   gap  VSS  VSS sky130_fd_pr__nfet_01v8 W=96 L=0.25 nf=48 ad=13.92 as=14.5 pd=109.9 ps=114.5  $ pair a, 1/gm near 300 ohm at 0.17 mA, 24 um2
-xan       XN   gan  VSS  VSS sky130_fd_pr__nfet_01v8 W=96 L=0.25 nf=48 ad=13.92 as=14.5 pd=109.9 ps=114.5
-xbp       XP   gbp  VSS  VSS sky130_fd_pr__nfet_01v8 W=120 L=0.5 nf=75 ad=17.63 as=17.63 pd=143.6 ps=143.6  $ pair b, 25 times the bleed diode, 60 um2
-xbn       XN   gbn  VSS  VSS sky130_fd_pr__nfet_01v8 W=120 L=0.5 nf=75 ad=17.63 as=17.63 pd=143.6 ps=143.6
+xap       XP   gap  VSS  VSS sky130_fd_pr__nfet_01v8 W=48 L=0.5 nf=24 ad=6.96 as=7.25 pd=55.92 ps=58.25  $ pair a, moderate inversion at 0.25 mA, strong at 1.4 mA
+xan       XN   gan  VSS  VSS sky130_fd_pr__nfet_01v8 W=48 L=0.5 nf=24 ad=6.96 as=7.25 pd=55.92 ps=58.25
+xbp       XP   gbp  VSS  VSS sky130_fd_pr__nfet_01v8 W=86 L=1 nf=43 ad=12.76 as=12.76 pd=56.76 ps=56.76  $ pair b, 21.5 times the bleed diode, L 1 for a low gds on X
+xbn       XN   gbn  VSS  VSS sky130_fd_pr__nfet_01v8 W=86 L=1 nf=43 ad=12.76 as=12.76 pd=56.76 ps=56.76
 
 * receive diode connection
 * The PMOS halves of the mid-rail switches sit in their own wells, each tied to
 * the terminal that stays highest. With the well on VDD both halves are near
 * threshold at 0.8 V at ss_cold and 1.62 V, and the switch opens.
-xtgpn     XP   mb   gap  VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ wide, both halves are weak at mid-rail
-xtgpp     XP   mt   gap  XP  sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xtgnn     XN   mb   gan  VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtgnp     XN   mt   gan  XN  sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xtgpn     XP   mb   gap  VSS sky130_fd_pr__nfet_01v8 W=48 L=0.15 nf=8 ad=6.96 as=8.7 pd=51.48 ps=64.32  $ wide, weak at mid-rail and its noise reaches X through pair a
+xtgpp     XP   mt   gap  XP  sky130_fd_pr__pfet_01v8 W=64 L=0.15 nf=12 ad=9.28 as=10.83 pd=74.1 ps=84.8
+xtgnn     XN   mb   gan  VSS sky130_fd_pr__nfet_01v8 W=48 L=0.15 nf=8 ad=6.96 as=8.7 pd=51.48 ps=64.32
+xtgnp     XN   mt   gan  XN  sky130_fd_pr__pfet_01v8 W=64 L=0.15 nf=12 ad=9.28 as=10.83 pd=74.1 ps=84.8
 
 * receive bleed
-xrbpn     gbp  mb   IBL  VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrbpp     gbp  mt   IBL  IBL sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xrbnn     gbn  mb   IBL  VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrbnp     gbn  mt   IBL  IBL sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xbl       IBL  IBL  VSS  VSS sky130_fd_pr__nfet_01v8 W=4.8 L=0.5 nf=3 ad=0.928 as=0.928 pd=7.56 ps=7.56  $ 3 of pair b's 75 fingers, ratio 25
-xblx      IBL  gbx  VSS  VSS sky130_fd_pr__nfet_01v8 W=1.6 L=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78  $ one more finger, ratio 18.75 in high linearity
-xblon     IBL  rt   gbx  VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbloff    gbx  rb   VSS  VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbl       IBL  IBL  VSS  VSS sky130_fd_pr__nfet_01v8 W=8 L=1 nf=4 ad=1.16 as=1.74 pd=5.16 ps=7.74  $ four of pair b's 43 fingers at 100 uA, pair a keeps about 0.33 mA
 
-* transmit input
-xcbbp     BBP  gtp  sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85  $ 5 pF against about 0.5 pF of pair gates
+* pair a input
+xcbbp     BBP  gtp  sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85  $ 5 pF against about 0.2 pF of pair a's gate
 xcbbn     BBN  gtn  sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
-xrtp      ITX  gtp  VSS sky130_fd_pr__res_high_po_0p35 l=19.1  $ 20 kohm, tau 110 ns
-xrtn      ITX  gtn  VSS sky130_fd_pr__res_high_po_0p35 l=19.1
+xrtp      ITX  gtp  VSS sky130_fd_pr__res_high_po_0p35 l=37.8  $ 40 kohm, light load on the balun, tau 200 ns
+xrtn      ITX  gtn  VSS sky130_fd_pr__res_high_po_0p35 l=37.8
 xtapn     gap  mt   gtp  VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtapp     gap  mb   gtp  gtp sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xtbp1     tbp  mb   gtp  gtp sky130_fd_pr__pfet_01v8 W=24 L=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-xtbp2     gbp  rt   tbp  tbp sky130_fd_pr__pfet_01v8 W=24 L=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-xofp1     gbp  mt   ofp  VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xofp2     ofp  rt   VSS  VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtann     gan  mt   gtn  VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtanp     gan  mb   gtn  gtn sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xtbn1     tbn  mb   gtn  gtn sky130_fd_pr__pfet_01v8 W=24 L=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-xtbn2     gbn  rt   tbn  tbn sky130_fd_pr__pfet_01v8 W=24 L=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-xofn1     gbn  mt   ofn  VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xofn2     ofn  rt   VSS  VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* pair b input
+* The baseband reaches pair b through two capacitors in series. In receive
+* their middle node is shorted to VSS, so the idle balun's supply ripple and
+* noise stop there, and the gate is held quiet by xcbp2 while its DC comes
+* from the bleed diode through xrbp. A larger xcbp2 or xrbp is quieter but
+* slows the start-up of X past 1 us, because the bleed diode charges it.
+xcbp1     BBP  mbp  sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5  $ 10 pF
+xcbp2     mbp  gbp  sky130_fd_pr__cap_mim_m3_1 w=41.7 l=41.7  $ 3.5 pF, about 4.5 kohm at 10 MHz
+xrmp      mbp  VSS  VSS sky130_fd_pr__res_high_po_0p35 l=94  $ 100 kohm, DC path in transmit
+xsmp      mbp  mb   VSS  VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74  $ source on VSS, full gate drive at every corner
+xrbp      gbp  IBL  VSS sky130_fd_pr__res_high_po_0p35 l=7.44  $ 7.5 kohm, 26 ns with xcbp2 in receive
+xcbn1     BBN  mbn  sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5
+xcbn2     mbn  gbn  sky130_fd_pr__cap_mim_m3_1 w=41.7 l=41.7
+xrmn      mbn  VSS  VSS sky130_fd_pr__res_high_po_0p35 l=94
+xsmn      mbn  mb   VSS  VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xrbn      gbn  IBL  VSS sky130_fd_pr__res_high_po_0p35 l=7.44
+
+* pair b bias
+* Both gates follow the bleed diode in every mode. In transmit a copy of IGP is
+* steered into it, and in the high-linearity receive range it is pulled to VSS.
+* The steering switches sit in series with a current source, so their drop
+* does not set the current.
+xitb      itb  IGP  VDD  VDD sky130_fd_pr__pfet_01v8 W=50 L=0.5 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48  $ 2.5 times the IGP diode, 125 uA, pair b at 1.34 mA in transmit
+xitbs     IBL  mb   itb  VDD sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xiblo1    IBL  rt   iblo VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ takes the 100 uA replica current
+xiblo2    iblo mb   VSS  VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * transmit bias diode
-xtxa      ITX  ITX  VSS  VSS sky130_fd_pr__nfet_01v8 W=4 L=0.25 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ pair a over 24
-xtxb      ITX  gtb  VSS  VSS sky130_fd_pr__nfet_01v8 W=4.8 L=0.5 nf=3 ad=0.928 as=0.928 pd=7.56 ps=7.56  $ pair b over 25, out in high linearity
-xtxon     ITX  rb   gtb  VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtxoff    gtb  rt   VSS  VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtxa      ITX  ITX  VSS  VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ one of pair a's 24 fingers, 1.2 mA in transmit
 
 .ends kudam_core
