@@ -23,7 +23,7 @@ kd::floorplan {
     {row     bias down}
     {channel B {
         {1.0 VDD} {0.4 MODE} {0.4 RANGE} {0.4 rb} {0.4 IGP} {0.4 igt}
-        {0.4 vgp} {0.4 sr} {0.4 sr1} {0.4 rpx} {0.4 IBL} {0.4 gbx} {0.4 gtb}
+        {0.4 vgp} {0.4 sr} {0.4 sr1} {0.4 rpx} {0.4 shg} {0.4 IBL} {0.4 gbx} {0.4 gtb}
         {0.4 mb} {0.4 mt} {0.4 rt} {0.4 gbp} {0.4 ITX} {0.4 gbn} {1.0 VSS}
         {0.4 gap} {0.4 gan} {0.4 tbp} {0.4 tbn} {0.4 ofp} {0.4 ofn}
         {0.4 gtp} {0.4 gtn} {0.4 BBP} {0.4 BBN} {0.4 mbp} {0.4 mbn} {0.4 itb} {0.4 iblo}
@@ -59,8 +59,6 @@ set pair_b_pattern [concat dummy xbp/3 [lrepeat 5 xbn xbp] xbn/3 dummy]
 kd::add_array pair_b nfet_01v8 {w 2 l 1 nf 8}      pair 0   $pair_b_pattern {XP VSS XN} {gbp} {gbn} VSS
 kd::add_devices {
     {xshs     nfet_01v8          {w 5 l 0.15 nf 8}          pair   >3}
-    {xrshg    res_high_po_0p35   {l 49.3 segments 2}        pair   >2.5}
-    {xcshg    cap_mim_m3_1       {w 22 l 22}                pair   >3}
 }
 kd::add_array pair_a nfet_01v8 {w 2 l 0.5 nf 4}    pair >3  $pair_a_pattern {XP VSS XN} {gap} {gan} VSS
 
@@ -72,11 +70,11 @@ set devices {
     {xclop    cap_mim_m3_1       {w 15.66 l 15.66}          quad   <3}
     {xcshp    cap_mim_m3_1       {w 17.17 l 17.17}          quad   <3}
     {xrgp     res_high_po_0p35   {l 7.9}                    quad   <3}
-    {xrshp    res_high_po_0p35   {l 100 segments 4}         quad   <3}
+    {xrshp    res_high_po_0p35   {l 100 segments 8}         quad   <3}
     {xclon    cap_mim_m3_1       {w 15.66 l 15.66}          quad   >3}
     {xcshn    cap_mim_m3_1       {w 17.17 l 17.17}          quad   >3}
     {xrgn     res_high_po_0p35   {l 7.9}                    quad   >3}
-    {xrshn    res_high_po_0p35   {l 100 segments 4}         quad   >3}
+    {xrshn    res_high_po_0p35   {l 100 segments 8}         quad   >3}
 
     {xtgpp    pfet_01v8          {w 5.33 l 0.15 nf 12}      pair   <3}
     {xtgpn    nfet_01v8          {w 6 l 0.15 nf 8}          pair   <2.5}
@@ -90,6 +88,8 @@ set devices {
     {xbufmp   pfet_01v8          {w 4 l 0.15 nf 2}          bias   >2.5}
     {xcmtd    cap_mim_m3_1       {w 15.66 l 15.66}          bias   >3}
     {xcmts    cap_mim_m3_1       {w 15.66 l 15.66}          bias   >3}
+    {xcshg    cap_mim_m3_1       {w 22 l 22}                bias   >3}
+    {xrshg    res_high_po_0p35   {l 49.3 segments 4}        bias   >3}
     {xinvrn   nfet_01v8          {w 1 l 0.15 nf 1}          bias   >2.5}
     {xinvrp   pfet_01v8          {w 2 l 0.15 nf 1}          bias   >2.5}
     {xbufrn   nfet_01v8          {w 1 l 0.15 nf 1}          bias   >2.5}
