@@ -54,7 +54,7 @@ table.
 
 The capacitance of each node below is the sum of Magic's wiring capacitance on that net, read from
 ``build/extracted/kudam_ifbuf.spice`` as written by ``signoff extract layout/extraction.toml kudam_ifbuf``
-(``make extract``) on 2026-12-22 at 01:27.
+(``make extract``) on 2026-12-22 at 01:28.
 
 .. list-table::
    :header-rows: 1
@@ -127,7 +127,7 @@ line.
 -------------------------
 
 The capacitances below are sums of Magic's wiring capacitance, read from ``build/extracted/kudam_core.spice`` as
-written by ``signoff extract layout/extraction.toml kudam_core`` (``make extract``) on 2026-12-22 at 01:27. The
+written by ``signoff extract layout/extraction.toml kudam_core`` (``make extract``) on 2026-12-22 at 01:28. The
 first table gives each node's total.
 
 .. list-table::
