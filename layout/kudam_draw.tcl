@@ -1,11 +1,6 @@
 # ============================================================================
 # kudam_draw.tcl  Placement and channel routing procs for Magic
 # ============================================================================
-# Sourced by the cell scripts. A cell is a stack of device rows and routing
-# channels. Each device terminal is brought out on a metal2 bar and dropped on
-# a metal3 stub into the channel beside its row, where every net has its own
-# metal2 track. Capacitor plates reach the channel on metal4. Nets met in more
-# than one channel are joined by metal3 spines left of the rows.
 
 namespace eval kd {
     variable devices  {}

@@ -1,10 +1,6 @@
 # ============================================================================
 # merge_fingers.py  One instance per transistor in an extracted netlist
 # ============================================================================
-"""Magic extracts every gate finger as a transistor of its own. Fingers with the
-same model, gate, bulk, length and channel nets are written back as one
-instance with their total width, their count as nf and their summed junction
-areas, which is how the schematic gives them. Every other line is kept."""
 import sys
 from pathlib import Path
 
@@ -38,7 +34,10 @@ def _transistor(words):
 
 
 def merge(text):
-    """The netlist text with its parallel fingers merged."""
+    """The netlist text with its parallel fingers merged.
+
+    Magic writes every gate finger as a transistor of its own, which makes a
+    transient about four times slower than one instance a device."""
     groups = {}
     kept = []
     inside = False
