@@ -8,8 +8,11 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := rx_gain tx_gain rx_compression rx_supply isolation power noise function ifbuf_loop startup device_voltage
 CORNER  ?= tt
+LAYOUTS := kudam_ifbuf kudam_core
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PLOT    ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all sim test pytest signoff crossings clean
+.PHONY: all sim test pytest signoff crossings layout extract layout-png clean
 
 all: test
 
@@ -28,11 +31,35 @@ sim: $(VENV)/done
 	    grep -E '^\s*[A-Za-z_]+\s*=' build/sim/$$bench.log || true; \
 	done
 
+# Magic scripts to .mag and GDS under build/; always redrawn, each takes seconds
+layout:
+	@mkdir -p build/mag build/gds
+	@for cell in $(LAYOUTS); do \
+	    echo "== layout $$cell"; \
+	    $(MAGIC) layout/$$cell.tcl > build/mag/$$cell.log 2>&1 < /dev/null \
+	        || { tail -5 build/mag/$$cell.log; exit 1; }; \
+	done
+
+# Magic's netlists of the drawn cells, their fingers merged into one instance
+# a transistor, which the benches simulate five times faster
+extract: layout $(VENV)/done
+	@for cell in $(LAYOUTS); do \
+	    echo "== extract $$cell"; \
+	    signoff extract layout/extraction.toml $$cell > build/mag/$$cell.extract.log 2>&1 \
+	        || { tail -5 build/mag/$$cell.extract.log; exit 1; }; \
+	    $(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/extracted/$${cell}_merged.spice || exit 1; \
+	done
+
+# layout plots for the documentation; needs Python with the klayout module
+layout-png: layout
+	$(PLOT) layout/plot.py build/gds/kudam_core.gds doc/kudam_core_layout.png 1400
+	$(PLOT) layout/plot.py build/gds/kudam_ifbuf.gds doc/kudam_ifbuf_layout.png 700
+
 pytest: $(VENV)/done
 	$(PYTHON) -m pytest -q tests
 
 # signoff run on each configuration; SIGNOFF FAIL or ERROR exits non-zero
-signoff: $(VENV)/done
+signoff: $(VENV)/done extract
 	@echo "== signoff/pending"; cat signoff/pending
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \

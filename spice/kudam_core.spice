@@ -120,12 +120,4 @@ xiblo2    iblo mb   VSS  VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=
 * transmit bias diode
 xtxa      ITX  ITX  VSS  VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ one of pair a's 24 fingers, 1.2 mA in transmit
 
-* ---- wire estimates ------------------------------------------------
-cwxp XP VSS 30f
-cwxn XN VSS 30f
-cwyp YP VSS 30f
-cwyn YN VSS 30f
-cwgp gp VSS 20f
-cwgn gn VSS 20f
-
 .ends kudam_core

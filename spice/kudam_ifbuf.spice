@@ -69,16 +69,4 @@ XMSN  IFN  JN   VDD  VDD  sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=8 ad=5.800 as=7
 XCKN  KN   VSS  sky130_fd_pr__cap_mim_m3_1 w=7 l=7                                                               $ as XCKP
 XCJN  JN   VDD  sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7                                                           $ as XCJP
 
-* ------------------------------------------------------------------------------
-* Wire estimates (until the cell is drawn)
-* ------------------------------------------------------------------------------
-CWXP   XP   VSS  10f
-CWXN   XN   VSS  10f
-CWGNP  GNP  VSS  5f
-CWGNN  GNN  VSS  5f
-CWGPP  GPP  VSS  5f
-CWGPN  GPN  VSS  5f
-CWIFP  IFP  VSS  30f
-CWIFN  IFN  VSS  30f
-
 .ends kudam_ifbuf
