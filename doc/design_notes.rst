@@ -130,6 +130,14 @@ simulations of the block in its own testbench at tt unless a run is named.
    ff_hot. The centre-tap switch now turns over through 50 kohm and 1 pF (about 50 ns), X moves slowly enough in
    both directions, and the largest device voltage at ff_hot fell to 1.9985 V.
 
+2.9 Start-up over 1000 ns with the drawn cells
+   With the core and the buffer extracted, if_buffer_startup read 1007 ns at ss_cold (966 ns on the schematic). The
+   buffer's NMOS gates settled last, because X falls by 0.15 V while pair b's gate filter charges, the step reaches
+   GNP through the 2 pF coupling capacitor, and GNP recovers through the feedback resistor. The feedback resistors
+   are now 40 kohm instead of 57 kohm, which gives 915 ns on the schematic, costs 0.16 dB of receive gain at ss_cold
+   and raises the buffer's peaking at ff_hot from 0.17 to 0.36 dB. The coupling time constant of the NMOS gate is
+   then 44 ns (35 ns at ff_hot), just under the 45 ns that the plan asks of every coupling network.
+
 3 Baseband balun and bias
 =========================
 

@@ -28,7 +28,7 @@ set devices {
     {xcpp  cap_mim_m3_1          {w 44.5 l 44.5}               P  0}
     {xcnp  cap_mim_m3_1          {w 31.5 l 31.5}               P  >3}
     {xrbp  res_high_po_0p35      {l 17}                        P  >3}
-    {xrfp  res_high_po_0p35      {l 56 segments 2}             P  >2.5}
+    {xrfp  res_high_po_0p35      {l 39 segments 2}             P  >2.5}
     {xmnp  nfet_01v8             {w 6.4 l 0.15 nf 5}           P  >2.5}
     {xmpp  pfet_01v8             {w 7 l 0.18 nf 21}            P  >2.5}
     {xmsp  pfet_01v8             {w 5 l 0.15 nf 8}             P  >2.5}
@@ -44,7 +44,7 @@ set devices {
     {xcpn  cap_mim_m3_1          {w 44.5 l 44.5}               N  0}
     {xcnn  cap_mim_m3_1          {w 31.5 l 31.5}               N  >3}
     {xrbn  res_high_po_0p35      {l 17}                        N  >3}
-    {xrfn  res_high_po_0p35      {l 56 segments 2}             N  >2.5}
+    {xrfn  res_high_po_0p35      {l 39 segments 2}             N  >2.5}
     {xmnn  nfet_01v8             {w 6.4 l 0.15 nf 5}           N  >2.5}
     {xmpn  pfet_01v8             {w 7 l 0.18 nf 21}            N  >2.5}
     {xmsn  pfet_01v8             {w 5 l 0.15 nf 8}             N  >2.5}

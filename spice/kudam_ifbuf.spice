@@ -17,11 +17,11 @@ XCD   IBP  VDD  sky130_fd_pr__cap_mim_m3_1 w=22 l=22                            
 * Side P (XP to IFP)
 * ------------------------------------------------------------------------------
 * coupling, top plates on X
-XCNP  XP   GNP  sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5                                                         $ 2.0 pF, with RFP/(1+A) 62 ns (50 ns ff_hot)
+XCNP  XP   GNP  sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5                                                         $ 2.0 pF, with RFP/(1+A) 44 ns (35 ns ff_hot)
 XCPP  XP   GPP  sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5                                                         $ 4.0 pF, with RBP 71 ns (58 ns ff_hot)
 
 * gate bias
-XRFP  IFP  GNP  VSS  sky130_fd_pr__res_high_po_0p35 l=56                                                          $ 57 kohm, RFP*CNP 113 ns sets start-up damping
+XRFP  IFP  GNP  VSS  sky130_fd_pr__res_high_po_0p35 l=39                                                          $ 40 kohm, RFP*CNP 80 ns, GNP recovers from the start-up step of X
 XRBP  IBP  GPP  VSS  sky130_fd_pr__res_high_po_0p35 l=17                                                          $ 18 kohm, X loading 2.5 % at 300 ohm
 
 * inverter
@@ -51,10 +51,10 @@ XCJP  JP   VDD  sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7                          
 * ------------------------------------------------------------------------------
 * Side N (XN to IFN), a copy of side P
 * ------------------------------------------------------------------------------
-XCNN  XN   GNN  sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5                                                         $ 2.0 pF, 62 ns
+XCNN  XN   GNN  sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5                                                         $ 2.0 pF, 44 ns
 XCPN  XN   GPN  sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5                                                         $ 4.0 pF, 71 ns
 
-XRFN  IFN  GNN  VSS  sky130_fd_pr__res_high_po_0p35 l=56                                                          $ 57 kohm
+XRFN  IFN  GNN  VSS  sky130_fd_pr__res_high_po_0p35 l=39                                                          $ 40 kohm
 XRBN  IBP  GPN  VSS  sky130_fd_pr__res_high_po_0p35 l=17                                                          $ 18 kohm
 
 XMNN  IFN  GNN  VSS  VSS  sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=5 ad=5.568 as=5.568 pd=40.140 ps=40.140           $ as XMNP
