@@ -172,7 +172,7 @@ holds each finding with its failing case, the fix built and the run or test that
        read at -20, -12, -8, -6, -4 and -2 dBm, with the third harmonic printed. Pair b is off in the
        high-linearity range and pair a (W 48 um, L 0.5 um) carries the whole 1.4 mA side current there.
      - rx_compression (``rx_ip1db``), every corner; ``test_expanding_curve_is_a_1db_point_too`` and the other
-       compression tests. The first circuit reads -15.9 dBm (an expansion) with the new bench at tt.
+       compression tests. The circuit of commit fa4935a reads -15.9 dBm (an expansion) with the new bench at tt.
    * - R12
      - The IF buffer's bias and gate nodes floated in transmit and were kicked past VDD by the step of X (IBP at
        2.25 to 2.32 V and the PMOS gates at 2.45 V at ff_hot).
