@@ -19,7 +19,7 @@ The table below gives each figure against the limit of its row.
 
 .. table written by make crossings
 
-The figures below come from ``make crossings`` (commit f6e37d3, 2026-12-22), with every block simulated from its schematic.
+The figures below come from ``make crossings`` (commit 6aaa5f0, 2026-12-22), with kudam_core and kudam_ifbuf simulated from their extracted layout and the other blocks from schematics.
 
 .. list-table::
    :header-rows: 1
@@ -31,35 +31,35 @@ The figures below come from ``make crossings`` (commit f6e37d3, 2026-12-22), wit
      - ss, -40 C, 1.62 V, R and C low
      - ff, 85 C, 1.98 V, R and C high
    * - rx_gain.gain_hg_db (at least 2)
-     - 3.74
-     - 5.31
-     - 3.52
-     - 4.93
+     - 3.53
+     - 5.10
+     - 3.73
+     - 4.64
    * - rx_gain.step_db (4.5 to 7.5)
-     - 5.58
-     - 5.48
-     - 5.82
-     - 5.28
+     - 5.45
+     - 5.45
+     - 5.76
+     - 5.21
    * - tx_gain.gain_db (at least -4)
-     - -0.80
-     - 4.78
-     - -0.58
-     - 1.28
+     - -2.04
+     - 3.96
+     - -3.21
+     - 0.67
    * - tx_gain.gain_hl_db (at least -4)
-     - -0.80
-     - 4.78
-     - -0.58
-     - 1.28
+     - -2.04
+     - 3.96
+     - -3.21
+     - 0.67
    * - ifbuf_loop.peaking_db (at most 1)
-     - 0.17
+     - 0.22
+     - 0.04
+     - 0.31
      - 0.03
-     - 0.23
-     - 0.02
    * - startup.settle_ns (at most 1000)
-     - 616.46
-     - 890.27
-     - 668.36
-     - 933.84
+     - 591.12
+     - 890.91
+     - 680.67
+     - 934.06
 
 .. end of the table written by make crossings
 
