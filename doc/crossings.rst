@@ -97,3 +97,45 @@ balun's bias string falls with the resistors too, which left its input pair with
 rest of the loss came from pair b's input through the switches below threshold of review finding R13. The
 repaired circuit feeds pair b through its own capacitors, and the balun's cascode bias resistor was raised from 7.5
 to 11.5 kohm, which gives the input pair 0.17 V at that crossing.
+
+4 Transmit gain after the repairs
+=================================
+
+After the repairs the lowest transmit gain of the crossings is -3.21 dB, again with slow transistors at -40 C and
+1.62 V and the low passive corner, against 2.34 dB at ss_cold. A transient of the transmit path on the schematic
+(circuit of commit 6aaa5f0) at both passive corners gave the split below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Quantity (transmit, high gain)
+     - R and C low
+     - R and C high
+   * - Baseband balun output, differential, 10 MHz
+     - 0.136 V
+     - 0.151 V
+   * - Pair b gates, differential, 10 MHz
+     - 0.078 V
+     - 0.109 V
+   * - Quad replica source (sr), mean
+     - 1.498 V
+     - 1.463 V
+   * - Centre tap, mean
+     - 1.442 V
+     - 1.431 V
+   * - X, mean
+     - 0.883 V
+     - 1.132 V
+   * - Transmit gain (schematic)
+     - -0.33 dB
+     - 3.95 dB
+
+Two effects add up. Pair b's input network is a high-pass of about 23 ns (7.5 kohm against about 3.1 pF), and with
+both passives low its corner moves up, so pair b's gates get 2.9 dB less of the baseband. The quad's transmit gate
+bias is set by a resistor drop of about 0.12 V under VDD, which falls with the resistors, while the tap's drop across
+its MOS switch does not. The gate bias then sits 40 mV higher than the tap asks for, the conducting switches carry
+the pair current with a larger drop, and X falls by 0.25 V, which takes the pair towards triode. The extracted
+layout adds about 2.6 dB more at this crossing. The row still holds there, but with 0.8 dB to spare. A transmit gate
+bias from a scaled copy of the tap switch, and a pair b input network of 45 ns or more, are the repairs that these
+runs point to.
