@@ -217,9 +217,9 @@ holds each finding with its failing case, the fix built and the run or test that
 ===================================
 
 The new high-linearity load of R11 changes the architecture, so the changed plan was reviewed before it was built,
-by a reviewer who had only the specification and the changed plan. The plan turned pair b off in the
+with only the specification and the changed plan as input. The plan turned pair b off in the
 high-linearity range and ran a short-channel pair a at the whole 1.4 mA side current there and near 0.3 mA in the
-high-gain range. The reviewer modelled one receive core with single devices of the kit and ran it at five corners.
+high-gain range. The review modelled one receive core with single devices of the kit and ran it at five corners.
 The findings and the action taken on each are listed below.
 
 .. list-table::

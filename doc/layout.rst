@@ -54,7 +54,7 @@ table.
 
 The capacitance of each node below is the sum of Magic's wiring capacitance on that net, read from
 ``build/extracted/kudam_ifbuf.spice`` as written by ``signoff extract layout/extraction.toml kudam_ifbuf``
-(``make extract``) on 2026-12-22 at 01:28.
+(``make extract``) on the layout of commit 8c834a8, 2026-12-22.
 
 .. list-table::
    :header-rows: 1
@@ -70,7 +70,7 @@ The capacitance of each node below is the sum of Magic's wiring capacitance on t
      - 11.0 fF
      - 11.0 fF
    * - IF output (IFP, IFN), total
-     - 62.6 fF
+     - 61.9 fF
      - 60.0 fF
 
 Nearly all of the X total lies across the two coupling capacitors (173 fF to the PMOS gate and 87 fF to the NMOS
@@ -235,19 +235,19 @@ specification and one row on the block alone. The results of the runs are given 
      - ``ifbuf_gain``, at least -2.3 dB
      - 0 errors
      - match
-     - -1.93 dB at ff_hot (-1.77 dB at tt, -1.29 dB at ss_cold)
+     - -2.02 dB at ff_hot (-1.82 dB at tt, -1.32 dB at ss_cold)
    * - ``signoff/kudam_core.toml``
      - ``core_gain``, at least 2 dB
      - 0 errors
      - match
-     - 3.90 dB at ss_cold (4.76 dB at tt, 4.93 dB at ff_hot)
+     - 3.85 dB at ss_cold (4.67 dB at tt, 4.79 dB at ff_hot)
 
 The IF buffer's row is its gain from X into the two 50 ohm loads at 10 MHz, with X driven through 300 ohm, and its
 bound is the budget's gain of 0.8 less the 0.4 dB of the DC blocks. The core's row is its down-conversion gain in the
 high-gain range at -30 dBm, through the RF and LO balun models into the IF buffer and its loads. Both rows simulate
-the merged extracted netlist of the drawn cell (section 3.4). The runs were ``signoff run -j 2
-signoff/kudam_ifbuf.toml`` and ``signoff run -j 2 signoff/kudam_core.toml`` on 2026-12-22 at 01:28, both ending in
-SIGNOFF PASS.
+the merged extracted netlist of the drawn cell (section 3.4). The figures are those of ``signoff run
+signoff/kudam_ifbuf.toml`` and ``signoff run signoff/kudam_core.toml`` under ``.ci/run`` in a clean clone of commit
+8c834a8 on 2026-12-22, both ending in SIGNOFF PASS, after the IF buffer's feedback resistors were changed to 40 kohm.
 
 5 Planted fault
 ===============

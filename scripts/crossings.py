@@ -1,9 +1,6 @@
 # ----------------------------------------------------------------------------
 # crossings.py  Shortest benches at the corner crossings
 # ----------------------------------------------------------------------------
-"""Runs each block's shortest bench at the crossings of the specification's ranges that the
-sign-off corners leave out, and writes the table of section 2 of doc/crossings.rst."""
-
 import datetime
 import re
 import subprocess
