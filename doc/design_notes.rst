@@ -199,7 +199,7 @@ simulations of the block in its own testbench at tt unless a run is named.
 
 The shares below are of the output noise power at 10 MHz in the high-gain range, from the noise bench's ``.noise``
 analysis with the LO frozen, summed device by device by ``benches/noise_share.py``. The noise figure is the bench's
-single-sideband estimate. The first circuit is commit fa4935a, and the present one is the circuit of this note.
+single-sideband estimate. The first circuit is commit fa4935a. The present one is the schematic of commit ea45aec, run with ``signoff sim`` on a copy of the configuration without the drawn cells, on 2026-12-22.
 
 .. list-table::
    :header-rows: 1
@@ -214,67 +214,67 @@ single-sideband estimate. The first circuit is commit fa4935a, and the present o
      - ff_hot, present
    * - Pair b
      - 33.9
-     - 18.1
+     - 17.8
      - 4.5
-     - 16.6
+     - 16.4
      - 42.7
-     - 16.0
+     - 15.6
    * - Bleed switches or pair b gate network
      - 41.4
-     - 41.4
+     - 40.6
      - 91.6
-     - 31.7
+     - 31.3
      - 21.4
-     - 44.1
+     - 43.1
    * - Pair a
      - 6.0
-     - 12.9
+     - 12.7
      - 0.7
-     - 12.0
+     - 11.8
      - 7.9
-     - 11.3
+     - 11.1
    * - Pair a diode switches
      - 1.1
      - 0.5
      - 1.2
-     - 18.6
+     - 18.4
      - 0.9
      - 0.2
    * - Quad
      - 5.7
-     - 7.6
+     - 7.4
      - 0.6
-     - 5.3
+     - 5.1
      - 8.5
-     - 7.8
+     - 7.6
    * - IF buffer
      - 11.1
-     - 18.2
+     - 19.8
      - 1.2
-     - 14.7
+     - 15.9
      - 17.6
-     - 19.5
+     - 21.3
    * - Others
      - 0.8
-     - 1.3
+     - 1.2
      - 0.2
-     - 1.1
+     - 1.0
      - 1.0
      - 1.1
    * - Output noise (nV/rtHz)
      - 16.33
-     - 12.76
+     - 12.71
      - 43.66
-     - 12.64
+     - 12.52
      - 14.99
-     - 14.27
+     - 14.18
    * - Noise figure estimate (dB)
      - 22.3
-     - 21.2
+     - 21.4
      - 30.4
-     - 21.6
+     - 22.4
      - 21.7
-     - 22.1
+     - 22.2
 
 In the present circuit the largest share is the thermal noise of pair b's gate bias resistors, which the 3.5 pF
 filter capacitors do not remove at 10 MHz. A 7 pF and 15 kohm filter gave 19.5 dB at tt but failed the start-up
