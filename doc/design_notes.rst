@@ -279,3 +279,40 @@ single-sideband estimate. The first circuit is commit fa4935a. The present one i
 In the present circuit the largest share is the thermal noise of pair b's gate bias resistors, which the 3.5 pF
 filter capacitors do not remove at 10 MHz. A 7 pF and 15 kohm filter gave 19.5 dB at tt but failed the start-up
 row (note 1.15).
+
+5 Layout
+========
+
+5.1 Unused gate pads
+   The generator draws a gate pad at both ends of a single-finger device, and the unused one failed the minimum
+   metal1 area (m1.6). Both pads are now joined.
+
+5.2 Integer division in the scripts
+   In Tcl 2/3 is 0, so pair a's three body lines were placed at one height, which gave about 1,200 DRC errors.
+   Positions are computed with double().
+
+5.3 Stubs of one net 0.06 um apart
+   Two stubs of the same net placed side by side broke the via2 spacing. Such stubs now share one x or keep the
+   full spacing.
+
+5.4 Dummy stubs placed without a room check
+   A dummy's stub shorted mb to VSS, and LVS found 38 nets against 39. Dummy stubs get the same room check as the
+   device stubs.
+
+5.5 X capacitance
+   X first carried 255 fF a node. Narrower X lines, X on the inner strips of every unit and spacer lanes brought it
+   to 215 fF, and the final schematics to 192 fF. Most of the rest is the kit's own drain strips, so it stays over
+   the 150 fF of the transmit budget (listed in signoff/pending).
+
+5.6 LO leakage through the pair's gate lines
+   The first layout leaked LO at 51 dB in transmit at tt without mismatch, because XP met gbp over 20.9 fF and XN met
+   gbn over 6.7 fF. Mirroring the pair's gate lines with X raised it to 82 dB, and ordering the spines by side (gap
+   had picked up 9.3 fF from vgp against 0.06 fF for gan) to 86 dB.
+
+5.7 Off-grid vias
+   A 5.33 um finger left via1's metal 0.025 um short (via.5a). Vias are snapped to the grid before their metals are
+   drawn.
+
+5.8 Resistors drawn as series bodies
+   The metal1 of neighbouring ring sides came in pieces 0.05 um apart (m1.2), and two end bars at one height shorted
+   JP to VDD. The ring sides are joined by one bar and the end bars are kept left and right.
