@@ -30,8 +30,8 @@ models with a Q of 10, outside the drawn core.
 
 ## Results
 
-The table below gives the figures of the whole sign-off run under `.ci/run` in a clean clone of commit 8c834a8 on
-2026-12-22, at tt (1.80 V, 27 C) and as the worst of the three corners tt, ss_cold (ss, 1.62 V, -40 C) and ff_hot
+The table below gives the figures of the whole sign-off runs under `.ci/run` in clean clones of commits 8c834a8 and
+ea45aec on 2026-12-22, which gave the same figures, at tt (1.80 V, 27 C) and as the worst of the three corners tt, ss_cold (ss, 1.62 V, -40 C) and ff_hot
 (ff, 1.98 V, 85 C). The rows of `signoff/kudam.toml` simulate the core and the IF buffer from their extracted
 layouts (Magic, capacitance only, fingers merged) and the bias network, the baseband balun and the balun models from
 their schematics. signoff labels such a mixed run "schematic". Mismatch rows take the worst of their fixed-seed
@@ -75,7 +75,7 @@ transistor in the netlists simulated, through receive, transmit and receive with
 
 The whole `.ci/run` of commit 8c834a8 took 689 s on 8 cores. The checks of `signoff/kudam.toml` took 581 s (562 s
 of rows, 18 s of the planted fault), those of `signoff/kudam_core.toml` 83 s and those of `signoff/kudam_ifbuf.toml`
-13 s, as their reports give them. The ngspice runs of the models
+13 s, as their reports give them. The run of ea45aec took 758 s, with other simulations running beside it. The ngspice runs of the models
 configuration add up to about 50 minutes of one thread (measured in a sign-off run of commit e0b0be0 on the
 schematic), so two cores would need about 30 minutes (estimated, not run). A transient of the whole IP with the LO
 running costs about 15 s of one thread for each 250 ns at tt.
