@@ -103,7 +103,7 @@ CI runs `.ci/run`, which installs its system packages and calls `make test`.
 | Folder | Contents |
 |---|---|
 | `spice/` | one subcircuit a file, `kudam.spice` the top cell |
-| `benches/` | one ngspice deck and one post-script a bench, and `fixture.spice` with the sources and loads |
+| `benches/` | one ngspice deck and one post-script a bench, `fixture.spice` with the sources and loads, and `sequence.spice` with the receive, transmit, receive sequence |
 | `layout/` | Magic Tcl scripts of the drawn cells, their shared placement and routing procedures, and the plot script |
 | `scripts/` | the crossing runs |
 | `kudam/` | measurement code: waveform tables, coherent tones, gain, compression, rejection, isolation, peaking, settling, device voltages |
