@@ -11,8 +11,9 @@ CORNER  ?= tt
 LAYOUTS := kudam_ifbuf kudam_core
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PLOT    ?= $(or $(PYTHON_EXE),python3)
+RESULTS ?= build/signoff
 
-.PHONY: all sim test pytest signoff crossings layout extract layout-png clean
+.PHONY: all sim test pytest signoff crossings layout extract layout-png plots datasheet clean
 
 all: test
 
@@ -71,6 +72,16 @@ test: pytest signoff
 # shortest benches at the corner crossings, outside CI; rewrites the table in doc/crossings.rst
 crossings: $(VENV)/done
 	$(PYTHON) scripts/crossings.py 4
+
+# datasheet curves and results table from the sign-off run in $(RESULTS), outside CI;
+# RUN names that run in the text, e.g. RUN="CI run of commit 18a9b01"
+plots: $(VENV)/done
+	$(if $(RUN),,$(error RUN must name the run that made $(RESULTS)))
+	$(PYTHON) scripts/plots.py --results $(RESULTS)/kudam --run "$(RUN)"
+
+datasheet: $(VENV)/done
+	$(if $(RUN),,$(error RUN must name the run that made $(RESULTS)))
+	$(PYTHON) scripts/datasheet_table.py --results $(RESULTS) --run "$(RUN)"
 
 clean:
 	rm -rf build

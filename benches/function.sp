@@ -9,8 +9,8 @@ vsupply vdd 0 {vdd}
 .control
 set wr_singlescale
 set wr_vecnames
-save v(ifp_load) v(ifn_load) v(rf)
+save v(ifp_load) v(ifn_load) v(rf) v(mode)
 tran 10p 2181n 440n 10p
-wrdata function.txt v(ifp_load) v(ifn_load) v(rf)
+wrdata function.txt v(ifp_load) v(ifn_load) v(rf) v(mode)
 .endc
 .end

@@ -124,3 +124,55 @@ def settle_time(times, values, final, tolerance=0.01):
     if last == len(times) - 1:
         return float(times[-1]), False
     return float(times[last + 1]), True
+
+
+# --- mode changes ------------------------------------------------------------
+
+def edge_times(times, values, level, rising):
+    """Times at which a waveform crosses a level in one direction, linearly interpolated."""
+    values = np.asarray(values, dtype=float)
+    above = values > level
+    if rising:
+        found = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        found = np.nonzero(above[:-1] & ~above[1:])[0]
+    crossings = []
+    for index in found:
+        share = (level - values[index]) / (values[index + 1] - values[index])
+        crossings.append(float(times[index] + share * (times[index + 1] - times[index])))
+    return crossings
+
+
+def tone_settle_time(times, values, frequency, edge, final_start, final_length, period,
+                     slide=1e-9, tolerance_db=1.0, steady_db=0.25, step=2e-12):
+    """Time from an edge until a tone's amplitude stays within tolerance_db of its final value.
+
+    The amplitude is read in windows of one period whose ends step from the edge by slide,
+    and the time is taken at the end of the first window from which every later window is
+    within tolerance. The final value is the amplitude over [final_start, final_start +
+    final_length). A tone that moves by more than steady_db inside the final window, or
+    leaves the tolerance there, has not settled in the run, and raises WaveError.
+    """
+    final = tones.amplitude(times, values, frequency, final_start, final_length, step)
+    if final <= 0.0:
+        raise WaveError(f"no {frequency:.6g} Hz tone in the final window: nothing to settle to")
+
+    if final_length < period or final_start < edge:
+        raise WaveError("the final window must follow the edge and hold at least one period")
+    count = int(math.floor((final_start + final_length - edge) / slide + 1e-6))
+    ends = edge + slide * np.arange(1, count + 1)
+    levels = np.array([tones.amplitude(times, values, frequency, end - period, period, step) for end in ends])
+    errors = 20.0 * np.log10(np.maximum(levels, 1e-300) / final)
+
+    inside = ends - period >= final_start - 1e-15
+    spread = errors[inside].max() - errors[inside].min()
+    if spread > steady_db:
+        raise WaveError(f"the tone moves {spread:.2f} dB inside its final window: it has not settled in the run")
+    outside = np.nonzero(np.abs(errors) > tolerance_db)[0]
+    if len(outside) == 0:
+        return float(ends[0] - edge)
+    last = int(outside[-1])
+    if inside[last]:
+        raise WaveError(f"the tone is {errors[last]:+.2f} dB from its final value in a window ending "
+                        f"{1e9 * (ends[last] - edge):.1f} ns after the edge, inside its final window")
+    return float(ends[last + 1] - edge)

@@ -295,3 +295,81 @@ def test_differential_peak_and_its_sign(tmp_path):
     crossed = if_wave(tmp_path, peak, -peak, name="crossed.txt")
     assert post.differential_peak(straight, post.IF_HZ, post.SETTLE, post.WINDOW) == pytest.approx(2 * peak, rel=1e-3)
     assert post.differential_peak(crossed, post.IF_HZ, post.SETTLE, post.WINDOW) < 1e-3 * peak
+
+
+# --- mode-change time -----------------------------------------------------------
+
+SEQUENCE_STEP = 10e-12
+EDGE = 300e-9
+PERIOD = 100e-9
+FINAL = (900e-9, 200e-9)
+
+
+def gated_tone(envelope, frequency=post.RF_HZ, stop=1100e-9):
+    times = np.arange(100e-9, stop + SEQUENCE_STEP / 2, SEQUENCE_STEP)
+    return times, envelope(times) * np.sin(2 * math.pi * frequency * times + 0.3)
+
+
+def settle_ns(times, values, frequency=post.RF_HZ, step=SEQUENCE_STEP):
+    time = figures.tone_settle_time(times, values, frequency, EDGE, *FINAL, PERIOD, step=step)
+    return 1e9 * time
+
+
+def test_tone_switched_on_settles_at_89_percent_of_a_window():
+    # a window is within 1 dB once 10^(-1/20) of it holds the tone
+    times, values = gated_tone(lambda t: 0.02 * (t >= 420e-9))
+    assert settle_ns(times, values) == pytest.approx(120 + 89.13, abs=1.1)
+
+
+def test_tone_falling_to_half_settles_at_88_percent_of_a_window():
+    # the reverse edge: the window reads 1 + q of the final tone for a share q still at twice it
+    times, values = gated_tone(lambda t: np.where(t < 500e-9, 0.04, 0.02))
+    assert settle_ns(times, values) == pytest.approx(200 + 87.80, abs=1.1)
+
+
+def test_a_late_dropout_sets_the_time():
+    # 20 ns without the tone: windows that overlap it by more than 10.87 ns read over 1 dB low
+    times, values = gated_tone(lambda t: 0.02 * ((t >= 320e-9) & ~((t >= 700e-9) & (t < 720e-9))))
+    assert settle_ns(times, values) == pytest.approx(400 + 9.13 + 100, abs=1.1)
+
+
+def test_undisturbed_tone_settles_in_one_slide():
+    times, values = gated_tone(lambda t: np.full_like(t, 0.02))
+    assert settle_ns(times, values) == pytest.approx(1.0, abs=0.01)
+
+
+def test_intermediate_frequency_tone_after_the_edge():
+    times, values = gated_tone(lambda t: 0.02 * (t >= 600e-9), frequency=post.IF_HZ)
+    time = settle_ns(times, values, frequency=post.IF_HZ)
+    assert 300 + 50 < time < 300 + 100
+
+
+def test_tone_still_growing_has_not_settled():
+    times, values = gated_tone(lambda t: 0.02 * t / 1100e-9)
+    with pytest.raises(waves.WaveError, match="has not settled"):
+        settle_ns(times, values)
+
+
+def test_tone_that_drops_in_the_final_window_has_not_settled():
+    times, values = gated_tone(lambda t: np.where(t < 1040e-9, 0.02, 0.015))
+    with pytest.raises(waves.WaveError, match="not settled|final window"):
+        settle_ns(times, values)
+
+
+def test_missing_tone_fails():
+    times, values = gated_tone(lambda t: np.zeros_like(t))
+    with pytest.raises(waves.WaveError, match="nothing to settle to"):
+        settle_ns(times, values)
+
+
+def test_final_window_outside_the_run_fails():
+    times, values = gated_tone(lambda t: np.full_like(t, 0.02), stop=1000e-9)
+    with pytest.raises(waves.WaveError, match="not the window"):
+        settle_ns(times, values)
+
+
+def test_mode_edges_found_in_both_directions():
+    times = np.linspace(0, 10, 1001)
+    mode = np.where((times > 2.005) & (times < 6.005), 1.8, 0.0)
+    assert figures.edge_times(times, mode, 0.9, rising=True) == [pytest.approx(2.005, abs=0.01)]
+    assert figures.edge_times(times, mode, 0.9, rising=False) == [pytest.approx(6.005, abs=0.01)]

@@ -1,0 +1,481 @@
+=================
+KUDAM datasheet
+=================
+
+1 Description
+=============
+
+KUDAM is a bidirectional 2.4 GHz mixer for the transceiver of a low-power radio SoC, built in SKY130 with 1.8 V
+devices. One double-balanced core down-converts a 2.44 GHz RF tone to a 10 MHz IF in receive and up-converts a
+10 MHz baseband to 2.44 GHz in transmit, with the LO at 2.43 GHz. The NMOS pair under the PMOS switching quad is the
+active IF load in receive and the baseband transconductor in transmit, so one core serves as both mixers. A static
+RANGE pin selects a high-gain or a high-linearity receive range, and a MODE pin selects receive or transmit. There
+is no logic beyond the local inverters that drive the mode and range switches.
+
+.. code-block:: text
+
+                 VDD
+                  |  CT: mirrored source (receive) or switch from VDD (transmit)
+  RF  o--[ RF balun ]--YP YN---------------------------------------------+
+                          |  PMOS quad, sources at Y, drains at X         |
+  LO  o--[ LO balun ]--LOP LON--C--gates, bias VGP by MODE               |
+                          |                                              |
+                         XP XN ---C_c--> IF buffer (class AB) --> IFP IFN |
+                          |                                              |
+                   shared pair a, b  <--C_bb-- baseband balun <-- BB      |
+                          |                                              |
+                         VSS      MODE, RANGE, IREF --> bias and mode network
+
+The IP is made of the cells in the following table, with the sizes of the layout of commit 18a9b01. The RF and LO
+baluns are lumped transformer models with a Q of 10, because Magic extracts no inductance, and stay outside the
+drawn core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 54 24
+
+   * - Cell
+     - Function
+     - Layout
+   * - ``kudam_core``
+     - PMOS switching quad, shared pair, mode and range switches, LO coupling
+     - drawn, 353.8 um by 207.9 um
+   * - ``kudam_ifbuf``
+     - two class-AB inverter amplifiers with resistive feedback, driving 50 ohm
+     - drawn, 202.3 um by 108.8 um
+   * - ``kudam_bbbalun``
+     - baseband active balun, cascode differential pair with one input AC-grounded
+     - schematic
+   * - ``kudam_bias``
+     - mirrors from IREF, switch gate bias, centre-tap source and switch, MODE and RANGE drivers
+     - schematic
+   * - ``kudam_balun_rf``, ``kudam_balun_lo``
+     - transformer models with tuning capacitors, and the LO divider that sets the gate swing
+     - model, never drawn
+
+2 Pins
+======
+
+The IP has the pins in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 70
+
+   * - Pin
+     - Direction
+     - Description
+   * - VDD, VSS
+     - supply
+     - 1.62 V to 1.98 V
+   * - RF
+     - in/out
+     - single-ended 50 ohm RF port at 2.44 GHz, input in receive and output in transmit
+   * - LO
+     - in
+     - single-ended 50 ohm LO port, 0 dBm at 2.43 GHz
+   * - BB
+     - in
+     - single-ended baseband input at 10 MHz, AC-coupled inside, high impedance
+   * - IFP, IFN
+     - out
+     - differential IF output, each pin into 50 ohm through an external DC block
+   * - MODE
+     - in
+     - 0 receive, 1 transmit
+   * - RANGE
+     - in
+     - 0 high-gain range, 1 high-linearity range, acting in receive only
+   * - IREF
+     - in
+     - 20 uA reference current sunk by the IP
+
+3 Operating conditions
+======================
+
+Every figure of this datasheet was simulated under the conditions in the following table. The IF loads are 50 ohm
+on each pin through 1 nF, whose loss of about 0.4 dB at 10 MHz is part of every measured gain.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply voltage
+     - 1.62
+     - 1.80
+     - 1.98
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 85
+     - C
+   * - LO power from 50 ohm, 2.43 GHz
+     -
+     - 0
+     -
+     - dBm
+   * - RF power from 50 ohm, 2.44 GHz, receive gain
+     -
+     - -30
+     -
+     - dBm
+   * - Baseband power from 50 ohm, 10 MHz, transmit gain
+     -
+     - -20
+     -
+     - dBm
+   * - Reference current into IREF
+     -
+     - 20
+     -
+     - uA
+
+The sign-off corners combine process, supply, temperature and the passive corner as given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Transistors
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.80 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - ss
+     - 1.62 V
+     - -40 C
+     - high
+   * - ff_hot
+     - ff
+     - 1.98 V
+     - 85 C
+     - low
+
+Gain and compression come from transients with coherent tones, each read by FFT over a 200 ns window after the
+circuit has settled, because ngspice has no harmonic balance. Receive gain is the IF power in the two 50 ohm loads
+over the RF power available from the 50 ohm source. Transmit gain is the upper-sideband power at 2.44 GHz in the 50
+ohm RF load over the baseband power available from its 50 ohm source.
+
+4 Modes and supply power
+========================
+
+In receive the RF balun drives current into the quad's sources, the quad commutates it into X, and the
+diode-connected part of the pair (pair a) is the IF load. In the high-gain range pair b bleeds most of the side
+current, so pair a runs at about 0.33 mA a side. In the high-linearity range pair b is off and pair a carries the
+whole 1.4 mA side current. In transmit the centre tap is fed from VDD through a switch, the quad works in triode,
+both parts of the pair convert the baseband current into the RF balun, and the IF buffer keeps a small idle bias so
+that its nodes stay at defined levels.
+
+The supply power of each setting is given in the following table. It was read by the power bench (LO running, no RF
+or baseband tone, mean supply current over 50 ns to 150 ns of a transient) at tt and 1.80 V in the CI run of commit
+18a9b01, with the core and the IF buffer extracted and the other blocks from their schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 22 22
+
+   * - Setting
+     - MODE
+     - RANGE
+     - Supply power
+     - Supply current
+   * - Receive, high gain
+     - 0
+     - 0
+     - 10.23 mW
+     - 5.68 mA
+   * - Receive, high linearity
+     - 0
+     - 1
+     - 10.22 mW
+     - 5.68 mA
+   * - Transmit, high gain
+     - 1
+     - 0
+     - 11.14 mW
+     - 6.19 mA
+   * - Transmit, high linearity
+     - 1
+     - 1
+     - 11.14 mW
+     - 6.19 mA
+
+5 Mode-change and start-up times
+================================
+
+A mode-change time is the time from the MODE pin crossing half the supply until the output tone, read in windows of
+one IF period (100 ns) that slide by 1 ns, stays within 1 dB of its amplitude in the gain window that follows. The
+time is taken at the end of the first window that stays within 1 dB. The output tone is the 2.44 GHz upper sideband
+at RF in transmit and the differential 10 MHz IF in receive. The function bench applies receive, transmit and
+receive with live MODE edges at 665.5 ns and 1180.5 ns. Its RF tone stops 10 ns before the first edge and returns
+10 ns after the second, and its baseband runs from 5 ns after the first edge to 10 ns before the second, so the
+times include these gaps. The bench fails when the tone still moves inside its gain window, since such a time is
+not a figure.
+
+The start-up time is that of the startup bench (row ``if_buffer_startup``). The supply ramps from 0 to its full
+value in 20 ns with the LO off, and the time runs until every self-biased node and both IF outputs are within 10 mV
+of their operating point. The times are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Transition
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Receive to transmit (``function.rx_to_tx_ns``)
+     - 166 ns
+     - 261 ns
+     - 143 ns
+   * - Transmit to receive (``function.tx_to_rx_ns``)
+     - 464 ns
+     - 360 ns
+     - 371 ns
+   * - Start-up after the supply ramp (``startup.settle_ns``)
+     - 734 ns
+     - 919 ns
+     - 596 ns
+
+The mode-change times at tt are those printed by the function bench in ``signoff sim signoff/kudam.toml function
+--corner tt`` on the circuit and extracted layout of commit 18a9b01 (2026-12-22). Those at ss_cold and ff_hot were
+read by the same measurement from the waveforms that the CI run of commit 18a9b01 kept, which hold no MODE trace, so
+the edges were taken at the midpoints of the MODE drive's ramps. At tt this gives the same two times. The start-up
+times are those of the CI run of commit 18a9b01. All of them simulate the core and the IF buffer extracted and the
+other blocks from their schematics.
+
+The waveforms of the tt run show how the output settles. After the receive to transmit edge the transmit output
+grows with the baseband coupling networks, from 7.5 dB under its final value in the window ending 115 ns after the
+edge to within 1 dB after 166 ns. After the transmit to receive edge the receive gain swings between 4.3 dB under
+and 3.3 dB over its final value for about 200 ns, stays near 2 dB high while the IF buffer rebiases its 1 nF DC
+blocks, and falls within 1 dB after 464 ns. Note that the IF outputs are not quiet in transmit. The 50 ohm loads see
+up to 0.65 V at the receive to transmit edge and about 0.1 V peak of the baseband differentially through the
+transmit segment, and a common-mode pulse of up to 0.3 V follows the return to receive.
+
+6 Results
+=========
+
+The figures of every row of the sign-off configurations are given in the following table. The whole-circuit rows
+take the lowest of the transmit gain and of each receive gain less 6 dB, so that both receive segments are held to
+the 2 dB of the receive row. The device voltage is the largest difference between any two terminals of any
+transistor through receive, transmit and receive with the LO on.
+
+.. results table written by scripts/datasheet_table.py
+
+The table below is generated by ``scripts/datasheet_table.py`` from the CI run of commit 18a9b01 (SIGNOFF OPEN on
+``signoff/kudam.toml``, SIGNOFF PASS on ``signoff/kudam_core.toml``, SIGNOFF PASS on ``signoff/kudam_ifbuf.toml``).
+The tt column is the typical corner and Worst the worst of the corners, or of the fixed-seed samples for a row with
+mismatch, which has no single typical figure. In the rows of ``signoff/kudam.toml`` the core and IF buffer are
+simulated from their extracted layouts and the baseband balun, bias network, RF balun and LO balun from their
+schematics. signoff's own tables label such a mixed run as schematic. Rows whose source is the model are figures of
+the Python model, not of transistors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 10 10 12 14 12
+
+   * - Row
+     - Limit
+     - tt
+     - Worst
+     - Where
+     - Source
+     - Status
+   * - Down-conversion gain, high-gain range (``rx_gain``)
+     - at least 2 dB
+     - 4.61 dB
+     - 3.87 dB
+     - ss_cold
+     - core and IF buffer extracted
+     - met
+   * - Up-conversion gain (``tx_gain``)
+     - at least -4 dB
+     - 1.48 dB
+     - -0.83 dB
+     - ff_hot
+     - core and IF buffer extracted
+     - met
+   * - Receive gain step (``rx_gain_step``)
+     - 4.5 to 7.5 dB
+     - 5.50 dB
+     - 5.23 dB
+     - ff_hot
+     - core and IF buffer extracted
+     - met
+   * - Input 1 dB point, high-linearity range (``rx_ip1db``)
+     - at least -8 dBm
+     - -3.07 dBm
+     - -3.22 dBm
+     - ss_cold
+     - core and IF buffer extracted
+     - met
+   * - Supply rejection, 8 samples (``rx_supply_rejection``)
+     - at least 30 dB
+     -
+     - 39.87 dB
+     - ss_cold, sample 5
+     - core and IF buffer extracted
+     - met
+   * - LO-to-RF isolation, 10 samples (``lo_rf_isolation``)
+     - at least 35 dB
+     -
+     - 51.14 dB
+     - ss_cold, sample 5
+     - core and IF buffer extracted
+     - met
+   * - Supply power, worst setting (``supply_power``)
+     - at most 12 mW
+     - 11.14 mW
+     -
+     - tt only
+     - core and IF buffer extracted
+     - met
+   * - Noise figure estimate (``rx_noise_figure``)
+     - at most 16 dB
+     - 21.18 dB
+     - 21.97 dB
+     - ff_hot
+     - core and IF buffer extracted
+     - missed, stretch, gates nothing
+   * - Whole circuit across MODE edges, typical (``function_typ``)
+     - at least -4 dB
+     - -1.40 dB
+     -
+     - tt only
+     - core and IF buffer extracted
+     - met
+   * - Whole circuit across MODE edges (``function``)
+     - at least -4 dB
+     - -1.40 dB
+     - -2.13 dB
+     - ss_cold
+     - core and IF buffer extracted
+     - met
+   * - IF buffer peaking (``if_buffer_stability``)
+     - at most 1 dB
+     - 0.11 dB
+     - 0.22 dB
+     - ff_hot
+     - core and IF buffer extracted
+     - met
+   * - Start-up settling (``if_buffer_startup``)
+     - at most 1000 ns
+     - 734 ns
+     - 919 ns
+     - ss_cold
+     - core and IF buffer extracted
+     - met
+   * - Model against transistors, receive gain (``model_agreement``)
+     - at most 1 dB
+     -
+     -
+     -
+     -
+     - pending
+   * - Up-conversion gain, high-linearity range (``tx_gain_hl``)
+     - at least -4 dB
+     - 1.48 dB
+     - -0.83 dB
+     - ff_hot
+     - core and IF buffer extracted
+     - met
+   * - Largest device voltage (``device_voltage``)
+     - at most 2 V
+     - 1.9033 V
+     - 1.9985 V
+     - ff_hot
+     - core and IF buffer extracted
+     - met
+   * - Core gain, core alone (``core_gain``, ``signoff/kudam_core.toml``)
+     - at least 2 dB
+     - 4.67 dB
+     - 3.85 dB
+     - ss_cold
+     - core extracted
+     - met
+   * - IF buffer gain, buffer alone (``ifbuf_gain``, ``signoff/kudam_ifbuf.toml``)
+     - at least -2.3 dB
+     - -1.82 dB
+     - -2.02 dB
+     - ff_hot
+     - IF buffer extracted
+     - met
+
+.. end of the results table written by scripts/datasheet_table.py
+
+The input 1 dB point of the receive path is the lowest input at which the gain has moved 1 dB either way from its
+value at -20 dBm, from six powers between -20 dBm and -2 dBm in the high-linearity range. At every corner the gain
+falls smoothly (by 0.20 to 0.26 dB at -8 dBm), and the third IF harmonic is -31 to -34 dBc at -8 dBm, in the CI run
+of commit 18a9b01.
+
+7 Noise figure
+==============
+
+ngspice has no periodic noise analysis, so the receive noise figure is an estimate. The noise bench freezes the LO
+at its peak with one switch of each pair held on, runs ``.noise`` from the RF source to the differential IF output
+at 10 MHz, and takes the conversion gain from a transient with the LO running. The source noise reaches the IF from
+both sidebands. The device noise of the frozen state stands for the whole LO cycle, so the noise of the switch
+transitions and the folding from LO harmonics are not counted. The estimates of the CI run of commit 18a9b01 (core
+and IF buffer extracted, high-gain range) are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Estimate
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Single-sideband noise figure
+     - 21.2 dB
+     - 21.9 dB
+     - 22.0 dB
+   * - Double-sideband noise figure
+     - 18.2 dB
+     - 18.8 dB
+     - 19.0 dB
+
+The specification's stretch row asks for at most 16 dB, which is not met. The largest share of the output noise is
+the thermal noise of pair b's gate bias resistors, which are kept small for the start-up of X (design notes, section
+4).
+
+8 Curves
+========
+
+The IF buffer's closed-loop response from X into its real load is shown below at the three corners, from the
+ifbuf_loop bench of the CI run of commit 18a9b01 (core and IF buffer extracted). The response is read as output
+over X with a differential test current into X, and its peaking against 10 MHz is 0.11 dB at tt and 0.22 dB at
+ff_hot. The fall below a few MHz comes from the buffer's coupling capacitors and the 1 nF DC blocks into 50 ohm.
+
+.. image:: ifbuf_response.png
+   :width: 640
+
+The drawn core and IF buffer are shown below, plotted from the GDS of commit 8c834a8, whose layout is that of
+commit 18a9b01.
+
+.. image:: kudam_core_layout.png
+   :width: 100 %
+
+.. image:: kudam_ifbuf_layout.png
+   :width: 50 %
+
+9 Model
+=======
+
+The Python model computes gain, compression and LO feedthrough in both modes and ranges from the equations of the
+design in ``kudam/model.py``, and its parameters come from the block benches (balun networks, quad input
+conductance, pair transconductance and 1/gm, buffer gain and clipping) at each corner. Its figures appear in the
+results table as rows whose source is the model, and the row ``model_agreement`` holds its receive gain to within
+1 dB of the transistors.
