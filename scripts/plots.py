@@ -221,10 +221,11 @@ def plot_lo_power(records, out):
 
 def plot_feedthrough(records, out):
     path = records / "lo_feedthrough_vs_offset.csv"
-    comments, table = record(path, ("offset_pct", "rx_isolation_db", "tx_isolation_db"))
-    fig, axes = figure("LO-to-RF isolation against offset", "Offset (%)", "Isolation (dB)", model_note(comments))
-    axes.plot(table["offset_pct"], table["rx_isolation_db"], label="model, receive")
-    axes.plot(table["offset_pct"], table["tx_isolation_db"], label="model, transmit")
+    comments, table = record(path, ("quad_offset_mv", "rx_isolation_db", "pair_offset_pct", "tx_isolation_db"))
+    fig, axes = figure("LO-to-RF isolation against offset", "Offset: quad (mV), pair (%)", "Isolation (dB)",
+                       model_note(comments))
+    axes.semilogx(table["quad_offset_mv"], table["rx_isolation_db"], label="model, receive, quad offset in mV")
+    axes.semilogx(table["pair_offset_pct"], table["tx_isolation_db"], label="model, transmit, pair offset in %")
     return save(fig, axes, out / "lo_feedthrough_vs_offset.png")
 
 

@@ -71,7 +71,7 @@ def test_missing_typical_loop_response_is_named(inputs, capsys):
 @pytest.mark.parametrize("name, text, message", [
     ("rx_gain_vs_rf_power.csv", "# corner: tt\nrf_dbm,gain_db\n-30,4\n-20,4\n", "columns"),
     ("gain_vs_lo_power.csv", "# corner: tt\nlo_dbm,gain_hg_db,gain_hl_db\n-6,2,-3\n0,four,-1\n", "not numeric"),
-    ("lo_feedthrough_vs_offset.csv", "offset_pct,rx_isolation_db,tx_isolation_db\n0.1,70,60\n", "two rows"),
+    ("lo_feedthrough_vs_offset.csv", "quad_offset_mv,rx_isolation_db,pair_offset_pct,tx_isolation_db\n0.1,70,0.1,60\n", "two rows"),
     ("rx_gain_vs_rf_power.csv", "rf_dbm,gain_hg_db,gain_hl_db\n-30,4.5,-1\n-20,4.4,-1\n", "corner"),
 ])
 def test_garbled_record_fails(inputs, capsys, name, text, message):

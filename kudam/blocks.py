@@ -1,0 +1,52 @@
+# ----------------------------------------------------------------------------
+# blocks.py  Model parameters read from block bench results
+# ----------------------------------------------------------------------------
+import numpy as np
+
+from . import tones
+
+
+def run_out(drawn, x_level):
+    """Current drawn from X at which its slope has grown to four times its slope at zero,
+    which a square-law diode reaches at 15/16 of its current, and the slope just past it
+    (ohm, positive). Either is None where the sweep does not reach it."""
+    drawn, x_level = np.asarray(drawn, dtype=float), np.asarray(x_level, dtype=float)
+    slope = np.gradient(x_level, drawn)
+    start = int(np.argmin(np.abs(drawn)))
+    steep = np.nonzero((np.arange(len(drawn)) > start) & (slope < 4.0 * slope[start]))[0]
+    if len(steep) == 0:
+        return None, None
+    knee = drawn[steep[0]] / (15.0 / 16.0)
+    past = (drawn > knee) & (drawn < 1.15 * knee)
+    if np.count_nonzero(past) < 2:
+        return float(knee), None
+    return float(knee), float(-np.mean(slope[past]))
+
+
+def per_period(wave, vector, start, count, frequency):
+    """Tone amplitude in each of count periods from start."""
+    period = 1.0 / frequency
+    return np.array([tones.amplitude(wave["time"], wave[vector], frequency, start + k * period, period, 1e-10)
+                     for k in range(count)])
+
+
+def mean_over(wave, vector, start, stop):
+    inside = (wave["time"] >= start) & (wave["time"] <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise ValueError(f"{vector} has too few samples between {start:.3g} and {stop:.3g} s")
+    return float(np.trapezoid(wave[vector][inside], wave["time"][inside]) / (stop - start))
+
+
+def clip_level(inputs, outputs):
+    """Output amplitude at which a ramp's gain has fallen 1 dB under its mean gain over the
+    first two points, interpolated; None where it never falls. A rise of 1 dB first raises
+    ValueError, because a soft limiter can't describe an expansion."""
+    gains = np.asarray(outputs, dtype=float) / np.asarray(inputs, dtype=float)
+    moved = 20.0 * np.log10(gains / np.mean(gains[:2]))
+    for index in range(1, len(moved)):
+        if moved[index] >= 1.0:
+            raise ValueError(f"the gain rose by {moved[index]:.2f} dB")
+        if moved[index] <= -1.0:
+            share = (-1.0 - moved[index - 1]) / (moved[index] - moved[index - 1])
+            return float(outputs[index - 1] + share * (outputs[index] - outputs[index - 1]))
+    return None
