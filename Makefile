@@ -6,14 +6,14 @@ PYTHON  := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := rx_gain tx_gain rx_compression rx_supply isolation power noise function ifbuf_loop startup device_voltage
+BENCHES := rx_gain tx_gain rx_compression rx_supply isolation power noise function ifbuf_loop startup device_voltage model
 CORNER  ?= tt
 LAYOUTS := kudam_ifbuf kudam_core
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PLOT    ?= $(or $(PYTHON_EXE),python3)
 RESULTS ?= build/signoff
 
-.PHONY: all sim test pytest signoff crossings layout extract layout-png plots datasheet clean
+.PHONY: all sim test pytest signoff crossings layout extract layout-png records plots datasheet clean
 
 all: test
 
@@ -72,6 +72,16 @@ test: pytest signoff
 # shortest benches at the corner crossings, outside CI; rewrites the table in doc/crossings.rst
 crossings: $(VENV)/done
 	$(PYTHON) scripts/crossings.py 4
+
+# model sweeps too long for CI, from a model bench run at $(CORNER); rewrites doc/records,
+# RUN names the commit simulated, e.g. RUN="commit 18a9b01"
+records: $(VENV)/done extract
+	$(if $(RUN),,$(error RUN must name the commit that the model bench simulates))
+	@mkdir -p build/sim
+	signoff sim signoff/kudam.toml model --corner $(CORNER) > build/sim/model.$(CORNER).log 2>&1 \
+	    || { tail -5 build/sim/model.$(CORNER).log; exit 1; }
+	$(PYTHON) scripts/records.py --corner $(CORNER) --run "signoff sim of $(RUN)" \
+	    --parameters build/signoff/kudam.sim.model/spec/model/$(CORNER)/model_parameters.json
 
 # datasheet curves and results table from the sign-off run in $(RESULTS), outside CI;
 # RUN names that run in the text, e.g. RUN="CI run of commit 18a9b01"

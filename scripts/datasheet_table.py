@@ -42,16 +42,25 @@ ROW_LABELS = {
 
 # model figure: label, unit, worst direction, row whose limit it is read against
 MODEL_FIGURES = {
-    "rx_gain_hg_db":      ("Down-conversion gain, high-gain range",  "dB",  "lowest", "rx_gain"),
-    "rx_gain_hl_db":      ("Down-conversion gain, high-linearity range", "dB", "lowest", None),
-    "rx_step_db":         ("Receive gain step",                      "dB",  None,     "rx_gain_step"),
-    "tx_gain_db":         ("Up-conversion gain",                     "dB",  "lowest", "tx_gain"),
-    "tx_gain_hl_db":      ("Up-conversion gain, high-linearity range", "dB", "lowest", "tx_gain_hl"),
-    "rx_ip1db_dbm":       ("Input 1 dB point, receive, high-linearity range", "dBm", "lowest", "rx_ip1db"),
-    "tx_ip1db_dbm":       ("Input 1 dB point, transmit",             "dBm", "lowest", None),
-    "rx_lo_isolation_db": ("LO-to-RF isolation, receive",            "dB",  "lowest", "lo_rf_isolation"),
-    "tx_lo_isolation_db": ("LO-to-RF isolation, transmit",           "dB",  "lowest", "lo_rf_isolation"),
+    "rx_gain_hg_db":           ("Down-conversion gain, high-gain range",  "dB",  "lowest", "rx_gain"),
+    "rx_gain_hl_db":           ("Down-conversion gain, high-linearity range", "dB", "lowest", None),
+    "rx_step_db":              ("Receive gain step",                      "dB",  None,     "rx_gain_step"),
+    "tx_gain_hg_db":           ("Up-conversion gain",                     "dB",  "lowest", "tx_gain"),
+    "tx_gain_hl_db":           ("Up-conversion gain, high-linearity range", "dB", "lowest", "tx_gain_hl"),
+    "rx_ip1db_hg_dbm":         ("Input 1 dB point, receive, high-gain range", "dBm", "lowest", None),
+    "rx_ip1db_hl_dbm":         ("Input 1 dB point, receive, high-linearity range", "dBm", "lowest", "rx_ip1db"),
+    "tx_ip1db_hg_dbm":         ("Input 1 dB point, transmit",             "dBm", "lowest", "tx_ip1db"),
+    "tx_ip1db_hl_dbm":         ("Input 1 dB point, transmit, high-linearity range", "dBm", "lowest", "tx_ip1db_hl"),
+    "rx_lo_isolation_1mv_db":  ("LO-to-RF isolation, receive, 1 mV quad offset", "dB", "lowest", None),
+    "tx_lo_isolation_1pct_db": ("LO-to-RF isolation, transmit, 1 % pair offset", "dB", "lowest", None),
 }
+
+# printed by the model bench but not the model's own figures
+MODEL_SKIPPED = {
+    "transistor_rx_gain_hg_db": "the transistors' gain that model_agreement compares with",
+    "rx_gain_error_db":         "the figure of the model_agreement row",
+}
+REACHED = "_reached"
 
 BLOCK_NAMES = {
     "kudam_core":     "core",
@@ -290,7 +299,14 @@ def table_rows(config, report, values, model, main):
     for figure, readings in model.items():
         if any(row.get("figure") == f"model.{figure}" for row in config["rows"]):
             continue
-        label, unit, direction, related = MODEL_FIGURES.get(figure, (f"model.{figure}", "", None, None))
+        if figure in MODEL_SKIPPED or figure.endswith(REACHED):
+            continue
+        if figure not in MODEL_FIGURES:
+            raise ReportError(f"the model bench printed {figure}, which the table has no label for")
+        label, unit, direction, related = MODEL_FIGURES[figure]
+        flags = model.get(figure.removesuffix("_dbm") + REACHED, [])
+        if any(value == 0.0 for _, value in flags):
+            label += ", a bound where not reached"
         typical = next((value for where, value in readings if where == "tt"), None)
         worst, where = None, ""
         if direction:

@@ -139,8 +139,9 @@ def test_page_without_markers_fails(tmp_path):
     (lambda run: append(run / "small" / "spec" / "values.csv", "rx_gain,ff_hot,n/a,dB,schematic\n"), "holds 'n/a'"),
     (lambda run: append(run / "small" / "spec" / "values.csv", "rx_gain,ff_hot,4.0\n"), "fields"),
     (lambda run: append(run / "small" / "spec" / "values.csv", "tx_gain,tt,1.0,dB,schematic\n"), "lacks: tx_gain"),
-    (lambda run: append(run / "small" / "spec" / "model" / "tt" / "command.log", "tx_gain_db = nan_dB\n"), "not a figure"),
+    (lambda run: append(run / "small" / "spec" / "model" / "tt" / "command.log", "tx_gain_hg_db = nan_dB\n"), "not a figure"),
     (lambda run: (run / "small" / "spec" / "model" / "tt" / "command.log").write_text("crashed\n"), "no figure"),
+    (lambda run: append(run / "small" / "spec" / "model" / "tt" / "command.log", "mystery_db = 1.0\n"), "no label"),
     (lambda run: (run / "small" / "report.json").write_text(
         (CASE / "run" / "small" / "report.json").read_text().replace('"spec.rx_gain": 3.1', '"spec.rx_gain": 2.9')),
      "none of its values"),
