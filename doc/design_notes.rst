@@ -316,3 +316,33 @@ row (note 1.15).
 5.8 Resistors drawn as series bodies
    The metal1 of neighbouring ring sides came in pieces 0.05 um apart (m1.2), and two end bars at one height shorted
    JP to VDD. The ring sides are joined by one bar and the end bars are kept left and right.
+
+6 Model
+=======
+
+6.1 Transmit parameters read with the LO off
+   The first transmit block bench held X at AC ground through 1 uF to VSS with the LO off. The quad's transmit gate
+   bias is set for the LO's trough, so the static quad barely conducted and X rested at 0.28 V, with the pair near
+   triode at 2.19 mA a side and 4.16 mS. The model's transmit gain then read -0.48 dB against 1.48 dB on the
+   transistors at tt (signoff sim of the model bench on the tree of commit c4db853 before it was committed). A
+   transient of the whole transmit path showed X at 1.28 V and 2.67 mA a side with the LO running. The transmit
+   block bench now runs the LO, joins XP and XN through a current meter, and starts its baseband ramp 300 ns after
+   the LO, once X has risen. The model then read 1.71 dB at tt and -0.93 dB at ff_hot against 1.48 dB and -0.83 dB
+   on the transistors.
+
+6.2 Pair a running out past the sweep
+   At ff_hot the high-linearity diode runs out near 1.6 mA, past the first sweep's end of 1.8 mA less its margin,
+   and the bench stopped with "pair a does not run out inside the sweep". The sweep now reaches 2.4 mA, and the
+   slope after the run-out is read just past it, over 15 % of the current or two sweep steps, before X reaches
+   VSS.
+
+6.3 Receive compression in the high-linearity range
+   The model puts the high-linearity 1 dB point near +0.8 dBm at tt, where the transistors compress at -3.1 dBm.
+   In the model the quad's channel current is 0.9 dB down at -4 dBm as one side runs out of current, but pair a's
+   square-law diode expands by 0.6 dB at the same input, so the two nearly cancel. The DC sweep of X follows the
+   square law to within 20 mV up to 1.4 mA, so the diode's expansion is real at DC. A transient of the whole
+   receive path at tt (scratch run on commit 5cfe408, core and IF buffer extracted) gives, from -20 to -2 dBm, Y
+   1.6 dB up against the source, the IF at X 1.2 dB down and the buffer 0.14 dB down, so the transistors convert
+   1.3 dB less at -2 dBm where the model converts 0.8 dB less. The gain curve is shallow there, so this 0.5 dB moves
+   the 1 dB point by about 4 dB. The part of the quad's compression that the model lacks is not identified. The
+   model's receive compression is printed beside the transistor figure and is not used for any limit.

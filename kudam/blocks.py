@@ -9,7 +9,8 @@ from . import tones
 def run_out(drawn, x_level):
     """Current drawn from X at which its slope has grown to four times its slope at zero,
     which a square-law diode reaches at 15/16 of its current, and the slope just past it
-    (ohm, positive). Either is None where the sweep does not reach it."""
+    (ohm, positive), over 15 % of that current or at least two steps of the sweep. Either
+    is None where the sweep does not reach it."""
     drawn, x_level = np.asarray(drawn, dtype=float), np.asarray(x_level, dtype=float)
     slope = np.gradient(x_level, drawn)
     start = int(np.argmin(np.abs(drawn)))
@@ -17,7 +18,8 @@ def run_out(drawn, x_level):
     if len(steep) == 0:
         return None, None
     knee = drawn[steep[0]] / (15.0 / 16.0)
-    past = (drawn > knee) & (drawn < 1.15 * knee)
+    step = float(np.median(np.diff(drawn)))
+    past = (drawn > knee) & (drawn < knee + max(0.15 * knee, 2.5 * step))
     if np.count_nonzero(past) < 2:
         return float(knee), None
     return float(knee), float(-np.mean(slope[past]))

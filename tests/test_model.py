@@ -148,3 +148,12 @@ def test_clip_level_refuses_an_expansion():
     inputs = np.linspace(0.05, 1.0, 20)
     with pytest.raises(ValueError):
         fits.clip_level(inputs, inputs * (1 + inputs))
+
+
+def test_run_out_of_a_small_current_on_a_coarse_sweep():
+    drawn = np.arange(-0.5e-3, 1.0e-3, 25e-6)
+    level = np.where(drawn < 0.2e-3, 0.7 + 0.16 * (np.sqrt(np.clip(1 - drawn / 0.2e-3, 0, None)) - 1),
+                     0.54 - (drawn - 0.2e-3) * 2000.0)
+    knee, fall = fits.run_out(drawn, level)
+    assert knee == pytest.approx(0.2e-3, rel=0.15)
+    assert fall == pytest.approx(2000.0, rel=0.3)
