@@ -474,8 +474,48 @@ commit 18a9b01.
 9 Model
 =======
 
-The Python model computes gain, compression and LO feedthrough in both modes and ranges from the equations of the
-design in ``kudam/model.py``, and its parameters come from the block benches (balun networks, quad input
-conductance, pair transconductance and 1/gm, buffer gain and clipping) at each corner. Its figures appear in the
-results table as rows whose source is the model, and the row ``model_agreement`` holds its receive gain to within
-1 dB of the transistors.
+The Python model in ``kudam/model.py`` follows the receive and transmit chains stage by stage, with one short
+function a stage. Its parameters come from block benches at each corner, run by the command bench ``model`` on the
+same netlists as the rows (core and IF buffer extracted). The block benches are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Deck
+     - Circuit
+     - Parameters
+   * - ``model_blocks.sp``
+     - RF balun alone with its RF port in 50 ohm; receive copies of the core, bias, IF buffer, idle baseband balun
+       and LO balun, the quad fed from the tap through chokes and the LO off
+     - balun impedance at Y and its RF volts per unit Y current, quad input admittance, quad current, LO swing per
+       gate, X load per range, IF buffer gain
+   * - ``model_sweep.sp``
+     - the receive copies with a DC current drawn from XP
+     - current at which pair a runs out in each range, and the slope of X past it
+   * - ``model_ramp.sp``
+     - IF buffer and bias, driven from the impedance of X by a 10 MHz tone rising to 0.6 V a side
+     - output at which its gain is 1 dB down (not reached, so the buffer is linear in the model)
+   * - ``model_transmit.sp``
+     - transmit copies with the LO running, XP and XN joined through a current meter, the baseband rising by
+       3.4 dB a period from -32 dBm
+     - baseband balun gain, pair transconductance and current, and the inputs at which each is 1 dB down
+   * - ``model_rx.sp``
+     - the whole receive path, high-gain range, -30 dBm
+     - the transistors' gain that ``model_agreement`` compares with
+
+The receive chain starts from the RF balun's Thevenin source at Y, whose open-circuit voltage is z_t/50 of the
+source voltage by reciprocity, into the quad's admittance. The quad is a square-law switch pair on each side: its
+overdrive V0 = 2 I_s / g follows from the measured side current and conductance, and the LO swing 2A cos(wt)
+across each pair gives both the share of RF current steered to X (2/pi for hard switching, 0.61 at tt in the model bench of commit 52cc715) and the
+pair's mean conductance while it switches (0.76 of its static value at tt). A side's channel current can't fall
+below zero, so the RF current clips at the side current. Pair a is a square-law diode about its operating point,
+with the measured slope and run-out current, and the IF buffer is a soft limiter. In transmit the baseband balun
+and the pair are soft limiters with their measured gains and 1 dB levels, the triode quad commutates the pair's
+current at 2/pi into each sideband, and the balun's transimpedance gives the RF output. LO feedthrough comes from
+offsets: a threshold offset between the two switches of one side shifts Y by that offset while the switch
+conducts, and a current offset between the pair's sides is commutated to the LO at 4/pi.
+
+The model's receive gain is held to within 1 dB of the transistors by ``model_agreement`` at every corner. Its
+receive compression in the high-linearity range is about 4 dB above the transistors' (design notes, section 6.3),
+so the transistor figure stands for that row.
