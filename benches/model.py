@@ -168,6 +168,7 @@ blocks = model.Blocks(
     r_x={"hg": found["z_x_hg_re"], "hl": found["z_x_hl_re"]},
     run_out=knees,
     x_fall=falls,
+    x_level={name: found[f"x_level_{name}"] for name in model.RANGES},
     a_buf={name: found[f"a_buf_{name}_mag"] for name in model.RANGES},
     buf_clip=buf_clip,
     a_bb=a_bb,
@@ -213,10 +214,11 @@ for name in model.RANGES:
 for name in model.RANGES:
     for mode, gain in (("rx", lambda p, n=name: model.rx_gain_db(blocks, n, p)),
                        ("tx", lambda p, n=name: model.tx_gain_db(blocks, n, p))):
-        point = model.input_1db_dbm(gain, POWERS)
+        point, direction = model.input_1db_dbm(gain, POWERS)
         reached = point is not None
         post.report(f"{mode}_ip1db_{name}_dbm", point if reached else POWERS[-1])
         post.report(f"{mode}_ip1db_{name}_reached", float(reached))
+        post.report(f"{mode}_ip1db_{name}_direction", float(direction))
 
 post.report("rx_lo_isolation_1mv_db", model.rx_lo_isolation_db(blocks, RX_OFFSET_VOLTS))
 post.report("tx_lo_isolation_1pct_db", model.tx_lo_isolation_db(blocks, TX_OFFSET_SHARE))

@@ -346,3 +346,19 @@ row (note 1.15).
    1.3 dB less at -2 dBm where the model converts 0.8 dB less. The gain curve is shallow there, so this 0.5 dB moves
    the 1 dB point by about 4 dB. The part of the quad's compression that the model lacks is not identified. The
    model's receive compression is printed beside the transistor figure and is not used for any limit.
+
+6.4 Transmit compression at the transmit test level
+   The tx_compression bench finds the transmit 1 dB point at -21.0 dBm at tt, -24.7 dBm at ss_cold and -20.3 dBm
+   at ff_hot (signoff sim of commit 2dc9e58, core and IF buffer extracted), so the transmit gain rows, read at
+   -20 dBm, are read 1.0 to 1.9 dB into compression. In transmit the quad is not a low impedance for the baseband
+   at X. Its switches conduct for half the LO period with their gates swinging from 0.19 to 1.15 V against Y near
+   1.65 V, and a current drawn from XP with the LO running moves X by about 340 ohm at first and 600 ohm at 0.7 mA
+   (scratch run at tt). The pair's baseband current therefore swings X by 0.34 V a side at -20 dBm, and XN, driven
+   by the larger output of the baseband balun (1.39 against 0.85 of the source voltage at tt, a common-mode share of
+   24 %), swings most. Between -30 and -20 dBm the pair's differential current falls by 0.5 dB, mostly on the N
+   side, and the RF output per unit of that current falls by 0.6 dB (scratch runs at tt with the devices' currents
+   saved). Above -14 dBm XN reaches 0.27 V, where the pair leaves saturation and the well of xtgnp is forward biased.
+   The model reads the pair with X held and has no term for the swing of X, so its transmit 1 dB point (-8.6 dBm at
+   tt) is 12 dB above the transistors'. The repairs that these point to are a balanced baseband balun (a tail with
+   a higher output resistance), a quad that stays in triode over the whole LO period in transmit, and pair-a switch
+   wells that can't be forward biased. All of them change the drawn core or the plan's bias, and none is built.

@@ -31,6 +31,7 @@ class Blocks:
     r_x, run_out       X load per side (ohm) and the current drawn from X at which pair a
                        runs out (A), each {"hg": , "hl": }
     x_fall             X load per side after pair a has run out (ohm), {"hg": , "hl": }
+    x_level            X's DC level (V), the most that X can fall, {"hg": , "hl": }
     a_buf, buf_clip    IF buffer gain per side into its load, {"hg": , "hl": }, and its output
                        amplitude per side at 1 dB
     a_bb, bb_clip      BB balun differential gain from the 50 ohm source, and its output at
@@ -47,6 +48,7 @@ class Blocks:
     r_x: dict
     run_out: dict
     x_fall: dict
+    x_level: dict
     a_buf: dict
     buf_clip: float
     a_bb: dict
@@ -140,14 +142,15 @@ def quad_limit(blocks, i_rf):
 
 def pair_a_load(blocks, range_name, i_if):
     """X swing of the diode load: square law about its operating point, so that the
-    slope is r_x and the diode turns off when the current drawn reaches its run-out."""
+    slope is r_x and the diode turns off when the current drawn reaches its run-out.
+    Past it X falls on x_fall, but never below VSS."""
     r_x, run_out = blocks.r_x[range_name], blocks.run_out[range_name]
     overdrive = 2.0 * run_out * r_x
     drawn = -i_if * np.cos(PHASES)
     on = drawn < run_out
     rise = overdrive * (np.sqrt(np.clip(1.0 - drawn / run_out, 0.0, None)) - 1.0)
     fall = -overdrive - (drawn - run_out) * blocks.x_fall[range_name]
-    return fundamental(np.where(on, rise, fall))
+    return fundamental(np.maximum(np.where(on, rise, fall), -blocks.x_level[range_name]))
 
 
 def if_output(blocks, range_name, v_x):
@@ -189,16 +192,17 @@ def tx_gain_db(blocks, range_name, bb_dbm=-20.0):
 
 def input_1db_dbm(gain, powers):
     """Lowest input at which gain(power) has moved 1 dB either way from its value at the
-    first power, interpolated, or None where it never does."""
+    first power, interpolated, with the direction of the move (-1 compression, +1
+    expansion); (None, 0) where it never does."""
     small = gain(powers[0])
     previous = 0.0
     for low, high in zip(powers[:-1], powers[1:]):
         moved = gain(high) - small
         if abs(moved) >= 1.0:
             level = math.copysign(1.0, moved)
-            return low + (level - previous) / (moved - previous) * (high - low)
+            return low + (level - previous) / (moved - previous) * (high - low), int(level)
         previous = moved
-    return None
+    return None, 0
 
 
 # --- LO feedthrough -----------------------------------------------------------

@@ -61,6 +61,7 @@ MODEL_SKIPPED = {
     "rx_gain_error_db":         "the figure of the model_agreement row",
 }
 REACHED = "_reached"
+DIRECTION = "_direction"
 
 BLOCK_NAMES = {
     "kudam_core":     "core",
@@ -299,7 +300,7 @@ def table_rows(config, report, values, model, main):
     for figure, readings in model.items():
         if any(row.get("figure") == f"model.{figure}" for row in config["rows"]):
             continue
-        if figure in MODEL_SKIPPED or figure.endswith(REACHED):
+        if figure in MODEL_SKIPPED or figure.endswith((REACHED, DIRECTION)):
             continue
         if figure not in MODEL_FIGURES:
             raise ReportError(f"the model bench printed {figure}, which the table has no label for")
@@ -307,6 +308,9 @@ def table_rows(config, report, values, model, main):
         flags = model.get(figure.removesuffix("_dbm") + REACHED, [])
         if any(value == 0.0 for _, value in flags):
             label += ", a bound where not reached"
+        moves = model.get(figure.removesuffix("_dbm") + DIRECTION, [])
+        if any(value > 0 for _, value in moves):
+            label += ", an expansion at " + ", ".join(place(where) for where, value in moves if value > 0)
         typical = next((value for where, value in readings if where == "tt"), None)
         worst, where = None, ""
         if direction:

@@ -98,6 +98,15 @@ def test_model_figure_without_a_row_has_no_limit():
     assert (compression["limit"], compression["worst"], compression["source"]) == ("", "-9.50 dBm", "model")
 
 
+def test_model_expansion_and_bound_are_named(run):
+    append(run / "small" / "spec" / "model" / "tt" / "command.log",
+           "rx_ip1db_hg_dbm = -14.7\nrx_ip1db_hg_reached = 1.0\nrx_ip1db_hg_direction = 1.0\n"
+           "rx_ip1db_hl_dbm = 5.0\nrx_ip1db_hl_reached = 0.0\nrx_ip1db_hl_direction = 0.0\n")
+    rows, _ = rows_by_label(run)
+    assert "Input 1 dB point, receive, high-gain range, an expansion at tt, model" in rows
+    assert "Input 1 dB point, receive, high-linearity range, a bound where not reached, model" in rows
+
+
 def test_run_without_the_model_bench(run):
     shutil.rmtree(run / "small" / "spec" / "model")
     rows, _ = rows_by_label(run)

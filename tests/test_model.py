@@ -16,7 +16,7 @@ def simple(**changes):
     values = dict(
         z_th=0j, z_t=complex(50.0, 0.0), y_quad=complex(0.01, 0.0), side_current=1e-3,
         lo_gate_per_volt=100.0, r_x={"hg": 300.0, "hl": 150.0}, run_out={"hg": 1.0, "hl": 1.0},
-        x_fall={"hg": 1e3, "hl": 1e3}, a_buf={"hg": 0.8, "hl": 0.8}, buf_clip=math.inf,
+        x_fall={"hg": 1e3, "hl": 1e3}, x_level={"hg": 0.8, "hl": 0.9}, a_buf={"hg": 0.8, "hl": 0.8}, buf_clip=math.inf,
         a_bb={"hg": 2.0, "hl": 2.0}, bb_clip={"hg": math.inf, "hl": math.inf},
         g_m={"hg": 5e-3, "hl": 5e-3}, pair_clip={"hg": math.inf, "hl": math.inf},
         side_current_tx={"hg": 2e-3, "hl": 2e-3})
@@ -55,6 +55,12 @@ def test_quad_is_linear_under_its_current_and_clips_over_it():
     blocks = simple()
     assert model.quad_limit(blocks, 0.5e-3) == pytest.approx(0.5e-3, rel=1e-6)
     assert model.quad_limit(blocks, 3e-3) < 0.85 * 3e-3
+
+
+def test_x_never_falls_below_vss():
+    blocks = simple(run_out={"hg": 0.1e-3, "hl": 0.1e-3}, x_fall={"hg": 1e5, "hl": 1e5})
+    # a square wave of 0.8 V peak has a fundamental of 4/pi of it, the most that X can give
+    assert model.pair_a_load(blocks, "hg", 5e-3) <= 4.0 / math.pi * 0.8 * 1.0001
 
 
 def test_pair_a_load_slope_and_sign():
@@ -101,9 +107,11 @@ def test_receive_isolation_falls_6_db_an_octave_of_offset():
 
 def test_input_1db_finds_compression_and_expansion():
     powers = np.arange(-30.0, 0.01, 1.0)
-    assert model.input_1db_dbm(lambda p: -max(p + 10.0, 0.0) * 0.5, powers) == pytest.approx(-8.0)
-    assert model.input_1db_dbm(lambda p: max(p + 20.0, 0.0) * 0.25, powers) == pytest.approx(-16.0)
-    assert model.input_1db_dbm(lambda p: 0.0, powers) is None
+    point, direction = model.input_1db_dbm(lambda p: -max(p + 10.0, 0.0) * 0.5, powers)
+    assert (point, direction) == (pytest.approx(-8.0), -1)
+    point, direction = model.input_1db_dbm(lambda p: max(p + 20.0, 0.0) * 0.25, powers)
+    assert (point, direction) == (pytest.approx(-16.0), 1)
+    assert model.input_1db_dbm(lambda p: 0.0, powers) == (None, 0)
 
 
 def test_parameters_survive_json():

@@ -106,6 +106,7 @@ list in `signoff/pending`.
 | `make layout` | draws the core and the IF buffer with Magic into `build/mag` (.mag) and `build/gds` (GDS) |
 | `make extract` | extracts both drawn cells with `signoff extract` and merges each transistor's fingers into one instance in `build/extracted/CELL_merged.spice`, the netlists that the configurations simulate |
 | `make crossings` | runs the shortest benches at the corner crossings outside CI and rewrites the table in `doc/crossings.rst` |
+| `make records RUN="commit ..."` | runs the model bench at tt (`CORNER=` for another) and rewrites the model's sweeps in `doc/records`: gain against RF power and LO power, transmit output against baseband power, LO feedthrough against offset |
 | `make datasheet RUN="..."` | rewrites the results tables of `doc/datasheet.rst` and this file from the sign-off run in `build/signoff` (`RESULTS=` for another), naming it as RUN |
 | `make plots RUN="..."` | redraws the datasheet curves in `doc/` from that run and the model's records in `doc/records`, and names each input that is missing |
 | `make layout-png` | redraws the layout plots in `doc/` (needs `$PYTHON_EXE` or a `python3` with the klayout module) |
@@ -120,8 +121,8 @@ CI runs `.ci/run`, which installs its system packages and calls `make test`.
 | `spice/` | one subcircuit a file, `kudam.spice` the top cell |
 | `benches/` | one ngspice deck and one post-script a bench, `fixture.spice` with the sources and loads, and `sequence.spice` with the receive, transmit, receive sequence |
 | `layout/` | Magic Tcl scripts of the drawn cells, their shared placement and routing procedures, and the plot script |
-| `scripts/` | the crossing runs, the datasheet's results table and its curves |
-| `kudam/` | measurement code: waveform tables, coherent tones, gain, compression, rejection, isolation, peaking, settling, device voltages |
+| `scripts/` | the crossing runs, the model's records, the datasheet's results table and its curves |
+| `kudam/` | measurement code (waveform tables, coherent tones, gain, compression, rejection, isolation, peaking, settling, device voltages), the Python model in `model.py` and the reading of its block benches in `blocks.py` |
 | `tests/` | pytest cases for the measurement code, `cases/` with its input files, `faults/` with planted faults |
 | `signoff/` | the sign-off configuration, one configuration for each drawn cell, the locked limits and the list of open items |
 | `doc/` | the datasheet, the design review table, the design notes, the crossing runs and the layout |
