@@ -337,9 +337,10 @@ row (note 1.15).
    VSS.
 
 6.3 Receive compression in the high-linearity range
-   The model puts the high-linearity 1 dB point near +0.8 dBm at tt, where the transistors compress at -3.1 dBm.
-   In the model the quad's channel current is 0.9 dB down at -4 dBm as one side runs out of current, but pair a's
-   square-law diode expands by 0.6 dB at the same input, so the two nearly cancel. The DC sweep of X follows the
+   The transistors compress 1 dB at -3.1 dBm at tt in the high-linearity range. The model's gain there falls by at
+   most 0.9 dB, near -1 dBm, and then rises as pair a runs out, so its 1 dB point is an expansion at +0.8 dBm
+   (model bench of commit 6833cf8). In the model the quad's channel current is 0.9 dB down at -4 dBm as one side
+   runs out of current, but pair a's square-law diode expands by 0.6 dB at the same input, so the two nearly cancel. The DC sweep of X follows the
    square law to within 20 mV up to 1.4 mA, so the diode's expansion is real at DC. A transient of the whole
    receive path at tt (scratch run on commit 5cfe408, core and IF buffer extracted) gives, from -20 to -2 dBm, Y
    1.6 dB up against the source, the IF at X 1.2 dB down and the buffer 0.14 dB down, so the transistors convert
