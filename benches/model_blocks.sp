@@ -6,20 +6,24 @@
 * receive state, because the centre-tap source sets the quad's current.
 
 * receive, X excited in each range
-xrxhg  vdd yhgp yhgn xphg xnhg range_hg mode_rx lo_hg ifphg ifnhg model_receive
+xrxhg  vdd yhgp yhgn xphg xnhg bbhg bbphg bbnhg range_hg mode_rx lo_hg ifphg ifnhg model_copy
 rlohg  lo_hg 0 50
+rbbhg  bbhg 0 50
 ixhg   xnhg xphg dc 0 ac 1
-xrxhl  vdd yhlp yhln xphl xnhl range_hl mode_rx lo_hl ifphl ifnhl model_receive
+xrxhl  vdd yhlp yhln xphl xnhl bbhl bbphl bbnhl range_hl mode_rx lo_hl ifphl ifnhl model_copy
 rlohl  lo_hl 0 50
+rbbhl  bbhl 0 50
 ixhl   xnhl xphl dc 0 ac 1
 
 * receive, Y excited: the quad's input admittance
-xquad  vdd yqp yqn xqp xqn range_hg mode_rx lo_q ifpq ifnq model_receive
+xquad  vdd yqp yqn xqp xqn bbq bbpq bbnq range_hg mode_rx lo_q ifpq ifnq model_copy
 rloq   lo_q 0 50
+rbbq   bbq 0 50
 iyq    yqn yqp dc 0 ac 1
 
 * receive, LO excited: the gate swing per volt of LO source
-xlo    vdd ylp yln xlp xln range_hg mode_rx lo_in ifpl ifnl model_receive
+xlo    vdd ylp yln xlp xln bbl bbpl bbnl range_hg mode_rx lo_in ifpl ifnl model_copy
+rbbl   bbl 0 50
 vlo    lo_open 0 dc 0 ac 1
 rlo    lo_open lo_in 50
 

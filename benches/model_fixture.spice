@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 * The quad's upper nodes are fed from the centre tap through 1 uH chokes in
 * place of the RF balun, so Y can be driven by the bench. The IF buffer loads
-* X as in the IP, and the idle BB balun loads the pair's gates.
+* X as in the IP, and the baseband balun drives the pair's gates.
 
 vsupply vdd 0 {vdd}
 vhigh   logic_high 0 {vdd}
@@ -12,8 +12,7 @@ rrhl    logic_high range_hl 1k
 rmrx    0 mode_rx 1k
 rmtx    logic_high mode_tx 1k
 
-* receive copy
-.subckt model_receive vdd yp yn xp xn range_pin mode_pin lo_pin ifp_load ifn_load
+.subckt model_copy vdd yp yn xp xn bb bbp bbn range_pin mode_pin lo_pin ifp_load ifn_load
 xcore  vdd 0 yp yn xp xn lop lon bbp bbn igp ibl itx mode_pin range_pin kudam_core
 xifb   vdd 0 xp xn ifp ifn ibp                                           kudam_ifbuf
 xbbb   vdd 0 bb bbp bbn ibt                                              kudam_bbbalun
@@ -23,29 +22,8 @@ iref   vdd iref 20u
 vctm   ct ct_meter 0
 lchp   ct_meter yp 1u
 lchn   ct_meter yn 1u
-rbb    bb 0 50
 cblp   ifp ifp_load 1n
 rlp    ifp_load 0 50
 cbln   ifn ifn_load 1n
 rln    ifn_load 0 50
-.ends model_receive
-
-* transmit copy, LO from 50 ohm
-* XP and XN are joined through a current meter. The copy is symmetric, so no DC
-* flows in it and the pair's differential current is read into a short.
-.subckt model_transmit vdd yp yn bb bbp bbn range_pin mode_pin lo_pin
-xcore  vdd 0 yp yn xp xn lop lon bbp bbn igp ibl itx mode_pin range_pin kudam_core
-xifb   vdd 0 xp xn ifp ifn ibp                                           kudam_ifbuf
-xbbb   vdd 0 bb bbp bbn ibt                                              kudam_bbbalun
-xbias  vdd 0 iref mode_pin ct igp ibl itx ibp ibt                        kudam_bias
-xblo   lo_pin lop lon 0                                                  kudam_balun_lo
-iref   vdd iref 20u
-vctm   ct ct_meter 0
-lchp   ct_meter yp 1u
-lchn   ct_meter yn 1u
-vmx    xp xn 0
-cblp   ifp ifp_load 1n
-rlp    ifp_load 0 50
-cbln   ifn ifn_load 1n
-rln    ifn_load 0 50
-.ends model_transmit
+.ends model_copy
