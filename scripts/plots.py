@@ -166,7 +166,8 @@ def save(fig, axes, path):
 
 
 def model_note(comments):
-    return f"model: {comments.get('generator', 'generator not named')}, {comments.get('corner', 'corner not named')}"
+    made = comments.get("parameters") or comments.get("generator", "generator not named")
+    return f"model: {made}, {comments.get('corner', 'corner not named')}"
 
 
 def plot_loop(spec, run, out):
