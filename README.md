@@ -89,8 +89,8 @@ quad unit drawn on the wrong device by LVS of the core. The second of these also
 receive gain from 3.93 to 7.40 dB at tt (signoff sim on a patched copy of commit 5cfe408).
 
 The compression bench applies -20, -12, -8, -6, -4 and -2 dBm of RF in the high-linearity range, and the 1 dB point
-is the lowest input at which the gain has moved 1 dB either way from its value at -20 dBm. At every corner the gain
-falls smoothly (by 0.20 to 0.26 dB at -8 dBm), and the third IF harmonic is -31 to -34 dBc at -8 dBm and -23 to
+is the lowest input at which the gain has moved 1 dB either way from its value at -20 dBm. In the CI run of commit
+561cedb the gain falls smoothly at every corner (by 0.20 to 0.26 dB at -8 dBm), and the third IF harmonic is -31 to -34 dBc at -8 dBm and -23 to
 -25 dBc at the 1 dB point. The transmit compression bench reads the same rule from -30, -20, -14, -10, -8 and
 -6 dBm of baseband in each range. Transmit compresses 1 dB at -21.0 dBm at tt and -24.7 dBm at ss_cold, so the
 transmit gain rows, read at -20 dBm, are read 1.0 to 1.9 dB into compression (`doc/design_notes.rst`, section 6.4).
