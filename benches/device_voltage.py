@@ -1,23 +1,14 @@
 # ----------------------------------------------------------------------------
 # device_voltage.py  Largest voltage across any two transistor terminals
 # ----------------------------------------------------------------------------
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-from kudam import post, voltages
+from kudam import command, post, voltages
 
 STIMULUS = Path("benches/device_voltage.sp")
 LISTED = 8
-
-
-def given_file(name):
-    value = os.environ.get(name)
-    if not value or not Path(value).is_file():
-        sys.exit(f"device_voltage: ${name} names no file")
-    return Path(value)
 
 
 def spice_number(word):
@@ -29,8 +20,11 @@ def spice_number(word):
 
 
 # --- deck from the simulated netlists -----------------------------------------
-header = given_file("SIGNOFF_HEADER")
-netlist = given_file("SIGNOFF_NETLIST")
+try:
+    header = command.given_file("SIGNOFF_HEADER")
+    netlist = command.given_file("SIGNOFF_NETLIST")
+except command.CommandError as error:
+    sys.exit(f"device_voltage: {error}")
 folder = post.folder()
 
 try:
@@ -54,13 +48,10 @@ deck = folder / "device_voltage.cir"
 deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n{body}\n")
 
 # --- simulation ----------------------------------------------------------------
-log = folder / "device_voltage.log"
-with log.open("w") as stream:
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
-text = log.read_text(errors="replace")
-errors = [line for line in text.splitlines() if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)]
-if result.returncode != 0 or errors:
-    sys.exit(f"device_voltage: ngspice failed (exit {result.returncode}): {errors[0] if errors else 'see ' + log.name}")
+try:
+    text = command.run_ngspice(deck)
+except command.CommandError as error:
+    sys.exit(f"device_voltage: {error}")
 ends = re.findall(r"^run_end\s+(\S+)\s*$", text, re.MULTILINE)
 if len(ends) != 1 or float(ends[0]) < 0.999 * spice_number(stop.group(1)):
     sys.exit(f"device_voltage: the transient did not reach {stop.group(1)}")

@@ -3,16 +3,14 @@
 # ----------------------------------------------------------------------------
 import json
 import math
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from kudam import blocks as fits
-from kudam import model, post, voltages, waves
+from kudam import command, figures, model, post, voltages, waves
 
 SPICE_INIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 IF_PERIODS = 20
@@ -29,13 +27,6 @@ TX_OFFSET_SHARE = 0.01
 
 def fail(message):
     sys.exit(f"model: {message}")
-
-
-def given_file(name):
-    value = os.environ.get(name)
-    if not value or not Path(value).is_file():
-        fail(f"${name} names no file")
-    return Path(value)
 
 
 # --- decks --------------------------------------------------------------------
@@ -55,15 +46,10 @@ def write_deck(name, header, netlist, cells, folder, replace=None):
 
 
 def simulate(deck):
-    log = deck.with_suffix(".log")
-    with log.open("w") as stream:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
-                                stdout=stream, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    errors = [line for line in text.splitlines() if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)]
-    if result.returncode != 0 or errors:
-        fail(f"ngspice failed on {deck.name} (exit {result.returncode}): {errors[0] if errors else 'see ' + log.name}")
-    return text
+    try:
+        return command.run_ngspice(deck)
+    except command.CommandError as error:
+        fail(str(error))
 
 
 def printed(text, names):
@@ -97,14 +83,14 @@ def table(folder, name, vectors):
 
 # --- run ----------------------------------------------------------------------
 
-header = given_file("SIGNOFF_HEADER")
-netlist = given_file("SIGNOFF_NETLIST")
+try:
+    header = command.given_file("SIGNOFF_HEADER")
+    netlist = command.given_file("SIGNOFF_NETLIST")
+    cells = command.netlist_cells(netlist)
+except command.CommandError as error:
+    fail(str(error))
 folder = post.folder()
 (folder / ".spiceinit").write_text(SPICE_INIT)
-try:
-    cells = set(voltages.subcircuits(voltages.logical_lines(netlist.read_text()))[0])
-except voltages.NetlistError as error:
-    fail(str(error))
 
 blocks_text = simulate(write_deck("model_blocks", header, netlist, cells, folder))
 found = printed(blocks_text, [
@@ -214,9 +200,10 @@ for name in model.RANGES:
 for name in model.RANGES:
     for mode, gain in (("rx", lambda p, n=name: model.rx_gain_db(blocks, n, p)),
                        ("tx", lambda p, n=name: model.tx_gain_db(blocks, n, p))):
-        point, direction = model.input_1db_dbm(gain, POWERS)
-        reached = point is not None
-        post.report(f"{mode}_ip1db_{name}_dbm", point if reached else POWERS[-1])
+        # the receive benches' rule on a fine grid; a point not reached is the highest power, a bound
+        point, reached, direction = figures.input_1db_dbm(POWERS, [gain(power) + power for power in POWERS],
+                                                          most_points=None)
+        post.report(f"{mode}_ip1db_{name}_dbm", point)
         post.report(f"{mode}_ip1db_{name}_reached", float(reached))
         post.report(f"{mode}_ip1db_{name}_direction", float(direction))
 

@@ -333,8 +333,9 @@ row (note 1.15).
 6.2 Pair a running out past the sweep
    At ff_hot the high-linearity diode runs out near 1.6 mA, past the first sweep's end of 1.8 mA less its margin,
    and the bench stopped with "pair a does not run out inside the sweep". The sweep now reaches 2.4 mA, and the
-   slope after the run-out is read just past it, over 15 % of the current or two sweep steps, before X reaches
-   VSS.
+   slope after the run-out is read just past it before X reaches VSS. With the planted centre-tap fault pair a runs
+   out at 0.21 mA, where 15 % of the current held a single point of the 25 uA sweep and the bench stopped again.
+   The slope is read over 15 % of the current or two and a half sweep steps, whichever is wider.
 
 6.3 Receive compression in the high-linearity range
    The transistors compress 1 dB at -3.1 dBm at tt in the high-linearity range. The model's gain there falls by at
@@ -363,3 +364,13 @@ row (note 1.15).
    tt) is 12 dB above the transistors'. The repairs that these point to are a balanced baseband balun (a tail with
    a higher output resistance), a quad that stays in triode over the whole LO period in transmit, and pair-a switch
    wells that can't be forward biased. All of them change the drawn core or the plan's bias, and none is built.
+
+6.5 Transmit block stopped by a floating capacitor
+   The first transmit block with the LO running joined XP and XN through 1 uF for a differential short. ngspice
+   stopped at 3 ps with "timestep too small", because the 1 uF between two nodes of a few hundred femtofarads to
+   ground made the LO start stiff. The copy is symmetric, so no DC flows between XP and XN, and a 0 V current meter
+   now joins them.
+
+6.6 Slow sweep of X
+   The DC sweep of X first ran in the deck of all the block copies and took 2 minutes at tt, with gmin stepping at
+   each point through the run-out. It runs in a deck of its own with the two receive copies and takes 3 s.

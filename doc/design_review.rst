@@ -24,12 +24,15 @@ case, its severity, the fix taken into the circuit, and the bench or test that c
      - blocker
      - Class-AB IF buffer (PMOS gate driven through its own capacitor, DC from a mirror), quad at 1.4 mA a side in
        both ranges.
-     - rx_compression (``rx_ip1db``), every corner
+     - rx_compression (``rx_ip1db``), every corner; the model bench's IF buffer ramp, whose gain stays within 1 dB
+       up to 0.88 V differential at the output at tt (CI run of commit 561cedb)
    * - R2
      - Transmit gain near -6 to -8 dB with a baseband balun gain near 1 and Y loaded by about 170 ohm.
      - blocker
      - Baseband balun gain near 2.5, full pair near 1.5 mA a side, X kept small.
-     - tx_gain (``tx_gain``), every corner; extracted once the core is drawn
+     - tx_gain (``tx_gain``), every corner; extracted once the core is drawn. tx_compression (own row
+       ``tx_ip1db``, open in signoff/pending): the transmit 1 dB point is -21.0 dBm at tt, under the -20 dBm of the
+       row. The model bench reads the pair at 2.69 mA a side with the LO running (``model.tx_gain_hg_db``).
    * - R3
      - The gain step rests on the difference of two independent mirrors and on square law, so it moves by
        1.5 dB or more over corners.
@@ -98,7 +101,8 @@ The minor points below were taken into the circuit or noted as follows.
    * - M1
      - The RF balun may present the quad a source near 380 ohm, which raises the compression point of the
        common-gate input at a small cost in gain.
-     - Not taken. The balun presents about 170 ohm, and the 1 dB point stays above -2 dBm at every corner.
+     - Not taken. The balun presents about 170 ohm, and the 1 dB point lies at -2.7 to -3.2 dBm over the corners
+       (CI run of commit 8ab77d6), above the -8 dBm of the row.
      - rx_gain, rx_compression
    * - M2
      - The transmit gate bias may be set at the receive diode voltage, which removes one step at a MODE edge.
@@ -108,7 +112,8 @@ The minor points below were taken into the circuit or noted as follows.
    * - M3
      - Transmit LO feedthrough with a small pair is near 40 dB in the worst of ten samples.
      - Pair devices sized for under 1 % current mismatch.
-     - isolation (``lo_rf_isolation``), 10 samples at every corner
+     - isolation (``lo_rf_isolation``), 10 samples at every corner; the model's transmit isolation at a 1 %
+       pair offset (``model.tx_lo_isolation_1pct_db``, 47.1 dB at tt)
    * - M4
      - An NMOS switch at X has about 0.72 V of gate drive against 0.76 V of threshold at ss_cold.
      - The switch that diode-connects pair a is a transmission gate.
@@ -130,8 +135,9 @@ A second reading of the plan, made without simulation, gave the cases below.
    * - C1
      - High-linearity transmit that only turns pair b off loses about 11 dB and gains no linearity, and no row
        looks at it.
-     - RANGE raises the pair's overdrive in transmit, and tx_gain reports the lower range too.
-     - tx_gain (``gain_hl_db``, own row ``tx_gain_hl``)
+     - RANGE first raised the pair's overdrive in transmit. Since the review of section 6, pair b conducts in
+       transmit in both ranges and RANGE acts in receive only. Both transmit ranges are measured.
+     - tx_gain (``gain_hl_db``, own row ``tx_gain_hl``); tx_compression (own row ``tx_ip1db_hl``, open)
    * - C2
      - The function row held every segment to -4 dB, so a receiver returning from transmit at -3 dB passed.
      - worst_gain_db takes each receive gain less 6 dB, so both receive segments are held to 2 dB.
@@ -140,7 +146,8 @@ A second reading of the plan, made without simulation, gave the cases below.
      - With 0.3 V of LO and one gate bias, the off switch never opens in transmit because Y sits at VDD.
      - Transmit has its own gate bias from a narrower replica, and MODE switches the shunt capacitor out of the LO
        divider, raising the gate swing from 0.30 V to 0.50 V.
-     - tx_gain, every corner
+     - tx_gain, every corner; tx_compression, whose analysis (design notes, section 6.4) finds the gates swinging
+       from 0.19 to 1.15 V against Y near 1.65 V at tt
    * - C4
      - A start-up bench that takes its final values from the end of the ramp passes a circuit that never starts.
      - Final values come from the operating point at full supply, and a node that never reaches it is reported
@@ -173,6 +180,8 @@ holds each finding with its failing case, the fix built and the run or test that
        high-linearity range and pair a (W 48 um, L 0.5 um) carries the whole 1.4 mA side current there.
      - rx_compression (``rx_ip1db``), every corner; ``test_expanding_curve_is_a_1db_point_too`` and the other
        compression tests. The circuit of commit fa4935a reads -15.9 dBm (an expansion) with the new bench at tt.
+       The model reads pair a's run-out current from the model_sweep deck; in the high-gain range its gain expands
+       past -15 dBm, and at -10 dBm it reads 10.4 dB against 9.8 dB on the transistors (scratch run at tt).
    * - R12
      - The IF buffer's bias and gate nodes floated in transmit and were kicked past VDD by the step of X (IBP at
        2.25 to 2.32 V and the PMOS gates at 2.45 V at ff_hot).
@@ -248,7 +257,9 @@ The findings and the action taken on each are listed below.
        and the bleed diode is L 1 um. Pair a is W 48 um, L 0.5 um, near 0.33 mA in high gain. An operating point
        over 12 mismatch seeds with the LO frozen gave pair a 0.27 to 0.34 mA at tt and 0.26 to 0.36 mA at
        ss_cold, so it never cuts off. The step row has no mismatch samples.
-     - rx_gain (``rx_gain_step``), every corner; the mismatch operating point was run once, outside CI
+     - rx_gain (``rx_gain_step``), every corner; the mismatch operating point was run once, outside CI. The
+       planted fault ``tap_source_short_of_fingers`` (centre-tap source 14 % short) takes pair a's high-gain share
+       down and the step to 9.0 dB at tt, caught by ``rx_gain_step``.
    * - F3
      - Two pair a devices of W 16 um and L 0.15 um at 0.85 mA mismatch by 3.9 % rms (worst 6.4 % of 12), which
        uses up the plan's 40 dB transmit isolation budget (about 38 dB).
@@ -316,4 +327,5 @@ and the changed plan alone. The findings and the action taken on each are listed
        tap switch carries it.
      - minor
      - The tap switch was widened to W = 120 um for 0.11 V at ff_hot. Supply power is measured in all four settings.
-     - power (``supply_power``), tt
+     - power (``supply_power``), tt; the model bench prints the pair's transmit current, 2.69 mA a side at tt
+       with the LO running

@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 import numpy as np
 
-from . import tones
+from . import figures, tones
 
 
 def run_out(drawn, x_level):
@@ -43,12 +43,12 @@ def clip_level(inputs, outputs):
     """Output amplitude at which a ramp's gain has fallen 1 dB under its mean gain over the
     first two points, interpolated; None where it never falls. A rise of 1 dB first raises
     ValueError, because a soft limiter can't describe an expansion."""
-    gains = np.asarray(outputs, dtype=float) / np.asarray(inputs, dtype=float)
-    moved = 20.0 * np.log10(gains / np.mean(gains[:2]))
-    for index in range(1, len(moved)):
-        if moved[index] >= 1.0:
-            raise ValueError(f"the gain rose by {moved[index]:.2f} dB")
-        if moved[index] <= -1.0:
-            share = (-1.0 - moved[index - 1]) / (moved[index] - moved[index - 1])
-            return float(outputs[index - 1] + share * (outputs[index] - outputs[index - 1]))
-    return None
+    outputs = np.asarray(outputs, dtype=float)
+    gains = outputs / np.asarray(inputs, dtype=float)
+    found = figures.first_1db_move(20.0 * np.log10(gains / np.mean(gains[:2])))
+    if found is None:
+        return None
+    index, share, direction = found
+    if direction > 0:
+        raise ValueError(f"the gain rose by 1 dB between points {index - 1} and {index}")
+    return float(outputs[index - 1] + share * (outputs[index] - outputs[index - 1]))

@@ -33,31 +33,40 @@ def gain_db(output_dbm, source_dbm):
 
 # --- compression -------------------------------------------------------------
 
-def input_1db_dbm(inputs_dbm, outputs_dbm):
+def input_1db_dbm(inputs_dbm, outputs_dbm, most_points=6):
     """Lowest input at which the gain has moved 1 dB either way from that of the lowest input.
 
     Returns (power, reached, direction). direction is -1 where the gain fell (compression)
     and +1 where it rose (expansion). Where no point has moved 1 dB, the highest input is
     returned with reached False and direction 0: a lower bound, not a measured point.
+    A bench reads at most six points; most_points=None lifts the bound for a model's sweep.
     """
     inputs = np.asarray(inputs_dbm, dtype=float)
     outputs = np.asarray(outputs_dbm, dtype=float)
-    if len(inputs) != len(outputs) or not 2 <= len(inputs) <= 6:
-        raise ValueError("compression takes two to six points, each with an input and an output power")
+    if len(inputs) != len(outputs) or len(inputs) < 2 or (most_points and len(inputs) > most_points):
+        raise ValueError(f"compression takes two to {most_points or 'any number of'} points, "
+                         "each with an input and an output power")
     if np.any(np.diff(inputs) <= 0):
         raise ValueError("compression points must rise in input power")
     if not np.all(np.isfinite(outputs)):
         raise ValueError("an output power is not finite")
 
-    moved = gain_moves_db(inputs, outputs)
-    for index in range(1, len(inputs)):
-        if abs(moved[index]) >= 1.0:
-            level = math.copysign(1.0, moved[index])
-            previous, now = moved[index - 1], moved[index]
-            share = (level - previous) / (now - previous)
-            point = inputs[index - 1] + share * (inputs[index] - inputs[index - 1])
-            return float(point), True, int(level)
-    return float(inputs[-1]), False, 0
+    found = first_1db_move(gain_moves_db(inputs, outputs))
+    if found is None:
+        return float(inputs[-1]), False, 0
+    index, share, direction = found
+    return float(inputs[index - 1] + share * (inputs[index] - inputs[index - 1])), True, direction
+
+
+def first_1db_move(moves_db):
+    """(index, share, direction) of the first point whose move reaches 1 dB either way: the
+    1 dB line is crossed that share of the way from the point before. None where none does."""
+    for index in range(1, len(moves_db)):
+        if abs(moves_db[index]) >= 1.0:
+            level = math.copysign(1.0, moves_db[index])
+            previous, now = moves_db[index - 1], moves_db[index]
+            return index, (level - previous) / (now - previous), int(level)
+    return None
 
 
 def gain_moves_db(inputs_dbm, outputs_dbm):

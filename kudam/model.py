@@ -12,6 +12,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from .tones import dbm, open_peak_volts
+
 SOURCE_OHMS = 50.0
 LOAD_OHMS = 50.0
 RAPP_SMOOTHNESS = 2.0
@@ -58,16 +60,11 @@ class Blocks:
     side_current_tx: dict
 
 
-# --- sources and powers -------------------------------------------------------
+# --- sources and harmonics ---------------------------------------------------
 
-def source_peak(power_dbm, ohms=SOURCE_OHMS):
-    """Open-circuit peak volts of a source of this available power."""
-    return math.sqrt(8.0 * ohms * 1e-3 * 10.0 ** (power_dbm / 10.0))
-
-
-def dbm(peak_volts, ohms):
-    power = peak_volts ** 2 / (2.0 * ohms)
-    return 10.0 * math.log10(power / 1e-3) if power > 0 else -math.inf
+def source_peak(power_dbm):
+    """Open-circuit peak volts of a 50 ohm source of this available power."""
+    return open_peak_volts(power_dbm, SOURCE_OHMS)
 
 
 def fundamental(samples):
@@ -186,23 +183,6 @@ def tx_output_dbm(blocks, range_name, bb_dbm):
 
 def tx_gain_db(blocks, range_name, bb_dbm=-20.0):
     return tx_output_dbm(blocks, range_name, bb_dbm) - bb_dbm
-
-
-# --- compression --------------------------------------------------------------
-
-def input_1db_dbm(gain, powers):
-    """Lowest input at which gain(power) has moved 1 dB either way from its value at the
-    first power, interpolated, with the direction of the move (-1 compression, +1
-    expansion); (None, 0) where it never does."""
-    small = gain(powers[0])
-    previous = 0.0
-    for low, high in zip(powers[:-1], powers[1:]):
-        moved = gain(high) - small
-        if abs(moved) >= 1.0:
-            level = math.copysign(1.0, moved)
-            return low + (level - previous) / (moved - previous) * (high - low), int(level)
-        previous = moved
-    return None, 0
 
 
 # --- LO feedthrough -----------------------------------------------------------

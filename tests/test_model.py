@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from kudam import blocks as fits
-from kudam import model
+from kudam import figures, model
 
 
 def simple(**changes):
@@ -105,13 +105,19 @@ def test_receive_isolation_falls_6_db_an_octave_of_offset():
     assert model.rx_lo_isolation_db(blocks, 1e-3) - model.rx_lo_isolation_db(blocks, 2e-3) == pytest.approx(6.02, abs=0.01)
 
 
-def test_input_1db_finds_compression_and_expansion():
+def test_fine_sweep_takes_the_benches_compression_rule():
     powers = np.arange(-30.0, 0.01, 1.0)
-    point, direction = model.input_1db_dbm(lambda p: -max(p + 10.0, 0.0) * 0.5, powers)
-    assert (point, direction) == (pytest.approx(-8.0), -1)
-    point, direction = model.input_1db_dbm(lambda p: max(p + 20.0, 0.0) * 0.25, powers)
-    assert (point, direction) == (pytest.approx(-16.0), 1)
-    assert model.input_1db_dbm(lambda p: 0.0, powers) == (None, 0)
+
+    def outputs(gain):
+        return [gain(power) + power for power in powers]
+
+    assert figures.input_1db_dbm(powers, outputs(lambda p: -max(p + 10.0, 0.0) * 0.5), most_points=None) == \
+        (pytest.approx(-8.0), True, -1)
+    assert figures.input_1db_dbm(powers, outputs(lambda p: max(p + 20.0, 0.0) * 0.25), most_points=None) == \
+        (pytest.approx(-16.0), True, 1)
+    assert figures.input_1db_dbm(powers, outputs(lambda p: 0.0), most_points=None) == (0.0, False, 0)
+    with pytest.raises(ValueError):
+        figures.input_1db_dbm(powers, outputs(lambda p: 0.0))
 
 
 def test_parameters_survive_json():

@@ -144,7 +144,7 @@ CI runs `.ci/run`, which installs its system packages and calls `make test`.
 | `benches/` | one ngspice deck and one post-script a bench, `fixture.spice` with the sources and loads, and `sequence.spice` with the receive, transmit, receive sequence |
 | `layout/` | Magic Tcl scripts of the drawn cells, their shared placement and routing procedures, and the plot script |
 | `scripts/` | the crossing runs, the model's records, the datasheet's results table and its curves |
-| `kudam/` | measurement code (waveform tables, coherent tones, gain, compression, rejection, isolation, peaking, settling, device voltages), the Python model in `model.py` and the reading of its block benches in `blocks.py` |
+| `kudam/` | measurement code (waveform tables, coherent tones, gain, compression, rejection, isolation, peaking, settling, device voltages), the Python model in `model.py`, the reading of its block benches in `blocks.py` and the shared steps of the command benches in `command.py` |
 | `tests/` | pytest cases for the measurement code, `cases/` with its input files, `faults/` with planted faults |
 | `signoff/` | the sign-off configuration, one configuration for each drawn cell, the locked limits and the list of open items |
 | `doc/` | the datasheet, the design review table, the design notes, the crossing runs and the layout |
