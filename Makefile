@@ -6,7 +6,7 @@ PYTHON  := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := rx_gain tx_gain rx_compression tx_compression rx_supply isolation power noise function ifbuf_loop startup device_voltage model
+BENCHES := rx_gain tx_gain rx_compression tx_compression rx_supply isolation power noise function ifbuf_loop startup model
 CORNER  ?= tt
 LAYOUTS := kudam_ifbuf kudam_core
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -23,14 +23,21 @@ $(VENV)/done: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# every bench at one corner, then the results table
-sim: $(VENV)/done
+# every bench at one corner on the extracted cells; a failing bench prints its log's tail,
+# the rest still run, and sim fails at the end
+sim: $(VENV)/done extract
 	@mkdir -p build/sim
-	@for bench in $(BENCHES); do \
+	@failed=""; \
+	for bench in $(BENCHES); do \
 	    echo "== $$bench"; \
-	    signoff sim signoff/kudam.toml $$bench --corner $(CORNER) > build/sim/$$bench.log 2>&1 || exit 1; \
-	    grep -E '^\s*[A-Za-z_]+\s*=' build/sim/$$bench.log || true; \
-	done
+	    log=build/sim/$$bench.$(CORNER).log; \
+	    if signoff sim signoff/kudam.toml $$bench --corner $(CORNER) > $$log 2>&1; then \
+	        grep -E '^[A-Za-z_]\w* [^:]*: \w+=|^row ' $$log; \
+	    else \
+	        tail -12 $$log; failed="$$failed $$bench"; \
+	    fi; \
+	done; \
+	test -z "$$failed" || { echo "sim: failed at $(CORNER):$$failed"; exit 1; }
 
 # Magic scripts to .mag and GDS under build/; always redrawn, each takes seconds
 layout:

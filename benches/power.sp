@@ -8,24 +8,25 @@ vbbgate bb_gate 0 0
 vmode mode_drive 0 {mode_level*vdd}
 vrange range_drive 0 {range_level*vdd}
 
-* 50 ns of settle, then the mean over 100 ns
+* The LO start lifts X by about 1.1 V in transmit and the IF buffer rebiases
+* behind its coupling capacitors, so the mean is read from 1.5 to 2 us.
 .control
 set wr_singlescale
 set wr_vecnames
 save i(vsupply)
-tran 10p 150n 40n 10p
+tran 10p 2u 1.5u 10p
 wrdata power_rx_hg.txt i(vsupply)
 alterparam range_level=1
 reset
-tran 10p 150n 40n 10p
+tran 10p 2u 1.5u 10p
 wrdata power_rx_hl.txt i(vsupply)
 alterparam mode_level=1
 reset
-tran 10p 150n 40n 10p
+tran 10p 2u 1.5u 10p
 wrdata power_tx_hl.txt i(vsupply)
 alterparam range_level=0
 reset
-tran 10p 150n 40n 10p
+tran 10p 2u 1.5u 10p
 wrdata power_tx_hg.txt i(vsupply)
 .endc
 .end

@@ -42,3 +42,25 @@ def run_ngspice(deck):
         raise CommandError(f"ngspice failed on {deck.name} (exit {result.returncode}): "
                            f"{errors[0] if errors else 'see ' + log.name}")
     return text
+
+
+def spice_number(word):
+    """A SPICE number with its scale suffix and an optional unit s, such as 2181n or 1.5us."""
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?s?", word.lower())
+    if not match:
+        raise CommandError(f"{word!r} is not a number")
+    return float(match.group(1)) * scale.get(match.group(2), 1.0)
+
+
+def check_run_end(log_text, stop):
+    """Fails unless a log echoes exactly one run_end at the transient's stop time or later."""
+    ends = re.findall(r"^run_end\s+(\S+)\s*$", log_text, re.MULTILINE)
+    if len(ends) != 1:
+        raise CommandError(f"the log holds {len(ends)} run_end lines, not one")
+    try:
+        reached = float(ends[0])
+    except ValueError:
+        raise CommandError(f"run_end {ends[0]!r} is not a number") from None
+    if reached < 0.999 * stop:
+        raise CommandError(f"the transient stopped at {reached:.4g} s, short of {stop:.4g} s")

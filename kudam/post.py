@@ -52,6 +52,14 @@ def rx_gain_db(wave, rf_dbm, start=SETTLE, plus="v(ifp_load)", minus="v(ifn_load
     return figures.gain_db(output, rf_dbm)
 
 
+def pin_dbm(wave, node, frequency, start=SETTLE):
+    """Power of one tone at an IF pin into its own 50 ohm load."""
+    try:
+        return figures.single_dbm(wave, node, frequency, start, WINDOW)
+    except waves.WaveError as error:
+        sys.exit(f"post: {node} at {frequency:.6g} Hz: {error}")
+
+
 def tx_gain_db(wave, bb_dbm, start, node="v(rf)"):
     """Upper-sideband power in the 50 ohm RF source over the baseband power available."""
     output = figures.single_dbm(wave, node, RF_HZ, start, WINDOW)

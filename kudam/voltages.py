@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# voltages.py  Largest voltage across transistor terminals
+# voltages.py  Transistor terminal voltages and junction bias
 # ----------------------------------------------------------------------------
 import math
 import re
@@ -245,3 +245,72 @@ def worst_device(maxima):
         raise NetlistError("no device voltages to choose the worst of")
     name = max(maxima, key=lambda key: maxima[key][0])
     return name, maxima[name][0], maxima[name][1]
+
+
+# --- junctions --------------------------------------------------------------------
+
+JUNCTIONS = (("d", 0), ("s", 2))
+
+
+def polarity(model):
+    """"p" or "n" from a transistor's model name."""
+    if "pfet" in model:
+        return "p"
+    if "nfet" in model:
+        return "n"
+    raise NetlistError(f"{model} is neither a pfet nor an nfet, so its junctions have no known polarity")
+
+
+def difference(extremes, first, second):
+    """(highest, lowest) of first minus second over the run."""
+    if first == second:
+        return 0.0, 0.0
+    if (first, second) in extremes:
+        return extremes[(first, second)]
+    if (second, first) in extremes:
+        highest, lowest = extremes[(second, first)]
+        return -lowest, -highest
+    raise NetlistError(f"no extremes were read of {first} against {second}")
+
+
+def forward_biases(devices, extremes):
+    """{device name: (volts, terminal)}, the largest forward bias of the drain or source junction
+    over the run: terminal over body for a pfet, body over terminal for an nfet.
+
+    A negative value is the smallest reverse bias of a device whose junctions never came
+    forward. A device with both terminals on its body reads (0.0, "-").
+    """
+    result = {}
+    for device in devices:
+        kind = polarity(device.model)
+        body = device.nets[3]
+        best = (0.0, "-")
+        found = False
+        for terminal, index in JUNCTIONS:
+            net = device.nets[index]
+            if net == body:
+                continue
+            if kind == "p":
+                volts = difference(extremes, net, body)[0]
+            else:
+                volts = difference(extremes, body, net)[0]
+            if not found or volts > best[0]:
+                best, found = (volts, terminal), True
+        result[device.name] = best
+    return result
+
+
+def junction_label(model, terminal):
+    """The junction named as it is biased forward, such as "s over b" for a pfet."""
+    if terminal == "-":
+        return "d and s on b"
+    return f"{terminal} over b" if polarity(model) == "p" else f"b over {terminal}"
+
+
+def forward_text(volts, model, terminal):
+    """A forward bias as printed, with reverse-only junctions said in words."""
+    if terminal == "-":
+        return "no junction bias, drain and source on the body"
+    if volts > 0.0:
+        return f"{volts:.4f} V forward, {junction_label(model, terminal)}"
+    return f"reverse only, at least {-volts:.4f} V reverse ({junction_label(model, terminal)} at most {volts:.4f} V)"

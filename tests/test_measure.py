@@ -90,6 +90,35 @@ def test_upper_sideband_power(tmp_path):
     assert post.tx_gain_db(wave, bb_dbm=-20, start=50e-9) == pytest.approx(1.5, abs=0.05)
 
 
+def pin_wave(folder, plus_peak, minus_peak, step=10e-12):
+    """IF pins with a 4.86 GHz tone of the given peaks, the wanted IF and a 4.87 GHz tone beside it."""
+    times = np.arange(0.0, STOP + step / 2, step)
+    wanted = 0.018 * np.sin(2 * math.pi * post.IF_HZ * times)
+    beside = 0.03 * np.sin(2 * math.pi * (post.LO_HZ + post.RF_HZ) * times)
+    double = np.sin(2 * math.pi * 2 * post.LO_HZ * times + 0.4)
+    columns = {"v(ifp_load)": wanted + beside + plus_peak * double, "v(ifn_load)": -wanted + beside + minus_peak * double}
+    return waves.read(write_table(folder / "pins.txt", times, columns))
+
+
+def test_twice_lo_on_each_pin(tmp_path):
+    # 24 mV peak into 50 ohm is -22.40 dBm, twice that on the other pin 6.02 dB more
+    wave = pin_wave(tmp_path, 0.024, 0.048)
+    assert post.pin_dbm(wave, "v(ifp_load)", 2 * post.LO_HZ) == pytest.approx(-22.40, abs=0.05)
+    assert post.pin_dbm(wave, "v(ifn_load)", 2 * post.LO_HZ) == pytest.approx(-22.40 + 6.02, abs=0.05)
+    assert post.pin_dbm(wave, "v(ifp_load)", post.IF_HZ) == pytest.approx(-24.89, abs=0.05)
+
+
+def test_no_twice_lo_reads_nothing(tmp_path):
+    wave = pin_wave(tmp_path, 0.0, 0.0)
+    assert post.pin_dbm(wave, "v(ifp_load)", 2 * post.LO_HZ) < -80
+
+
+def test_twice_lo_outside_the_run_fails(tmp_path):
+    wave = pin_wave(tmp_path, 0.024, 0.024)
+    with pytest.raises(SystemExit):
+        post.pin_dbm(wave, "v(ifp_load)", 2 * post.LO_HZ, start=post.SETTLE + 10e-9)
+
+
 def test_incoherent_window_is_refused(tmp_path):
     wave = if_wave(tmp_path, 0.01, 0.01)
     with pytest.raises(waves.WaveError, match="not coherent"):

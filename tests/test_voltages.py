@@ -152,3 +152,57 @@ def test_missing_include_fails(tmp_path):
     (tmp_path / "deck.sp").write_text("* deck\n.include gone.spice\n")
     with pytest.raises(NetlistError, match="no such file"):
         voltages.expand(tmp_path / "deck.sp", set())
+
+
+# --- junctions ------------------------------------------------------------------------
+
+def junction_case(folder):
+    """Devices of the junction case and the extremes that ngspice reads from its waveforms."""
+    lines = voltages.logical_lines((CASES / "junction_devices.spice").read_text())
+    devices = voltages.transistors(lines)
+    pairs = voltages.terminal_pairs(devices)
+    sources = (CASES / "junction_waves.spice").read_text().splitlines()
+    return devices, voltages.read_extremes(run_reduction(folder, pairs, sources), pairs)
+
+
+def test_known_forward_biases(tmp_path):
+    devices, extremes = junction_case(tmp_path)
+    forward = voltages.forward_biases(devices, extremes)
+    # nfet: body over source, not source over body (0) nor body over drain (0.32 V)
+    assert forward["xcase.xnf"] == (pytest.approx(0.42, abs=2e-3), "s")
+    # pfet: source over well, not well over drain (0.8 V)
+    assert forward["xcase.xpf"] == (pytest.approx(0.25, abs=2e-3), "s")
+    assert voltages.junction_label("sky130_fd_pr__nfet_01v8", "s") == "b over s"
+    assert voltages.junction_label("sky130_fd_pr__pfet_01v8", "s") == "s over b"
+
+
+def test_reverse_junction_reads_no_forward_bias(tmp_path):
+    devices, extremes = junction_case(tmp_path)
+    volts, terminal = voltages.forward_biases(devices, extremes)["xcase.xrev"]
+    assert (volts, terminal) == (pytest.approx(-0.5, abs=2e-3), "s")
+    assert voltages.forward_text(volts, "sky130_fd_pr__nfet_01v8", terminal).startswith("reverse only")
+    assert voltages.forward_biases(devices, extremes)["xcase.xtie"] == (0.0, "-")
+
+
+@pytest.mark.parametrize("nets, terminal", [(("d1", "g", "s1", "b"), "s"), (("s1", "g", "d1", "b"), "d")])
+def test_forward_picks_the_worse_terminal_in_both_orders(nets, terminal):
+    device = Transistor("x1", "sky130_fd_pr__nfet_01v8", nets)
+    extremes = {("b", "d1"): (0.1, -0.4), ("b", "s1"): (0.6, -0.2), ("b", "g"): (0, 0),
+                ("d1", "g"): (0, 0), ("g", "s1"): (0, 0), ("d1", "s1"): (0, 0)}
+    assert voltages.forward_biases([device], extremes)["x1"] == (pytest.approx(0.6), terminal)
+
+
+def test_missing_junction_node_fails(tmp_path):
+    device = Transistor("x1", "sky130_fd_pr__pfet_01v8", ("drain_p", "gate", "supply", "nowhere"))
+    pairs = voltages.terminal_pairs([device])
+    output = run_reduction(tmp_path, pairs, (CASES / "junction_waves.spice").read_text().splitlines())
+    with pytest.raises(NetlistError, match="not read"):
+        voltages.read_extremes(output, pairs)
+    with pytest.raises(NetlistError, match="no extremes"):
+        voltages.forward_biases([device], {})
+
+
+def test_unknown_polarity_fails():
+    device = Transistor("m1", "nch", ("a", "b", "c", "d"))
+    with pytest.raises(NetlistError, match="polarity"):
+        voltages.forward_biases([device], {})
