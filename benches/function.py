@@ -61,7 +61,10 @@ except command.CommandError as error:
 def range_deck(name, level):
     """The stimulus with RANGE set, the terminal nets saved and their extremes printed."""
     steps = [line.replace("function.txt", f"function_{name}.txt") for line in lines]
-    steps[tran[0]:tran[0]] = [f"alterparam range_level={level}", "reset", *voltages.save_lines(pairs)]
+    steps[tran[0]:tran[0]] = voltages.save_lines(pairs)
+
+    # reset drops every save before it, so RANGE is set ahead of the stimulus's own saves
+    steps[0:0] = [f"alterparam range_level={level}", "reset"]
     steps += ["let run_end = vecmax(time)", "echo run_end $&run_end", *voltages.reduction_lines(pairs)]
     text = body[:control.start(1)] + "\n".join(steps) + "\n" + body[control.end(1):]
     deck = folder / f"function_{name}.cir"

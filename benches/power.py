@@ -9,11 +9,14 @@ from kudam import figures, post
 
 START, STOP = 1.5e-6, 2.0e-6
 
+# ngspice saves from its first step at or after the start, so the runs may begin one step late
+STEP = 10e-12
+
 volts = post.supply_volts()
 found = {}
 for setting in ("rx_hg", "rx_hl", "tx_hg", "tx_hl"):
     wave = post.wave(f"power_{setting}.txt", ["i(vsupply)"])
-    if wave["time"][0] > START + 1e-12 or wave["time"][-1] < STOP - 1e-12:
+    if wave["time"][0] > START + STEP or wave["time"][-1] < STOP - STEP:
         sys.exit(f"power: the {setting} run covers {wave['time'][0]:.4g} to {wave['time'][-1]:.4g} s, "
                  f"not {START:.4g} to {STOP:.4g} s")
     inside = (wave["time"] >= START) & (wave["time"] <= STOP)
