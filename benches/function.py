@@ -29,6 +29,11 @@ def fail(message):
     sys.exit(f"function: {message}")
 
 
+def junction_nets(device, terminal):
+    """The junction's own nets, because extracted device names say little."""
+    return f"{terminal} on {nets[device][terminal]}, b on {nets[device]['b']}"
+
+
 # ----------------------------------------------------------------------------
 # decks from the simulated netlists
 # ----------------------------------------------------------------------------
@@ -45,6 +50,7 @@ except (command.CommandError, voltages.NetlistError) as error:
     fail(error)
 pairs = voltages.terminal_pairs(devices)
 models = {device.name: device.model for device in devices}
+nets = {device.name: dict(zip(voltages.TERMINALS, device.nets)) for device in devices}
 folder = post.folder()
 
 control = re.search(r"^\.control\n(.*?)^\.endc\n", body, re.MULTILINE | re.DOTALL)
@@ -169,8 +175,8 @@ post.report("max_volts", volts)
 junctions = sorted(((bias, name, device, terminal) for name in RANGES
                     for device, (bias, terminal) in forward[name].items() if terminal != "-"), reverse=True)
 for bias, name, device, terminal in junctions[:LISTED]:
-    print(f"function: junction of {device}: {voltages.forward_text(bias, models[device], terminal)}, "
-          f"{RANGE_NAMES[name]}")
+    print(f"function: junction of {device} ({junction_nets(device, terminal)}): "
+          f"{voltages.forward_text(bias, models[device], terminal)}, {RANGE_NAMES[name]}")
 for name in RANGES:
     count = sum(1 for bias, terminal in forward[name].values() if terminal != "-" and bias <= 0.0)
     print(f"function: {count} of {len(devices)} transistors reverse only, {RANGE_NAMES[name]}")
@@ -180,8 +186,8 @@ if not junctions:
 # A junction that never comes forward reads 0, because a negative figure would meet the row's
 # lone maximum by its sign alone.
 bias, name, device, terminal = junctions[0]
-print(f"function: largest junction bias of {device}: {voltages.forward_text(bias, models[device], terminal)}, "
-      f"{RANGE_NAMES[name]}")
+print(f"function: largest junction bias of {device} ({junction_nets(device, terminal)}): "
+      f"{voltages.forward_text(bias, models[device], terminal)}, {RANGE_NAMES[name]}")
 for range_name in RANGES:
     post.report(f"max_forward_volts_{range_name}",
                 max(0.0, max(value for value, _ in forward[range_name].values())))
