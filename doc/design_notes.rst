@@ -374,3 +374,130 @@ row (note 1.15).
 6.6 Slow sweep of X
    The DC sweep of X first ran in the deck of all the block copies and took 2 minutes at tt, with gmin stepping at
    each point through the run-out. It runs in a deck of its own with the two receive copies and takes 3 s.
+
+7 Benches on the circuit before the transmit repair
+===================================================
+
+The power, function, start-up and receive gain benches were changed to read what their rows claim and were run
+once on the circuit before the transmit repair, with the core and IF buffer extracted and the other cells from
+their schematics. The function bench now runs the receive, transmit and receive sequence in both ranges and prints
+the device voltages and the junction forward bias of every transistor from the same two transients. Each figure
+below names its run. Every failing row is listed in ``signoff/pending``.
+
+7.1 Transmit power over the row once settled
+   The power bench read 11.14 mW in transmit from 50 to 150 ns, while the LO start lifts X and the IF buffer
+   rebiases behind its coupling capacitors. It now runs the LO from the start and reads the mean from 1.5 to 2 us.
+   A 4 us run of each mode at tt (scratch decks with the fixture and netlists of commit b5816ce) gives the same
+   figures from 1.5 to 4 us as from 1.5 to 2 us: 12.858 mW in transmit and 10.212 mW in receive in the high-gain
+   range. Transmit is 7.14 mA against the 3.7 mA of the plan's budget, because the pair runs near 2.7 mA a side and
+   the IF buffer idles in transmit. The transmit repair must bring it under 10.8 mW.
+
+   The settled supply power of each setting is given in the following table (signoff sim of power at tt on commit
+   221c308).
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 30 20
+
+      * - Setting
+        - Power (mW)
+      * - Receive, high gain
+        - 10.21
+      * - Receive, high linearity
+        - 10.22
+      * - Transmit, high gain
+        - 12.86
+      * - Transmit, high linearity
+        - 12.86
+
+7.2 Pair-a switch wells forward biased at the receive-to-transmit edge
+   The junction figure is the largest forward bias of any source or drain junction over the run, terminal over body
+   for a pfet and body over terminal for an nfet. At every corner it is set by the transmission-gate PMOS of pair a
+   (xtgnp and xtgpp, extracted as xf2 and xf16), whose p+ terminals gan and gap stand above their wells on XN and XP
+   when X collapses to near 0.1 V at the receive-to-transmit edge. In the high-linearity range at tt they stand more
+   than 0.5 V forward from 668 to about 710 ns, and at ss_cold in the high-gain range from 669 to 840 ns. At ss_cold
+   the same junction conducts again in steady transmit: XN swings down to 0.31 V at -20 dBm of baseband and gan
+   stands up to 0.71 V forward of it, more than 0.3 V for 56 ns of the 200 ns transmit window. At the
+   transmit-to-receive edge the drains of xtapp and xtanp stand 0.40 V above their wells on gtp and gtn for about
+   15 ns in the high-linearity range. These waveforms are from scratch runs of the bench's own decks with the
+   junction nets written out.
+
+   The device voltage reaches 2.0117 V at ff_hot in the high-linearity range across xbufrn and xiblo1 (extracted as
+   xf23 and xf26), because the range line rt, driven by a minimum inverter without decoupling, is pushed over VDD
+   when IBL and iblo jump at the MODE edges. The fixes are part of the transmit repair: the pair's bias follows the
+   tap switch, the wells sit on a node that can't fall below gap or gan, X is held still in transmit, and every line
+   that carries a switch gate is driven stiffly and decoupled to both rails.
+
+   The figures of the function bench are given in the following table (signoff sim of function at each corner on
+   commit 221c308). The gain is the lowest segment against its row, and the times are from the MODE edge until the
+   output tone stays within 1 dB.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 12 18 12 14 14 14 14
+
+      * - Corner
+        - Range
+        - Gain (dB)
+        - Device (V)
+        - Junction (V)
+        - RX to TX (ns)
+        - TX to RX (ns)
+      * - tt
+        - high gain
+        - -1.40
+        - 1.9033
+        - 0.8359
+        - 166
+        - 464
+      * - tt
+        - high linearity
+        - -0.90
+        - 1.8335
+        - 0.8544
+        - 203
+        - 446
+      * - ss_cold
+        - high gain
+        - -2.13
+        - 1.9816
+        - 0.9123
+        - 261
+        - 360
+      * - ss_cold
+        - high linearity
+        - -2.06
+        - 1.9709
+        - 0.9496
+        - 219
+        - 362
+      * - ff_hot
+        - high gain
+        - -1.26
+        - 1.9985
+        - 0.7529
+        - 143
+        - 371
+      * - ff_hot
+        - high linearity
+        - -0.73
+        - 2.0117
+        - 0.7641
+        - 157
+        - 359
+
+7.3 Transmit start-up with the LO off
+   The start-up bench now ramps the supply in both modes, with MODE and RANGE ramped with the supply because they
+   come from logic on it. Receive settles in 734 ns at tt and 919 ns at ss_cold. In transmit with the LO off, X
+   rises to about 1.6 V, falls back under 0.3 V, and the IF buffer's start-up boost fires near 600 ns (tt) and
+   750 ns (ss_cold). X, both IF outputs and the four buffer gates are still moving at the 1500 ns end of the run at
+   both corners, 8 of the 18 probed nodes, so the bench reads 1500 ns as a lower bound (signoff sim of startup at tt
+   and ss_cold on commit 12a8dc1). At tt the buffer's PMOS gates gpp and gpn reach 1.94 V, 0.14 V over VDD, near
+   257 ns. The fix is a defined LO-off state in transmit, as the transmit repair gives the IF buffer.
+
+7.4 Twice the LO on the IF pins
+   The receive gain bench also reads the 4.86 GHz tone on each IF pin into its 50 ohm load, from the high-gain
+   transient over the same 200 ns window, which holds 972 periods of it. At tt each pin carries -22.38 dBm (ifp) and
+   -22.43 dBm (ifn), 24 mV peak and in phase, against -28.40 dBm of wanted IF per pin at -30 dBm RF (signoff sim of
+   rx_gain at tt on commit 12a8dc1). It is common mode, and the 4.86 GHz tone of the differential output is about
+   0.3 mV peak. No row covers it.

@@ -35,6 +35,7 @@ ROW_LABELS = {
     "if_buffer_stability": "IF buffer peaking",
     "if_buffer_startup":   "Start-up settling",
     "device_voltage":      "Largest device voltage",
+    "junction_forward":    "Largest junction forward bias",
     "model_agreement":     "Model against transistors, receive gain",
     "core_gain":           "Core gain, core alone",
     "ifbuf_gain":          "IF buffer gain, buffer alone",

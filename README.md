@@ -94,13 +94,21 @@ is the lowest input at which the gain has moved 1 dB either way from its value a
 -25 dBc at the 1 dB point. The transmit compression bench reads the same rule from -30, -20, -14, -10, -8 and
 -6 dBm of baseband in each range. Transmit compresses 1 dB at -21.0 dBm at tt and -24.7 dBm at ss_cold, so the
 transmit gain rows, read at -20 dBm, are read 1.0 to 1.9 dB into compression (`doc/design_notes.rst`, section 6.4).
-The function figure is the lowest of the transmit gain and of each receive gain less 6 dB, so that both receive
-segments are held to the 2 dB of the receive row. The noise figure is a single-sideband estimate from `.noise` with
+The function bench runs the receive, transmit and receive sequence once in each range, with the LO on from time
+zero. Its figure is the lowest of the transmit gains and of each receive gain less the nominal step of its range
+(6 dB in the high-gain range, none in the high-linearity range), so that every receive segment is held to the 2 dB
+of the receive row. The noise figure is a single-sideband estimate from `.noise` with
 the LO frozen at its peak and the conversion gain from a transient, so it leaves out the noise of the switch
-transitions. The device voltage is the largest difference between any two terminals of any transistor in the
-netlists simulated, through receive, transmit and receive with the LO on. The function bench also prints the
-mode-change times, from the MODE edge until the output tone stays within 1 dB of its final amplitude: 166 ns from
-receive to transmit and 464 ns back at tt.
+transitions. From the same two transients the function bench prints the device voltage, the largest difference between any
+two terminals of any transistor in the netlists simulated, and the largest forward bias of any source or drain
+junction (terminal over body for a pfet, body over terminal for an nfet) with its device, nets and range. A device
+whose junctions are never forward biased is printed as reverse only and counts as 0 V. The function bench also
+prints the mode-change times, from the MODE edge until the output tone stays within 1 dB of its final amplitude:
+166 ns from receive to transmit and 464 ns back at tt in the high-gain range. The power bench reads the mean supply
+current from 1.5 to 2 us with the LO running from the start, in each mode and range. The supply power in the table
+above was read 50 to 150 ns after the operating point, before transmit had settled. Read from 1.5 to 2 us it is
+12.86 mW in transmit at tt (signoff sim of power at tt on commit 221c308, core and IF buffer extracted), over the
+12 mW row, and the row is open in `signoff/pending`.
 
 The Python model (`kudam/model.py`) takes its parameters from block benches that the `model` command bench runs at
 each corner on the same netlists, and its high-gain receive gain lies 0.67, 0.25 and 0.65 dB under the transistors
@@ -124,7 +132,7 @@ list in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make sim` | runs every bench at tt through `signoff sim` and prints its figures (`CORNER=ss_cold` for another corner) |
+| `make sim` | extracts the drawn cells, runs every bench at tt through `signoff sim` and prints its figures and rows, or the tail of its log where it fails (`CORNER=ss_cold` for another corner, `BENCHES=` for fewer) |
 | `make layout` | draws the core and the IF buffer with Magic into `build/mag` (.mag) and `build/gds` (GDS) |
 | `make extract` | extracts both drawn cells with `signoff extract` and merges each transistor's fingers into one instance in `build/extracted/CELL_merged.spice`, the netlists that the configurations simulate |
 | `make crossings` | runs the shortest benches at the corner crossings outside CI and rewrites the table in `doc/crossings.rst` |
