@@ -388,9 +388,9 @@ below names its run. Every failing row is listed in ``signoff/pending``.
    The power bench read 11.14 mW in transmit from 50 to 150 ns, while the LO start lifts X and the IF buffer
    rebiases behind its coupling capacitors. It now runs the LO from the start and reads the mean from 1.5 to 2 us.
    A 4 us run of each mode at tt (scratch decks with the fixture and netlists of commit b5816ce) gives the same
-   figures from 1.5 to 4 us as from 1.5 to 2 us: 12.858 mW in transmit and 10.212 mW in receive in the high-gain
-   range. Transmit is 7.14 mA against the 3.7 mA of the plan's budget, because the pair runs near 2.7 mA a side and
-   the IF buffer idles in transmit. The transmit repair must bring it under 10.8 mW.
+   figures from 1.5 to 4 us as from 1.5 to 2 us, 12.858 mW in transmit and 10.212 mW in receive in the high-gain
+   range. Transmit draws 7.14 mA against the 3.7 mA of the plan's budget, because the pair runs near 2.7 mA a side
+   and the IF buffer idles in transmit. The transmit repair must bring it under 10.8 mW.
 
    The settled supply power of each setting is given in the following table (signoff sim of power at tt on commit
    221c308).
@@ -419,14 +419,14 @@ below names its run. Every failing row is listed in ``signoff/pending``.
    the same junction conducts again in steady transmit: XN swings down to 0.31 V at -20 dBm of baseband and gan
    stands up to 0.71 V forward of it, more than 0.3 V for 56 ns of the 200 ns transmit window. At the
    transmit-to-receive edge the drains of xtapp and xtanp stand 0.40 V above their wells on gtp and gtn for about
-   15 ns in the high-linearity range. These waveforms are from scratch runs of the bench's own decks with the
-   junction nets written out.
+   15 ns in the high-linearity range. These waveforms, and that of rt below, are from scratch runs of the bench's
+   own decks with the nets written out.
 
    The device voltage reaches 2.0117 V at ff_hot in the high-linearity range across xbufrn and xiblo1 (extracted as
-   xf23 and xf26), because the range line rt, driven by a minimum inverter without decoupling, is pushed over VDD
-   when IBL and iblo jump at the MODE edges. The fixes are part of the transmit repair: the pair's bias follows the
-   tap switch, the wells sit on a node that can't fall below gap or gan, X is held still in transmit, and every line
-   that carries a switch gate is driven stiffly and decoupled to both rails.
+   xf23 and xf26), because the range line rt, driven by a minimum inverter without decoupling, is pushed 32 mV over
+   VDD at the receive-to-transmit edge, when IBL and iblo jump by about 0.8 V. The fixes are part of the transmit
+   repair: the pair's bias follows the tap switch, the wells sit on a node that can't fall below gap or gan, X is
+   held still in transmit, and every line that carries a switch gate is driven stiffly and decoupled to both rails.
 
    The figures of the function bench are given in the following table (signoff sim of function at each corner on
    commit 221c308). The gain is the lowest segment against its row, and the times are from the MODE edge until the
