@@ -419,9 +419,9 @@ below names its run. Every failing row is listed in ``signoff/pending``.
    (gan) and 717 ns (gap), and at ss_cold in the high-gain range from 669 to 840 ns. At ss_cold the same junction
    conducts again in steady transmit: XN swings down to 0.31 V at -20 dBm of baseband and gan stands up to 0.71 V
    forward of it, more than 0.3 V for 56 ns of the 200 ns transmit window. At the transmit-to-receive edge the
-   drains of xtapp and xtanp stand 0.35 to 0.40 V above their wells on gtp and gtn for about 15 ns in the high-linearity
-   range. These waveforms, and that of rt below, are from scratch runs of the bench's own decks with the nets
-   written out.
+   drains of xtapp and xtanp stand 0.35 to 0.40 V above their wells on gtp and gtn for about 15 ns in the
+   high-linearity range. These waveforms, and that of rt below, are from scratch runs of the bench's own decks with
+   the nets written out.
 
    The device voltage reaches 2.0117 V at ff_hot in the high-linearity range across xbufrn and xiblo1 (extracted as
    xf23 and xf26), because the range line rt, driven by a minimum inverter without decoupling, is pushed 32 mV over
