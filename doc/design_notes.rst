@@ -87,6 +87,32 @@ simulations of the block in its own testbench at tt unless a run is named.
    7.5 kohm, which gives 793 ns at tt and 945 ns at ss_cold. The price is noise (the filter's resistor makes 41 %
    of the output noise at tt) and a pair b coupling time constant under 45 ns.
 
+1.16 Transmit compression through the quad's baseband impedance
+   With the transmit gate bias set for the LO's trough, the quad's switches saturated near each LO crossing and
+   X swung 0.34 V a side at -20 dBm, so the transmit 1 dB point lay at -21 to -25 dBm. Lowering the pair to about
+   2.1 mA a side alone left 1.68 dB of compression at -14 dBm at ss_cold (doc/attempts, attempt 2). A 25 uA
+   transmit sink on the quad replica was linear at every corner but read -3.6 dB at ff_hot, where the lower
+   VGP kept the off switch conducting. The replica now takes 5 uA more in transmit (xignx), which puts VGP at
+   0.28, 0.60 and 0.91 V at ss_cold, tt and ff_hot. The transmit gain then moves by 0.45 dB at most between
+   -30 and -14 dBm (scratch transients of the schematic, section 3.16).
+
+1.17 Pair a input switch wells on gtp
+   In the high-linearity range the drains of xtapp and xtanp stood 0.40 V forward of their wells, which sat on
+   gtp and gtn while gap and gan followed X. The wells now sit on gap and gan, which are at X in receive and at
+   gtp and gtn in transmit.
+
+1.18 Range and mode lines past VDD
+   The range line rt came from a minimum inverter with no decoupling and was pushed 32 mV over VDD at the MODE
+   edges. It now has a W 4 and 8 um inverter and 0.5 pF to each rail. The mode line mb reached 2.0047 V at ff_hot
+   when X rose by 1 V as the tap switch closed, and has 1 pF to each rail.
+
+1.19 Divider shunt switch on an RC line
+   The shunt switch's gate was a 50 kohm and 1 pF filter of mb. It is now driven by an inverter whose pull-up
+   leg carries the resistor, so the shunt opens late and closes at once, from a stiff line with 0.2 pF to each
+   rail. With 50 kohm the shunt opened 40 ns after the pair's transmit bias at ss_cold, X fell to 0.61 V while
+   the quad still had its receive swing, and gan stood 0.39 V forward of XN. With 20 kohm the largest junction
+   forward bias of the sequence at ss_cold is 0.29 V.
+
 2 IF buffer
 ===========
 
@@ -137,6 +163,13 @@ simulations of the block in its own testbench at tt unless a run is named.
    are now 40 kohm instead of 57 kohm, which gives 915 ns on the schematic, costs 0.16 dB of receive gain at ss_cold
    and raises the buffer's peaking at ff_hot from 0.17 to 0.36 dB. The coupling time constant of the NMOS gate is
    then 44 ns (35 ns at ff_hot), just under the 45 ns that the plan asks of every coupling network.
+
+2.10 Buffer idle in transmit
+   With 20 uA on IBP the buffer idled at 0.84 mA in transmit and amplified X's baseband into its 50 ohm loads,
+   which took the supply from 7.8 to 10.7 mA with baseband. IBP now keeps 10 uA in transmit and the new input
+   HOLD, asserted with the pair's transmit bias, holds KP and KN low so that the start-up boost stays off at
+   the lower idle. A 2.5 uA idle could not pull IBP back after X's rise had kicked the PMOS gates up through
+   the 4 pF coupling capacitors, and transmit start-up ran past 1500 ns.
 
 3 Baseband balun and bias
 =========================

@@ -23,7 +23,7 @@ kd::floorplan {
     {row     bias down}
     {channel B {
         {1.0 VDD} {0.4 MODE} {0.4 RANGE} {0.4 rb} {0.4 IGP} {0.4 igt}
-        {0.4 vgp} {0.4 sr} {0.4 sr1} {0.4 rpx} {0.4 shg} {0.4 IBL} {0.4 gbx} {0.4 gtb}
+        {0.4 vgp} {0.4 sr} {0.4 sr1} {0.4 rpx} {0.4 igx} {0.4 shr} {0.4 shs} {0.4 shg} {0.4 IBL} {0.4 gbx} {0.4 gtb}
         {0.4 mb} {0.4 mt} {0.4 rt} {0.4 gbp} {0.4 ITX} {0.4 gbn} {1.0 VSS}
         {0.4 gap} {0.4 gan} {0.4 tbp} {0.4 tbn} {0.4 ofp} {0.4 ofn}
         {0.4 gtp} {0.4 gtn} {0.4 BBP} {0.4 BBN} {0.4 mbp} {0.4 mbn} {0.4 itb} {0.4 iblo}
@@ -88,12 +88,22 @@ set devices {
     {xbufmp   pfet_01v8          {w 4 l 0.15 nf 2}          bias   >2.5}
     {xcmtd    cap_mim_m3_1       {w 15.66 l 15.66}          bias   >3}
     {xcmts    cap_mim_m3_1       {w 15.66 l 15.66}          bias   >3}
+    {xcmbd    cap_mim_m3_1       {w 22 l 22}                bias   >3}
+    {xcmbs    cap_mim_m3_1       {w 22 l 22}                bias   >3}
+    {xsdp     pfet_01v8          {w 2 l 0.15 nf 1}          bias   >3}
+    {xrshg    res_high_po_0p35   {l 19.3 segments 2}        bias   >2.5}
+    {xsdn     nfet_01v8          {w 1 l 0.15 nf 1}          bias   >2.5}
     {xcshg    cap_mim_m3_1       {w 22 l 22}                bias   >3}
-    {xrshg    res_high_po_0p35   {l 49.3 segments 4}        bias   >3}
-    {xinvrn   nfet_01v8          {w 1 l 0.15 nf 1}          bias   >2.5}
+    {xsgn     nfet_01v8          {w 2 l 0.15 nf 1}          bias   >3}
+    {xsgp     pfet_01v8          {w 4 l 0.15 nf 1}          bias   >2.5}
+    {xcsgd    cap_mim_m3_1       {w 10 l 10}                bias   >3}
+    {xcsgs    cap_mim_m3_1       {w 10 l 10}                bias   >3}
+    {xinvrn   nfet_01v8          {w 1 l 0.15 nf 1}          bias   >3}
     {xinvrp   pfet_01v8          {w 2 l 0.15 nf 1}          bias   >2.5}
-    {xbufrn   nfet_01v8          {w 1 l 0.15 nf 1}          bias   >2.5}
-    {xbufrp   pfet_01v8          {w 2 l 0.15 nf 1}          bias   >2.5}
+    {xbufrn   nfet_01v8          {w 4 l 0.15 nf 1}          bias   >2.5}
+    {xbufrp   pfet_01v8          {w 4 l 0.15 nf 2}          bias   >2.5}
+    {xcrtd    cap_mim_m3_1       {w 15.66 l 15.66}          bias   >3}
+    {xcrts    cap_mim_m3_1       {w 15.66 l 15.66}          bias   >3}
     {xigd     pfet_01v8          {w 5 l 0.5 nf 4}           bias   >2.5}
     {xigm     pfet_01v8          {w 5 l 0.5 nf 4}           bias   >2.5}
     {xignd    nfet_01v8          {w 4 l 0.5 nf 2}           bias   >2.5}
@@ -104,7 +114,9 @@ set devices {
     {xrep     pfet_01v8          {w 5 l 0.18 nf 2}          bias   >2.5}
     {xrepx    pfet_01v8          {w 5 l 0.18 nf 2}          bias   >2.5}
     {xrepsw   nfet_01v8          {w 4 l 0.15 nf 1}          bias   >2.5}
-    {xitb     pfet_01v8          {w 5 l 0.5 nf 10}          bias   >2.5}
+    {xignx    nfet_01v8          {w 4 l 2 nf 1}             bias   >2.5}
+    {xignxs   nfet_01v8          {w 4 l 0.15 nf 1}          bias   >2.5}
+    {xitb     pfet_01v8          {w 5 l 0.5 nf 8}           bias   >2.5}
     {xitbs    pfet_01v8          {w 4 l 0.15 nf 4}          bias   >2.5}
     {xiblo1   nfet_01v8          {w 4 l 0.15 nf 1}          bias   >2.5}
     {xiblo2   nfet_01v8          {w 4 l 0.15 nf 1}          bias   >2.5}

@@ -14,7 +14,7 @@ kd::floorplan {
     {row     P down}
     {channel main {
         {0.4 GPP} {0.4 GNP} {0.4 KP} {0.4 JP} {0.4 XP} {0.4 IFP}
-        {1.0 VDD} {1.0 VSS} {0.4 IBP}
+        {1.0 VDD} {1.0 VSS} {0.4 IBP} {0.4 HOLD}
         {0.4 IFN} {0.4 XN} {0.4 JN} {0.4 KN} {0.4 GNN} {0.4 GPN}
     }}
     {row     N up}
@@ -40,6 +40,7 @@ set devices {
     {xmd   pfet_01v8             {w 7 l 0.18 nf 1}             P  >2.5}
     {xckp  cap_mim_m3_1          {w 7 l 7}                     P  >3}
     {xcjp  cap_mim_m3_1          {w 8.7 l 8.7}                 P  >3}
+    {xmhp  nfet_01v8             {w 1 l 0.15 nf 1}             P  >2.5}
 
     {xcpn  cap_mim_m3_1          {w 44.5 l 44.5}               N  0}
     {xcnn  cap_mim_m3_1          {w 31.5 l 31.5}               N  >3}
@@ -56,6 +57,7 @@ set devices {
     {xcd   cap_mim_m3_1          {w 22 l 22}                   N  >3}
     {xckn  cap_mim_m3_1          {w 7 l 7}                     N  >3}
     {xcjn  cap_mim_m3_1          {w 8.7 l 8.7}                 N  >3}
+    {xmhn  nfet_01v8             {w 1 l 0.15 nf 1}             N  >2.5}
 }
 kd::add_devices $devices
 

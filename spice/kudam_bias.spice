@@ -2,16 +2,45 @@
 * kudam_bias.spice : bias mirrors, centre-tap source and mode switches
 * ======================================================================
 
-.subckt kudam_bias VDD VSS IREF MODE CT IGP IBL ITX IBP IBT
+.subckt kudam_bias VDD VSS IREF MODE CT IGP IBL ITX IBP IBT TX
 
 * ----------------------------------------------------------------------
-* Mode inverters
+* Mode lines
 * ----------------------------------------------------------------------
-* rx_on is high in receive, tx_on is high in transmit
-xinv1n  rx_on MODE  VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ minimum, static pin
-xinv1p  rx_on MODE  VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ 2x for equal drive
-xinv2n  tx_on rx_on VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ minimum, static pin
-xinv2p  tx_on rx_on VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ 2x for equal drive
+* tap_on is high while the centre-tap switch must be on, and bias_on while the
+* pair carries its transmit bias. Each is the stiff inverter after a node that
+* is slowed in one direction only, so tap_on rises at once and falls about
+* 170 ns after MODE, and bias_on rises about 50 ns after MODE and falls at
+* once. The pair's transmit state therefore always lies inside the switch's.
+xtsn    tap_slow MODE     VSS      VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ fast fall
+xtsp    tap_slow MODE     tap_rise VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrts    VDD      tap_rise VSS sky130_fd_pr__res_high_po_0p35 l=113                 $ 120 kohm, pull-up leg only
+xcts    tap_slow VDD sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5                     $ 2 pF to VDD, so the switch stays open during a receive power-up
+xtan    tap_on   tap_slow VSS      VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ long, little crowbar current on the slow input
+xtap    tap_on   tap_slow VDD      VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xctod   tap_on   VDD sky130_fd_pr__cap_mim_m3_1 w=7 l=7                          $ 0.1 pF to each rail
+xctos   tap_on   VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xpgn    pswg    tap_on   VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ stiff, xpsw gate
+xpgp    pswg    tap_on   VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xcpgd   pswg    VDD sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66                   $ 0.5 pF to each rail
+xcpgs   pswg    VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+
+xbsn    bias_slow MODE     bias_fall VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrbs    bias_fall VSS      VSS sky130_fd_pr__res_high_po_0p35 l=49.3                $ 50 kohm, pull-down leg only
+xbsp    bias_slow MODE     VDD       VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ fast rise
+xcbs    bias_slow VDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22                         $ 1 pF, about 50 ns to the trip
+xban    bias_on   bias_slow VSS      VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbap    bias_on   bias_slow VDD      VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcbod   bias_on   VDD sky130_fd_pr__cap_mim_m3_1 w=7 l=7                         $ 0.1 pF to each rail
+xcbos   bias_on   VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xbon    TXB     bias_on  VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ TXB low while the transmit bias is on
+xbop    TXB     bias_on  VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xctbd   TXB     VDD sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66                   $ 0.5 pF to each rail
+xctbs   TXB     VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xbtn    TX      TXB      VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ TX high while the transmit bias is on
+xbtp    TX      TXB      VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xctxd   TX      VDD sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xctxs   TX      VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
 * ----------------------------------------------------------------------
 * Reference diode and NMOS sinks
@@ -28,18 +57,18 @@ xciref  IREF VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27                  $ 1.5 pF
 
 * Receive-only sinks. In transmit their current is steered to VDD, so the
 * sinks stay saturated and IREF sees no channel-charge step.
-xnibp   ibp_switch IREF  VSS        VSS sky130_fd_pr__nfet_01v8 W=12 L=1 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16     $ 3 units, 30 uA
+xnibp   ibp_switch IREF  VSS        VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74     $ 4 units, 40 uA
 xnict   ct_switch  IREF  VSS        VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74     $ 5 units, 50 uA
-xnibpsw IBP        rx_on ibp_switch VSS sky130_fd_pr__nfet_01v8 W=4  L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ a few mV drop at 30 uA
-xnictsw pbias_ct   rx_on ct_switch  VSS sky130_fd_pr__nfet_01v8 W=4  L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ fits under 0.4 V at ss_cold
-xnibpst VDD        tx_on ibp_switch VSS sky130_fd_pr__nfet_01v8 W=4  L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as the receive switch
-xnictst VDD        tx_on ct_switch  VSS sky130_fd_pr__nfet_01v8 W=4  L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as the receive switch
+xnibpsw IBP        TXB   ibp_switch VSS sky130_fd_pr__nfet_01v8 W=4  L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ a few mV drop at 40 uA
+xnictsw pbias_ct   TXB   ct_switch  VSS sky130_fd_pr__nfet_01v8 W=4  L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ fits under 0.4 V at ss_cold
+xnibpst VDD        TX    ibp_switch VSS sky130_fd_pr__nfet_01v8 W=4  L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as the receive switch
+xnictst VDD        TX    ct_switch  VSS sky130_fd_pr__nfet_01v8 W=4  L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as the receive switch
 
-* IBP keeps 20 uA in transmit. The buffer's gates carry the baseband of X
-* (up to 0.5 V at ff_hot), so a PMOS gate held at VDD would see VDD plus that
-* swing against an output near VSS. At 0.4 mA the outputs sit above one NMOS
-* threshold, which also keeps the start-up boost off.
-xnibpq  IBP        IREF  VSS        VSS sky130_fd_pr__nfet_01v8 W=8  L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16    $ 2 units, 20 uA in both modes
+* IBP keeps 10 uA in transmit, so the buffer idles near 0.2 mA a side with its
+* gates at defined levels behind their bias resistors. A smaller idle could not
+* pull IBP back after X's rise had kicked it up, and transmit start-up passed
+* 1500 ns.
+xnibpq  IBP        IREF  VSS        VSS sky130_fd_pr__nfet_01v8 W=4  L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58     $ 1 unit, 10 uA in both modes
 
 * ----------------------------------------------------------------------
 * Centre-tap source, its diode and the bleed replica
@@ -63,17 +92,10 @@ xprcas  IBL      shift replica_drain VDD sky130_fd_pr__pfet_01v8 W=100 L=0.15 nf
 * In transmit xpsw feeds the tap and the source stays on its mirror at a
 * trickle, so xpct carries about 0.3 mA and the bleed replica 10 uA. The
 * on-resistance of xpsw keeps CT 0.1 to 0.2 V under VDD, so that X stays
-* under VDD with the baseband on top and steps by less at each MODE edge.
-* The quad gate bias follows the drop. Because the mirror line stays near
-* its receive level, the source is back soon after the return to receive.
-* The switch turns over in about 50 ns, so X moves between its receive and
-* transmit levels slowly enough that pair b's gate and the tap source follow
-* and the coupling capacitors of the IF buffer are not kicked past a rail.
-xrpsw   rx_on    pswg  VSS sky130_fd_pr__res_high_po_0p35 l=49.3   $ 50 kohm
-xcpsw   pswg     VDD   sky130_fd_pr__cap_mim_m3_1 w=22 l=22            $ 1 pF, 50 ns edges on the tap switch
+* under VDD with the baseband on top. The quad gate bias follows the drop.
 xpsw    CT       pswg  VDD     VDD sky130_fd_pr__pfet_01v8 W=120 L=0.15 nf=20 ad=17.4 as=19.14 pd=125.8 ps=138.38  $ near 22 ohm, 0.11 V at the 5 mA of transmit at ff_hot
 xnitrk  trickle    IREF  VSS        VSS sky130_fd_pr__nfet_01v8 W=4  L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58     $ half a unit, near 5 uA
-xnitrsw pbias_ct   tx_on trickle    VSS sky130_fd_pr__nfet_01v8 W=4  L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ transmit only
+xnitrsw pbias_ct   TX    trickle    VSS sky130_fd_pr__nfet_01v8 W=4  L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ transmit only
 
 * ----------------------------------------------------------------------
 * Always-on PMOS mirror
@@ -82,7 +104,7 @@ xnitrsw pbias_ct   tx_on trickle    VSS sky130_fd_pr__nfet_01v8 W=4  L=0.15 nf=1
 * VSS, to keep the supply rejection.
 xcptx   pbias_tx VDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22                      $ 1 pF
 xptd    pbias_tx pbias_tx VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74        $ 4 units, 20 uA
-xpitx   ITX      pbias_tx VDD VDD sky130_fd_pr__pfet_01v8 W=40 L=1 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48       $ 10 units, 50 uA
+xpitx   ITX      pbias_tx VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9        $ 8 units, 40 uA
 xpibt   IBT      pbias_tx VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74        $ 4 units, 20 uA
 
 .ends kudam_bias

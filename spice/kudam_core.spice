@@ -13,10 +13,14 @@ xbufmn    mt   mb   VSS  VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=
 xbufmp    mt   mb   VDD  VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xcmtd     mt   VDD  sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66  $ 0.5 pF, holds mt at VDD against X's swing in transmit
 xcmts     mt   VSS  sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66  $ 0.5 pF, and at VSS in receive
+xcmbd     mb   VDD  sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF to each rail, X rises by 1 V as the tap switch closes
+xcmbs     mb   VSS  sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xinvrn    rb   RANGE VSS  VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinvrp    rb   RANGE VDD  VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbufrn    rt   rb   VSS  VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbufrp    rt   rb   VDD  VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbufrn    rt   rb   VSS  VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ stiff, xiblo1 gate
+xbufrp    rt   rb   VDD  VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xcrtd     rt   VDD  sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66  $ 0.5 pF to each rail
+xcrts     rt   VSS  sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
 * ---- switching quad ------------------------------------------------
 xq1       XP   gp   YP   VDD sky130_fd_pr__pfet_01v8 W=120 L=0.18 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5  $ about 10 mS at 1.4 mA, L 0.18 for output resistance
@@ -39,8 +43,14 @@ xcshp     gp   shp  sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17  $ 0.6 pF, 0.3 V 
 xcshn     gn   shn  sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17
 xrshp     gp   shp  VSS sky130_fd_pr__res_high_po_0p35 l=100  $ 100 kohm, negligible across 110 ohm
 xrshn     gn   shn  VSS sky130_fd_pr__res_high_po_0p35 l=100
-xrshg     mb   shg  VSS sky130_fd_pr__res_high_po_0p35 l=49.3  $ 50 kohm
-xcshg     shg  VSS  sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF, the swing grows over about 50 ns while VGP rises
+xsdp      shr  mb   VDD  VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrshg     shr  shs  VSS sky130_fd_pr__res_high_po_0p35 l=19.3  $ 20 kohm, pull-up leg only
+xsdn      shs  mb   VSS  VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcshg     shs  VSS  sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF, the shunt opens about 15 ns after VGP starts to rise
+xsgn      shg  shs  VSS  VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsgp      shg  shs  VDD  VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcsgd     shg  VDD  sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 0.2 pF to each rail
+xcsgs     shg  VSS  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xshs      shp  shg  shn  VSS sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9  $ half its on-resistance in each leg
 
 * ---- switch gate bias ----------------------------------------------
@@ -61,6 +71,8 @@ xtopsh    sr   mb   sr1  VDD sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=2 ad=1.74 as
 xrep      vgp  vgp  sr   VDD sky130_fd_pr__pfet_01v8 W=10 L=0.18 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16  $ VGP near VDD - |Vtp| - A in transmit
 xrepx     rpx  vgp  sr   VDD sky130_fd_pr__pfet_01v8 W=10 L=0.18 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16  $ halves the density in receive
 xrepsw    rpx  mb   vgp  VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xignx     igx  igt  VSS  VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xignxs    vgp  mt   igx  VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---- shared pair ---------------------------------------------------
 xap       XP   gap  VSS  VSS sky130_fd_pr__nfet_01v8 W=48 L=0.5 nf=24 ad=6.96 as=7.25 pd=55.92 ps=58.25  $ pair a, moderate inversion at 0.25 mA, strong at 1.4 mA
@@ -86,9 +98,11 @@ xcbbn     BBN  gtn  sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 xrtp      ITX  gtp  VSS sky130_fd_pr__res_high_po_0p35 l=37.8  $ 40 kohm, light load on the balun, tau 200 ns
 xrtn      ITX  gtn  VSS sky130_fd_pr__res_high_po_0p35 l=37.8
 xtapn     gap  mt   gtp  VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtapp     gap  mb   gtp  gtp sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+* The input switch wells sit on the pair gate side, which is at X in receive
+* and equal to gtp or gtn in transmit.
+xtapp     gap  mb   gtp  gap sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xtann     gan  mt   gtn  VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtanp     gan  mb   gtn  gtn sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xtanp     gan  mb   gtn  gan sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * pair b input
 * The baseband reaches pair b through two capacitors in series. In receive
@@ -112,7 +126,7 @@ xrbn      gbn  IBL  VSS sky130_fd_pr__res_high_po_0p35 l=7.44
 * steered into it, and in the high-linearity receive range it is pulled to VSS.
 * The steering switches sit in series with a current source, so their drop
 * does not set the current.
-xitb      itb  IGP  VDD  VDD sky130_fd_pr__pfet_01v8 W=50 L=0.5 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48  $ 2.5 times the IGP diode, 125 uA, pair b at 1.34 mA in transmit
+xitb      itb  IGP  VDD  VDD sky130_fd_pr__pfet_01v8 W=40 L=0.5 nf=8 ad=5.8 as=6.96 pd=42.32 ps=50.48  $ 2 times the IGP diode, 100 uA
 xitbs     IBL  mb   itb  VDD sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xiblo1    IBL  rt   iblo VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ takes the 100 uA replica current
 xiblo2    iblo mb   VSS  VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

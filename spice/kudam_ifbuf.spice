@@ -2,14 +2,14 @@
 * kudam_ifbuf.spice : class-AB IF buffers driving 50 ohm
 * ==============================================================================
 
-.subckt kudam_ifbuf VDD VSS XP XN IFP IFN IBP
+.subckt kudam_ifbuf VDD VSS XP XN IFP IFN IBP HOLD
 
 * ------------------------------------------------------------------------------
 * PMOS bias diode
 * ------------------------------------------------------------------------------
-* IBP sinks 50 uA in receive and 20 uA in transmit, where both sides idle with
-* every gate and output at a defined level. Gates left floating in transmit
-* were carried past VDD by the step of X at the MODE edge and stayed there.
+* IBP sinks 50 uA in receive and 10 uA in transmit, where both sides idle
+* near 0.2 mA with every gate and output at a defined level. Gates left floating
+* in transmit were carried past VDD by the step of X and stayed there.
 XMD   IBP  IBP  VDD  VDD  sky130_fd_pr__pfet_01v8 W=7 L=0.18 nf=1 ad=2.030 as=2.030 pd=14.580 ps=14.580             $ one finger of XMPP, 1:21
 XCD   IBP  VDD  sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                                             $ 1 pF to VDD, absorbs the MODE-edge kick through both 18 kohm
 
@@ -48,6 +48,10 @@ XMSP  IFP  JP   VDD  VDD  sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=8 ad=5.800 as=7
 XCKP  KP   VSS  sky130_fd_pr__cap_mim_m3_1 w=7 l=7                                                               $ 100 fF
 XCJP  JP   VDD  sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7                                                           $ 150 fF
 
+* HOLD is high while the core carries its transmit bias. It keeps the boost
+* off, because the idling outputs sit near its trip level.
+XMHP  KP   HOLD VSS  VSS  sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.290 as=0.290 pd=2.580 ps=2.580             $ far stronger than XMUP
+
 * ------------------------------------------------------------------------------
 * Side N (XN to IFN), a copy of side P
 * ------------------------------------------------------------------------------
@@ -68,5 +72,6 @@ XRJN  VDD  JN   VSS  sky130_fd_pr__res_high_po_0p35 l=100                       
 XMSN  IFN  JN   VDD  VDD  sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=8 ad=5.800 as=7.250 pd=42.320 ps=52.900           $ as XMSP
 XCKN  KN   VSS  sky130_fd_pr__cap_mim_m3_1 w=7 l=7                                                               $ as XCKP
 XCJN  JN   VDD  sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7                                                           $ as XCJP
+XMHN  KN   HOLD VSS  VSS  sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.290 as=0.290 pd=2.580 ps=2.580             $ as XMHP
 
 .ends kudam_ifbuf
