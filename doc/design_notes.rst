@@ -90,7 +90,7 @@ simulations of the block in its own testbench at tt unless a run is named.
 1.16 Transmit compression through the quad's baseband impedance
    With the transmit gate bias set for the LO's trough, the quad's switches saturated near each LO crossing and
    X swung 0.34 V a side at -20 dBm, so the transmit 1 dB point lay at -21 to -25 dBm. Lowering the pair to about
-   2.1 mA a side alone left 1.68 dB of compression at -14 dBm at ss_cold (doc/attempts, attempt 2). A 25 uA
+   2.1 mA a side alone left 1.68 dB of compression at -14 dBm at ss_cold (transmit compression, attempt 2). A 25 uA
    transmit sink on the quad replica was linear at every corner but read -3.6 dB at ff_hot, where the lower
    VGP kept the off switch conducting. The replica now takes 5 uA more in transmit (xignx), which puts VGP at
    0.28, 0.60 and 0.91 V at ss_cold, tt and ff_hot. The transmit gain then moves by 0.45 dB at most between
@@ -112,6 +112,45 @@ simulations of the block in its own testbench at tt unless a run is named.
    rail. With 50 kohm the shunt opened 40 ns after the pair's transmit bias at ss_cold, X fell to 0.61 V while
    the quad still had its receive swing, and gan stood 0.39 V forward of XN. With 20 kohm the largest junction
    forward bias of the sequence at ss_cold is 0.29 V.
+
+1.20 Transmit start-up with the LO off
+   The transmit operating point with the LO off is defined, with the pair saturated and X at 1.31 V (tt),
+   0.71 V (ss_cold) and 1.58 V (ff_hot). From a supply ramp, X does not settle within 1500 ns at tt or ss_cold,
+   because pair a's gates recover through 40 kohm and 5 pF after the balun's start-up step, and X follows
+   their slow drift steeply where the static quad only just supplies the pair. This is not fixed (scratch
+   start-up transients of the schematic in transmit).
+
+1.21 Quad gate bias in transmit
+   The quad's transmit gate bias and LO swing are given below for each corner. They were read from scratch
+   transients of the schematic at -20 dBm, with A the LO amplitude at one gate and Y the centre tap. At
+   ss_cold the LO trough takes the gates 0.27 V under VSS. The gate lines carry no diffusion, but the divider's
+   open shunt switch follows them through its capacitors, and its drain and source stand 0.29 V forward of the
+   substrate there.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 20 16 16 16 16
+
+      * - Corner
+        - VGP (V)
+        - A (V)
+        - Y (V)
+        - Gate trough (V)
+      * - tt
+        - 0.60
+        - 0.51
+        - 1.68
+        - 0.10
+      * - ss_cold
+        - 0.28
+        - 0.55
+        - 1.47
+        - -0.27
+      * - ff_hot
+        - 0.91
+        - 0.46
+        - 1.88
+        - 0.46
 
 2 IF buffer
 ===========
@@ -226,6 +265,57 @@ simulations of the block in its own testbench at tt unless a run is named.
    to 0.5 V before VGP had risen to its transmit level, and the quad gates reached -0.46 V (2.08 V from body to
    gate). The shunt switch's gate now turns over through 50 kohm and 1 pF, and the worst device voltage at
    ss_cold fell to 1.99 V.
+
+3.12 Pair bias ahead of the tap switch at the mode edges
+   The pair's transmit bias followed MODE at once while the tap switch turned over through an RC, so X fell to
+   0.01 to 0.03 V at the receive to transmit edge and the wells of xtgpp and xtgnp were 0.8 to 0.93 V forward.
+   MODE now drives two lines through inverters whose pull-up or pull-down leg carries a resistor. The tap line
+   tap_on closes the tap switch at once and opens it about 170 ns after MODE falls. The bias line TX applies the
+   transmit bias 60 to 150 ns after MODE rises and removes it at once. TX drives the core's mode input, the
+   buffer's HOLD input and the centre-tap source steering, so the pair's transmit state always lies inside the
+   switch's. The order of the lines at each edge is given below.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 40 30 30
+
+      * - Step
+        - Receive to transmit
+        - Transmit to receive
+      * - Tap switch (pswg driven by an inverter)
+        - first, at once
+        - last, about 170 ns after MODE
+      * - Centre-tap source to its trickle, IBP to 10 uA, HOLD
+        - with TX, after the switch
+        - with TX, at once
+      * - Quad gate bias and pair transmit bias (mb, mt)
+        - with TX, after the switch
+        - with TX, at once
+      * - Divider shunt switch (shg)
+        - about 15 ns after TX
+        - with TX, at once
+
+   In the receive, transmit and receive sequence X no longer falls under its receive level (0.72 V at tt, 0.77 V
+   at ss_cold). While the tap is closed and the pair is still in receive, X rises to 1.1 to 1.7 V and the supply
+   carries 7 to 13 mA for up to 200 ns.
+
+3.13 Bias line too slow at ss_cold
+   A first bias line with 100 kohm and 2 pF applied the transmit bias 300 ns after MODE at ss_cold, inside the
+   function bench's transmit window. It now has 50 kohm and 1 pF.
+
+3.14 Bias line node over VDD
+   With the resistor on the drain side of xbsn, the node between them floated at VDD when xbsn was off and was
+   kicked to 2.016 V by MODE at ff_hot. Both delay resistors now sit on the rail side of their device.
+
+3.15 Tap switch closed at receive power-up
+   With the tap line's capacitor to VSS, tap_on started high and closed the tap switch for the first 170 ns of a
+   receive power-up, and if_buffer_startup read 984 ns at ss_cold. The capacitor is on VDD, which gives 912 ns.
+
+3.16 Baseband balun common mode
+   The input's signal reaches the tail diode through xrbin and the bias string and moves both tails in common
+   mode, so BBN swings 1.64 times BBP. Filtering the tail gates through 20 kohm and 2 pF brought this to 1.14
+   times at ss_cold with the same differential gain, but slowed the balun's own start-up from 683 to 800 ns at
+   ss_cold, and if_buffer_startup read 1052 ns there. The filter was removed, and the balun stays unbalanced.
 
 4 Receive noise
 ===============
