@@ -6,7 +6,7 @@ PYTHON  := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := rx_gain tx_gain rx_compression tx_compression rx_supply isolation power noise function ifbuf_loop startup device_voltage model
+BENCHES := rx_gain tx_gain rx_compression rx_supply isolation power noise function ifbuf_loop startup device_voltage model
 CORNER  ?= tt
 LAYOUTS := kudam_ifbuf kudam_core
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -10,17 +10,24 @@ from pathlib import Path
 import numpy as np
 
 from kudam import blocks as fits
-from kudam import command, figures, model, post, voltages, waves
+from kudam import command, figures, model, post, tones, voltages, waves
 
 SPICE_INIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 IF_PERIODS = 20
 IF_RAMP_END = 2e-6
-TX_PERIODS = 10
-TX_RAMP_START = 300e-9
-TX_RAMP_END = 1.3e-6
-BB_START = 0.02
-BB_END = 0.8
+LOW_LEVELS = (0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0, 1.2)
+TOP_OFFSETS = (0.4, 0.2, 0.0)
+BB_FIRST_DBM = -33.0
+BB_STEP_DB = 3.0
+BB_STEPS = 11
+TONE_START = 50e-9
+PERIOD_SAMPLES = 64
+QUAD_SWEEP = (250e-9, 650e-9)
+LO_WINDOW = 10 / post.LO_HZ
 POWERS = np.arange(-40.0, 5.01, 0.25)
+TX_POINTS = (-30, -20, -14, -10, -8, -6)
+RX_POINTS = (-20, -12, -8, -6, -4, -2)
+TX_START = 300e-9
 RX_OFFSET_VOLTS = 1e-3
 TX_OFFSET_SHARE = 0.01
 
@@ -31,7 +38,7 @@ def fail(message):
 
 # --- decks --------------------------------------------------------------------
 
-def write_deck(name, header, netlist, cells, folder, replace=None):
+def write_deck(name, header, netlist, cells, folder, replace=None, label=None):
     try:
         title, _, body = voltages.expand(Path("benches") / f"{name}.sp", cells).partition("\n")
     except voltages.NetlistError as error:
@@ -40,7 +47,7 @@ def write_deck(name, header, netlist, cells, folder, replace=None):
         body, count = re.subn(pattern, text, body, flags=re.MULTILINE)
         if count != 1:
             fail(f"{name}.sp: expected one line matching {pattern!r}, found {count}")
-    deck = folder / f"{name}.cir"
+    deck = folder / f"{label or name}.cir"
     deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n{body}\n")
     return deck
 
@@ -96,7 +103,7 @@ blocks_text = simulate(write_deck("model_blocks", header, netlist, cells, folder
 found = printed(blocks_text, [
     "side_current_rx", "x_level_hg", "x_level_hl",
     "z_x_hg_re", "z_x_hl_re", "a_buf_hg_mag", "a_buf_hl_mag", "a_lo",
-    "y_q_re", "y_q_im", "z_th_re", "z_th_im", "z_t_re", "z_t_im"])
+    "y_q_re", "y_q_im", "z_th_re", "z_th_im", "z_t_re", "z_t_im", "x_load_re", "x_load_im"])
 
 simulate(write_deck("model_sweep", header, netlist, cells, folder))
 sweep = table(folder, "model_sweep.txt", ["v-sweep", "v(xphg)", "v(xphl)"])
@@ -116,34 +123,79 @@ if ramp["time"][-1] < 0.999 * IF_RAMP_END:
 x_in = fits.per_period(ramp, "x_diff", 0.0, IF_PERIODS, post.IF_HZ)[1:]
 if_out = fits.per_period(ramp, "if_diff", 0.0, IF_PERIODS, post.IF_HZ)[1:]
 
-simulate(write_deck("model_transmit", header, netlist, cells, folder))
-transmit = table(folder, "model_transmit.txt", ["gate_hg", "gate_hl", "current_hg", "current_hl", "tap_hg", "tap_hl"])
-if transmit["time"][-1] < 0.999 * TX_RAMP_END:
-    fail("the transmit ramp did not reach its end")
-rise = np.clip((transmit["time"] - TX_RAMP_START) / (TX_RAMP_END - TX_RAMP_START), 0.0, None)
-transmit["bb_open"] = BB_START * (BB_END / BB_START) ** rise * np.sin(2 * math.pi * post.IF_HZ * transmit["time"])
-bb_open = fits.per_period(transmit, "bb_open", TX_RAMP_START, TX_PERIODS, post.IF_HZ)
-
-# a clip level that a ramp never reached leaves that stage linear in the model
+# a clip level that the ramp never reached leaves the buffer linear in the model
 buf_clip = clipped(x_in, if_out, "IF buffer")
 bounds = {"IF buffer": (buf_clip, if_out.max(), "V differential")}
 buf_clip = math.inf if buf_clip is None else buf_clip / 2.0
-a_bb, g_m, bb_clip, pair_clip, side_current_tx = {}, {}, {}, {}, {}
+
+# pair with X held, LO off
+volts = post.supply_volts()
+levels = list(LOW_LEVELS) + [round(volts - offset, 3) for offset in TOP_OFFSETS]
+loop = {r"^foreach level .*$": "foreach level " + " ".join(f"{level:g}" for level in levels)}
+simulate(write_deck("model_pair", header, netlist, cells, folder, loop))
+period = 1.0 / post.IF_HZ
+pair_swing = {name: [] for name in model.RANGES}
+rests = {name: [] for name in model.RANGES}
+gates = {}
+for level in levels:
+    held = table(folder, f"model_pair_{level:g}.txt", ["i(vxphg)", "i(vxnhg)", "i(vxphl)", "i(vxnhl)"])
+    if held["time"][-1] < TONE_START + 2 * BB_STEPS * period - 1e-12:
+        fail(f"the pair run with X at {level:g} V did not reach its end")
+    for name in model.RANGES:
+        sides = []
+        for side in "pn":
+            vector = f"i(vx{side}{name})"
+            rest = fits.mean_over(held, vector, 10e-9, TONE_START)
+            rests[name].append(rest)
+            # the second period of each step, after pair b's coupling has settled
+            sides.append([rest - fits.period_samples(held, vector, TONE_START + (2 * step + 1) * period,
+                                                      period, PERIOD_SAMPLES)
+                          for step in range(BB_STEPS)])
+        pair_swing[name].append(sides)
+    gates[level] = held
+steps_dbm = [BB_FIRST_DBM + BB_STEP_DB * step for step in range(BB_STEPS)]
+
+# quad with the LO running
+simulate(write_deck("model_quad", header, netlist, cells, folder))
+quad = table(folder, "model_quad.txt", ["v(xp_drive)", "v(xn)", "v(rf)", "i(vxp)", "tap"])
+if quad["time"][-1] < 0.999 * QUAD_SWEEP[1]:
+    fail("the quad sweep did not reach its end")
+try:
+    middles, x_swept = fits.window_means(quad, "v(xp_drive)", QUAD_SWEEP[0], QUAD_SWEEP[1], LO_WINDOW)
+    _, supplied = fits.window_means(quad, "i(vxp)", QUAD_SWEEP[0], QUAD_SWEEP[1], LO_WINDOW)
+    _, taps = fits.window_means(quad, "tap", QUAD_SWEEP[0], QUAD_SWEEP[1], LO_WINDOW)
+    tones_at_lo = np.array([fits.phasor(quad, "v(rf)", post.LO_HZ, middle - LO_WINDOW / 2, LO_WINDOW) for middle in middles])
+    converted = fits.signed_projection(tones_at_lo, supplied) / (abs(complex(found["z_t_re"], found["z_t_im"])) * 2.0 / math.pi)
+    supply_hg = fits.on_grid(x_swept, supplied, levels)
+    converted_grid = fits.on_grid(x_swept, converted, levels)
+    x_rest = fits.crossing(x_swept, supplied)
+except ValueError as error:
+    fail(f"quad sweep: {error}")
+side_current_tx = {name: float(np.interp(x_rest, x_swept[::-1], taps[::-1])) / 2.0 for name in model.RANGES}
+
+# the quad's current is the same in both ranges, and the pair's bias current at each level differs by the rests
+rest_table = {name: np.array(rests[name]).reshape(len(levels), 2).mean(axis=1) for name in model.RANGES}
+quad_supply = {name: (supply_hg - (rest_table["hg"] - rest_table[name])).tolist() for name in model.RANGES}
 for name in model.RANGES:
-    gate = fits.per_period(transmit, f"gate_{name}", TX_RAMP_START, TX_PERIODS, post.IF_HZ)
-    current = fits.per_period(transmit, f"current_{name}", TX_RAMP_START, TX_PERIODS, post.IF_HZ)
-    a_bb[name] = float(np.mean(gate[:2] / bb_open[:2]))
-    g_m[name] = float(np.mean(current[:2] / gate[:2]))
-    try:
-        side_current_tx[name] = fits.mean_over(transmit, f"tap_{name}", TX_RAMP_START - 100e-9, TX_RAMP_START) / 2.0
-    except ValueError as error:
-        fail(str(error))
-    bb_clip[name] = clipped(bb_open, gate, f"BB balun, {name}")
-    pair_clip[name] = clipped(gate, current, f"pair, {name}")
-    bounds[f"BB balun, {name}"] = (bb_clip[name], gate.max(), "V")
-    bounds[f"pair, {name}"] = (pair_clip[name], current.max(), "A")
-    bb_clip[name] = math.inf if bb_clip[name] is None else bb_clip[name]
-    pair_clip[name] = math.inf if pair_clip[name] is None else pair_clip[name]
+    tap = np.interp(x_rest, levels, rest_table["hg"] - rest_table[name])
+    side_current_tx[name] = side_current_tx["hg"] + float(tap)
+
+# small-signal gains at the level nearest the rest of X, first step
+nearest = min(levels, key=lambda level: abs(level - x_rest))
+a_bb, g_m, imbalance = {}, {}, {}
+bb_first = tones.open_peak_volts(BB_FIRST_DBM)
+for name in model.RANGES:
+    held = gates[nearest]
+    start = TONE_START + period
+    plus = fits.phasor(held, f"v(bbp{name})", post.IF_HZ, start, period)
+    minus = fits.phasor(held, f"v(bbn{name})", post.IF_HZ, start, period)
+    a_bb[name] = abs(plus - minus) / bb_first
+    index = levels.index(nearest)
+    swing = np.asarray(pair_swing[name][index])[:, 0, :]
+    phases = 2.0 * math.pi * np.arange(PERIOD_SAMPLES) / PERIOD_SAMPLES
+    current = abs(2.0 * np.mean((swing[0] - swing[1]) / 2.0 * np.exp(-1j * phases)))
+    g_m[name] = current / abs(plus - minus)
+    imbalance[name] = abs(plus) / abs(minus)
 
 blocks = model.Blocks(
     z_th=complex(found["z_th_re"], found["z_th_im"]),
@@ -158,18 +210,50 @@ blocks = model.Blocks(
     a_buf={name: found[f"a_buf_{name}_mag"] for name in model.RANGES},
     buf_clip=buf_clip,
     a_bb=a_bb,
-    bb_clip=bb_clip,
     g_m=g_m,
-    pair_clip=pair_clip,
-    side_current_tx=side_current_tx)
+    side_current_tx=side_current_tx,
+    x_grid=levels,
+    bb_steps_dbm=steps_dbm,
+    pair_swing=pair_swing,
+    quad_supply=quad_supply,
+    quad_converted=converted_grid.tolist(),
+    x_load=complex(found["x_load_re"], found["x_load_im"]))
 
 # the run's own record of the parameters, read by scripts/records.py
-(folder / "model_parameters.json").write_text(json.dumps(model.to_json(blocks), indent=1) + "\n")
+(folder / "model_parameters.json").write_text(json.dumps(model.to_json(blocks)) + "\n")
 
 # --- transistors ----------------------------------------------------------------
+
+def transistor_sweep(deck, tag, points, replace, reading):
+    """Transistor output at each point up to the first one past the 1 dB point."""
+    outputs = []
+    for point in points:
+        label = f"{deck}_{tag}_{point:+d}".replace("+", "p").replace("-", "m")
+        simulate(write_deck(deck, header, netlist, cells, folder, replace(point), label))
+        (folder / f"{deck}.txt").rename(folder / f"{label}.txt")
+        outputs.append(reading(label, point))
+        if len(outputs) >= 2 and figures.input_1db_dbm(points[:len(outputs)], outputs)[1]:
+            break
+    done = points[:len(outputs)]
+    point, reached, direction = figures.input_1db_dbm(done, outputs)
+    return done, outputs, point, reached, direction
+
+
 simulate(write_deck("model_rx", header, netlist, cells, folder))
 wave = post.wave("model_rx.txt", ["v(ifp_load)", "v(ifn_load)"])
 transistor_db = post.rx_gain_db(wave, rf_dbm=-30)
+
+transistor_tx = {}
+for level, name in ((0, "hg"), (1, "hl")):
+    transistor_tx[name] = transistor_sweep(
+        "model_tx_point", name, TX_POINTS,
+        lambda power, level=level: {r"^alterparam range_level=0$": f"alterparam range_level={level}",
+                                    r"^alterparam bb_dbm=-30$": f"alterparam bb_dbm={power}"},
+        lambda label, power: post.tx_gain_db(post.wave(f"{label}.txt", ["v(rf)"]), bb_dbm=power, start=TX_START) + power)
+transistor_rx = transistor_sweep(
+    "model_rx_point", "hl", RX_POINTS,
+    lambda power: {r"^alterparam rf_dbm=-20$": f"alterparam rf_dbm={power}"},
+    lambda label, power: post.rx_gain_db(post.wave(f"{label}.txt", ["v(ifp_load)", "v(ifn_load)"]), rf_dbm=power) + power)
 
 # --- figures ------------------------------------------------------------------
 print(f"model: quad overdrive {model.quad_overdrive(blocks) * 1e3:.0f} mV, "
@@ -179,9 +263,21 @@ print(f"model: quad overdrive {model.quad_overdrive(blocks) * 1e3:.0f} mV, "
 for name in model.RANGES:
     print(f"model: {name} X load {blocks.r_x[name]:.0f} ohm, pair a runs out at "
           f"{blocks.run_out[name] * 1e3:.2f} mA, then {blocks.x_fall[name]:.0f} ohm")
+print(f"model: transmit X rests at {x_rest:.3f} V with the LO running; the quad supplies "
+      + ", ".join(f"{current * 1e3:+.2f} mA at {level:g} V" for level, current in zip(levels, supply_hg))
+      + " over the pair's bias")
+print(f"model: X carries {blocks.x_load.real * 1e3:.3f} mS and {blocks.x_load.imag / (2 * math.pi * post.IF_HZ) * 1e12:.2f} pF "
+      "more at the baseband than at 100 kHz")
+print("model: commutated share of that current " + ", ".join(
+    f"{share:.2f} at {level:g} V" for level, share, current in zip(levels, converted_grid, supply_hg)
+    if abs(current) > 0.1e-3 for share in [share / current]))
 for name in model.RANGES:
-    print(f"model: transmit {name}: BB balun gain {blocks.a_bb[name]:.2f}, pair {blocks.g_m[name] * 1e3:.2f} mS "
-          f"at {blocks.side_current_tx[name] * 1e3:.2f} mA a side")
+    print(f"model: transmit {name}: BB balun gain {blocks.a_bb[name]:.2f}, its P output {imbalance[name]:.2f} of "
+          f"its N output, pair {blocks.g_m[name] * 1e3:.2f} mS at {blocks.side_current_tx[name] * 1e3:.2f} mA a side")
+    outputs, lows, highs = model.tx_steps(blocks, name)
+    for power, output, low, high in zip(steps_dbm, outputs, lows, highs):
+        print(f"model: transmit {name} {power:+.0f} dBm out {tones.dbm(output, model.LOAD_OHMS):+.2f} dBm, "
+              f"X from {low:.3f} to {high:.3f} V")
 for name, (clip, largest, unit) in bounds.items():
     if clip is None:
         print(f"model: {name} kept its gain within 1 dB up to an output of {largest:.3g} {unit}, so it is linear in the model")
@@ -197,15 +293,57 @@ post.report("rx_gain_error_db", abs(gains["hg"] - transistor_db))
 for name in model.RANGES:
     post.report(f"tx_gain_{name}_db", model.tx_gain_db(blocks, name))
 
+tx_powers = POWERS[POWERS <= steps_dbm[-1] + 1e-9]
 for name in model.RANGES:
-    for mode, gain in (("rx", lambda p, n=name: model.rx_gain_db(blocks, n, p)),
-                       ("tx", lambda p, n=name: model.tx_gain_db(blocks, n, p))):
-        # the receive benches' rule on a fine grid; a point not reached is the highest power, a bound
-        point, reached, direction = figures.input_1db_dbm(POWERS, [gain(power) + power for power in POWERS],
+    for mode, powers, gain in (("rx", POWERS, lambda p, n=name: model.rx_gain_db(blocks, n, p)),
+                               ("tx", tx_powers, lambda p, n=name: model.tx_gain_db(blocks, n, p))):
+        # the benches' rule on a fine grid; a point not reached is the highest power, a bound
+        point, reached, direction = figures.input_1db_dbm(powers, [gain(power) + power for power in powers],
                                                           most_points=None)
         post.report(f"{mode}_ip1db_{name}_dbm", point)
         post.report(f"{mode}_ip1db_{name}_reached", float(reached))
         post.report(f"{mode}_ip1db_{name}_direction", float(direction))
+
+
+def error_db(gain, points, measured, what):
+    """The model read at the transistors' own powers by the same rule, against them."""
+    point, reached, _ = figures.input_1db_dbm(points, [gain(power) + power for power in points])
+    if not measured[1]:
+        print(f"model: {what}: the transistors did not compress 1 dB up to {measured[0]:+.1f} dBm, "
+              "so the error is read against that bound")
+    print(f"model: {what}: at the transistors' powers the model's 1 dB point is {point:+.2f} dBm"
+          + ("" if reached else ", a bound"))
+    return model.ip1db_error_db((point, reached), measured)
+
+
+tx_errors = {}
+for name in model.RANGES:
+    done, outputs, point, reached, direction = transistor_tx[name]
+    for power, output, move in zip(done, outputs, figures.gain_moves_db(done, outputs)):
+        print(f"transistors: transmit {name} {power:+d} dBm out {output:+.2f} dBm gain moved {move:+.2f} dB")
+    if not reached:
+        print(f"transistors: transmit {name} kept its gain within 1 dB up to {point:+d} dBm, a lower bound")
+    small = outputs[0] - done[0]
+    post.report(f"transistor_tx_ip1db_{name}_dbm", point)
+    post.report(f"transistor_tx_ip1db_{name}_reached", float(reached))
+    post.report(f"transistor_tx_ip1db_{name}_direction", float(direction))
+    post.report(f"transistor_tx_gain_small_{name}_db", small)
+    post.report(f"transistor_tx_op1db_{name}_dbm", point + small + (direction or -1))
+    tx_errors[name] = error_db(lambda p, n=name: model.tx_gain_db(blocks, n, p), TX_POINTS, (point, reached),
+                               f"transmit {name}")
+    post.report(f"tx_ip1db_{name}_error_db", tx_errors[name])
+post.report("tx_ip1db_error_db", max(tx_errors.values()))
+
+done, outputs, point, reached, direction = transistor_rx
+for power, output, move in zip(done, outputs, figures.gain_moves_db(done, outputs)):
+    print(f"transistors: receive hl {power:+d} dBm gain moved {move:+.2f} dB")
+if not reached:
+    print(f"transistors: receive hl kept its gain within 1 dB up to {point:+d} dBm, a lower bound")
+post.report("transistor_rx_ip1db_hl_dbm", point)
+post.report("transistor_rx_ip1db_hl_reached", float(reached))
+post.report("transistor_rx_ip1db_hl_direction", float(direction))
+post.report("rx_ip1db_hl_error_db", error_db(lambda p: model.rx_gain_db(blocks, "hl", p), RX_POINTS,
+                                             (point, reached), "receive hl"))
 
 post.report("rx_lo_isolation_1mv_db", model.rx_lo_isolation_db(blocks, RX_OFFSET_VOLTS))
 post.report("tx_lo_isolation_1pct_db", model.tx_lo_isolation_db(blocks, TX_OFFSET_SHARE))

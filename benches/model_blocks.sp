@@ -27,6 +27,15 @@ rbbl   bbl 0 50
 vlo    lo_open 0 dc 0 ac 1
 rlo    lo_open lo_in 50
 
+* transmit, X held differentially near its level; only the change of its load
+* from 100 kHz to 10 MHz is read, so the static quad does not count
+xtxl   vdd rft xpt xnt bbt bbpt bbnt range_hg mode_tx lo_t model_copy_rf
+rrft   rft 0 50
+rlot   lo_t 0 50
+rbbt   bbt 0 50
+vxpt   xpt 0 dc {0.77 * vdd} ac 1
+vxnt   xnt 0 dc {0.77 * vdd} ac 1 180
+
 * RF balun alone, RF port in 50 ohm
 xbrf   rf_port ybp ybn ctb 0 kudam_balun_rf
 rrf    rf_port 0 50
@@ -49,7 +58,14 @@ let z_x_hg_re = real(z_x_hg)
 let z_x_hl_re = real(z_x_hl)
 let a_buf_hg_mag = mag(a_buf_hg)
 let a_buf_hl_mag = mag(a_buf_hl)
+let y_x_if = -i(vxpt) / v(xpt)
 print z_x_hg_re z_x_hl_re a_buf_hg_mag a_buf_hl_mag
+
+ac lin 1 100k 100k
+let y_x_slow = -i(vxpt) / v(xpt)
+let x_load_re = real(ac1.y_x_if - y_x_slow)
+let x_load_im = imag(ac1.y_x_if - y_x_slow)
+print x_load_re x_load_im
 
 ac lin 1 2.43g 2.43g
 let a_lo = mag(v(xlo.xcore.gp) - v(xlo.xcore.gn)) / 2

@@ -27,3 +27,20 @@ rlp    ifp_load 0 50
 cbln   ifn ifn_load 1n
 rln    ifn_load 0 50
 .ends model_copy
+
+* The transmit copy keeps the RF balun at Y, because the quad's triode state
+* in transmit depends on what Y sees at the LO.
+.subckt model_copy_rf vdd rf xp xn bb bbp bbn range_pin mode_pin lo_pin
+xcore  vdd 0 yp yn xp xn lop lon bbp bbn igp ibl itx mode_pin range_pin kudam_core
+xifb   vdd 0 xp xn ifp ifn ibp                                           kudam_ifbuf
+xbbb   vdd 0 bb bbp bbn ibt                                              kudam_bbbalun
+xbias  vdd 0 iref mode_pin ct igp ibl itx ibp ibt                        kudam_bias
+xblo   lo_pin lop lon 0                                                  kudam_balun_lo
+xbrf   rf yp yn ct_meter 0                                               kudam_balun_rf
+vctm   ct ct_meter 0
+iref   vdd iref 20u
+cblp   ifp ifp_load 1n
+rlp    ifp_load 0 50
+cbln   ifn ifn_load 1n
+rln    ifn_load 0 50
+.ends model_copy_rf

@@ -52,3 +52,68 @@ def clip_level(inputs, outputs):
     if direction > 0:
         raise ValueError(f"the gain rose by 1 dB between points {index - 1} and {index}")
     return float(outputs[index - 1] + share * (outputs[index] - outputs[index - 1]))
+
+
+def period_samples(wave, vector, start, period, count):
+    """count samples of a waveform spread evenly over one period from start."""
+    times = start + period * np.arange(count) / count
+    if wave["time"][0] > times[0] or wave["time"][-1] < times[-1]:
+        raise ValueError(f"{vector} does not cover {start:.4g} to {start + period:.4g} s")
+    return np.interp(times, wave["time"], wave[vector])
+
+
+def window_means(wave, vector, start, stop, length):
+    """Means of a waveform over consecutive windows of one length from start to stop, and
+    the times at their middles."""
+    count = int(round((stop - start) / length))
+    if count < 1:
+        raise ValueError(f"no window of {length:.4g} s fits between {start:.4g} and {stop:.4g} s")
+    middles = start + length * (np.arange(count) + 0.5)
+    times, values = wave["time"], wave[vector]
+    if times[0] > start + 1e-15 or times[-1] < start + count * length - 1e-15:
+        raise ValueError(f"{vector} does not cover {start:.4g} to {start + count * length:.4g} s")
+    means = []
+    for middle in middles:
+        low, high = middle - length / 2, middle + length / 2
+        inside = (times > low) & (times < high)
+        edges_times = np.concatenate(([low], times[inside], [high]))
+        edges_values = np.interp(edges_times, times, values)
+        means.append(np.trapezoid(edges_values, edges_times) / length)
+    return middles, np.array(means)
+
+
+def on_grid(levels, values, grid):
+    """Values read at the points of a grid by linear interpolation over the levels, which
+    must span the grid."""
+    levels, values = np.asarray(levels, dtype=float), np.asarray(values, dtype=float)
+    order = np.argsort(levels)
+    levels, values = levels[order], values[order]
+    if levels[0] > grid[0] + 1e-9 or levels[-1] < grid[-1] - 1e-9:
+        raise ValueError(f"the levels {levels[0]:.3f} to {levels[-1]:.3f} do not span {grid[0]:.3f} to {grid[-1]:.3f}")
+    return np.interp(grid, levels, values)
+
+
+def phasor(wave, vector, frequency, start, length):
+    return tones.phasor(wave["time"], wave[vector], frequency, start, length, 2e-12)
+
+
+def signed_projection(phasors, reference):
+    """Phasors as signed amplitudes along the phase of the largest, signed to agree with a
+    reference that changes sign with them."""
+    phasors = np.asarray(phasors, dtype=complex)
+    largest = phasors[np.argmax(np.abs(phasors))]
+    signed = np.real(phasors * np.conj(largest)) / abs(largest)
+    if np.dot(signed, np.asarray(reference, dtype=float)) < 0:
+        signed = -signed
+    return signed
+
+
+def crossing(levels, values):
+    """Level at which values cross zero, interpolated; ValueError where they never do."""
+    levels, values = np.asarray(levels, dtype=float), np.asarray(values, dtype=float)
+    change = np.nonzero(np.sign(values[:-1]) != np.sign(values[1:]))[0]
+    if len(change) == 0:
+        raise ValueError("the current never crosses zero inside the sweep")
+    index = change[0]
+    share = values[index] / (values[index] - values[index + 1])
+    return float(levels[index] + share * (levels[index + 1] - levels[index]))

@@ -36,11 +36,19 @@ class Blocks:
     x_level            X's DC level (V), the most that X can fall, {"hg": , "hl": }
     a_buf, buf_clip    IF buffer gain per side into its load, {"hg": , "hl": }, and its output
                        amplitude per side at 1 dB
-    a_bb, bb_clip      BB balun differential gain from the 50 ohm source, and its output at
-                       1 dB, each {"hg": , "hl": }
-    g_m, pair_clip     pair current per side per differential gate volt, and its current at
-                       1 dB, each {"hg": , "hl": }
+    a_bb, g_m          BB balun differential gain from the 50 ohm source, and pair current per
+                       side per differential gate volt, small-signal, each {"hg": , "hl": }
     side_current_tx    pair current per side in transmit, {"hg": , "hl": }
+    x_grid             levels at which X was held for the pair table (V, rising)
+    bb_steps_dbm       available baseband power of each step of the pair table
+    pair_swing         pair signal current (A, drawn from X) with X held, {"hg": , "hl": }, each
+                       [level][side P, N][step][sample over one baseband period]
+    quad_supply        current that the quad supplies to X over the pair's bias at each held
+                       level, LO running, {"hg": , "hl": }
+    quad_converted     that current of the hg range as the quad commutates it into the balun,
+                       read from the RF tone at the LO, at each held level
+    x_load             admittance on each X node at the baseband in transmit beyond its value
+                       at 100 kHz, the IF buffer's coupling capacitors mostly
     """
     z_th: complex
     z_t: complex
@@ -54,10 +62,14 @@ class Blocks:
     a_buf: dict
     buf_clip: float
     a_bb: dict
-    bb_clip: dict
     g_m: dict
-    pair_clip: dict
     side_current_tx: dict
+    x_grid: list
+    bb_steps_dbm: list
+    pair_swing: dict
+    quad_supply: dict
+    quad_converted: list
+    x_load: complex
 
 
 # --- sources and harmonics ---------------------------------------------------
@@ -123,18 +135,37 @@ def quad_admittance(blocks, conductance_ratio):
 
 # --- receive ------------------------------------------------------------------
 
+def quad_steering(v_d, blocks, conductance):
+    """RF current of a side at differential voltage v_d across Y. The two conducting
+    switches and the centre-tap source form a square-law differential pair, so the
+    current leaves its slope and reaches the side current I_s at sqrt(2) I_s / g."""
+    scale = blocks.side_current / conductance
+    x = np.clip(np.asarray(v_d, dtype=float) / scale, -math.sqrt(2.0), math.sqrt(2.0))
+    return blocks.side_current * x * np.sqrt(np.clip(4.0 - x * x, 0.0, None)) / 2.0
+
+
 def rf_current(blocks, rf_dbm, y_switching):
     """Channel current into the quad: the balun's Thevenin source at Y (V = z_t / 50 per
-    source volt, by reciprocity) into the quad's switching admittance."""
-    v_open = blocks.z_t / SOURCE_OHMS * source_peak(rf_dbm)
-    v_y = v_open / (1.0 + blocks.z_th * y_switching)
-    return abs(y_switching.real * v_y)
+    source volt, by reciprocity) into the quad's switching admittance, whose conductance
+    falls as the differential pair at Y steers its current. The Y swing is found by
+    bisection on its fundamental."""
+    v_open = abs(blocks.z_t / SOURCE_OHMS * source_peak(rf_dbm))
+    conductance = y_switching.real
+    if conductance <= 0:
+        raise ValueError("the quad's switching conductance is not positive")
 
+    def current(amplitude):
+        return fundamental(quad_steering(amplitude * np.cos(PHASES), blocks, conductance))
 
-def quad_limit(blocks, i_rf):
-    """A side's channel current can't fall below zero, so the RF current clips at I_s."""
-    side = np.maximum(blocks.side_current + i_rf * np.cos(PHASES), 0.0)
-    return fundamental(side - blocks.side_current)
+    low, high = 0.0, v_open
+    for _ in range(60):
+        amplitude = 0.5 * (low + high)
+        admittance = complex(current(amplitude) / amplitude, y_switching.imag)
+        if amplitude * abs(1.0 + blocks.z_th * admittance) > v_open:
+            high = amplitude
+        else:
+            low = amplitude
+    return current(0.5 * (low + high))
 
 
 def pair_a_load(blocks, range_name, i_if):
@@ -158,31 +189,118 @@ def rx_gain_db(blocks, range_name, rf_dbm=-30.0, lo_dbm=0.0):
     """IF power in the two 50 ohm loads over the RF power available."""
     converted, ratio = commutation(blocks, lo_dbm)
     i_rf = rf_current(blocks, rf_dbm, quad_admittance(blocks, ratio))
-    i_if = converted * quad_limit(blocks, i_rf)
+    i_if = converted * i_rf
     v_out = if_output(blocks, range_name, pair_a_load(blocks, range_name, i_if))
     return dbm(v_out, LOAD_OHMS) + 3.0103 - rf_dbm
 
 
 # --- transmit -----------------------------------------------------------------
 
-def bb_gate(blocks, range_name, bb_dbm):
-    return rapp(source_peak(bb_dbm), blocks.a_bb[range_name], blocks.bb_clip[range_name])
+def held_x_root(drawn, supplied, x_grid):
+    """Level of X at which the pair's signal current equals what the quad supplies over
+    the pair's bias, for each sample. drawn is [level, sample], supplied is [level] or
+    [level, sample], both on the held levels x_grid (rising). A root past either end of
+    the grid is taken at that end. Returns the level and the current there, each [sample]."""
+    x_grid = np.asarray(x_grid, dtype=float)
+    drawn = np.asarray(drawn, dtype=float)
+    supplied = np.asarray(supplied, dtype=float)
+    if supplied.ndim == 1:
+        supplied = supplied[:, None]
+    if drawn.ndim != 2 or drawn.shape[0] != len(x_grid) or supplied.shape[0] != len(x_grid):
+        raise ValueError("the pair and quad tables do not match the held levels of X")
+    if len(x_grid) < 2 or np.any(np.diff(x_grid) <= 0):
+        raise ValueError("the held levels of X must rise, at least two of them")
+    excess = drawn - supplied
+    above = excess >= 0.0
+    # the pair draws more than the quad supplies above the root, less below it
+    upper = np.clip(np.argmax(above, axis=0), 1, len(x_grid) - 1)
+    upper = np.where(above.any(axis=0), upper, len(x_grid) - 1)
+    lower = upper - 1
+    columns = np.arange(drawn.shape[1])
+    low, high = excess[lower, columns], excess[upper, columns]
+    share = np.clip(np.where(high != low, -low / np.where(high != low, high - low, 1.0), 0.0), 0.0, 1.0)
+    level = x_grid[lower] + share * (x_grid[upper] - x_grid[lower])
+    current = drawn[lower, columns] + share * (drawn[upper, columns] - drawn[lower, columns])
+    return level, current
 
 
-def pair_current(blocks, range_name, v_gate):
-    return rapp(v_gate, blocks.g_m[range_name], blocks.pair_clip[range_name])
+def x_load_current(levels, admittance):
+    """Current at the baseband drawn by a linear load on X of this admittance, from X's
+    samples over one period. Only the fundamental is kept, because the harmonics would
+    need the load's admittance at their own frequencies."""
+    levels = np.asarray(levels, dtype=float)
+    phases = 2.0 * math.pi * np.arange(len(levels)) / len(levels)
+    swing = 2.0 * np.mean(levels * np.exp(-1j * phases))
+    return np.real(admittance * swing * np.exp(1j * phases))
+
+
+def x_swing(drawn, supplied, x_grid, admittance, rounds=60):
+    """X over one period with the load on X beside the quad, by damped fixed-point rounds
+    from the solution without it."""
+    level, _ = held_x_root(drawn, supplied, x_grid)
+    if admittance == 0:
+        return level
+    for _ in range(rounds):
+        loaded = np.asarray(supplied, dtype=float)[:, None] - x_load_current(level, admittance)[None, :]
+        update, _ = held_x_root(drawn, loaded, x_grid)
+        if np.max(np.abs(update - level)) < 1e-6:
+            return update
+        level = 0.5 * (level + update)
+    raise ValueError("the swing of X with its load did not settle")
+
+
+def tx_steps(blocks, range_name):
+    """Sideband output amplitude (V at the RF port) and the lowest and highest level of
+    either X node at each baseband step of the pair table. Each side's X is solved
+    sample by sample, and what the quad commutates is read at that X, so a quad that
+    commutates less as X falls compresses the output too."""
+    table = np.asarray(blocks.pair_swing[range_name], dtype=float)
+    supplied = np.asarray(blocks.quad_supply[range_name], dtype=float)
+    converted = np.asarray(blocks.quad_converted, dtype=float)
+    if converted.shape != supplied.shape:
+        raise ValueError("the quad's commutated current does not match the held levels of X")
+    outputs, lows, highs = [], [], []
+    for step in range(table.shape[2]):
+        x_plus = x_swing(table[:, 0, step, :], supplied, blocks.x_grid, blocks.x_load)
+        x_minus = x_swing(table[:, 1, step, :], supplied, blocks.x_grid, blocks.x_load)
+        differential = (np.interp(x_plus, blocks.x_grid, converted) - np.interp(x_minus, blocks.x_grid, converted)) / 2.0
+        outputs.append(abs(blocks.z_t) * 2.0 / math.pi * fundamental_of(differential))
+        lows.append(min(x_plus.min(), x_minus.min()))
+        highs.append(max(x_plus.max(), x_minus.max()))
+    return np.array(outputs), np.array(lows), np.array(highs)
+
+
+def fundamental_of(samples):
+    """Peak amplitude of the first harmonic of one period of evenly spread samples."""
+    phases = 2.0 * math.pi * np.arange(len(samples)) / len(samples)
+    return abs(2.0 * np.mean(np.asarray(samples) * np.exp(-1j * phases)))
 
 
 def tx_output_dbm(blocks, range_name, bb_dbm):
-    """Upper-sideband power in the 50 ohm RF load: the pair's current, commutated at 2/pi
-    by the triode quad, through the balun's transimpedance."""
-    v_gate = bb_gate(blocks, range_name, bb_dbm)
-    i_sideband = 2.0 / math.pi * pair_current(blocks, range_name, v_gate)
-    return dbm(abs(blocks.z_t) * i_sideband, LOAD_OHMS)
+    """Upper-sideband power in the 50 ohm RF load. The pair's current at each baseband
+    step is solved against the swing of X over one period and commutated at 2/pi by the
+    quad into the balun's transimpedance. Between steps the gain is interpolated in dB,
+    and under the lowest step it is that step's gain."""
+    steps = np.asarray(blocks.bb_steps_dbm, dtype=float)
+    if bb_dbm > steps[-1] + 1e-9:
+        raise ValueError(f"{bb_dbm:.2f} dBm lies above the highest baseband step, {steps[-1]:.2f} dBm")
+    outputs, _, _ = tx_steps(blocks, range_name)
+    gains = np.array([dbm(value, LOAD_OHMS) for value in outputs]) - steps
+    return float(np.interp(bb_dbm, steps, gains)) + bb_dbm
 
 
 def tx_gain_db(blocks, range_name, bb_dbm=-20.0):
     return tx_output_dbm(blocks, range_name, bb_dbm) - bb_dbm
+
+
+def ip1db_error_db(modelled, measured):
+    """Distance in dB of the model's 1 dB point from the transistors', each given as
+    (point, reached). A transistor point that was not reached is a lower bound, so only a
+    model point under it counts, by how far it lies under."""
+    (model_point, _), (point, reached) = modelled, measured
+    if not reached:
+        return max(point - model_point, 0.0)
+    return abs(model_point - point)
 
 
 # --- LO feedthrough -----------------------------------------------------------
@@ -215,20 +333,34 @@ def to_json(blocks):
             return [value.real, value.imag]
         if isinstance(value, dict):
             return {key: plain(item) for key, item in value.items()}
+        if isinstance(value, (list, tuple, np.ndarray)):
+            return np.asarray(value, dtype=float).tolist()
         return None if value == math.inf else value
     return {name: plain(getattr(blocks, name)) for name in Blocks.__dataclass_fields__}
+
+
+TABLES = ("x_grid", "bb_steps_dbm", "pair_swing", "quad_supply", "quad_converted")
 
 
 def from_json(values):
     def number(value):
         return math.inf if value is None else float(value)
+
+    def table(value):
+        array = np.asarray(value, dtype=float)
+        if array.size == 0 or not np.all(np.isfinite(array)):
+            raise ValueError("a model table is empty or holds a value that is not finite")
+        return array.tolist()
+
     fields = {}
     for name in Blocks.__dataclass_fields__:
         if name not in values:
             raise ValueError(f"the model parameters lack {name}")
         value = values[name]
-        if name in ("z_th", "z_t", "y_quad"):
+        if name in ("z_th", "z_t", "y_quad", "x_load"):
             fields[name] = complex(*value)
+        elif name in TABLES:
+            fields[name] = {key: table(item) for key, item in value.items()} if isinstance(value, dict) else table(value)
         elif isinstance(value, dict):
             fields[name] = {key: number(item) for key, item in value.items()}
         else:

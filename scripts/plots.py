@@ -18,7 +18,7 @@ DPI = 100
 
 RANGES = {"hg": "high gain", "hl": "high linearity"}
 COMPRESSION_LINE = re.compile(r"^rx_compression: ([+-]?\d+(?:\.\d*)?) dBm\s+gain moved ([+-]?\d+(?:\.\d*)?) dB\b")
-TRANSMIT_LINE = re.compile(r"^tx_compression: (\w+) ([+-]?\d+(?:\.\d*)?) dBm out ([+-]?\d+(?:\.\d*)?) dBm "
+TRANSMIT_LINE = re.compile(r"^transistors: transmit (\w+) ([+-]?\d+(?:\.\d*)?) dBm out ([+-]?\d+(?:\.\d*)?) dBm "
                            r"gain moved ([+-]?\d+(?:\.\d*)?) dB\s*$")
 FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
@@ -93,18 +93,18 @@ def receive_points(spec, corner):
 
 
 def transmit_points(spec, corner):
-    """{range: (baseband powers, output powers)} of the transmit compression bench."""
-    path = spec / "tx_compression" / corner / "post.log"
+    """{range: (baseband powers, output powers)} of the transistor sweep of the model bench."""
+    path = spec / "model" / corner / "command.log"
     found = {}
     for line in log_lines(path):
-        if not line.startswith("tx_compression:"):
+        if not line.startswith("transistors: transmit "):
             continue
         match = TRANSMIT_LINE.match(line)
         if not match:
             raise Unreadable(f"{path}: unparsed line {line[:60]!r}")
         found.setdefault(match.group(1), []).append((float(match.group(2)), float(match.group(3))))
     if not found:
-        raise Unreadable(f"{path}: no tx_compression points")
+        raise Unreadable(f"{path}: no transistor transmit points")
     return {name: (np.array([p for p, _ in points]), np.array([o for _, o in points])) for name, points in found.items()}
 
 
@@ -196,13 +196,13 @@ def plot_receive(spec, run, records, out):
 
 def plot_transmit(spec, run, records, out):
     path = records / "tx_out_vs_bb_power.csv"
-    require(path, spec / "tx_compression")
+    require(path, spec / "model")
     comments, table = record(path, ("bb_dbm", "out_hg_dbm", "out_hl_dbm"))
     corner = corner_of(comments, path)
     points = transmit_points(spec, corner)
     fig, axes = figure("Transmit output power against baseband power", "Baseband power available (dBm)",
                        "RF output power, upper sideband (dBm)",
-                       f"{model_note(comments)}; transistors: tx_compression bench, {run}")
+                       f"{model_note(comments)}; transistors: model bench, {run}")
     axes.plot(table["bb_dbm"], table["out_hg_dbm"], color="C0", label="model, high gain")
     axes.plot(table["bb_dbm"], table["out_hl_dbm"], color="C1", label="model, high linearity")
     for index, (name, (powers, outputs)) in enumerate(sorted(points.items())):

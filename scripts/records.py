@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from kudam import model  # noqa: E402
 
 RF_POWERS = np.arange(-40.0, 5.01, 1.0)
-BB_POWERS = np.arange(-40.0, 2.01, 1.0)
+BB_POWERS = np.arange(-40.0, -2.99, 1.0)
 LO_POWERS = np.arange(-6.0, 6.01, 0.5)
 QUAD_OFFSETS_MV = np.array([0.1, 0.2, 0.5, 1.0, 2.0, 5.0, 10.0])
 PAIR_OFFSETS_PCT = np.array([0.05, 0.1, 0.2, 0.5, 1.0, 2.0, 5.0])

@@ -49,13 +49,13 @@ def test_missing_inputs_are_named_and_fail_after_the_rest(inputs, capsys):
     case, out = inputs
     (case / "records" / "gain_vs_lo_power.csv").unlink()
     (case / "records" / "tx_out_vs_bb_power.csv").unlink()
-    shutil.rmtree(case / "run" / "kudam" / "spec" / "tx_compression")
+    shutil.rmtree(case / "run" / "kudam" / "spec" / "model")
     with pytest.raises(SystemExit) as failure:
         draw(case, out)
     assert failure.value.code not in (0, None)
     errors = capsys.readouterr().err
     assert "gain_vs_lo_power.csv" in errors
-    assert "tx_out_vs_bb_power.csv" in errors and "tx_compression" in errors
+    assert "tx_out_vs_bb_power.csv" in errors and "model" in errors
     assert (out / "ifbuf_response.png").is_file() and (out / "lo_feedthrough_vs_offset.png").is_file()
     assert not (out / "gain_vs_lo_power.png").exists() and not (out / "tx_out_vs_bb_power.png").exists()
 
@@ -84,8 +84,8 @@ def test_garbled_record_fails(inputs, capsys, name, text, message):
 
 def test_garbled_bench_line_fails(inputs, capsys):
     case, out = inputs
-    log = case / "run" / "kudam" / "spec" / "tx_compression" / "tt" / "post.log"
-    log.write_text(log.read_text() + "tx_compression: hg -5 dBm out clipped\n")
+    log = case / "run" / "kudam" / "spec" / "model" / "tt" / "command.log"
+    log.write_text(log.read_text() + "transistors: transmit hg -5 dBm out clipped\n")
     with pytest.raises(SystemExit):
         draw(case, out)
     assert "unparsed line" in capsys.readouterr().err
