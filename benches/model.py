@@ -284,6 +284,7 @@ for name, (clip, largest, unit) in bounds.items():
     else:
         print(f"model: {name} is 1 dB down at {clip:.3g} {unit}")
 
+tx_outputs = {name: model.tx_steps(blocks, name)[0] for name in model.RANGES}
 gains = {name: model.rx_gain_db(blocks, name) for name in model.RANGES}
 post.report("rx_gain_hg_db", gains["hg"])
 post.report("rx_gain_hl_db", gains["hl"])
@@ -291,12 +292,12 @@ post.report("rx_step_db", gains["hg"] - gains["hl"])
 post.report("transistor_rx_gain_hg_db", transistor_db)
 post.report("rx_gain_error_db", abs(gains["hg"] - transistor_db))
 for name in model.RANGES:
-    post.report(f"tx_gain_{name}_db", model.tx_gain_db(blocks, name))
+    post.report(f"tx_gain_{name}_db", model.tx_gain_db(blocks, name, -20.0, tx_outputs[name]))
 
 tx_powers = POWERS[POWERS <= steps_dbm[-1] + 1e-9]
 for name in model.RANGES:
     for mode, powers, gain in (("rx", POWERS, lambda p, n=name: model.rx_gain_db(blocks, n, p)),
-                               ("tx", tx_powers, lambda p, n=name: model.tx_gain_db(blocks, n, p))):
+                               ("tx", tx_powers, lambda p, n=name: model.tx_gain_db(blocks, n, p, tx_outputs[n]))):
         # the benches' rule on a fine grid; a point not reached is the highest power, a bound
         point, reached, direction = figures.input_1db_dbm(powers, [gain(power) + power for power in powers],
                                                           most_points=None)
@@ -329,7 +330,7 @@ for name in model.RANGES:
     post.report(f"transistor_tx_ip1db_{name}_direction", float(direction))
     post.report(f"transistor_tx_gain_small_{name}_db", small)
     post.report(f"transistor_tx_op1db_{name}_dbm", point + small + (direction or -1))
-    tx_errors[name] = error_db(lambda p, n=name: model.tx_gain_db(blocks, n, p), TX_POINTS, (point, reached),
+    tx_errors[name] = error_db(lambda p, n=name: model.tx_gain_db(blocks, n, p, tx_outputs[n]), TX_POINTS, (point, reached),
                                f"transmit {name}")
     post.report(f"tx_ip1db_{name}_error_db", tx_errors[name])
 post.report("tx_ip1db_error_db", max(tx_errors.values()))

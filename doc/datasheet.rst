@@ -612,42 +612,76 @@ same netlists as the rows (core and IF buffer extracted). The block benches are 
      - Parameters
    * - ``model_blocks.sp``
      - RF balun alone with its RF port in 50 ohm; receive copies of the core, bias, IF buffer, idle baseband balun
-       and LO balun, the quad fed from the tap through chokes and the LO off
+       and LO balun, the quad fed from the tap through chokes and the LO off; a transmit copy with X held by
+       differential sources
      - balun impedance at Y and its RF volts per unit Y current, quad input admittance, quad current, LO swing per
-       gate, X load per range, IF buffer gain
+       gate, X load per range, IF buffer gain, and the load on X at 10 MHz in transmit beyond its value at 100 kHz
    * - ``model_sweep.sp``
      - the receive copies with a DC current drawn from XP
      - current at which pair a runs out in each range, and the slope of X past it
    * - ``model_ramp.sp``
      - IF buffer and bias, driven from the impedance of X by a 10 MHz tone rising to 0.6 V a side
      - output at which its gain is 1 dB down (not reached, so the buffer is linear in the model)
-   * - ``model_transmit.sp``
-     - transmit copies with the LO running, XP and XN joined through a current meter, the baseband rising by
-       3.4 dB a period from -32 dBm
-     - baseband balun gain, pair transconductance and current, and the inputs at which each is 1 dB down
-   * - ``model_rx.sp``
-     - the whole receive path, high-gain range, -30 dBm
-     - the transistors' gain that ``model_agreement`` compares with
+   * - ``model_pair.sp``
+     - transmit copies in both ranges with the LO off and both X nodes held by sources at twelve levels from
+       0.1 V to VDD, the baseband stepping by 3 dB every two periods from -33 to -3 dBm
+     - the pair's signal current on each side over one baseband period, at each level of X and each step
+   * - ``model_quad.sp``
+     - a transmit copy with the LO running, XP held through a 100 nH choke by a source falling from VDD + 50 mV to
+       50 mV over 400 ns, XN left at its bias
+     - current that the quad supplies to X over the pair's bias at each level, the part of it that reaches the RF
+       port (read from the tone at the LO), the rest level of X and the side current
+   * - ``model_rx.sp``, ``model_rx_point.sp``, ``model_tx_point.sp``
+     - the whole IP: receive at -30 dBm in the high-gain range, receive in the high-linearity range at up to six RF
+       powers from -20 dBm, transmit in each range at up to six baseband powers from -30 dBm, each settled as in
+       rx_gain or tx_gain
+     - the transistors' figures that the model is compared with
 
 The receive chain starts from the RF balun's Thevenin source at Y, whose open-circuit voltage is z_t/50 of the
 source voltage by reciprocity, into the quad's admittance. The quad is a square-law switch pair on each side: its
 overdrive V0 = 2 I_s / g follows from the measured side current and conductance, and the LO swing 2A cos(wt)
 across each pair gives both the share of RF current steered to X (2/pi for hard switching) and the pair's mean
 conductance while it switches. In the model bench at tt of the CI run of commit 561cedb the share is 0.61 and the
-conductance 0.76 of its static value. A side's channel current can't fall below zero, so the RF current clips at
-the side current. Pair a is a square-law diode about its operating point,
-with the measured slope and run-out current, and the IF buffer is a soft limiter. In transmit the baseband balun
-and the pair are soft limiters with their measured gains and 1 dB levels, the triode quad commutates the pair's
-current at 2/pi into each sideband, and the balun's transimpedance gives the RF output. LO feedthrough comes from
-offsets: a threshold offset between the two switches of one side shifts Y by that offset while the switch
-conducts, and a current offset between the pair's sides is commutated to the LO at 4/pi.
+conductance 0.76 of its static value. At large signal the two conducting switches and the centre-tap source form
+a square-law differential pair at Y. With g the switching conductance and x = v_Y / (I_s / g), a side's RF
+current is
 
-The model's receive gain is held to within 1 dB of the transistors by ``model_agreement`` at every corner, and it
-reads 0.67, 0.25 and 0.65 dB under them at tt, ss_cold and ff_hot in the CI run of commit 561cedb. Its transmit
-gain at -20 dBm lies within 0.25 dB of the transistors at tt and ff_hot and 1.4 dB above them at ss_cold, where
-the transistors are 1.9 dB into compression at that input. Its receive compression in the high-linearity range
-is about 4 dB above the transistors' (design notes, section 6.3), and its transmit compression 12 dB above them,
-because it holds X still (section 6.4), so the transistor figures stand for those rows.
+.. code-block:: text
+
+   i = I_s x sqrt(4 - x^2) / 2      for |x| <= sqrt(2), and +-I_s beyond
+
+and the fundamental of i, over a sinusoidal v_Y, is solved against the balun's Thevenin source by bisection on the
+amplitude of v_Y. Pair a is a square-law diode about its operating point, with the measured slope and run-out
+current, and the IF buffer is a soft limiter.
+
+In transmit the swing of X is solved sample by sample over one baseband period. On each side, the pair's signal
+current d(t, X) is read from the held-X table at the baseband step, and X is the level at which
+
+.. code-block:: text
+
+   d(t, X) = q(X) - Re(Y_x X1 e^(jwt))
+
+where q(X) is what the quad supplies over the pair's bias, from ``model_quad.sp``, and Y_x is the extra load on X
+at the baseband, applied to the fundamental X1 of X by damped fixed-point rounds. The quad's current at that X
+then reaches the RF port as m(X), the part of q that the LO tone of ``model_quad.sp`` shows commutated, and the
+upper sideband is
+
+.. code-block:: text
+
+   v_RF = |z_t| (2/pi) |fundamental of (m(X_P(t)) - m(X_N(t))) / 2|
+
+The baseband balun's imbalance, pair b's phase against pair a and the pair leaving saturation at low X all come
+in through the held-X table. Between baseband steps the gain is interpolated in dB, and under the lowest step it is
+that step's gain. LO feedthrough comes from offsets: a threshold offset between the two switches of one side
+shifts Y by that offset while the switch conducts, and a current offset between the pair's sides is commutated to
+the LO at 4/pi.
+
+The model bench compares each of its 1 dB points with the transistors' at the transistors' own powers and by the
+same rule, so that both are read through the same interpolation. Where the transistors do not compress 1 dB inside
+their powers, only a model point under that bound counts as an error. The figures at the three corners are given in
+the following table.
+
+RESULTS_TABLE
 
 The planted fault ``tap_source_short_of_fingers`` draws the centre-tap source with 48 groups of eight fingers in
 place of 56. At tt it moves the model's high-gain receive gain from 3.93 to 7.40 dB and its step from 5.03 to

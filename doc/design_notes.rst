@@ -374,3 +374,45 @@ row (note 1.15).
 6.6 Slow sweep of X
    The DC sweep of X first ran in the deck of all the block copies and took 2 minutes at tt, with gmin stepping at
    each point through the run-out. It runs in a deck of its own with the two receive copies and takes 3 s.
+
+6.7 Transmit swing of X from held-X benches
+   The transmit model now solves the swing of X from two block benches: the pair's current with X held at twelve
+   levels and the LO off, and the quad's current and commutation with XP swept slowly and the LO running. The
+   first pair bench held X at sixteen levels with a 0.2 ns step and 2 dB baseband steps, and took 40 s a level at
+   tt. It now holds twelve levels with a 0.5 ns step and 3 dB steps, and takes about 10 s a level. With the levels
+   ending at 1.6 V, the side whose pair current falls was held at 1.6 V from -18 dBm on, so its current was never
+   cut back. The levels now reach VDD, and the quad sweep starts 50 mV above it.
+
+6.8 Commutation falling with X
+   With the quad's current alone, the model compressed 1 dB at -14.8 dBm at tt against -21.0 dBm on the
+   transistors (scratch runs of the new block benches on commit b5816ce). The RF tone at the LO in the quad sweep
+   shows that the quad passes less of its current to the RF port as X falls: 0.99 of it at 1.2 V, 0.85 at 0.6 V
+   and 0.40 at 0.1 V. The model reads the RF output from that commutated current, which moved its 1 dB point to
+   -18 dBm.
+
+6.9 Load on X at the baseband
+   The held-X benches see no current into the IF buffer's coupling capacitors and no feedback of X onto the pair's
+   gates. A transistor run at -20 dBm at tt (scratch run on commit b5816ce) shows the gates of pair a and pair b
+   0.3 and 0.5 dB under their held-X values, and the transmit copy of ``model_blocks.sp`` reads 0.19 mS and
+   3.6 pF more on each X node at 10 MHz than at 100 kHz. The model takes this load on the fundamental of X. A
+   first version applied it at every harmonic, with the capacitance growing with the harmonic number, and its
+   fixed-point rounds diverged. It now acts on the fundamental alone. The load lowers the small-signal transmit
+   gain by 0.5 dB and moves the 1 dB point by under 0.1 dB.
+
+6.10 Quad held by a stiff source
+   XP was first held by the sweep's source directly, which takes away X's own ripple at the LO. Holding it
+   through a 100 nH choke moved the quad's current by at most 15 uA and the model's 1 dB point by 0.05 dB (scratch
+   runs at tt on commit b5816ce). The choke is kept.
+
+6.11 Transistor points of one range overwritten by the other
+   The first model bench with its own transistor sweeps named each transmit run by its power alone, so the
+   high-linearity range overwrote the high-gain files. Each run is now named by its range and power.
+
+6.12 Receive compression of the quad
+   The model's quad clipped its RF current at the side current, after a linear input admittance, and with pair
+   a's square-law expansion the model's high-linearity gain expanded to its 1 dB point at +0.8 dBm at tt, against
+   compression at -3.1 dBm on the transistors. The quad is now a square-law differential pair at Y, whose current
+   leaves its small-signal slope before it reaches the side current, and the Y swing is solved against the balun.
+   The model then compresses at -4.7 dBm (fine grid) at tt. Its Y swing rises 2.7 dB against the source from
+   -20 to -2 dBm, against 1.6 dB on the transistors (section 6.3), so the square law compresses the quad somewhat
+   more than the drawn switches do.

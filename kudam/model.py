@@ -276,21 +276,23 @@ def fundamental_of(samples):
     return abs(2.0 * np.mean(np.asarray(samples) * np.exp(-1j * phases)))
 
 
-def tx_output_dbm(blocks, range_name, bb_dbm):
+def tx_output_dbm(blocks, range_name, bb_dbm, outputs=None):
     """Upper-sideband power in the 50 ohm RF load. The pair's current at each baseband
     step is solved against the swing of X over one period and commutated at 2/pi by the
     quad into the balun's transimpedance. Between steps the gain is interpolated in dB,
-    and under the lowest step it is that step's gain."""
+    and under the lowest step it is that step's gain. outputs may hold tx_steps' first
+    result, to spare the solve on a sweep."""
     steps = np.asarray(blocks.bb_steps_dbm, dtype=float)
     if bb_dbm > steps[-1] + 1e-9:
         raise ValueError(f"{bb_dbm:.2f} dBm lies above the highest baseband step, {steps[-1]:.2f} dBm")
-    outputs, _, _ = tx_steps(blocks, range_name)
+    if outputs is None:
+        outputs = tx_steps(blocks, range_name)[0]
     gains = np.array([dbm(value, LOAD_OHMS) for value in outputs]) - steps
     return float(np.interp(bb_dbm, steps, gains)) + bb_dbm
 
 
-def tx_gain_db(blocks, range_name, bb_dbm=-20.0):
-    return tx_output_dbm(blocks, range_name, bb_dbm) - bb_dbm
+def tx_gain_db(blocks, range_name, bb_dbm=-20.0, outputs=None):
+    return tx_output_dbm(blocks, range_name, bb_dbm, outputs) - bb_dbm
 
 
 def ip1db_error_db(modelled, measured):
