@@ -15,8 +15,7 @@ from kudam import command, figures, model, post, tones, voltages, waves
 SPICE_INIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 IF_PERIODS = 20
 IF_RAMP_END = 2e-6
-LOW_LEVELS = (0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0, 1.2)
-TOP_OFFSETS = (0.4, 0.2, 0.0)
+LEVEL_STEP = 0.1
 BB_FIRST_DBM = -33.0
 BB_STEP_DB = 3.0
 BB_STEPS = 11
@@ -130,7 +129,8 @@ buf_clip = math.inf if buf_clip is None else buf_clip / 2.0
 
 # pair with X held, LO off
 volts = post.supply_volts()
-levels = list(LOW_LEVELS) + [round(volts - offset, 3) for offset in TOP_OFFSETS]
+# a fine grid up to VDD, because q(X) bends sharply near the rest of X, which lies 1.2 to 1.55 V over corners
+levels = [round(LEVEL_STEP * index, 3) for index in range(1, int((volts - 0.05) / LEVEL_STEP) + 1)] + [volts]
 loop = {r"^foreach level .*$": "foreach level " + " ".join(f"{level:g}" for level in levels)}
 simulate(write_deck("model_pair", header, netlist, cells, folder, loop))
 period = 1.0 / post.IF_HZ

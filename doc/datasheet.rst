@@ -567,8 +567,9 @@ runs out near -15 dBm and the gain expands. One transistor run at -10 dBm in tha
    :width: 640
 
 The transmit output against baseband power is shown below, from the same model records and the tx_compression
-bench at tt in the CI run of commit 561cedb. The model holds X still, so it misses the compression that the swing
-of X brings, and its curve lies above the transistors' from -20 dBm on.
+bench at tt in the CI run of commit 561cedb. That model held X still, so it missed the compression that the swing
+of X brings, and its curve lies above the transistors' from -20 dBm on. The present model solves the swing of X
+(section 9), and this plot has not been redrawn from it.
 
 .. image:: tx_out_vs_bb_power.png
    :width: 640

@@ -382,6 +382,9 @@ row (note 1.15).
    tt. It now holds twelve levels with a 0.5 ns step and 3 dB steps, and takes about 10 s a level. With the levels
    ending at 1.6 V, the side whose pair current falls was held at 1.6 V from -18 dBm on, so its current was never
    cut back. The levels now reach VDD, and the quad sweep starts 50 mV above it.
+   At the two lowest levels (0.1 and 0.2 V) the wells of pair a's receive switches, which sit on X, are forward
+   biased from the pair's gates, so those rows of the table carry the diode's current as the circuit would. The
+   model's X reaches them only well past its 1 dB point.
 
 6.8 Commutation falling with X
    With the quad's current alone, the model compressed 1 dB at -14.8 dBm at tt against -21.0 dBm on the
@@ -415,4 +418,6 @@ row (note 1.15).
    leaves its small-signal slope before it reaches the side current, and the Y swing is solved against the balun.
    The model then compresses at -4.7 dBm (fine grid) at tt. Its Y swing rises 2.7 dB against the source from
    -20 to -2 dBm, against 1.6 dB on the transistors (section 6.3), so the square law compresses the quad somewhat
-   more than the drawn switches do.
+   more than the drawn switches do. Read at the transistors' six powers, the model's 1 dB point is 1.87 dB under
+   the transistors' at tt and 2.12 dB under at ss_cold (signoff sim of the model bench on commit 972d242, core and
+   IF buffer extracted), so ``model_rx_compression`` is missed at ss_cold and stays in signoff/pending.
