@@ -31,10 +31,10 @@ rln    ifn_load 0 50
 * The transmit copy keeps the RF balun at Y, because the quad's triode state
 * in transmit depends on what Y sees at the LO.
 .subckt model_copy_rf vdd rf xp xn bb bbp bbn range_pin mode_pin lo_pin
-xcore  vdd 0 yp yn xp xn lop lon bbp bbn igp ibl itx mode_pin range_pin kudam_core
-xifb   vdd 0 xp xn ifp ifn ibp                                           kudam_ifbuf
+xcore  vdd 0 yp yn xp xn lop lon bbp bbn igp ibl itx tx range_pin       kudam_core
+xifb   vdd 0 xp xn ifp ifn ibp tx                                        kudam_ifbuf
 xbbb   vdd 0 bb bbp bbn ibt                                              kudam_bbbalun
-xbias  vdd 0 iref mode_pin ct igp ibl itx ibp ibt                        kudam_bias
+xbias  vdd 0 iref mode_pin ct igp ibl itx ibp ibt tx                     kudam_bias
 xblo   lo_pin lop lon 0                                                  kudam_balun_lo
 xbrf   rf yp yn ct_meter 0                                               kudam_balun_rf
 vctm   ct ct_meter 0
