@@ -682,7 +682,54 @@ same rule, so that both are read through the same interpolation. Where the trans
 their powers, only a model point under that bound counts as an error. The figures at the three corners are given in
 the following table.
 
-RESULTS_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Transmit input 1 dB point, transistors, either range (``transistor_tx_ip1db_hg_dbm``)
+     - -20.99 dBm
+     - -24.72 dBm
+     - -20.30 dBm
+   * - Transmit output 1 dB point, transistors, at the RF port (``transistor_tx_op1db_hg_dbm``)
+     - -19.41 dBm
+     - -21.49 dBm
+     - -21.11 dBm
+   * - Transmit input 1 dB point, model, at the transistors' powers
+     - -19.63 dBm
+     - -24.53 dBm
+     - -19.71 dBm
+   * - Transmit error, worse range (``model_tx_compression``, at most 2 dB)
+     - 1.37 dB
+     - 0.19 dB
+     - 0.60 dB
+   * - Receive input 1 dB point, high-linearity range, transistors (``transistor_rx_ip1db_hl_dbm``)
+     - -3.07 dBm
+     - -3.22 dBm
+     - -2.68 dBm
+   * - Receive input 1 dB point, high-linearity range, model, at the transistors' powers
+     - -4.94 dBm
+     - -5.34 dBm
+     - -4.53 dBm
+   * - Receive error (``model_rx_compression``, at most 2 dB)
+     - 1.87 dB
+     - 2.12 dB, missed
+     - 1.85 dB
+   * - Receive gain error, high-gain range (``model_agreement``, at most 1 dB)
+     - 0.68 dB
+     - 0.25 dB
+     - 0.65 dB
+
+The tt and ff_hot columns come from signoff sim of the model bench on commit 1b99465 and the ss_cold column from
+commit 972d242, whose held levels of X differ from 0.1 V steps but include one at 1.2 V beside the rest of X at
+1.19 V. Every run simulates the core and the IF buffer extracted. The transistors compress in transmit 6 to 11 dB
+below the -14 dBm of ``tx_ip1db``, so that row stays open until the transmit path holds X still. The model's square-law
+quad compresses the receive path 1.9 to 2.1 dB before the transistors do (design notes, section 6.12), and
+``model_rx_compression`` is open at ss_cold. At tt the bench takes 18.5 minutes of wall time on one thread of a
+shared machine, most of it in its transistor runs (at most nineteen).
 
 The planted fault ``tap_source_short_of_fingers`` draws the centre-tap source with 48 groups of eight fingers in
 place of 56. At tt it moves the model's high-gain receive gain from 3.93 to 7.40 dB and its step from 5.03 to

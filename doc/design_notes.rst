@@ -421,3 +421,10 @@ row (note 1.15).
    more than the drawn switches do. Read at the transistors' six powers, the model's 1 dB point is 1.87 dB under
    the transistors' at tt and 2.12 dB under at ss_cold (signoff sim of the model bench on commit 972d242, core and
    IF buffer extracted), so ``model_rx_compression`` is missed at ss_cold and stays in signoff/pending.
+
+6.13 Rest of X between two held levels at ff_hot
+   At ff_hot X rests at 1.53 V, between the held levels of 1.2 and 1.58 V of the first grid, and the quad's
+   current, which bends sharply near the rest, was read on the chord between them. The model's transmit gain at
+   -20 dBm then read -1.77 dB against -0.83 dB on the transistors, and its 1 dB point lay 3.1 dB above theirs
+   (signoff sim of the model bench at ff_hot on commit 972d242, core and IF buffer extracted). X is now held every
+   0.1 V from 0.1 V to VDD.
