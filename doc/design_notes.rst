@@ -270,7 +270,7 @@ simulations of the block in its own testbench at tt unless a run is named.
    The pair's transmit bias followed MODE at once while the tap switch turned over through an RC, so X fell to
    0.01 to 0.03 V at the receive to transmit edge and the wells of xtgpp and xtgnp were 0.8 to 0.93 V forward.
    MODE now drives two lines through inverters whose pull-up or pull-down leg carries a resistor. The tap line
-   tap_on closes the tap switch at once and opens it about 170 ns after MODE falls. The bias line TX applies the
+   tap_on closes the tap switch at once and opens it about 60 ns after MODE falls. The bias line TX applies the
    transmit bias 60 to 150 ns after MODE rises and removes it at once. TX drives the core's mode input, the
    buffer's HOLD input and the centre-tap source steering, so the pair's transmit state always lies inside the
    switch's. The order of the lines at each edge is given below.
@@ -284,7 +284,7 @@ simulations of the block in its own testbench at tt unless a run is named.
         - Transmit to receive
       * - Tap switch (pswg driven by an inverter)
         - first, at once
-        - last, about 170 ns after MODE
+        - last, about 60 ns after MODE
       * - Centre-tap source to its trickle, IBP to 10 uA, HOLD
         - with TX, after the switch
         - with TX, at once
@@ -310,6 +310,11 @@ simulations of the block in its own testbench at tt unless a run is named.
 3.15 Tap switch closed at receive power-up
    With the tap line's capacitor to VSS, tap_on started high and closed the tap switch for the first 170 ns of a
    receive power-up, and if_buffer_startup read 984 ns at ss_cold. The capacitor is on VDD, which gives 912 ns.
+
+3.17 Receive return after transmit
+   With the tap switch opening about 170 ns after MODE fell, the IF output at ss_cold was
+   still falling by 0.5 dB inside the function bench's second receive window, 800 ns after the edge. Pair b's gate
+   is settled within tens of nanoseconds of the bias line, so the tap delay was cut to about 60 ns.
 
 3.16 Baseband balun common mode
    The input's signal reaches the tail diode through xrbin and the bias string and moves both tails in common
