@@ -550,6 +550,15 @@ row (note 1.15).
    the transistors' at tt and 2.12 dB under at ss_cold (signoff sim of the model bench on commit 972d242, core and
    IF buffer extracted), so ``model_rx_compression`` is missed at ss_cold and stays in signoff/pending.
 
+6.13 Rest of X between two held levels at ff_hot
+   At ff_hot X rests at 1.53 V, between the held levels of 1.2 and 1.58 V of the first grid, and the quad's
+   current, which bends sharply near the rest, was read on the chord between them. The model's transmit gain at
+   -20 dBm then read -1.77 dB against -0.83 dB on the transistors, and its 1 dB point lay 3.1 dB above theirs
+   (signoff sim of the model bench at ff_hot on commit 972d242, core and IF buffer extracted). X is now held every
+   0.1 V from 0.1 V to VDD.
+
+7 Benches on the circuit before the transmit repair
+===================================================
 
 The power, function, start-up and receive gain benches were changed to read what their rows claim and were run
 once on the circuit before the transmit repair, with the core and IF buffer extracted and the other cells from
@@ -675,13 +684,3 @@ below names its run. Every failing row is listed in ``signoff/pending``.
    -22.43 dBm (ifn), 24 mV peak and in phase, against -28.40 dBm of wanted IF per pin at -30 dBm RF (signoff sim of
    rx_gain at tt on commit 12a8dc1). It is common mode, and the 4.86 GHz tone of the differential output is about
    0.3 mV peak. No row covers it.
-=======
-6.13 Rest of X between two held levels at ff_hot
-   At ff_hot X rests at 1.53 V, between the held levels of 1.2 and 1.58 V of the first grid, and the quad's
-   current, which bends sharply near the rest, was read on the chord between them. The model's transmit gain at
-   -20 dBm then read -1.77 dB against -0.83 dB on the transistors, and its 1 dB point lay 3.1 dB above theirs
-   (signoff sim of the model bench at ff_hot on commit 972d242, core and IF buffer extracted). X is now held every
-   0.1 V from 0.1 V to VDD.
-
-7 Benches on the circuit before the transmit repair
-============================================
