@@ -93,8 +93,9 @@ simulations of the block in its own testbench at tt unless a run is named.
    2.1 mA a side alone left 1.68 dB of compression at -14 dBm at ss_cold (transmit compression, attempt 2). A 25 uA
    transmit sink on the quad replica was linear at every corner but read -3.6 dB at ff_hot, where the lower
    VGP kept the off switch conducting. The replica now takes 5 uA more in transmit (xignx), which puts VGP at
-   0.28, 0.60 and 0.91 V at ss_cold, tt and ff_hot. The transmit gain then moves by 0.45 dB at most between
-   -30 and -14 dBm (scratch transients of the schematic, section 3.16).
+   0.28, 0.60 and 0.91 V at ss_cold, tt and ff_hot. The transmit 1 dB point is then -12.4 dBm at tt, -14.8 dBm
+   at ss_cold and -11.2 dBm at ff_hot, and the gain at -20 dBm is -0.19, 1.89 and -2.70 dB (signoff sim of
+   tx_compression on commit 536a1bc, core and IF buffer extracted). Settled transmit power at tt is 10.28 mW.
 
 1.17 Pair a input switch wells on gtp
    In the high-linearity range the drains of xtapp and xtanp stood 0.40 V forward of their wells, which sat on
