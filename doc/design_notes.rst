@@ -95,7 +95,8 @@ simulations of the block in its own testbench at tt unless a run is named.
    VGP kept the off switch conducting. The replica now takes 5 uA more in transmit (xignx), which puts VGP at
    0.28, 0.60 and 0.91 V at ss_cold, tt and ff_hot. The transmit 1 dB point is then -12.4 dBm at tt, -14.8 dBm
    at ss_cold and -11.2 dBm at ff_hot, and the gain at -20 dBm is -0.19, 1.89 and -2.70 dB (signoff sim of
-   tx_compression on commit 536a1bc, core and IF buffer extracted). Settled transmit power at tt is 10.28 mW.
+   tx_compression on commit 536a1bc, core and IF buffer extracted). Settled transmit power at tt is 10.28 mW
+   (scratch 2.5 us transient of the schematic of commit 8945e7c, LO on, mean from 1.5 us).
 
 1.17 Pair a input switch wells on gtp
    In the high-linearity range the drains of xtapp and xtanp stood 0.40 V forward of their wells, which sat on
