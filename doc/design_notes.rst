@@ -313,16 +313,16 @@ simulations of the block in its own testbench at tt unless a run is named.
    With the tap line's capacitor to VSS, tap_on started high and closed the tap switch for the first 170 ns of a
    receive power-up, and if_buffer_startup read 984 ns at ss_cold. The capacitor is on VDD, which gives 912 ns.
 
-3.17 Receive return after transmit
-   With the tap switch opening about 170 ns after MODE fell, the IF output at ss_cold was
-   still falling by 0.5 dB inside the function bench's second receive window, 800 ns after the edge. Pair b's gate
-   is settled within tens of nanoseconds of the bias line, so the tap delay was cut to about 60 ns.
-
 3.16 Baseband balun common mode
    The input's signal reaches the tail diode through xrbin and the bias string and moves both tails in common
    mode, so BBN swings 1.64 times BBP. Filtering the tail gates through 20 kohm and 2 pF brought this to 1.14
    times at ss_cold with the same differential gain, but slowed the balun's own start-up from 683 to 800 ns at
    ss_cold, and if_buffer_startup read 1052 ns there. The filter was removed, and the balun stays unbalanced.
+
+3.17 Receive return after transmit
+   With the tap switch opening about 170 ns after MODE fell, the IF output at ss_cold was
+   still falling by 0.5 dB inside the function bench's second receive window, 800 ns after the edge. Pair b's gate
+   is settled within tens of nanoseconds of the bias line, so the tap delay was cut to about 60 ns.
 
 4 Receive noise
 ===============
