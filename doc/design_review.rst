@@ -30,9 +30,8 @@ case, its severity, the fix taken into the circuit, and the bench or test that c
      - Transmit gain near -6 to -8 dB with a baseband balun gain near 1 and Y loaded by about 170 ohm.
      - blocker
      - Baseband balun gain near 2.5, full pair near 1.5 mA a side, X kept small.
-     - tx_gain (``tx_gain``), every corner; extracted once the core is drawn. tx_compression (own row
-       ``tx_ip1db``, open in signoff/pending): the transmit 1 dB point is -21.0 dBm at tt, under the -20 dBm of the
-       row. The model bench reads the pair at 2.69 mA a side with the LO running (``model.tx_gain_hg_db``).
+     - tx_gain (``tx_gain``), every corner, core extracted. The model bench's transistor sweep (own rows
+       ``tx_ip1db`` and ``tx_ip1db_hl``, at least -14 dBm) reads the transmit 1 dB point, section 9.
    * - R3
      - The gain step rests on the difference of two independent mirrors and on square law, so it moves by
        1.5 dB or more over corners.
@@ -137,7 +136,7 @@ A second reading of the plan, made without simulation, gave the cases below.
        looks at it.
      - RANGE first raised the pair's overdrive in transmit. Since the review of section 6, pair b conducts in
        transmit in both ranges and RANGE acts in receive only. Both transmit ranges are measured.
-     - tx_gain (``gain_hl_db``, own row ``tx_gain_hl``); tx_compression (own row ``tx_ip1db_hl``, open)
+     - tx_gain (``gain_hl_db``, own row ``tx_gain_hl``); model bench (own row ``tx_ip1db_hl``)
    * - C2
      - The function row held every segment to -4 dB, so a receiver returning from transmit at -3 dB passed.
      - worst_gain_db takes each receive gain less 6 dB, so both receive segments are held to 2 dB.
@@ -146,8 +145,8 @@ A second reading of the plan, made without simulation, gave the cases below.
      - With 0.3 V of LO and one gate bias, the off switch never opens in transmit because Y sits at VDD.
      - Transmit has its own gate bias from a narrower replica, and MODE switches the shunt capacitor out of the LO
        divider, raising the gate swing from 0.30 V to 0.50 V.
-     - tx_gain, every corner; tx_compression, whose analysis (design notes, section 6.4) finds the gates swinging
-       from 0.19 to 1.15 V against Y near 1.65 V at tt
+     - tx_gain, every corner. The gates swung from 0.19 to 1.15 V against Y near 1.65 V at tt (design notes,
+       section 6.4), and the transmit gate bias was lowered again by the review of section 9.
    * - C4
      - A start-up bench that takes its final values from the end of the ramp passes a circuit that never starts.
      - Final values come from the operating point at full supply, and a node that never reaches it is reported
@@ -188,9 +187,9 @@ holds each finding with its failing case, the fix built and the run or test that
      - major
      - The buffer idles in transmit at 20 uA of IBP, IBP and the boost nodes are decoupled to a rail, the centre
        tap is held about 0.1 V under VDD through a switch that turns over in about 50 ns, and the mode lines are
-       stiffened. The device_voltage bench prints the largest voltage across any two terminals of every
+       stiffened. The function bench prints the largest voltage across any two terminals of every
        transistor of the netlists simulated, through receive, transmit and receive.
-     - device_voltage (own row ``device_voltage``, at most 2.0 V), every corner; ``tests/test_voltages.py``
+     - function (own row ``device_voltage``, at most 2.0 V), every corner; ``tests/test_voltages.py``
    * - R13
      - In high-gain transmit the baseband reached pair b through PMOS switches below threshold at ss_cold, which
        cost 3.1 dB of transmit gain.
@@ -206,7 +205,7 @@ holds each finding with its failing case, the fix built and the run or test that
      - minor
      - The bleed switches are gone with the new pair b input. The one new PMOS on the bleed line (xitbs) has its
        well on VDD.
-     - netlist reading; device_voltage
+     - netlist reading; function (``device_voltage``, ``junction_forward``)
    * - R15
      - About 20 fF of gate-to-Y imbalance takes the worst mismatch sample of LO isolation under 35 dB.
      - layout
@@ -321,7 +320,7 @@ and the changed plan alone. The findings and the action taken on each are listed
      - The node between pair b's two input capacitors floats in transmit.
      - minor
      - It is held by 100 kohm to VSS (xrmp, xrmn), which the reviewed plan did not state.
-     - device_voltage, every corner
+     - function (``device_voltage``, ``junction_forward``), every corner
    * - G5
      - The plan's transmit and power budgets are out of date: the pair now draws about 5 mA in transmit, and the
        tap switch carries it.
@@ -329,3 +328,186 @@ and the changed plan alone. The findings and the action taken on each are listed
      - The tap switch was widened to W = 120 um for 0.11 V at ff_hot. Supply power is measured in all four settings.
      - power (``supply_power``), tt; the model bench prints the pair's transmit current, 2.69 mA a side at tt
        with the LO running
+
+7 Findings on the drawn circuit
+===============================
+
+The circuit with its core and IF buffer drawn and extracted, the model and the datasheet was reviewed with every
+binding row met in CI. The review read the netlists and ran variant decks of the fixture on the extracted netlists.
+Its findings on transmit are listed below with the fix built and the bench that now covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 32 23
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R17
+     - The power bench read 50 to 150 ns after an operating point with the LO off, before the IF buffer had
+       rebiased. Transmit idle at tt settled at 7.146 mA (12.86 mW) from 1.1 to 3 us, while CI read 11.14 mW.
+     - blocker
+     - The power bench runs the LO from the start and reads each of the four settings from 1.5 to 2 us, which a 4 us
+       run matched to 0.001 mW. Transmit was brought down by a pair current near 2.1 mA a side (ITX 40 uA, pair b's
+       transmit source 100 uA) and an IF buffer that idles on 10 uA of IBP with its start-up boost held off in
+       transmit.
+     - power (``supply_power``), tt, every setting printed
+   * - R18
+     - At the receive-to-transmit edge pair a's gates and the bleed line stepped at once while the tap switch took
+       50 ns, so X fell to 0.01 to 0.03 V and the p+ terminals of xtgpp and xtgnp stood 0.80 to 0.93 V forward of
+       their wells on X for 70 to 190 ns.
+     - major
+     - MODE drives two lines through inverters with a resistor in one leg. The tap line closes the tap switch at once
+       and opens it about 60 ns after MODE falls, and the bias line TX applies the pair's transmit bias 60 to 150 ns
+       after MODE rises and removes it at once. The wells of the pair-a switch PMOS stay on X, which no longer falls
+       under its receive level, and those of pair a's input switches moved to gap and gan.
+     - function (own rows ``junction_forward`` and ``device_voltage``), both ranges, every corner
+   * - R19
+     - At -20 dBm of baseband at ss_cold XN swung down to 0.31 V through the quad's baseband impedance, and the
+       same junction conducted 0.71 V forward on every baseband cycle.
+     - major
+     - The quad's transmit gate bias is lowered by a 5 uA transmit sink on its replica (0.28, 0.60 and 0.91 V at
+       ss_cold, tt and ff_hot), so the switches stay in triode near the LO crossings, and the pair runs near 2.1 mA a
+       side.
+     - function (``junction_forward``) in steady transmit at -20 dBm, every corner; model bench (``tx_ip1db``,
+       ``tx_ip1db_hl``)
+   * - R20
+     - In the high-linearity range the range line rt, driven by a minimum inverter with no decoupling, was pushed
+       32 mV over VDD at each MODE edge, and the device voltage read 2.011 V at ff_hot. The bench ran the high-gain
+       range only.
+     - major
+     - The range line has a W 4 and 8 um inverter and 0.5 pF to each rail, the mode line mb 1 pF to each rail, and
+       the tap switch and divider shunt switch gates are driven by inverters decoupled to both rails. The function
+       bench runs both ranges.
+     - function (``device_voltage``), both ranges, every corner
+   * - R21
+     - Power-up in transmit with the LO off had no defined state. X rested at 0.16 V with the pair in triode and
+       8 of 18 nodes had not settled at 1500 ns at ss_cold.
+     - minor
+     - The transmit operating point with the LO off is defined, with the pair saturated and X at 1.31 V (tt), 0.71 V
+       (ss_cold) and 1.58 V (ff_hot). The start-up bench ramps the supply in both modes and holds both to the row.
+     - startup (``if_buffer_startup``), both modes, every corner
+   * - R22
+     - Each IF pin carries -22 dBm of common mode at 4.86 GHz, above the -28 dBm of wanted IF per pin at -30 dBm of
+       RF. No row covers it.
+     - minor
+     - Stated in the datasheet with its run.
+     - rx_gain prints the level on each pin (``cm_4g86_ifp_dbm``, ``cm_4g86_ifn_dbm``)
+
+8 Review of the changed plan
+============================
+
+The plan's new rules for transmit, power-down and the mode edges were reviewed by reading the plan and the built
+netlists and working cases by hand. The findings on transmit and on the simulation time are listed below. P1 and P4
+concern the power-down mode, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 32 23
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P2
+     - The IF buffer had no consistent transmit state. A stiff clamp puts its 2 pF and 4 pF coupling capacitors on
+       X (11 ohm at 2.43 GHz), and a soft hold of 2 kohm or more lets X's 24 mV/ns edge and LO ripple take a gate
+       held at VDD to 2.17 to 2.24 V at ff_hot.
+     - blocker
+     - In transmit the buffer idles on 10 uA of IBP, so its gates stay on their own bias networks (40 kohm feedback
+       and 18 kohm from IBP) at defined levels, and HOLD keeps the start-up boost off. No clamp is placed on X.
+     - function (``device_voltage``, ``junction_forward``) through both edges; power (``supply_power``)
+   * - P3
+     - The edge order was right in one direction only. From transmit to receive the tap switch opened while the
+       pair still drew about 5 mA and the tap source was at its trickle (X from 1.5 to 0.1 V, 2.31 V on a buffer
+       device at ff_hot).
+     - major
+     - The bias line TX falls with MODE, so the pair's transmit bias, the tap source steering and the buffer's hold
+       go first, and the tap switch opens about 60 ns later, after pair b's gate has settled (within tens of ns of
+       TX).
+     - function (``junction_forward``, ``device_voltage``), both ranges, every corner
+   * - P5
+     - The simulation time was not recounted for the new rows. Settled power, both ranges of the sequence and the
+       model's compression sweeps add about 85 CPU minutes, which takes CI to 32 to 38 minutes on 8 cores.
+     - major
+     - One function transient per range prints the gains, the mode-change times, the device voltages and the
+       junctions, so the device_voltage bench is gone. The model bench runs the one transistor compression sweep that
+       the transmit rows judge, so the transmit compression bench is gone.
+     - CI time printed by ``.ci/run``
+
+9 Review of the transmit repair
+===============================
+
+The transmit repair changes the architecture, so its plan (a transmit quad gate bias of its own, a pair current
+set by the linearity, a balanced baseband drive, the IF buffer held off in transmit, and a timed order at each MODE
+edge) was reviewed before it was built, with only the specification and the changed plan as input. The review
+worked each case by hand at tt, ss_cold and ff_hot. The findings and the action taken on each are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 32 23
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Action
+     - Covered by
+   * - T1
+     - A balun balanced by lowering its gain takes the pair's drive down with it. At the present differential gain
+       of 4.46 the pair stays linear at -14 dBm (0.32 to 0.39 dB of compression), and below about 4.3 the transmit
+       gain row loses its margin at ff_hot.
+     - blocker
+     - Not built. The balun is unchanged, so its gain of 4.46 holds, but a tail-gate filter that balanced it (BBN
+       1.14 times BBP) slowed the receive start-up to 1052 ns at ss_cold and was removed. BBN still swings about 1.6
+       times BBP, which sets the transmit 1 dB point at ss_cold.
+     - model bench (``tx_ip1db``), ss_cold; design note 3.16
+   * - T2
+     - A transmit gate bias with a crossing overdrive near 0.3 V, the LO trough at or above VSS and the peak turning
+       the switch off cannot hold at ss_cold, where Y sits near 1.49 V. A clamped gate bias also loses the state
+       with the LO off.
+     - major
+     - The gate bias is tabulated per corner in design note 1.21. At ss_cold the LO trough takes the gates 0.27 V
+       under VSS. The gate lines carry no diffusion, and the divider's open shunt switch follows them through its
+       capacitors to 0.29 V forward of the substrate, under the 0.3 V of the junction row.
+     - function (``junction_forward``), ss_cold
+   * - T3
+     - An inverter that trips at a third of VDD does not mean that the tap switch is fully on at ss_cold, where its
+       gate must be under about 0.17 V. The order must also include the centre-tap source, the quad gate bias, the
+       divider switch and the IF buffer.
+     - major
+     - The tap switch's gate is driven by a stiff inverter and is on within about 13 ns, and the transmit bias
+       follows at least 60 ns later. The centre-tap source steering, the quad gate bias, the buffer's hold and the
+       divider shunt switch all follow the bias line.
+     - function (``junction_forward``), every corner; design note 3.12
+   * - T4
+     - Resistive holds on the buffer gates cannot absorb X's 0.79 to 1.02 V step at a 72 to 80 ns time constant
+       if X steps with the MODE pin.
+     - major
+     - Partly taken. The buffer is sequenced by the bias line, not by MODE, and its gates stay inside the rails in
+       every sequence run, but X still steps by up to 1 V within tens of ns when the tap switch closes.
+     - function (``device_voltage``, ``junction_forward``), every corner
+   * - T5
+     - Longer tails in the baseband balun leave the cascode gate without headroom at ss_cold (at most 1.32 V).
+     - major
+     - Not taken. The tails are unchanged and no common-mode feedback was built. The balance stays open with the
+       transmit 1 dB point at ss_cold.
+     - model bench (``tx_ip1db``), ss_cold
+   * - T6
+     - A transmit compression sweep of six powers in both ranges at three corners costs 36 transients.
+     - major
+     - The model bench runs the one transistor sweep that the transmit rows judge and stops a range's sweep once
+       its 1 dB point is passed. The separate compression bench is gone.
+     - model (``tx_ip1db``, ``tx_ip1db_hl``), every corner
+   * - T7
+     - The bias network draws near 0.63 mA, not the 0.4 mA budgeted.
+     - minor
+     - Not re-budgeted. The supply power is read settled in every setting.
+     - power (``supply_power``), tt
+   * - T8
+     - A rule that X never falls under 0.8 V fails in normal receive (0.775 V at ff_hot).
+     - minor
+     - The rule is that X stays within 0.3 V of pair a's gate, which the junction row reads directly.
+     - function (junction row), every corner
