@@ -37,6 +37,10 @@ ROW_LABELS = {
     "device_voltage":      "Largest device voltage",
     "junction_forward":    "Largest junction forward bias",
     "model_agreement":     "Model against transistors, receive gain",
+    "model_tx_compression": "Model against transistors, transmit 1 dB point",
+    "model_rx_compression": "Model against transistors, receive 1 dB point, high-linearity range",
+    "tx_ip1db":            "Transmit input 1 dB point, transistors",
+    "tx_ip1db_hl":         "Transmit input 1 dB point, high-linearity range, transistors",
     "core_gain":           "Core gain, core alone",
     "ifbuf_gain":          "IF buffer gain, buffer alone",
 }
@@ -60,6 +64,17 @@ MODEL_FIGURES = {
 MODEL_SKIPPED = {
     "transistor_rx_gain_hg_db": "the transistors' gain that model_agreement compares with",
     "rx_gain_error_db":         "the figure of the model_agreement row",
+    "transistor_tx_ip1db_hg_dbm":     "the figure of the tx_ip1db row",
+    "transistor_tx_ip1db_hl_dbm":     "the figure of the tx_ip1db_hl row",
+    "transistor_tx_gain_small_hg_db": "the transistors' gain at -30 dBm that the transmit 1 dB point is read from",
+    "transistor_tx_gain_small_hl_db": "the same in the high-linearity range",
+    "transistor_tx_op1db_hg_dbm":     "the transistors' transmit output 1 dB point, given in the datasheet",
+    "transistor_tx_op1db_hl_dbm":     "the same in the high-linearity range",
+    "tx_ip1db_hg_error_db":           "one range of the model_tx_compression figure",
+    "tx_ip1db_hl_error_db":           "one range of the model_tx_compression figure",
+    "tx_ip1db_error_db":              "the figure of the model_tx_compression row",
+    "transistor_rx_ip1db_hl_dbm":     "the transistors' point that model_rx_compression compares with",
+    "rx_ip1db_hl_error_db":           "the figure of the model_rx_compression row",
 }
 REACHED = "_reached"
 DIRECTION = "_direction"
