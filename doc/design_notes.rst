@@ -115,10 +115,84 @@ simulations of the block in its own testbench at tt unless a run is named.
 
 1.20 Transmit start-up with the LO off
    The transmit operating point with the LO off is defined, with the pair saturated and X at 1.31 V (tt),
-   0.71 V (ss_cold) and 1.58 V (ff_hot). From a supply ramp, X does not settle within 1500 ns at tt or ss_cold,
-   because pair a's gates recover through 40 kohm and 5 pF after the balun's start-up step, and X follows
-   their slow drift steeply where the static quad only just supplies the pair. This is not fixed (scratch
-   start-up transients of the schematic in transmit).
+   0.71 V (ss_cold) and 1.58 V (ff_hot). With the LO off the static quad and the pair are two current sources on
+   X, so X moves 7 (tt) to 12 (ss_cold) times as far as pair a's gates. From a supply ramp transmit does not
+   settle within 1500 ns at any corner (signoff sim of startup at tt, ss_cold and ff_hot on commit 291dbbd, core
+   and IF buffer extracted). The chain is the same at every corner:
+
+   #. The baseband balun's bias string charges about 3.5 pF (the two 1.5 pF input capacitors and the tail
+      capacitor) from the 20 uA of IBT, and each input capacitor then follows input_cm through 50 kohm and
+      the string's own resistance. BBP and BBN first rise to near VDD with the tails starved and come down to
+      their final level only when the tails leave triode.
+   #. That fall reaches pair a's gates through the 5 pF couplers, which recover through 40 kohm (200 ns). X
+      rises to 1.5 to 1.8 V when TX asserts and then creeps down with the gates.
+   #. The rise of X kicks the IF buffer. GNP and GNN are pushed up through their 2 pF, the NMOS devices
+      discharge the 1 nF DC blocks to about 0.4 V, and the 0.2 mA transmit idle recharges them at 0.2 to
+      0.3 V/us. IBP and the PMOS gates are pushed up through the 4 pF couplers and only the 10 uA sink pulls
+      them back. At ff_hot the PMOS gates reach 2.07 V near 233 ns, 0.09 V over VDD.
+   #. At ss_cold the same fall of BBP takes the middle node of pair b's couplers (mbp, mbn) 0.21 V under VSS,
+      and it recovers through 100 kohm and 13.5 pF (1.35 us), which moves pair b's gates through xcbp2.
+
+   The slowest nodes of each corner are given below, with the settling time of each to 10 mV and the level of
+   X and IFP at the end of the run against the operating point.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 16 14 14 28 28
+
+      * - Corner
+        - BBP (ns)
+        - gtp (ns)
+        - X at 1500 ns (V)
+        - IFP at 1500 ns (V)
+      * - tt
+        - 781
+        - 1338
+        - 1.351 against 1.312
+        - 0.609 against 0.727
+      * - ss_cold
+        - 1028
+        - over 1500
+        - 0.894 against 0.713
+        - 0.759 against 0.785
+      * - ff_hot
+        - 581
+        - 1050
+        - 1.588 against 1.580
+        - 0.666 against 0.688
+
+   The changes below were tried on scratch copies of those decks and none of them brings transmit under
+   1500 ns at ss_cold. The changes of row four settle X by 1058 ns at tt and 756 ns at ff_hot, but the IF outputs are
+   still 85 mV (tt) and 20 mV (ff_hot) low at 1500 ns, because the first rise of X has already discharged the
+   DC blocks. With the buffer's receive idle kept in transmit as well (50 uA on IBP), tt settles in 1279 ns
+   and ss_cold still runs past 1500 ns. A fix therefore needs X to reach its transmit level without the
+   overshoot that follows the balun's start-up, before the buffer has biased, and a faster buffer alone is not
+   enough. Nothing was changed.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 50 50
+
+      * - Change (ss_cold unless named)
+        - Result
+      * - Pair a gate resistors 10 kohm (50 ns)
+        - X 0.669 V against 0.713 V at 1490 ns, BBP settles at 951 ns
+      * - Couplers xcbbp and xcbbn 2 pF (80 ns)
+        - X 0.680 V at 1490 ns
+      * - As above, with xrbin and xrbref shorted
+        - BBP settles at 634 ns, X 0.666 V at 1490 ns, IFP 0.831 V
+      * - As above, with xrmp and xrmn 10 kohm
+        - X settles at 1474 ns, IFP 0.820 V at 1490 ns
+      * - Row four at tt and ff_hot
+        - X settles at 1058 ns and 756 ns, IFP 0.642 V and 0.668 V at 1490 ns
+      * - TX asserted during the ramp (bias line capacitor on VSS)
+        - X 1.116 V and IFP 0.351 V at 1490 ns, worse
+      * - HOLD held low, so the start-up boost can run in transmit
+        - no gain, IFP 0.868 V against 0.785 V at 1490 ns
+      * - Rows four, six and seven together, tt and ss_cold
+        - X settles at 1118 ns (tt), IFP 0.701 V (tt) and 0.821 V (ss_cold) at 1490 ns
+      * - Row four with 50 uA on IBP in transmit, tt and ss_cold
+        - 1279 ns at tt, X settles at 1444 ns and IFP reads 0.906 V against 0.894 V at 1490 ns at ss_cold
 
 1.21 Quad gate bias in transmit
    The quad's transmit gate bias and LO swing are given below for each corner. They were read from scratch
@@ -664,7 +738,8 @@ below names its run. Every failing row is listed in ``signoff/pending``.
    750 ns (ss_cold). X, both IF outputs and the four buffer gates are still moving at the 1500 ns end of the run at
    both corners, 8 of the 18 probed nodes, so the bench reads 1500 ns as a lower bound (signoff sim of startup at tt
    and ss_cold on commit 12a8dc1). At tt the buffer's PMOS gates gpp and gpn reach 1.94 V, 0.14 V over VDD, near
-   257 ns. The fix is a defined LO-off state in transmit, as the transmit repair gives the IF buffer.
+   257 ns. The transmit repair has since defined the LO-off state, and transmit still does not settle
+   (section 1.20).
 
 7.4 Twice the LO on the IF pins
    The receive gain bench also reads the 4.86 GHz tone on each IF pin into its 50 ohm load, from the high-gain
