@@ -34,6 +34,7 @@ ROW_LABELS = {
     "function":            "Whole circuit across MODE edges",
     "if_buffer_stability": "IF buffer peaking",
     "if_buffer_startup":   "Start-up settling",
+    "if_buffer_startup_rx": "Start-up settling, receive",
     "device_voltage":      "Largest device voltage",
     "junction_forward":    "Largest junction forward bias",
     "model_agreement":     "Model against transistors, receive gain",
