@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -21,8 +22,8 @@ LISTED = 8
 RECEIVE_OFFSET_DB = {"hg": 6.0, "hl": 0.0}
 
 FIRST_RECEIVE_START = 450e-9
-TRANSMIT_START = 966e-9
-RECEIVE_START = 2381e-9
+TRANSMIT_START = 1266e-9
+RECEIVE_START = 2681e-9
 
 
 def fail(message):
@@ -79,13 +80,18 @@ def range_deck(name, level):
 
 
 # ----------------------------------------------------------------------------
-# simulation, one range at a time
+# simulation, both ranges side by side
 # ----------------------------------------------------------------------------
+# Each range is its own single-thread ngspice process, so the bench takes the
+# time of one sequence rather than two.
 vdd = post.supply_volts()
+decks = {name: range_deck(name, level) for name, level in RANGES.items()}
+with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+    runs = {name: pool.submit(command.run_ngspice, deck) for name, deck in decks.items()}
 extremes, sequences = {}, {}
 for name, level in RANGES.items():
     try:
-        text = command.run_ngspice(range_deck(name, level))
+        text = runs[name].result()
         command.check_run_end(text, stop)
         extremes[name] = voltages.read_extremes(text, pairs)
     except (command.CommandError, voltages.NetlistError) as error:

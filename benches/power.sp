@@ -9,24 +9,13 @@ vmode mode_drive 0 {mode_level*vdd}
 vrange range_drive 0 {range_level*vdd}
 
 * The LO start lifts X by about 1.1 V in transmit and the IF buffer rebiases
-* behind its coupling capacitors, so the mean is read from 1.5 to 2 us.
+* behind its coupling capacitors, so the mean is read from 1.5 to 2 us. The
+* bench runs this deck once for each MODE and RANGE setting.
 .control
 set wr_singlescale
 set wr_vecnames
 save i(vsupply)
 tran 10p 2u 1.5u 10p
-wrdata power_rx_hg.txt i(vsupply)
-alterparam range_level=1
-reset
-tran 10p 2u 1.5u 10p
-wrdata power_rx_hl.txt i(vsupply)
-alterparam mode_level=1
-reset
-tran 10p 2u 1.5u 10p
-wrdata power_tx_hl.txt i(vsupply)
-alterparam range_level=0
-reset
-tran 10p 2u 1.5u 10p
-wrdata power_tx_hg.txt i(vsupply)
+wrdata power.txt i(vsupply)
 .endc
 .end

@@ -761,3 +761,19 @@ below names its run. Every failing row is listed in ``signoff/pending``.
    -22.43 dBm (ifn), 24 mV peak and in phase, against -28.40 dBm of wanted IF per pin at -30 dBm RF (signoff sim of
    rx_gain at tt on commit 12a8dc1). It is common mode, and the 4.86 GHz tone of the differential output is about
    0.3 mV peak. No row covers it.
+
+7.5 Transmit and receive return read before they had settled
+   After the transmit repair the function bench failed at ss_cold in the high-linearity range, because a tone still
+   moved by 0.52 dB inside its final window (signoff sim of function at ss_cold on commit 291dbbd, core and IF
+   buffer extracted). Read in 100 ns windows from that run, the transmit tone in that range grows from -29.20 to
+   -28.68 dBV between 967 and 1067 ns, 300 to 400 ns after the MODE edge, while in the high-gain range it is steady
+   within 0.1 dB from 870 ns. After the return to receive the IF gain overshoots by about 2 dB and, in the
+   high-linearity range, falls back by 0.61, 0.49, 0.25 and 0.10 dB in the four windows from 1600 to 2000 ns. The
+   transmit segment is now 300 ns longer, so its window opens 600 ns after the MODE edge, the second receive window
+   opens 1.2 us after the return, and the two ranges run side by side to keep the bench's time. Neither slow part is
+   explained yet, and the mode-change times print them.
+
+7.6 Power bench as four parallel runs
+   The four settings of the power bench ran in series and took 1106 s at tt on a loaded machine, the longest job of
+   CI. The bench is now a command bench that runs the four settings as four single-thread ngspice processes at
+   once, from the same stimulus.
