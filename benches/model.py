@@ -5,6 +5,7 @@ import json
 import math
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -97,6 +98,39 @@ except command.CommandError as error:
     fail(str(error))
 folder = post.folder()
 (folder / ".spiceinit").write_text(SPICE_INIT)
+
+# --- transistors, beside the block benches ------------------------------------
+
+def transistor_sweep(deck, tag, points, replace, reading):
+    """Transistor output at each point up to the first one past the 1 dB point."""
+    outputs = []
+    for point in points:
+        label = f"{deck}_{tag}_{point:+d}".replace("+", "p").replace("-", "m")
+        simulate(write_deck(deck, header, netlist, cells, folder,
+                            {**replace(point), rf"^wrdata {deck}\.txt": f"wrdata {label}.txt"}, label))
+        outputs.append(reading(label, point))
+        if len(outputs) >= 2 and figures.input_1db_dbm(points[:len(outputs)], outputs)[1]:
+            break
+    done = points[:len(outputs)]
+    point, reached, direction = figures.input_1db_dbm(done, outputs)
+    return done, outputs, point, reached, direction
+
+
+# The transistor runs need no model parameter, so each chain runs as its own
+# single-thread ngspice process while the block benches run.
+pool = ThreadPoolExecutor(max_workers=4)
+sweeps = {"rx_point": pool.submit(simulate, write_deck("model_rx", header, netlist, cells, folder))}
+for level, name in ((0, "hg"), (1, "hl")):
+    sweeps[name] = pool.submit(
+        transistor_sweep, "model_tx_point", name, TX_POINTS,
+        lambda power, level=level: {r"^alterparam range_level=0$": f"alterparam range_level={level}",
+                                    r"^alterparam bb_dbm=-30$": f"alterparam bb_dbm={power}"},
+        lambda label, power: post.tx_gain_db(post.wave(f"{label}.txt", ["v(rf)"]), bb_dbm=power, start=TX_START) + power)
+sweeps["rx"] = pool.submit(
+    transistor_sweep, "model_rx_point", "hl", RX_POINTS,
+    lambda power: {r"^alterparam rf_dbm=-20$": f"alterparam rf_dbm={power}"},
+    lambda label, power: post.rx_gain_db(post.wave(f"{label}.txt", ["v(ifp_load)", "v(ifn_load)"]), rf_dbm=power) + power)
+
 
 blocks_text = simulate(write_deck("model_blocks", header, netlist, cells, folder))
 found = printed(blocks_text, [
@@ -223,37 +257,11 @@ blocks = model.Blocks(
 (folder / "model_parameters.json").write_text(json.dumps(model.to_json(blocks)) + "\n")
 
 # --- transistors ----------------------------------------------------------------
-
-def transistor_sweep(deck, tag, points, replace, reading):
-    """Transistor output at each point up to the first one past the 1 dB point."""
-    outputs = []
-    for point in points:
-        label = f"{deck}_{tag}_{point:+d}".replace("+", "p").replace("-", "m")
-        simulate(write_deck(deck, header, netlist, cells, folder, replace(point), label))
-        (folder / f"{deck}.txt").rename(folder / f"{label}.txt")
-        outputs.append(reading(label, point))
-        if len(outputs) >= 2 and figures.input_1db_dbm(points[:len(outputs)], outputs)[1]:
-            break
-    done = points[:len(outputs)]
-    point, reached, direction = figures.input_1db_dbm(done, outputs)
-    return done, outputs, point, reached, direction
-
-
-simulate(write_deck("model_rx", header, netlist, cells, folder))
-wave = post.wave("model_rx.txt", ["v(ifp_load)", "v(ifn_load)"])
-transistor_db = post.rx_gain_db(wave, rf_dbm=-30)
-
-transistor_tx = {}
-for level, name in ((0, "hg"), (1, "hl")):
-    transistor_tx[name] = transistor_sweep(
-        "model_tx_point", name, TX_POINTS,
-        lambda power, level=level: {r"^alterparam range_level=0$": f"alterparam range_level={level}",
-                                    r"^alterparam bb_dbm=-30$": f"alterparam bb_dbm={power}"},
-        lambda label, power: post.tx_gain_db(post.wave(f"{label}.txt", ["v(rf)"]), bb_dbm=power, start=TX_START) + power)
-transistor_rx = transistor_sweep(
-    "model_rx_point", "hl", RX_POINTS,
-    lambda power: {r"^alterparam rf_dbm=-20$": f"alterparam rf_dbm={power}"},
-    lambda label, power: post.rx_gain_db(post.wave(f"{label}.txt", ["v(ifp_load)", "v(ifn_load)"]), rf_dbm=power) + power)
+sweeps["rx_point"].result()
+transistor_db = post.rx_gain_db(post.wave("model_rx.txt", ["v(ifp_load)", "v(ifn_load)"]), rf_dbm=-30)
+transistor_tx = {name: sweeps[name].result() for name in ("hg", "hl")}
+transistor_rx = sweeps["rx"].result()
+pool.shutdown()
 
 # --- figures ------------------------------------------------------------------
 print(f"model: quad overdrive {model.quad_overdrive(blocks) * 1e3:.0f} mV, "
