@@ -47,7 +47,7 @@ drawn core.
      - baseband active balun, cascode differential pair with one input AC-grounded
      - schematic
    * - ``kudam_bias``
-     - mirrors from IREF, switch gate bias, centre-tap source and switch, MODE and RANGE drivers
+     - mirrors from IREF, centre-tap source and switch, the timed MODE lines
      - schematic
    * - ``kudam_balun_rf``, ``kudam_balun_lo``
      - transformer models with tuning capacitors, and the LO divider that sets the gate swing
@@ -174,13 +174,40 @@ ohm RF load over the baseband power available from its 50 ohm source.
 In receive the RF balun drives current into the quad's sources, the quad commutates it into X, and the
 diode-connected part of the pair (pair a) is the IF load. In the high-gain range pair b bleeds most of the side
 current, so pair a runs at about 0.33 mA a side. In the high-linearity range pair b is off and pair a carries the
-whole 1.4 mA side current. In transmit the centre tap is fed from VDD through a switch, the quad works in triode,
-both parts of the pair convert the baseband current into the RF balun, and the IF buffer keeps a small idle bias so
-that its nodes stay at defined levels.
+whole 1.4 mA side current. In transmit the centre tap is fed from VDD through a switch, and the quad works in triode
+on its own transmit gate bias (0.28, 0.60 and 0.91 V at ss_cold, tt and ff_hot), low enough that the switches stay
+in triode through the LO crossings, so that X is a low impedance for the baseband. Both parts of the pair, near
+2.1 mA a side, convert the baseband current into the RF balun. The IF buffer idles on 10 uA of IBP in transmit, with
+its start-up boost held off, so that its nodes stay at defined levels.
 
-The supply power of each setting is given in the following table. It was read by the power bench (LO running, no RF
-or baseband tone, mean supply current over 50 ns to 150 ns of a transient) at tt and 1.80 V in the CI run of commit
-561cedb, with the core and the IF buffer extracted and the other blocks from their schematics.
+MODE acts through two lines of the bias network, each made by an inverter with a resistor in one leg and driven by
+stiff inverters decoupled to both rails. The order that they give at each edge is listed below. The centre-tap
+switch is therefore fully on whenever the pair carries its transmit bias, and X never falls under its receive level.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Step
+     - Receive to transmit
+     - Transmit to receive
+   * - Centre-tap switch (tap line)
+     - first, at once
+     - last, about 60 ns after MODE
+   * - Centre-tap source to its trickle, buffer bias to 10 uA, boost held (TX line)
+     - 60 ns (tt) to 150 ns (ss_cold) after MODE
+     - at once
+   * - Quad transmit gate bias and pair transmit bias (TX line)
+     - 60 ns (tt) to 150 ns (ss_cold) after MODE
+     - at once
+   * - LO divider shunt switch opened
+     - about 15 ns after the TX line
+     - closed with the TX line
+
+The supply power of each setting is given in the following table. It was read by the power bench (LO running from
+the start, no RF or baseband tone, mean supply current from 1.5 to 2 us of a transient) at tt and 1.80 V in the
+CI run of commit e35c6d1, with the core and the IF buffer extracted and the other blocks from their schematics. Every setting lies
+under 10.8 mW, 10 % under the 12 mW of the row.
 
 .. list-table::
    :header-rows: 1
@@ -194,23 +221,23 @@ or baseband tone, mean supply current over 50 ns to 150 ns of a transient) at tt
    * - Receive, high gain
      - 0
      - 0
-     - 10.23 mW
-     - 5.68 mA
+     - 10.19 mW
+     - 5.66 mA
    * - Receive, high linearity
      - 0
      - 1
-     - 10.22 mW
-     - 5.68 mA
+     - 10.20 mW
+     - 5.67 mA
    * - Transmit, high gain
      - 1
      - 0
-     - 11.14 mW
-     - 6.19 mA
+     - 10.27 mW
+     - 5.71 mA
    * - Transmit, high linearity
      - 1
      - 1
-     - 11.14 mW
-     - 6.19 mA
+     - 10.27 mW
+     - 5.71 mA
 
 5 Mode-change and start-up times
 ================================
@@ -219,14 +246,16 @@ A mode-change time is the time from the MODE pin crossing half the supply until 
 one IF period (100 ns) that slide by 1 ns, stays within 1 dB of its amplitude in the gain window that follows. The
 time is taken at the end of the first window that stays within 1 dB. The output tone is the 2.44 GHz upper sideband
 at RF in transmit and the differential 10 MHz IF in receive. The function bench applies receive, transmit and
-receive with live MODE edges at 665.5 ns and 1180.5 ns. Its RF tone stops 10 ns before the first edge and returns
-10 ns after the second, and its baseband runs from 5 ns after the first edge to 10 ns before the second, so the
-times include these gaps. The bench fails when the tone still moves inside its gain window, since such a time is
-not a figure.
+receive with live MODE edges at 665.5 ns and 1480.5 ns, once in each range. Its RF tone stops 10 ns before the first
+edge and returns 10 ns after the second, and its baseband runs from 5 ns after the first edge to 10 ns before the
+second, so the times include these gaps. The gain windows are 450 to 650 ns, 1266 to 1466 ns and 2681 to 2881 ns.
+The bench fails when the tone still moves inside its gain window, since such a time is not a figure.
 
 The start-up time is that of the startup bench (row ``if_buffer_startup``). The supply ramps from 0 to its full
-value in 20 ns with the LO off, and the time runs until every self-biased node and both IF outputs are within 10 mV
-of their operating point. The times are given in the following table.
+value in 20 ns with the LO off, MODE and RANGE ramp with it, and the time runs until every self-biased node and both
+IF outputs are within 10 mV of their operating point. The bench runs in both modes. Transmit does not settle within
+the 1500 ns run at any corner, so the row is open in ``signoff/pending`` and the receive time is also held by the
+own row ``if_buffer_startup_rx``. The times are given in the following table, the slower range of each transition.
 
 .. list-table::
    :header-rows: 1
@@ -237,28 +266,26 @@ of their operating point. The times are given in the following table.
      - ss_cold
      - ff_hot
    * - Receive to transmit (``function.rx_to_tx_ns``)
-     - 166 ns
-     - 261 ns
-     - 143 ns
+     - 263 ns
+     - 367 ns
+     - 207 ns
    * - Transmit to receive (``function.tx_to_rx_ns``)
-     - 464 ns
-     - 360 ns
-     - 371 ns
-   * - Start-up after the supply ramp (``startup.settle_ns``)
-     - 734 ns
-     - 919 ns
-     - 596 ns
+     - 522 ns
+     - 626 ns
+     - 419 ns
+   * - Start-up in receive (``startup.settle_rx_ns``)
+     - 729 ns
+     - 915 ns
+     - 588 ns
+   * - Start-up in transmit (``startup.settle_tx_ns``)
+     - over 1500 ns
+     - over 1500 ns
+     - over 1500 ns
 
-The mode-change and start-up times are those printed by the function and startup benches in the CI run of commit
-561cedb, which simulate the core and the IF buffer extracted and the other blocks from their schematics.
+The times are those of the function and startup benches in the CI run of commit e35c6d1.
 
-The waveforms of a signoff sim at tt on commit 18a9b01, whose circuit is that of 561cedb, show how the output
-settles. After the receive to transmit edge the transmit output grows with the baseband coupling networks, from
-7.5 dB under its final value in the window ending 115 ns after the edge to within 1 dB after 166 ns. After the transmit to receive edge the receive gain swings between 4.3 dB under
-and 3.3 dB over its final value for about 200 ns, stays near 2 dB high while the IF buffer rebiases its 1 nF DC
-blocks, and falls within 1 dB after 464 ns. Note that the IF outputs are not quiet in transmit. The 50 ohm loads see
-up to 0.65 V at the receive to transmit edge and about 0.1 V peak of the baseband differentially through the
-transmit segment, and a common-mode pulse of up to 0.3 V follows the return to receive.
+Note that the IF outputs are not quiet in transmit. The buffer idles there and its outputs carry X's baseband and
+the step at each edge through its coupling capacitors.
 
 6 Results
 =========
@@ -270,7 +297,7 @@ transistor through receive, transmit and receive with the LO on.
 
 .. results table written by scripts/datasheet_table.py
 
-The table below is generated by ``scripts/datasheet_table.py`` from the CI run of commit 561cedb (SIGNOFF OPEN on
+The table below is generated by ``scripts/datasheet_table.py`` from the CI run of commit e35c6d1 (SIGNOFF OPEN on
 ``signoff/kudam.toml``, SIGNOFF PASS on ``signoff/kudam_core.toml``, SIGNOFF PASS on ``signoff/kudam_ifbuf.toml``).
 The tt column is the typical corner and Worst the worst of the corners, or of the fixed-seed samples for a row with
 mismatch, which has no single typical figure. In the rows of ``signoff/kudam.toml`` the core and IF buffer are
@@ -291,72 +318,72 @@ the Python model, not of transistors.
      - Status
    * - Down-conversion gain, high-gain range (``rx_gain``)
      - at least 2 dB
-     - 4.61 dB
-     - 3.87 dB
+     - 4.62 dB
+     - 3.83 dB
      - ss_cold
      - core and IF buffer extracted
      - met
    * - Up-conversion gain (``tx_gain``)
      - at least -4 dB
-     - 1.48 dB
-     - -0.83 dB
+     - -0.19 dB
+     - -2.70 dB
      - ff_hot
      - core and IF buffer extracted
      - met
    * - Receive gain step (``rx_gain_step``)
      - 4.5 to 7.5 dB
-     - 5.50 dB
-     - 5.23 dB
+     - 5.52 dB
+     - 5.22 dB
      - ff_hot
      - core and IF buffer extracted
      - met
    * - Input 1 dB point, high-linearity range (``rx_ip1db``)
      - at least -8 dBm
-     - -3.07 dBm
-     - -3.22 dBm
+     - -3.06 dBm
+     - -3.21 dBm
      - ss_cold
      - core and IF buffer extracted
      - met
    * - Supply rejection, 8 samples (``rx_supply_rejection``)
      - at least 30 dB
      -
-     - 39.87 dB
-     - ss_cold, sample 5
+     - 41.55 dB
+     - ss_cold, sample 8
      - core and IF buffer extracted
      - met
    * - LO-to-RF isolation, 10 samples (``lo_rf_isolation``)
      - at least 35 dB
      -
-     - 51.14 dB
-     - ss_cold, sample 5
+     - 46.47 dB
+     - ss_cold, sample 10
      - core and IF buffer extracted
      - met
    * - Supply power, worst setting (``supply_power``)
      - at most 12 mW
-     - 11.14 mW
+     - 10.27 mW
      -
      - tt only
      - core and IF buffer extracted
      - met
    * - Noise figure estimate (``rx_noise_figure``)
      - at most 16 dB
-     - 21.18 dB
-     - 21.97 dB
+     - 21.15 dB
+     - 21.95 dB
      - ff_hot
      - core and IF buffer extracted
      - missed, stretch, gates nothing
    * - Whole circuit across MODE edges, typical (``function_typ``)
      - at least -4 dB
-     - -1.40 dB
+     - -1.38 dB
      -
      - tt only
      - core and IF buffer extracted
      - met
    * - Whole circuit across MODE edges (``function``)
      - at least -4 dB
-     - -1.40 dB
-     - -2.13 dB
-     - ss_cold
+     - -1.38 dB
+     - -2.75 dB
+     - ff_hot
      - core and IF buffer extracted
      - met
    * - IF buffer peaking (``if_buffer_stability``)
@@ -368,57 +395,85 @@ the Python model, not of transistors.
      - met
    * - Start-up settling (``if_buffer_startup``)
      - at most 1000 ns
-     - 734 ns
-     - 919 ns
-     - ss_cold
+     - 1500 ns
+     - 1500 ns
+     - tt
      - core and IF buffer extracted
-     - met
+     - pending
    * - Model against transistors, receive gain (``model_agreement``)
      - at most 1 dB
-     - 0.67 dB
-     - 0.67 dB
+     - 0.69 dB
+     - 0.69 dB
      - tt
      - model, against core and IF buffer extracted
      - met
    * - Up-conversion gain, high-linearity range (``tx_gain_hl``)
      - at least -4 dB
-     - 1.48 dB
-     - -0.83 dB
+     - -0.19 dB
+     - -2.70 dB
      - ff_hot
      - core and IF buffer extracted
      - met
-   * - Transmit input 1 dB compression, high-gain range, at most six baseband powers (``tx_ip1db``)
-     - at least -20 dBm
-     - -20.99 dBm
-     - -24.72 dBm
+   * - Transmit input 1 dB point, transistors (``tx_ip1db``)
+     - at least -14 dBm
+     - -12.37 dBm
+     - -14.75 dBm
      - ss_cold
-     - core and IF buffer extracted
+     - model, against core and IF buffer extracted
      - pending
-   * - Transmit input 1 dB compression, high-linearity range, at most six baseband powers (``tx_ip1db_hl``)
-     - at least -20 dBm
-     - -20.99 dBm
-     - -24.72 dBm
+   * - Transmit input 1 dB point, high-linearity range, transistors (``tx_ip1db_hl``)
+     - at least -14 dBm
+     - -12.37 dBm
+     - -14.75 dBm
      - ss_cold
-     - core and IF buffer extracted
+     - model, against core and IF buffer extracted
+     - pending
+   * - Model against transistors, transmit 1 dB point (``model_tx_compression``)
+     - at most 2 dB
+     - 0.47 dB
+     - 0.81 dB
+     - ff_hot
+     - model, against core and IF buffer extracted
+     - met
+   * - Model against transistors, receive 1 dB point, high-linearity range (``model_rx_compression``)
+     - at most 2 dB
+     - 1.88 dB
+     - 2.13 dB
+     - ss_cold
+     - model, against core and IF buffer extracted
      - pending
    * - Largest device voltage (``device_voltage``)
      - at most 2 V
-     - 1.9033 V
-     - 1.9985 V
+     - 1.8181 V
+     - 1.9975 V
      - ff_hot
+     - core and IF buffer extracted
+     - met
+   * - Largest junction forward bias (``junction_forward``)
+     - at most 0.3 V
+     - 0.1683 V
+     - 0.2439 V
+     - ss_cold
+     - core and IF buffer extracted
+     - met
+   * - Start-up settling, receive (``if_buffer_startup_rx``)
+     - at most 1000 ns
+     - 729 ns
+     - 915 ns
+     - ss_cold
      - core and IF buffer extracted
      - met
    * - Down-conversion gain, high-gain range, model (``model.rx_gain_hg_db``)
      - at least 2 dB
      - 3.93 dB
-     - 3.63 dB
+     - 3.62 dB
      - ss_cold
      - model
      - model figure, not judged
    * - Down-conversion gain, high-linearity range, model (``model.rx_gain_hl_db``)
      -
      - -1.10 dB
-     - -1.66 dB
+     - -1.67 dB
      - ss_cold
      - model
      - model figure, not judged
@@ -431,43 +486,43 @@ the Python model, not of transistors.
      - model figure, not judged
    * - Up-conversion gain, model (``model.tx_gain_hg_db``)
      - at least -4 dB
-     - 1.71 dB
-     - -0.93 dB
+     - -0.71 dB
+     - -3.16 dB
      - ff_hot
      - model
      - model figure, not judged
    * - Up-conversion gain, high-linearity range, model (``model.tx_gain_hl_db``)
      - at least -4 dB
-     - 1.71 dB
-     - -0.93 dB
+     - -0.71 dB
+     - -3.16 dB
      - ff_hot
      - model
      - model figure, not judged
    * - Input 1 dB point, receive, high-gain range, an expansion at ff_hot, ss_cold, tt, model (``model.rx_ip1db_hg_dbm``)
      -
-     - -14.71 dBm
-     - -15.53 dBm
+     - -14.45 dBm
+     - -15.29 dBm
      - ss_cold
      - model
      - model figure, not judged
    * - Input 1 dB point, transmit, model (``model.tx_ip1db_hg_dbm``)
-     - at least -20 dBm
-     - -8.56 dBm
-     - -10.94 dBm
+     - at least -14 dBm
+     - -11.28 dBm
+     - -14.41 dBm
      - ss_cold
      - model
      - model figure, not judged
-   * - Input 1 dB point, receive, high-linearity range, an expansion at ff_hot, ss_cold, tt, model (``model.rx_ip1db_hl_dbm``)
+   * - Input 1 dB point, receive, high-linearity range, model (``model.rx_ip1db_hl_dbm``)
      - at least -8 dBm
-     - 0.81 dBm
-     - 0.13 dBm
+     - -4.74 dBm
+     - -5.20 dBm
      - ss_cold
      - model
      - model figure, not judged
    * - Input 1 dB point, transmit, high-linearity range, model (``model.tx_ip1db_hl_dbm``)
-     - at least -20 dBm
-     - -8.56 dBm
-     - -10.94 dBm
+     - at least -14 dBm
+     - -11.28 dBm
+     - -14.41 dBm
      - ss_cold
      - model
      - model figure, not judged
@@ -480,15 +535,15 @@ the Python model, not of transistors.
      - model figure, not judged
    * - LO-to-RF isolation, transmit, 1 % pair offset, model (``model.tx_lo_isolation_1pct_db``)
      -
-     - 47.11 dB
-     - 47.11 dB
-     - tt
+     - 48.90 dB
+     - 48.81 dB
+     - ff_hot
      - model
      - model figure, not judged
    * - Core gain, core alone (``core_gain``, ``signoff/kudam_core.toml``)
      - at least 2 dB
-     - 4.67 dB
-     - 3.85 dB
+     - 4.69 dB
+     - 3.80 dB
      - ss_cold
      - core extracted
      - met
@@ -507,13 +562,66 @@ value at -20 dBm, from six powers between -20 dBm and -2 dBm in the high-lineari
 falls smoothly (by 0.20 to 0.26 dB at -8 dBm), and the third IF harmonic is -31 to -34 dBc at -8 dBm, in the CI run
 of commit 561cedb.
 
-The transmit 1 dB point is read by the same rule from -30, -20, -14, -10, -8 and -6 dBm of baseband in each range.
-It lies at -21.0 dBm at tt, -24.7 dBm at ss_cold and -20.3 dBm at ff_hot in both ranges, so the transmit gain rows
-are read 1.0 to 1.9 dB into compression. The own rows ``tx_ip1db`` and ``tx_ip1db_hl`` that hold it above -20 dBm
-are therefore open in ``signoff/pending``. In transmit the pair's baseband current swings X through the quad's
-baseband impedance of a few hundred ohms, and the pair's N side and the conversion into the RF balun both lose
-current as X swings (design notes, section 6.4). One recorded attempt, a baseband balun with a better common-mode
-rejection, did not move the point.
+The transmit 1 dB point is read by the same rule in the model bench from up to six baseband powers from -30 dBm in
+each range (-30, -20, -14, -10, -8 and -6 dBm, the sweep stopping once the gain has moved 1 dB), against the gain at
+-30 dBm. Both ranges read the same in transmit. The points and the output power at each are given below, from the
+CI run of commit e35c6d1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Input 1 dB point, high-gain range
+     - -12.37 dBm
+     - -14.75 dBm
+     - -11.19 dBm
+   * - Input 1 dB point, high-linearity range
+     - -12.37 dBm
+     - -14.75 dBm
+     - -11.20 dBm
+   * - Output 1 dB point at the RF port, high-gain range
+     - -13.58 dBm
+     - -13.84 dBm
+     - -14.87 dBm
+   * - Gain at -30 dBm, high-gain range
+     - -0.20 dB
+     - 1.91 dB
+     - -2.68 dB
+
+At ss_cold the point lies 0.75 dB under the -14 dBm of the own rows ``tx_ip1db`` and ``tx_ip1db_hl``, which are open
+in ``signoff/pending`` after three recorded attempts. The baseband balun still drives BBN about 1.6 times as hard
+as BBP, because the input's signal reaches the tail diode through the bias string, and XN swings down to about
+0.25 V at -14 dBm there (design notes, 1.16 and 3.16).
+
+Each IF pin also carries a tone at twice the LO (4.86 GHz) in receive, in phase on both pins, so it cancels in the
+differential output. The receive gain bench reads it into each 50 ohm load at -30 dBm of RF in the high-gain range.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 4.86 GHz on IFP
+     - -22.60 dBm
+     - -20.94 dBm
+     - -23.48 dBm
+   * - 4.86 GHz on IFN
+     - -22.65 dBm
+     - -20.90 dBm
+     - -23.60 dBm
+   * - Wanted 10 MHz IF on IFP
+     - -28.39 dBm
+     - -29.17 dBm
+     - -28.27 dBm
+
+The levels are those of the rx_gain bench in the CI run of commit e35c6d1.
 
 7 Noise figure
 ==============
@@ -550,26 +658,23 @@ the thermal noise of pair b's gate bias resistors, which are kept small for the 
 ========
 
 The IF buffer's closed-loop response from X into its real load is shown below at the three corners, from the
-ifbuf_loop bench of the CI run of commit 561cedb (core and IF buffer extracted). The response is read as output
-over X with a differential test current into X, and its peaking against 10 MHz is 0.11 dB at tt and 0.22 dB at
-ff_hot. The fall below a few MHz comes from the buffer's coupling capacitors and the 1 nF DC blocks into 50 ohm.
+ifbuf_loop bench of the CI run of commit e35c6d1 (core and IF buffer extracted). The response is read as output over X with a
+differential test current into X, and its peaking against 10 MHz is 0.11 dB at tt and 0.22 dB at its worst corner. The fall below a few MHz comes from the
+buffer's coupling capacitors and the 1 nF DC blocks into 50 ohm.
 
 .. image:: ifbuf_response.png
    :width: 640
 
 The receive gain against RF power in both ranges is shown below. The curves are the model's at tt, from the
-records of ``make records`` on commit 6833cf8, and the points are the transistors of the rx_compression bench at tt
-in the CI run of commit 561cedb (high-linearity range, core and IF buffer extracted). In the high-gain range pair a
-runs out near -15 dBm and the gain expands. One transistor run at -10 dBm in that range (scratch run at tt on commit
-6833cf8, core and IF buffer extracted) reads 9.8 dB against the model's 10.4 dB.
+records that ``scripts/records.py`` wrote from the model bench's parameters at tt in the CI run of commit e35c6d1, and the points are
+the transistors of the rx_compression bench at tt in the same run (high-linearity range, core and IF buffer
+extracted). In the high-gain range pair a runs out near -15 dBm and the gain expands.
 
 .. image:: rx_gain_vs_rf_power.png
    :width: 640
 
-The transmit output against baseband power is shown below, from the same model records and the tx_compression
-bench at tt in the CI run of commit 561cedb. That model held X still, so it missed the compression that the swing
-of X brings, and its curve lies above the transistors' from -20 dBm on. The present model solves the swing of X
-(section 9), and this plot has not been redrawn from it.
+The transmit output against baseband power is shown below, from the same model records and the transistor points
+of the model bench at tt in the same run. The model solves the swing of X over each baseband period (section 9).
 
 .. image:: tx_out_vs_bb_power.png
    :width: 640
@@ -582,14 +687,12 @@ at an LO of -6 dBm, as the switch pairs steer less of the current.
 
 The model's LO-to-RF isolation against the offset that sets it is shown below: a threshold offset between the two
 switches of one side of the quad in receive, and a current offset between the pair's sides in transmit. The
-isolation rows' worst samples (51.1 dB at ss_cold in the CI run of commit 561cedb) correspond in this model to a
-transmit offset near 0.6 % of the pair current.
+isolation row's worst sample reads 46.47 dB (ss_cold, sample 10) in the CI run of commit e35c6d1.
 
 .. image:: lo_feedthrough_vs_offset.png
    :width: 640
 
-The drawn core and IF buffer are shown below, plotted from the GDS of commit 8c834a8, whose layout is that of
-commit 561cedb.
+The drawn core and IF buffer are shown below, plotted from the GDS of commit 536a1bc, whose layout is that of commit e35c6d1.
 
 .. image:: kudam_core_layout.png
    :width: 100 %
@@ -691,45 +794,43 @@ the following table.
      - ss_cold
      - ff_hot
    * - Transmit input 1 dB point, transistors, either range (``transistor_tx_ip1db_hg_dbm``)
-     - -20.99 dBm
-     - -24.72 dBm
-     - -20.30 dBm
+     - -12.37 dBm
+     - -14.75 dBm
+     - -11.19 dBm
    * - Transmit output 1 dB point, transistors, at the RF port (``transistor_tx_op1db_hg_dbm``)
-     - -19.41 dBm
-     - -21.49 dBm
-     - -21.11 dBm
+     - -13.58 dBm
+     - -13.84 dBm
+     - -14.87 dBm
    * - Transmit input 1 dB point, model, at the transistors' powers
-     - -19.63 dBm
-     - -24.53 dBm
-     - -19.71 dBm
+     - -11.91 dBm
+     - -15.40 dBm
+     - -10.38 dBm
    * - Transmit error, worse range (``model_tx_compression``, at most 2 dB)
-     - 1.37 dB
-     - 0.19 dB
-     - 0.60 dB
+     - 0.47 dB
+     - 0.65 dB
+     - 0.81 dB
    * - Receive input 1 dB point, high-linearity range, transistors (``transistor_rx_ip1db_hl_dbm``)
-     - -3.07 dBm
-     - -3.22 dBm
-     - -2.68 dBm
+     - -3.06 dBm
+     - -3.21 dBm
+     - -2.67 dBm
    * - Receive input 1 dB point, high-linearity range, model, at the transistors' powers
      - -4.94 dBm
      - -5.34 dBm
      - -4.53 dBm
    * - Receive error (``model_rx_compression``, at most 2 dB)
-     - 1.87 dB
-     - 2.12 dB, missed
+     - 1.88 dB
+     - 2.13 dB, missed
      - 1.85 dB
    * - Receive gain error, high-gain range (``model_agreement``, at most 1 dB)
-     - 0.68 dB
-     - 0.25 dB
+     - 0.69 dB
+     - 0.21 dB
      - 0.65 dB
 
-The tt and ff_hot columns come from signoff sim of the model bench on commit 1b99465 and the ss_cold column from
-commit 972d242, whose held levels of X differ from 0.1 V steps but include one at 1.2 V beside the rest of X at
-1.19 V. Every run simulates the core and the IF buffer extracted. The transistors compress in transmit 6 to 11 dB
-below the -14 dBm of ``tx_ip1db``, so that row stays open until the transmit path holds X still. The model's square-law
-quad compresses the receive path 1.9 to 2.1 dB before the transistors do (design notes, section 6.12), and
-``model_rx_compression`` is open at ss_cold. At tt the bench takes 18.5 minutes of wall time on one thread of a
-shared machine, most of it in its transistor runs (at most nineteen).
+The table is from the model bench in the CI run of commit e35c6d1, with the core and the IF buffer extracted. The transistors compress
+in transmit at -12.37 dBm at tt and -11.19 dBm at ff_hot, and at -14.75 dBm at ss_cold, 0.75 dB under the -14 dBm of
+``tx_ip1db``. The model's square-law quad compresses the receive path 1.9 to 2.1 dB before the transistors do
+(design notes, section 6.12), and ``model_rx_compression`` is open at ss_cold. The bench runs its transistor chains
+(at most nineteen transients) beside its block benches, each as its own single-thread ngspice process.
 
 The planted fault ``tap_source_short_of_fingers`` draws the centre-tap source with 48 groups of eight fingers in
 place of 56. At tt it moves the model's high-gain receive gain from 3.93 to 7.40 dB and its step from 5.03 to
