@@ -26,7 +26,7 @@ is no logic beyond the local inverters that drive the mode and range switches.
                           |                                              |
                          VSS      MODE, RANGE, IREF --> bias and mode network
 
-The IP is made of the cells in the following table, with the sizes of the layout of commit 18a9b01. The RF and LO
+The IP is made of the cells in the following table, with the sizes of the layout of commit e35c6d1. The RF and LO
 baluns are lumped transformer models with a Q of 10, because Magic extracts no inductance, and stay outside the
 drawn core.
 
@@ -39,10 +39,10 @@ drawn core.
      - Layout
    * - ``kudam_core``
      - PMOS switching quad, shared pair, mode and range switches, LO coupling
-     - drawn, 353.8 um by 207.9 um
+     - drawn, 504.5 um by 210.2 um
    * - ``kudam_ifbuf``
      - two class-AB inverter amplifiers with resistive feedback, driving 50 ohm
-     - drawn, 202.3 um by 108.8 um
+     - drawn, 206.8 um by 109.6 um
    * - ``kudam_bbbalun``
      - baseband active balun, cascode differential pair with one input AC-grounded
      - schematic

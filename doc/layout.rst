@@ -28,7 +28,7 @@ lines.
 2.1 Placement
 -------------
 
-The cell measures 202.3 um by 108.8 um (22,007 um\ :sup:`2`). Side P is placed above a single channel and side N
+The cell measures 206.8 um by 109.6 um (22,665 um\ :sup:`2`, GDS of commit e35c6d1). Side P is placed above a single channel and side N
 below it, each device of side N under its twin of side P. The row order from the left is given in the following
 table.
 
@@ -83,7 +83,7 @@ against XN is 0.4 fF.
 3.1 Placement
 -------------
 
-The cell measures 353.8 um by 207.9 um (73,529 um\ :sup:`2`). The quad sits at the top in the middle, with the LO
+The cell measures 504.5 um by 210.2 um (106,046 um\ :sup:`2`, GDS of commit e35c6d1). The devices added for the transmit edges lengthen the middle row to the right. The quad sits at the top in the middle, with the LO
 network of gp on its left (xclop, xcshp, xrshp, xrgp) and that of gn on its right in mirror order. Channel A below it
 carries X, the gates, the LO pins and the pair's gate nets. Under channel A hang pair b (left of the middle) and pair
 a (right), with the divider switch xshs between them and the receive switches of side P at the far left and of side
