@@ -388,6 +388,8 @@ Its findings on transmit are listed below with the fix built and the bench that 
      - minor
      - The transmit operating point with the LO off is defined, with the pair saturated and X at 1.31 V (tt), 0.71 V
        (ss_cold) and 1.58 V (ff_hot). The start-up bench ramps the supply in both modes and holds both to the row.
+       Transmit still does not settle within 1500 ns at any corner, so the row is open in signoff/pending (design
+       notes, 1.20), and the own row if_buffer_startup_rx holds receive.
      - startup (``if_buffer_startup``), both modes, every corner
    * - R22
      - Each IF pin carries -22 dBm of common mode at 4.86 GHz, above the -28 dBm of wanted IF per pin at -30 dBm of
@@ -436,7 +438,7 @@ concern the power-down mode, which is not built yet.
      - One function transient per range prints the gains, the mode-change times, the device voltages and the
        junctions, so the device_voltage bench is gone. The model bench runs the one transistor compression sweep that
        the transmit rows judge, so the transmit compression bench is gone.
-     - CI time printed by ``.ci/run``
+     - CI time printed by ``.ci/run``, 3393 s in the CI run of commit e35c6d1, open in signoff/pending
 
 9 Review of the transmit repair
 ===============================
