@@ -23,15 +23,21 @@ $(VENV)/done: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# every bench at one corner on the extracted cells; a failing bench prints its log's tail,
-# the rest still run, and sim fails at the end
+# every bench at one corner on the extracted cells, side by side up to JOBS at once; each
+# bench's figures are printed in the order of the list, a failing bench prints its log's tail,
+# and sim fails at the end
+JOBS ?= $(shell nproc)
 sim: $(VENV)/done extract
 	@mkdir -p build/sim
+	@rm -f $(BENCHES:%=build/sim/%.$(CORNER).status)
+	@printf '%s\n' $(BENCHES) | xargs -P $(JOBS) -I '{}' sh -c \
+	    'signoff sim signoff/kudam.toml {} --corner $(CORNER) > build/sim/{}.$(CORNER).log 2>&1; \
+	     echo $$? > build/sim/{}.$(CORNER).status' || true
 	@failed=""; \
 	for bench in $(BENCHES); do \
 	    echo "== $$bench"; \
 	    log=build/sim/$$bench.$(CORNER).log; \
-	    if signoff sim signoff/kudam.toml $$bench --corner $(CORNER) > $$log 2>&1; then \
+	    if [ "$$(cat build/sim/$$bench.$(CORNER).status 2>/dev/null)" = 0 ]; then \
 	        grep -E '^[A-Za-z_]\w* [^:]*: \w+=|^row ' $$log; \
 	    else \
 	        tail -12 $$log; failed="$$failed $$bench"; \
