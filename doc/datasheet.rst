@@ -291,8 +291,9 @@ the step at each edge through its coupling capacitors.
 =========
 
 The figures of every row of the sign-off configurations are given in the following table. The whole-circuit rows
-take the lowest of the transmit gain and of each receive gain less 6 dB, so that both receive segments are held to
-the 2 dB of the receive row. The device voltage is the largest difference between any two terminals of any
+take the lowest of the transmit gains and of each receive gain less the nominal step of its range (6 dB in the
+high-gain range and none in the high-linearity range), so that every receive segment is held to the 2 dB of the
+receive row. The device voltage is the largest difference between any two terminals of any
 transistor through receive, transmit and receive with the LO on.
 
 .. results table written by scripts/datasheet_table.py
