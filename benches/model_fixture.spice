@@ -15,8 +15,8 @@ rmtx    logic_high mode_tx 1k
 .subckt model_copy vdd yp yn xp xn bb bbp bbn range_pin mode_pin lo_pin ifp_load ifn_load
 xcore  vdd 0 yp yn xp xn lop lon bbp bbn igp ibl itx tx range_pin       kudam_core
 xifb   vdd 0 xp xn ifp ifn ibp tx                                        kudam_ifbuf
-xbbb   vdd 0 bb bbp bbn ibt                                              kudam_bbbalun
-xbias  vdd 0 iref mode_pin ct igp ibl itx ibp ibt tx                     kudam_bias
+xbbb   vdd 0 bb bbp bbn ibt itail                                        kudam_bbbalun
+xbias  vdd 0 iref mode_pin ct igp ibl itx ibp ibt itail tx               kudam_bias
 xblo   lo_pin lop lon 0                                                  kudam_balun_lo
 iref   vdd iref 20u
 vctm   ct ct_meter 0
@@ -33,8 +33,8 @@ rln    ifn_load 0 50
 .subckt model_copy_rf vdd rf xp xn bb bbp bbn range_pin mode_pin lo_pin
 xcore  vdd 0 yp yn xp xn lop lon bbp bbn igp ibl itx tx range_pin       kudam_core
 xifb   vdd 0 xp xn ifp ifn ibp tx                                        kudam_ifbuf
-xbbb   vdd 0 bb bbp bbn ibt                                              kudam_bbbalun
-xbias  vdd 0 iref mode_pin ct igp ibl itx ibp ibt tx                     kudam_bias
+xbbb   vdd 0 bb bbp bbn ibt itail                                        kudam_bbbalun
+xbias  vdd 0 iref mode_pin ct igp ibl itx ibp ibt itail tx               kudam_bias
 xblo   lo_pin lop lon 0                                                  kudam_balun_lo
 xbrf   rf yp yn ct_meter 0                                               kudam_balun_rf
 vctm   ct ct_meter 0

@@ -1,4 +1,4 @@
-* tx_gain: up-conversion gain in both transmit ranges
+* tx_gain: up-conversion gain and balun balance in both transmit ranges
 .include fixture.spice
 .param mode_level=1
 
@@ -13,12 +13,12 @@ vrange range_drive 0 {range_level*vdd}
 .control
 set wr_singlescale
 set wr_vecnames
-save v(rf)
+save v(rf) v(xdut.bbp) v(xdut.bbn)
 tran 10p 500n 290n 10p
-wrdata tx_gain_hg.txt v(rf)
+wrdata tx_gain_hg.txt v(rf) v(xdut.bbp) v(xdut.bbn)
 alterparam range_level=1
 reset
 tran 10p 500n 290n 10p
-wrdata tx_gain_hl.txt v(rf)
+wrdata tx_gain_hl.txt v(rf) v(xdut.bbp) v(xdut.bbn)
 .endc
 .end

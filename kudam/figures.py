@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# figures.py  Gain, compression, rejection, isolation, peaking, settling
+# figures.py  Gain, balance, compression, rejection, isolation, peaking, settling
 # ----------------------------------------------------------------------------
 import math
 
@@ -29,6 +29,24 @@ def single_dbm(wave, node, frequency, start, length):
 def gain_db(output_dbm, source_dbm):
     """Power gain against the power available from the source."""
     return output_dbm - source_dbm
+
+
+# --- balance -------------------------------------------------------------------
+
+def amplitude_ratio(wave, upper, lower, frequency, start, length):
+    """Amplitude of one tone at node upper over its amplitude at node lower."""
+    times = wave["time"]
+    below = tones.amplitude(times, wave[lower], frequency, start, length)
+    if below <= 0:
+        raise WaveError(f"no {frequency:.6g} Hz tone at {lower}: nothing to compare with")
+    return tones.amplitude(times, wave[upper], frequency, start, length) / below
+
+
+def imbalance(ratio):
+    """How far two amplitudes lie apart, as the larger over the smaller."""
+    if not ratio > 0 or not math.isfinite(ratio):
+        raise WaveError(f"an amplitude ratio of {ratio} is not a positive number")
+    return max(ratio, 1.0 / ratio)
 
 
 # --- compression -------------------------------------------------------------

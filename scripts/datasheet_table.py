@@ -24,6 +24,7 @@ ROW_LABELS = {
     "rx_gain":             "Down-conversion gain, high-gain range",
     "tx_gain":             "Up-conversion gain",
     "tx_gain_hl":          "Up-conversion gain, high-linearity range",
+    "tx_balun_balance":    "Baseband balun output balance",
     "rx_gain_step":        "Receive gain step",
     "rx_ip1db":            "Input 1 dB point, high-linearity range",
     "rx_supply_rejection": "Supply rejection",

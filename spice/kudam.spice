@@ -13,6 +13,6 @@ xbrf  RF YP YN CT VSS                                    kudam_balun_rf
 xblo  LO LOP LON VSS                                     kudam_balun_lo
 xcore VDD VSS YP YN XP XN LOP LON BBP BBN IGP IBL ITX TX RANGE   kudam_core
 xifb  VDD VSS XP XN IFP IFN IBP TX                       kudam_ifbuf
-xbbb  VDD VSS BB BBP BBN IBT                             kudam_bbbalun
-xbias VDD VSS IREF MODE CT IGP IBL ITX IBP IBT TX        kudam_bias
+xbbb  VDD VSS BB BBP BBN IBT ITAIL                       kudam_bbbalun
+xbias VDD VSS IREF MODE CT IGP IBL ITX IBP IBT ITAIL TX  kudam_bias
 .ends kudam

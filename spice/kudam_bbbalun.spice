@@ -2,41 +2,48 @@
 * kudam_bbbalun.spice : baseband single-ended to differential stage
 * ======================================================================
 
-.subckt kudam_bbbalun VDD VSS BB BBP BBN IBT
+.subckt kudam_bbbalun VDD VSS BB BBP BBN IBT ITAIL
 
 * ----------------------------------------------------------------------
-* Bias string
+* Bias legs
 * ----------------------------------------------------------------------
-* IBT (20 uA) runs down the string into the tail diode. The taps put the
-* input common mode and the cascode gate one and two resistor drops above
-* the tail Vgs, so the stack follows the NMOS threshold.
-xrcas   IBT      input_cm VSS sky130_fd_pr__res_high_po_0p35 l=10.6            $ 11.5 kohm, pair Vds near 0.2 V at ss
-xrcm    input_cm tail_ref VSS sky130_fd_pr__res_high_po_0p35 l=11.6            $ 12.5 kohm, tail Vds
-xntdio  tail_ref tail_ref VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58       $ 1 unit, 4 uA/um
-xctail  tail_ref VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15                      $ 0.45 pF
+* Two legs of 20 uA. The input's signal current reaches IBT through xrbin,
+* so IBT sets only the input common mode. The tails and the cascode gates
+* hang on ITAIL, which the input does not reach: a tail or cascode gate
+* that follows the input moves both sides in common mode, and BBN then
+* swings 1.6 times BBP.
+xrcm    IBT      cm_diode VSS sky130_fd_pr__res_high_po_0p35 l=16.13           $ 17 kohm, tail Vds near 0.3 V
+xncm    cm_diode cm_diode VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16         $ as xntdio, so the tail Vds follows its Vgs
+
+xrcas   ITAIL    tail_ref VSS sky130_fd_pr__res_high_po_0p35 l=27.69           $ 28.5 kohm, ITAIL 0.3 V under VDD at ss_cold
+xntdio  tail_ref tail_ref VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16         $ 1 unit, 2 uA/um
 
 * ----------------------------------------------------------------------
 * Input coupling
 * ----------------------------------------------------------------------
 * The reference gate gets the same RC to VSS, so it stays quiet at 10 MHz.
 xcin    BB       gate_in  sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2             $ 1.5 pF, 75 ns with xrbin
-xrbin   input_cm gate_in  VSS sky130_fd_pr__res_high_po_0p35 l=49.3            $ 50 kohm
+xrbin   IBT      gate_in  VSS sky130_fd_pr__res_high_po_0p35 l=49.3            $ 50 kohm
 xcref   gate_ref VSS      sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2             $ 1.5 pF
-xrbref  input_cm gate_ref VSS sky130_fd_pr__res_high_po_0p35 l=49.3            $ 50 kohm
+xrbref  IBT      gate_ref VSS sky130_fd_pr__res_high_po_0p35 l=49.3            $ 50 kohm
 
 * ----------------------------------------------------------------------
 * Cascode pair with split tail
 * ----------------------------------------------------------------------
 * The pair is degenerated, so the gain rests mostly on the resistor ratio.
-xnpin   drain_in  gate_in  source_in  VSS sky130_fd_pr__nfet_01v8 W=64 L=0.15 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9  $ 2.5 uA/um, gm/Id near 17
-xnpref  drain_ref gate_ref source_ref VSS sky130_fd_pr__nfet_01v8 W=64 L=0.15 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9  $ 2.5 uA/um, gm/Id near 17
-xrdeg   source_in source_ref VSS sky130_fd_pr__res_high_po_0p69 l=1.0               $ 1 kohm, gain 2.5
+* The input source follows the gate, so the input device loses 0.12 V of
+* its Vds at the peaks of -10 dBm and its tail as much at the troughs.
+xnpin   drain_in  gate_in  source_in  VSS sky130_fd_pr__nfet_01v8 W=128 L=0.15 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22  $ wide for a low Vgs, Vds 0.21 V at ss_cold
+xnpref  drain_ref gate_ref source_ref VSS sky130_fd_pr__nfet_01v8 W=128 L=0.15 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22
+xrdeg   source_in source_ref VSS sky130_fd_pr__res_high_po_0p69 l=1.35              $ 1.16 kohm, gain near 2.1 into the pair
 
-xncin   BBN IBT drain_in  VSS sky130_fd_pr__nfet_01v8 W=64 L=0.15 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9              $ wide for a low Vgs
-xncref  BBP IBT drain_ref VSS sky130_fd_pr__nfet_01v8 W=64 L=0.15 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9              $ wide for a low Vgs
+xncin   BBN ITAIL drain_in  VSS sky130_fd_pr__nfet_01v8 W=128 L=0.15 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22          $ wide for a low Vgs
+xncref  BBP ITAIL drain_ref VSS sky130_fd_pr__nfet_01v8 W=128 L=0.15 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22
 
-xntin   source_in  tail_ref VSS VSS sky130_fd_pr__nfet_01v8 W=45 L=0.5 nf=9 ad=7.25 as=7.25 pd=52.9 ps=52.9         $ 9 units, 160 uA at 0.24 V
-xntref  source_ref tail_ref VSS VSS sky130_fd_pr__nfet_01v8 W=45 L=0.5 nf=9 ad=7.25 as=7.25 pd=52.9 ps=52.9         $ 9 units, 160 uA at 0.24 V
+* The source nodes carry the input's common mode, so the tails' output
+* conductance sets what is left of the imbalance (BBN near 1.06 times BBP).
+xntin   source_in  tail_ref VSS VSS sky130_fd_pr__nfet_01v8 W=90 L=1 nf=18 ad=13.05 as=14.5 pd=95.22 ps=105.8        $ 9 units, 160 uA, L 1 for output resistance
+xntref  source_ref tail_ref VSS VSS sky130_fd_pr__nfet_01v8 W=90 L=1 nf=18 ad=13.05 as=14.5 pd=95.22 ps=105.8
 
 * ----------------------------------------------------------------------
 * Loads

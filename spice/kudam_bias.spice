@@ -2,7 +2,7 @@
 * kudam_bias.spice : bias mirrors, centre-tap source and mode switches
 * ======================================================================
 
-.subckt kudam_bias VDD VSS IREF MODE CT IGP IBL ITX IBP IBT TX
+.subckt kudam_bias VDD VSS IREF MODE CT IGP IBL ITX IBP IBT ITAIL TX
 
 * ----------------------------------------------------------------------
 * Mode lines
@@ -106,5 +106,6 @@ xcptx   pbias_tx VDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22                      $
 xptd    pbias_tx pbias_tx VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74        $ 4 units, 20 uA
 xpitx   ITX      pbias_tx VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9        $ 8 units, 40 uA
 xpibt   IBT      pbias_tx VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74        $ 4 units, 20 uA
+xpitl   ITAIL    pbias_tx VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74        $ 4 units, 20 uA, the balun's tail leg
 
 .ends kudam_bias

@@ -137,6 +137,45 @@ def test_source_levels():
     assert tones.available_dbm(tones.open_peak_volts(-20)) == pytest.approx(-20, abs=1e-9)
 
 
+# --- balun balance ---------------------------------------------------------------
+
+def balun_wave(folder, plus_peak, minus_peak):
+    """Balun outputs in antiphase on a common level, with a 20 MHz common-mode tone on both."""
+    times = np.arange(0.0, STOP + STEP / 2, STEP)
+    angle = 2 * math.pi * post.IF_HZ * times
+    even = 0.02 * np.sin(2 * angle)
+    columns = {"v(bbp)": 1.3 + plus_peak * np.sin(angle) + even, "v(bbn)": 1.3 - minus_peak * np.sin(angle) + even}
+    return waves.read(write_table(folder / "balun.txt", times, columns))
+
+
+def test_balun_ratio_of_a_known_imbalance(tmp_path):
+    wave = balun_wave(tmp_path, 0.1, 0.13)
+    ratio = figures.amplitude_ratio(wave, "v(bbn)", "v(bbp)", post.IF_HZ, post.SETTLE, post.WINDOW)
+    assert ratio == pytest.approx(1.3, abs=0.005)
+    assert figures.imbalance(ratio) == pytest.approx(1.3, abs=0.005)
+
+
+@pytest.mark.parametrize("plus, minus", [(0.1, 0.2), (0.2, 0.1)])
+def test_balun_imbalance_in_both_orders(tmp_path, plus, minus):
+    wave = balun_wave(tmp_path, plus, minus)
+    ratio = figures.amplitude_ratio(wave, "v(bbn)", "v(bbp)", post.IF_HZ, post.SETTLE, post.WINDOW)
+    assert ratio == pytest.approx(minus / plus, rel=0.005)
+    assert figures.imbalance(ratio) == pytest.approx(2.0, rel=0.005)
+
+
+def test_dead_balun_output_fails(tmp_path):
+    wave = balun_wave(tmp_path, 0.0, 0.1)
+    wave["v(bbp)"] = np.full_like(wave["v(bbp)"], 1.3)
+    with pytest.raises(waves.WaveError, match="nothing to compare"):
+        figures.amplitude_ratio(wave, "v(bbn)", "v(bbp)", post.IF_HZ, post.SETTLE, post.WINDOW)
+
+
+@pytest.mark.parametrize("ratio", [0.0, -1.2, float("nan"), float("inf")])
+def test_garbled_ratio_fails(ratio):
+    with pytest.raises(waves.WaveError):
+        figures.imbalance(ratio)
+
+
 # --- compression, worst, rejection ---------------------------------------------
 
 def compressing(inputs, point):
