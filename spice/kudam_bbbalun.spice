@@ -13,7 +13,7 @@
 * that follows the input moves both sides in common mode, and BBN then
 * swings 1.6 times BBP.
 xrcm    IBT      cm_diode VSS sky130_fd_pr__res_high_po_0p35 l=16.13           $ 17 kohm, tail Vds near 0.3 V
-xncm    cm_diode cm_diode VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16         $ as xntdio, so the tail Vds follows its Vgs
+xncm    cm_diode cm_diode VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16         $ as xntdio, so IBT follows the tails' Vgs
 
 xrcas   ITAIL    tail_ref VSS sky130_fd_pr__res_high_po_0p35 l=27.69           $ 28.5 kohm, ITAIL 0.3 V under VDD at ss_cold
 xntdio  tail_ref tail_ref VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16         $ 1 unit, 2 uA/um
@@ -30,19 +30,22 @@ xrbref  IBT      gate_ref VSS sky130_fd_pr__res_high_po_0p35 l=49.3            $
 * ----------------------------------------------------------------------
 * Cascode pair with split tail
 * ----------------------------------------------------------------------
-* The pair is degenerated, so the gain rests mostly on the resistor ratio.
 * The input source follows the gate, so the input device loses 0.12 V of
 * its Vds at the peaks of -10 dBm and its tail as much at the troughs.
+* The degeneration sets the pair's drive. At ss_cold X collapses once the
+* pair's current peak nears what the triode quad passes, so the gain is
+* held near 2.1. That puts the transmit 1 dB point at -13 dBm there, while
+* 1 kohm (gain 2.3) gives 0.8 dB more transmit gain and -13.7 dBm.
 xnpin   drain_in  gate_in  source_in  VSS sky130_fd_pr__nfet_01v8 W=128 L=0.15 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22  $ wide for a low Vgs, Vds 0.21 V at ss_cold
 xnpref  drain_ref gate_ref source_ref VSS sky130_fd_pr__nfet_01v8 W=128 L=0.15 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22
-xrdeg   source_in source_ref VSS sky130_fd_pr__res_high_po_0p69 l=1.35              $ 1.16 kohm, gain near 2.1 into the pair
+xrdeg   source_in source_ref VSS sky130_fd_pr__res_high_po_0p69 l=1.35              $ 1.16 kohm
 
 xncin   BBN ITAIL drain_in  VSS sky130_fd_pr__nfet_01v8 W=128 L=0.15 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22          $ wide for a low Vgs
 xncref  BBP ITAIL drain_ref VSS sky130_fd_pr__nfet_01v8 W=128 L=0.15 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22
 
 * The source nodes carry the input's common mode, so the tails' output
 * conductance sets what is left of the imbalance (BBN near 1.06 times BBP).
-xntin   source_in  tail_ref VSS VSS sky130_fd_pr__nfet_01v8 W=90 L=1 nf=18 ad=13.05 as=14.5 pd=95.22 ps=105.8        $ 9 units, 160 uA, L 1 for output resistance
+xntin   source_in  tail_ref VSS VSS sky130_fd_pr__nfet_01v8 W=90 L=1 nf=18 ad=13.05 as=14.5 pd=95.22 ps=105.8        $ 9 units, 170 uA, L 1 for output resistance
 xntref  source_ref tail_ref VSS VSS sky130_fd_pr__nfet_01v8 W=90 L=1 nf=18 ad=13.05 as=14.5 pd=95.22 ps=105.8
 
 * ----------------------------------------------------------------------
