@@ -391,12 +391,72 @@ simulations of the block in its own testbench at tt unless a run is named.
    The input's signal reaches the tail diode through xrbin and the bias string and moves both tails in common
    mode, so BBN swings 1.64 times BBP. Filtering the tail gates through 20 kohm and 2 pF brought this to 1.14
    times at ss_cold with the same differential gain, but slowed the balun's own start-up from 683 to 800 ns at
-   ss_cold, and if_buffer_startup read 1052 ns there. The filter was removed, and the balun stays unbalanced.
+   ss_cold, and if_buffer_startup read 1052 ns there. The filter was removed, and note 3.18 balances the balun
+   with a bias leg of its own instead.
 
 3.17 Receive return after transmit
    With the tap switch opening about 170 ns after MODE fell, the IF output at ss_cold was
    still falling by 0.5 dB inside the function bench's second receive window, 800 ns after the edge. Pair b's gate
    is settled within tens of nanoseconds of the bias line, so the tap delay was cut to about 60 ns.
+
+3.18 Tails and cascode gates on the input's bias string
+   The tails, the input common mode and the cascode gates hung on one 20 uA string from IBT into the tail diode. The
+   input's signal current reached that string through xrbin and moved input_cm by 0.18 and tail_ref by 0.035 of the
+   input, and the cascode gates on IBT followed input_cm, so both sides moved in common mode and BBN swung 1.55 to
+   1.64 times BBP. The tails and the cascode gates now hang on a leg of their own, ITAIL (20 uA from the always-on
+   PMOS mirror through xpitl), 28.5 kohm over the tail diode. IBT sets only the input common mode, 17 kohm over a
+   diode matched to the tail diode (xncm). That change alone took BBN/BBP to 1.10 to 1.13 (scratch transients of the
+   fixture with the LO off at tt, ss_cold and ff_hot, core and IF buffer extracted). It replaces the tail-gate filter
+   of note 3.16, which slowed the start-up.
+
+3.19 Imbalance left by the tails' output conductance
+   With ideal current sources in place of the tails the outputs balanced exactly (AC analysis of the fixture at tt,
+   LO off), so the rest came from the tails. The source nodes carry about 0.4 of the input as common mode, and tails
+   of L 0.5 um at 0.22 V of Vds had 17 kohm of output resistance. L 1 um alone gave 28 kohm and 1.08 to 1.09. Tails
+   of L 2 um, or twice as wide, read 1.13 to 1.20, because their capacitance at the source nodes counts at 10 MHz,
+   and a larger capacitor on tail_ref made it slightly worse. The tails are now 9 units of W 10 and L 1 um at about
+   0.3 V of Vds (37 kohm), without the tail capacitor, and the input devices and cascodes are twice as wide, so that
+   their lower Vgs makes room for the tails while each input device keeps 0.21 V and ITAIL stays 0.32 V under VDD at
+   ss_cold. BBN/BBP reads 1.066 (tt), 1.067 (ss_cold) and 1.068 (ff_hot) in both ranges (signoff sim of tx_gain on
+   commit f04cbd8, core and IF buffer extracted), and 1.067 at ss_cold from a window at 1.3 us.
+
+3.20 Transmit compression at ss_cold with the balun balanced
+   With the balun balanced at its former gain (xrdeg 1 kohm) the transmit 1 dB point at ss_cold was -13.69 dBm. The
+   balun was not the limit. It compresses by 0.02 dB at -14 dBm and 0.25 dB at -10 dBm at ss_cold with the LO off,
+   and its input device has 0.21 V of Vds at rest and 0.12 V at the peaks of -14 dBm, against 0.044 V of saturation
+   voltage. At -14 dBm X falls to about 0.5 V (mean over an LO period) but rises no further than Y, and its mean
+   drops by 0.15 V, because the pair's current peak nears what the triode quad passes with its ss_cold gate bias. X's
+   10 MHz swing is then 3.2 times the swing at pair a's gates, against 2.0 times at -30 dBm. Inside the balun only
+   its gain sets that drive, so xrdeg was raised to 1.16 kohm (differential gain near 2.1 into the pair, against
+   2.3). The two settings are compared below (signoff sim of tx_gain and the model bench, core and IF buffer
+   extracted; 1 kohm is commit 18c30b4 with xrdeg at l = 1 um, 1.16 kohm is commit f04cbd8).
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 20 20 20 20 20
+
+      * - xrdeg
+        - tx_ip1db at ss_cold (dBm)
+        - tx_gain at tt (dB)
+        - tx_gain at ss_cold (dB)
+        - tx_gain at ff_hot (dB)
+      * - 1 kohm
+        - -13.69
+        - -0.16
+        - 1.88
+        - -2.56
+      * - 1.16 kohm
+        - -12.99
+        - -0.99
+        - 1.00
+        - -3.32
+
+   The transmit gain at ff_hot moves away from the -2 dB of the transmit budget. Reaching it from the balun needs 0.6
+   dB more gain than with 1 kohm, which would take the transmit 1 dB point at ss_cold to about -14.2 dBm, under its
+   row, so -2 dB at ff_hot lies outside the balun's reach while the quad sets the compression at ss_cold. The lower
+   drive also narrows X's swing. At -14 dBm at ss_cold the p+ terminal of xtgnp stands 0.66 V forward of its well on
+   XN (scratch transient of the fixture, core and IF buffer extracted), which the switched wells of review R22 still
+   have to remove.
 
 4 Receive noise
 ===============

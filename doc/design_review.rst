@@ -446,7 +446,9 @@ concern the power-down mode, which is not built yet.
 The transmit repair changes the architecture, so its plan (a transmit quad gate bias of its own, a pair current
 set by the linearity, a balanced baseband drive, the IF buffer held off in transmit, and a timed order at each MODE
 edge) was reviewed before it was built, with only the specification and the changed plan as input. The review
-worked each case by hand at tt, ss_cold and ff_hot. The findings and the action taken on each are listed below.
+worked each case by hand at tt, ss_cold and ff_hot. The findings and the action taken on each are listed below. R23
+comes from a later review of the built repair, which ran variant decks of the fixture on the extracted core and
+IF buffer.
 
 .. list-table::
    :header-rows: 1
@@ -462,10 +464,11 @@ worked each case by hand at tt, ss_cold and ff_hot. The findings and the action 
        of 4.46 the pair stays linear at -14 dBm (0.32 to 0.39 dB of compression), and below about 4.3 the transmit
        gain row loses its margin at ff_hot.
      - blocker
-     - Not built. The balun is unchanged, so its gain of 4.46 holds, but a tail-gate filter that balanced it (BBN
-       1.14 times BBP) slowed the receive start-up to 1052 ns at ss_cold and was removed. BBN still swings about 1.6
-       times BBP, which sets the transmit 1 dB point at ss_cold.
-     - model bench (``tx_ip1db``), ss_cold; design note 3.16
+     - The balun is balanced by a bias leg of its own, not by its gain (R23). Its gain was then lowered by 0.8 dB
+       for the compression at ss_cold, which the quad sets, and the transmit gain at ff_hot reads -3.32 dB, 0.68 dB
+       inside the row.
+     - tx_gain (``tx_gain``, ``tx_balun_balance``) and model bench (``tx_ip1db``), every corner; design notes
+       3.16 and 3.20
    * - T2
      - A transmit gate bias with a crossing overdrive near 0.3 V, the LO trough at or above VSS and the peak turning
        the switch off cannot hold at ss_cold, where Y sits near 1.49 V. A clamped gate bias also loses the state
@@ -494,9 +497,9 @@ worked each case by hand at tt, ss_cold and ff_hot. The findings and the action 
    * - T5
      - Longer tails in the baseband balun leave the cascode gate without headroom at ss_cold (at most 1.32 V).
      - major
-     - Not taken. The tails are unchanged and no common-mode feedback was built. The balance stays open with the
-       transmit 1 dB point at ss_cold.
-     - model bench (``tx_ip1db``), ss_cold
+     - Taken with R23. The tails are L 1 um on their own leg, and wider input devices and cascodes make room for
+       them, so the cascode gate sits at 1.30 V at ss_cold, 0.32 V under VDD. No common-mode feedback was built.
+     - tx_gain (``tx_balun_balance``), every corner; design note 3.19
    * - T6
      - A transmit compression sweep of six powers in both ranges at three corners costs 36 transients.
      - major
@@ -513,3 +516,15 @@ worked each case by hand at tt, ss_cold and ff_hot. The findings and the action 
      - minor
      - The rule is that X stays within 0.3 V of pair a's gate, which the junction row reads directly.
      - function (junction row), every corner
+   * - R23
+     - The baseband balun drove BBN about 1.55 times BBP. The input's signal current reached the shared bias string
+       through xrbin and moved both tail gates, and the cascode gates on IBT followed the input common mode, so both
+       sides moved in common mode. This set the transmit 1 dB point at ss_cold (-14.75 dBm).
+     - major
+     - The tails and the cascode gates hang on a 20 uA leg of their own (ITAIL, from the always-on PMOS mirror),
+       which the input does not reach, and IBT sets only the input common mode. Tails of L 1 um at 0.3 V of Vds
+       take BBN/BBP to 1.07 at every corner. The balun was then not the limit, so its degeneration was raised to
+       1.16 kohm: the transmit 1 dB point is -12.99 dBm at ss_cold, and the transmit gain at ff_hot falls to
+       -3.32 dB (design notes 3.18 to 3.20).
+     - tx_gain (own row ``tx_balun_balance``, both ranges) and model bench (``tx_ip1db``, ``tx_ip1db_hl``),
+       signoff sim at tt, ss_cold and ff_hot on commit f04cbd8, core and IF buffer extracted
