@@ -633,6 +633,20 @@ row (note 1.15).
    (signoff sim of the model bench at ff_hot on commit 972d242, core and IF buffer extracted). X is now held every
    0.1 V from 0.1 V to VDD.
 
+6.14 Quad held to a fixed sum current
+   The square-law pair of note 6.12 held the sum of the two side currents at twice the side current at every
+   instant, as an ideal tail would. The centre tap is far from such a tail at twice the RF. The two halves of the
+   secondary pass a common-mode current through their leakage inductance (k = 0.75, about 0.19 nH), and the tap
+   node presents about 40 ohm at 4.88 GHz, mostly capacitance, against about 60 ohm for the 1/g of one side (AC
+   run of the IP at tt with the core extracted and the LO off, common-mode current into YP and YN, the quad's own
+   admittance taken out). The model's quad now takes the other bound, in which the tap holds only the mean of
+   the two currents and the common level of the switches falls as the swing grows. The
+   high-linearity gain then moves 0.30 and 1.01 dB at -4 and -2 dBm at tt against 0.72 and 1.32 dB on the
+   transistors, and the model's 1 dB point read at the transistors' six powers lies 1.04 dB above theirs at tt
+   and 0.67 dB above at ss_cold, against 1.88 and 2.13 dB below with the fixed sum (the model recomputed from the
+   block benches of signoff sim of the model bench at tt and ss_cold on commit 0f703ec, core and IF buffer
+   extracted). The small-signal gain is unchanged, because the slope at rest is the same.
+
 7 Benches on the circuit before the transmit repair
 ===================================================
 

@@ -136,12 +136,30 @@ def quad_admittance(blocks, conductance_ratio):
 # --- receive ------------------------------------------------------------------
 
 def quad_steering(v_d, blocks, conductance):
-    """RF current of a side at differential voltage v_d across Y. The two conducting
-    switches and the centre-tap source form a square-law differential pair, so the
-    current leaves its slope and reaches the side current I_s at sqrt(2) I_s / g."""
-    scale = blocks.side_current / conductance
-    x = np.clip(np.asarray(v_d, dtype=float) / scale, -math.sqrt(2.0), math.sqrt(2.0))
-    return blocks.side_current * x * np.sqrt(np.clip(4.0 - x * x, 0.0, None)) / 2.0
+    """RF current of a side over one period of the differential voltage v_d across Y.
+    The secondary's common-mode inductance and the tap's capacitance make the centre
+    tap an RF ground at twice the RF, so the conducting switch of each side is a
+    square-law device from a common level, and the tap source holds only the mean of
+    the two currents at twice the side current I_s. That level falls as the swing
+    grows, and the slope g falls with it, until one side cuts off."""
+    swing = np.asarray(v_d, dtype=float)
+    overdrive = blocks.side_current / conductance
+    k = conductance ** 2 / blocks.side_current
+
+    def sides(level):
+        return (k * np.clip(level + swing / 2.0, 0.0, None) ** 2,
+                k * np.clip(level - swing / 2.0, 0.0, None) ** 2)
+
+    low, high = -overdrive - float(np.max(np.abs(swing))), overdrive
+    for _ in range(60):
+        level = 0.5 * (low + high)
+        plus, minus = sides(level)
+        if np.mean(plus + minus) > 2.0 * blocks.side_current:
+            high = level
+        else:
+            low = level
+    plus, minus = sides(0.5 * (low + high))
+    return (plus - minus) / 2.0
 
 
 def rf_current(blocks, rf_dbm, y_switching):

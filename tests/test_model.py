@@ -76,25 +76,29 @@ def test_weak_lo_converts_less():
     assert ratio > 0.9
 
 
-def test_quad_is_linear_under_its_current_and_clips_over_it():
+def test_quad_is_linear_small_and_compresses_under_twice_its_current():
     blocks = simple(z_th=complex(100.0, 0.0))
     y = complex(0.01, 0.0)
     small = model.rf_current(blocks, -40.0, y)
     v_open = 50.0 / 50.0 * model.source_peak(-40.0)
     assert small == pytest.approx(0.01 * v_open / 2.0, rel=1e-3)
-    # a square wave of the side current on each side at a large drive
-    assert model.rf_current(blocks, 20.0, y) == pytest.approx(4.0 / math.pi * 1e-3, rel=0.02)
-    assert model.rf_current(blocks, 20.0, y) < 4.0 / math.pi * 1e-3
+    # narrow pulses of mean I_s on each side at a large drive, whose fundamental tends to 2 I_s
+    large = model.rf_current(blocks, 20.0, y)
+    assert 4.0 / math.pi * 1e-3 < large < 2e-3
+    assert model.rf_current(blocks, 0.0, y) < large
 
 
-def test_quad_steering_reaches_the_side_current_at_root_two():
+def test_quad_steering_keeps_the_mean_current_of_the_tap():
     blocks = simple()
-    assert model.quad_steering(1e-6, blocks, 0.01) == pytest.approx(0.01 * 1e-6, rel=1e-6)
-    assert model.quad_steering(math.sqrt(2.0) * 0.1, blocks, 0.01) == pytest.approx(1e-3, rel=1e-9)
-    assert model.quad_steering(-0.5, blocks, 0.01) == pytest.approx(-1e-3, rel=1e-9)
-    # square law: at half the full swing the current is 0.66 of the side current, not 0.71
-    assert model.quad_steering(math.sqrt(2.0) * 0.05, blocks, 0.01) == pytest.approx(
-        1e-3 * math.sqrt(0.5) * math.sqrt(3.5) / 2.0, rel=1e-9)
+    assert model.quad_steering(np.array([1e-6, -1e-6]), blocks, 0.01) == pytest.approx([1e-8, -1e-8], rel=1e-6)
+    # both sides on: the common level falls to sqrt(V0^2 - A^2 / 8), with V0 = I_s / g = 0.1 V
+    # and k = g^2 / I_s = 0.1 A/V^2, so the current is k * level * v
+    swing = 0.1 * np.cos(model.PHASES)
+    level = math.sqrt(0.1 ** 2 - 0.1 ** 2 / 8.0)
+    current = model.quad_steering(swing, blocks, 0.01)
+    assert current == pytest.approx(0.1 * level * swing, rel=1e-6)
+    assert model.fundamental(current) < 0.01 * 0.1
+    assert model.quad_steering(-swing, blocks, 0.01) == pytest.approx(-current, rel=1e-9)
 
 
 def test_x_never_falls_below_vss():
