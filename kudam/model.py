@@ -137,11 +137,11 @@ def quad_admittance(blocks, conductance_ratio):
 
 def quad_steering(v_d, blocks, conductance):
     """RF current of a side over one period of the differential voltage v_d across Y.
-    The secondary's common-mode inductance and the tap's capacitance make the centre
-    tap an RF ground at twice the RF, so the conducting switch of each side is a
-    square-law device from a common level, and the tap source holds only the mean of
-    the two currents at twice the side current I_s. That level falls as the swing
-    grows, and the slope g falls with it, until one side cuts off."""
+    At twice the RF the centre tap is nearer a ground than a tail, so the conducting
+    switch of each side is taken as a square-law device from a common level, and the
+    tap source holds only the mean of the two currents at twice the side current I_s.
+    That level falls as the swing grows, and the slope g falls with it, until one side
+    cuts off."""
     swing = np.asarray(v_d, dtype=float)
     overdrive = blocks.side_current / conductance
     k = conductance ** 2 / blocks.side_current
