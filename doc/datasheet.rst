@@ -747,13 +747,16 @@ source voltage by reciprocity, into the quad's admittance. The quad is a square-
 overdrive V0 = 2 I_s / g follows from the measured side current and conductance, and the LO swing 2A cos(wt)
 across each pair gives both the share of RF current steered to X (2/pi for hard switching) and the pair's mean
 conductance while it switches. In the model bench at tt of the CI run of commit 561cedb the share is 0.61 and the
-conductance 0.76 of its static value. At large signal the two conducting switches and the centre-tap source form
-a square-law differential pair at Y. With g the switching conductance and x = v_Y / (I_s / g), a side's RF
-current is
+conductance 0.76 of its static value. At large signal the conducting switch of each side is a square-law device
+from a common level U below its rest, with k = g^2 / I_s, because at twice the RF the centre tap is nearer a ground
+than a tail (design notes, section 6.14). The tap source holds the mean of the two
+currents, so with v the differential swing at Y
 
 .. code-block:: text
 
-   i = I_s x sqrt(4 - x^2) / 2      for |x| <= sqrt(2), and +-I_s beyond
+   i_P,N = k max(0, V0' - U +- v/2)^2      V0' = I_s / g
+   mean(i_P + i_N) = 2 I_s                 sets U
+   i = (i_P - i_N) / 2
 
 and the fundamental of i, over a sinusoidal v_Y, is solved against the balun's Thevenin source by bisection on the
 amplitude of v_Y. Pair a is a square-law diode about its operating point, with the measured slope and run-out
