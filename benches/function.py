@@ -15,6 +15,7 @@ STIMULUS = Path("benches/function.sp")
 RANGES = {"hg": 0, "hl": 1}
 RANGE_NAMES = {"hg": "high-gain range", "hl": "high-linearity range"}
 WAVES = ["v(ifp_load)", "v(ifn_load)", "v(rf)", "v(mode)", "v(range)"]
+LINES = {"tap_on": "v(xdut.xbias.tap_on)", "bias_on": "v(xdut.xbias.bias_on)", "tx": "v(xdut.tx)"}
 LISTED = 8
 
 # A receive segment is held to the receive row less the nominal 6 dB step of its range:
@@ -23,7 +24,11 @@ RECEIVE_OFFSET_DB = {"hg": 6.0, "hl": 0.0}
 
 FIRST_RECEIVE_START = 450e-9
 TRANSMIT_START = 1266e-9
-RECEIVE_START = 2681e-9
+RECEIVE_START = 2881e-9
+
+# the baseband at -14 dBm after the transmit window, read on its own as well
+TOP_SEGMENT = (1467e-9, 1670e-9)
+TOP_MARK = "top_pair"
 
 
 def fail(message):
@@ -72,7 +77,8 @@ def range_deck(name, level):
 
     # reset drops every save before it, so RANGE is set ahead of the stimulus's own saves
     steps[0:0] = [f"alterparam range_level={level}", "reset"]
-    steps += ["let run_end = vecmax(time)", "echo run_end $&run_end", *voltages.reduction_lines(pairs)]
+    steps += ["let run_end = vecmax(time)", "echo run_end $&run_end", *voltages.reduction_lines(pairs),
+              *voltages.reduction_lines(pairs, window=TOP_SEGMENT, mark=TOP_MARK)]
     text = body[:control.start(1)] + "\n".join(steps) + "\n" + body[control.end(1):]
     deck = folder / f"function_{name}.cir"
     deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n{text}\n")
@@ -88,15 +94,16 @@ vdd = post.supply_volts()
 decks = {name: range_deck(name, level) for name, level in RANGES.items()}
 with ThreadPoolExecutor(max_workers=len(decks)) as pool:
     runs = {name: pool.submit(command.run_ngspice, deck) for name, deck in decks.items()}
-extremes, sequences = {}, {}
+extremes, top_extremes, sequences = {}, {}, {}
 for name, level in RANGES.items():
     try:
         text = runs[name].result()
         command.check_run_end(text, stop)
         extremes[name] = voltages.read_extremes(text, pairs)
+        top_extremes[name] = voltages.read_extremes(text, pairs, mark=TOP_MARK)
     except (command.CommandError, voltages.NetlistError) as error:
         fail(f"{RANGE_NAMES[name]}: {error}")
-    sequences[name] = post.wave(f"function_{name}.txt", WAVES)
+    sequences[name] = post.wave(f"function_{name}.txt", WAVES + list(LINES.values()))
     held = sequences[name]["v(range)"]
     if np.max(np.abs(held - level * vdd)) > 0.05 * vdd:
         fail(f"RANGE is not held at {level * vdd:.2f} V in the {RANGE_NAMES[name]} run")
@@ -133,6 +140,9 @@ for name, wave in sequences.items():
     falling = figures.edge_times(wave["time"], wave["v(mode)"], vdd / 2, rising=False)
     if len(rising) != 1 or len(falling) != 1 or not rising[0] < falling[0] < RECEIVE_START:
         fail(f"MODE should rise once and fall once, found rising {rising} and falling {falling}")
+    if not (rising[0] < TRANSMIT_START and TOP_SEGMENT[1] < falling[0]):
+        fail(f"the transmit window and the -14 dBm segment must lie between the MODE edges at "
+             f"{1e9 * rising[0]:.1f} and {1e9 * falling[0]:.1f} ns")
     differential = wave["v(ifp_load)"] - wave["v(ifn_load)"]
     try:
         changes["rx_to_tx"][name] = figures.tone_settle_time(
@@ -147,6 +157,28 @@ for change, times in changes.items():
     for name, seconds in times.items():
         post.report(f"{change}_{name}_ns", 1e9 * seconds)
     post.report(f"{change}_ns", 1e9 * figures.worst(times, lowest=False)[1])
+
+# ----------------------------------------------------------------------------
+# mode line delays
+# ----------------------------------------------------------------------------
+# Time from the MODE pin crossing half the supply until each line has crossed it for
+# the last time before the next edge, the later of the two ranges.
+delays = {}
+for name, wave in sequences.items():
+    rising = figures.edge_times(wave["time"], wave["v(mode)"], vdd / 2, rising=True)[0]
+    falling = figures.edge_times(wave["time"], wave["v(mode)"], vdd / 2, rising=False)[0]
+    for line, node in LINES.items():
+        try:
+            up = figures.line_delay(wave["time"], wave[node], vdd / 2, rising, falling, rising=True)
+            down = figures.line_delay(wave["time"], wave[node], vdd / 2, falling, wave["time"][-1], rising=False)
+        except WaveError as error:
+            fail(f"{line}, {RANGE_NAMES[name]}: {error}")
+        print(f"function: {line} rises {1e9 * up:.1f} ns and falls {1e9 * down:.1f} ns after MODE, {RANGE_NAMES[name]}")
+        for direction, seconds in (("rise", up), ("fall", down)):
+            key = f"{line}_{direction}_ns"
+            delays[key] = max(delays.get(key, 0.0), 1e9 * seconds)
+for key, value in delays.items():
+    post.report(key, value)
 
 # ----------------------------------------------------------------------------
 # device voltages and junctions
@@ -198,5 +230,31 @@ for range_name in RANGES:
     post.report(f"max_forward_volts_{range_name}",
                 max(0.0, max(value for value, _ in forward[range_name].values())))
 post.report("max_forward_volts", max(0.0, bias))
+
+# ----------------------------------------------------------------------------
+# the -14 dBm segment on its own
+# ----------------------------------------------------------------------------
+top_maxima, top_forward = {}, {}
+for name in RANGES:
+    try:
+        top_maxima[name] = voltages.device_maxima(devices, top_extremes[name])
+        top_forward[name] = voltages.forward_biases(devices, top_extremes[name])
+    except voltages.NetlistError as error:
+        fail(error)
+start, end = (1e9 * time for time in TOP_SEGMENT)
+for name in RANGES:
+    device, volts, terminals = voltages.worst_device(top_maxima[name])
+    print(f"function: {start:.0f} to {end:.0f} ns at -14 dBm, highest {volts:.4f} V across {terminals} "
+          f"of {device}, {RANGE_NAMES[name]}")
+    junction_devices = {key: value for key, value in top_forward[name].items() if value[1] != "-"}
+    device = max(junction_devices, key=lambda key: junction_devices[key][0])
+    bias, terminal = junction_devices[device]
+    print(f"function: {start:.0f} to {end:.0f} ns at -14 dBm, largest junction bias of {device} "
+          f"({junction_nets(device, terminal)}): {voltages.forward_text(bias, models[device], terminal)}, "
+          f"{RANGE_NAMES[name]}")
+    post.report(f"top_max_volts_{name}", volts)
+    post.report(f"top_max_forward_volts_{name}", max(0.0, bias))
+post.report("top_max_volts", max(voltages.worst_device(top_maxima[name])[1] for name in RANGES))
+post.report("top_max_forward_volts", max(0.0, *(value for name in RANGES for value, _ in top_forward[name].values())))
 post.report("transistors", float(len(devices)))
 post.report("terminal_pairs", float(len(pairs)))

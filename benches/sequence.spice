@@ -1,9 +1,12 @@
 * ----------------------------------------------------------------------------
 * sequence.spice  Receive, transmit, receive across live MODE edges
 * ----------------------------------------------------------------------------
-* RF is gated off before each MODE edge, its 50 ohm source kept; BB runs only in transmit
+* RF is gated off before each MODE edge, its 50 ohm source kept; BB runs only in transmit.
+* After the transmit gain window the baseband steps to the highest level of any row.
+.param bb_top_dbm=-14
+.param bb_top={pow(10, (bb_top_dbm - bb_dbm)/20)}
 vlogate lo_gate 0 1
-vrfgate rf_gate 0 pwl(0 1 655n 1 656n 0 1490n 0 1491n 1)
-vbbgate bb_gate 0 pwl(0 0 670n 0 671n 1 1470n 1 1471n 0)
-vmode mode_drive 0 pwl(0 0 665n 0 666n {vdd} 1480n {vdd} 1481n 0)
+vrfgate rf_gate 0 pwl(0 1 655n 1 656n 0 1690n 0 1691n 1)
+vbbgate bb_gate 0 pwl(0 0 670n 0 671n 1 1466n 1 1467n {bb_top} 1670n {bb_top} 1671n 0)
+vmode mode_drive 0 pwl(0 0 665n 0 666n {vdd} 1680n {vdd} 1681n 0)
 vrange range_drive 0 {range_level*vdd}

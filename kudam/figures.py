@@ -152,6 +152,26 @@ def edge_times(times, values, level, rising):
     return crossings
 
 
+def line_delay(times, values, level, edge, stop, rising):
+    """Time from an edge until a logic line has crossed a level for the last time before stop.
+
+    The line must cross in the given direction after the edge and end on that side, so that a
+    glitch counts in the delay and a line that never follows the edge fails.
+    """
+    times = np.asarray(times, dtype=float)
+    if not times[0] <= edge < stop <= times[-1] + 1e-15:
+        raise WaveError(f"the run covers {times[0]:.4g} to {times[-1]:.4g} s, not {edge:.4g} to {stop:.4g} s")
+    inside = [time for time in edge_times(times, values, level, rising) if edge <= time < stop]
+    against = [time for time in edge_times(times, values, level, not rising) if edge <= time < stop]
+    direction = "rise" if rising else "fall"
+    if not inside:
+        raise WaveError(f"the line does not {direction} through {level:.3g} V between "
+                        f"{1e9 * edge:.1f} and {1e9 * stop:.1f} ns")
+    if against and against[-1] > inside[-1]:
+        raise WaveError(f"the line does not stay after its {direction}: it crosses back at {1e9 * against[-1]:.1f} ns")
+    return inside[-1] - edge
+
+
 def tone_settle_time(times, values, frequency, edge, final_start, final_length, period,
                      slide=1e-9, tolerance_db=1.0, steady_db=0.25, step=2e-12):
     """Time from an edge until a tone's amplitude stays within tolerance_db of its final value.

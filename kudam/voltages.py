@@ -177,28 +177,55 @@ def save_lines(pairs):
             for start in range(0, len(nets), NETS_PER_SAVE)]
 
 
-def reduction_lines(pairs):
-    """ngspice lines that print the highest and lowest difference of each pair over the run.
+def reduction_lines(pairs, window=None, mark=MARK):
+    """ngspice lines that print the highest and lowest difference of each pair over the run,
+    or over a window (start, stop) in seconds, each line headed by mark.
 
     Each pair gets its own vector names, because a failed let keeps the old value of a name.
+    Outside a window every difference is pushed 1 kV away, so it never sets an extreme.
     """
+    if not re.fullmatch(r"[a-z][a-z0-9_]*", mark):
+        raise NetlistError(f"{mark!r} can't name ngspice vectors")
     lines = []
+    if window is not None:
+        start, stop = window
+        if not 0.0 <= start < stop:
+            raise NetlistError(f"the window {start:.4g} to {stop:.4g} s is empty")
+        lines += [f"let {mark}_in = (time ge {start:.6e}) * (time le {stop:.6e})",
+                  f"let {mark}_out = 1000 * (1 - {mark}_in)",
+                  f"let {mark}_count = mean({mark}_in) * length({mark}_in)",
+                  f"echo {mark}_count $&{mark}_count"]
     for index, (first, second) in enumerate(pairs):
-        difference = f"{_volts(first)} - {_volts(second)}"
-        lines += [f"let pair{index}_hi = vecmax({difference})",
-                  f"let pair{index}_lo = vecmin({difference})",
-                  f"echo {MARK} {index} $&pair{index}_hi $&pair{index}_lo"]
+        difference = f"({_volts(first)} - {_volts(second)})"
+        if window is None:
+            highest, lowest = f"vecmax({difference})", f"vecmin({difference})"
+        else:
+            highest = f"vecmax({difference} * {mark}_in - {mark}_out)"
+            lowest = f"vecmin({difference} * {mark}_in + {mark}_out)"
+        lines += [f"let {mark}{index}_hi = {highest}",
+                  f"let {mark}{index}_lo = {lowest}",
+                  f"echo {mark} {index} $&{mark}{index}_hi $&{mark}{index}_lo"]
     return lines
 
 
 # --- results --------------------------------------------------------------------
 
-def read_extremes(log_text, pairs):
+def read_extremes(log_text, pairs, mark=MARK):
     """{pair: (highest, lowest)} of first minus second, from the lines that reduction_lines printed."""
+    counts = [line.split() for line in log_text.splitlines() if line.split()[:1] == [f"{mark}_count"]]
+    if counts:
+        try:
+            points = float(counts[0][1]) if len(counts) == 1 and len(counts[0]) == 2 else None
+        except ValueError:
+            points = None
+        if points is None:
+            raise NetlistError(f"the time points of the window of {mark} were not counted: {counts}")
+        if points < 2:
+            raise NetlistError(f"the window of {mark} holds {points:.0f} time points, too few to read")
     values = {}
     for line in log_text.splitlines():
         words = line.split()
-        if not words or words[0] != MARK:
+        if not words or words[0] != mark:
             continue
         if len(words) != 4:
             raise NetlistError(f"a pair was not read by ngspice: {line.strip()!r}")

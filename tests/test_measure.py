@@ -402,3 +402,44 @@ def test_mode_edges_found_in_both_directions():
     mode = np.where((times > 2.005) & (times < 6.005), 1.8, 0.0)
     assert figures.edge_times(times, mode, 0.9, rising=True) == [pytest.approx(2.005, abs=0.01)]
     assert figures.edge_times(times, mode, 0.9, rising=False) == [pytest.approx(6.005, abs=0.01)]
+
+
+def line_after(times, delay, rising=True, glitch=None):
+    """A line at 0 or 1.8 V that changes 'delay' after an edge at 2, with an optional glitch window."""
+    low, high = (0.0, 1.8) if rising else (1.8, 0.0)
+    values = np.where(times > 2.0 + delay, high, low)
+    if glitch is not None:
+        values = np.where((times > glitch[0]) & (times < glitch[1]), high, values)
+    return values
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_line_delay_of_a_known_edge(rising):
+    times = np.linspace(0, 10, 10001)
+    values = line_after(times, 0.173, rising)
+    assert figures.line_delay(times, values, 0.9, 2.0, 6.0, rising) == pytest.approx(0.173, abs=2e-3)
+
+
+def test_glitch_before_the_last_crossing_counts_in_the_delay():
+    times = np.linspace(0, 10, 10001)
+    values = line_after(times, 1.0, glitch=(2.1, 2.2))
+    assert figures.line_delay(times, values, 0.9, 2.0, 6.0, True) == pytest.approx(1.0, abs=2e-3)
+
+
+def test_line_that_never_follows_the_edge_fails():
+    times = np.linspace(0, 10, 10001)
+    with pytest.raises(waves.WaveError, match="does not rise"):
+        figures.line_delay(times, np.zeros_like(times), 0.9, 2.0, 6.0, True)
+
+
+def test_line_that_returns_before_the_next_edge_fails():
+    times = np.linspace(0, 10, 10001)
+    values = np.where((times > 2.1) & (times < 3.0), 1.8, 0.0)
+    with pytest.raises(waves.WaveError, match="crosses back"):
+        figures.line_delay(times, values, 0.9, 2.0, 6.0, True)
+
+
+def test_line_delay_outside_the_run_fails():
+    times = np.linspace(0, 10, 10001)
+    with pytest.raises(waves.WaveError, match="not"):
+        figures.line_delay(times, line_after(times, 0.1), 0.9, 2.0, 12.0, True)

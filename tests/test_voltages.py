@@ -13,13 +13,13 @@ from kudam.voltages import NetlistError, Transistor
 CASES = Path(__file__).parent / "cases"
 
 
-def run_reduction(folder, pairs, sources):
+def run_reduction(folder, pairs, sources, extra=()):
     """Runs the bench's reduction lines on a deck of PWL sources and returns ngspice's output."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on the PATH")
     lines = ["* known waveforms", *sources,
              ".control", *voltages.save_lines(pairs), "tran 10p 3n 0 10p",
-             *voltages.reduction_lines(pairs), ".endc", ".end"]
+             *voltages.reduction_lines(pairs), *extra, ".endc", ".end"]
     deck = folder / "known.cir"
     deck.write_text("\n".join(lines) + "\n")
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
@@ -52,6 +52,33 @@ def test_known_device_voltage_and_its_terminals(tmp_path):
     # drain and source at 0.5 V over a gate at -0.6 V
     assert volts == pytest.approx(1.1, abs=2e-3)
     assert terminals == "d-g"
+
+
+def test_window_reads_only_its_own_span(tmp_path):
+    pairs = [("a", "b"), ("a", "c")]
+    window = voltages.reduction_lines(pairs, window=(2e-9, 3e-9), mark="segment_pair")
+    output = run_reduction(tmp_path, pairs, SOURCES, window)
+    whole = voltages.read_extremes(output, pairs)
+    inside = voltages.read_extremes(output, pairs, mark="segment_pair")
+    # a has fallen back to 0.2 V by 2 ns, b falls from 0.2 to -0.6 V by 2.5 ns
+    assert whole[("a", "b")] == pytest.approx((0.9, -0.8), abs=2e-3)
+    assert inside[("a", "b")] == pytest.approx((0.8, 0.0), abs=2e-3)
+    assert inside[("a", "c")] == pytest.approx((-0.3, -0.3), abs=2e-3)
+
+
+def test_window_outside_the_run_fails(tmp_path):
+    pairs = [("a", "b")]
+    window = voltages.reduction_lines(pairs, window=(5e-9, 6e-9), mark="segment_pair")
+    output = run_reduction(tmp_path, pairs, SOURCES, window)
+    with pytest.raises(NetlistError, match="too few"):
+        voltages.read_extremes(output, pairs, mark="segment_pair")
+
+
+@pytest.mark.parametrize("window, mark", [((3e-9, 2e-9), "segment"), ((-1e-9, 1e-9), "segment"),
+                                          ((0.0, 1e-9), "two words")])
+def test_unusable_window_or_mark_fails(window, mark):
+    with pytest.raises(NetlistError):
+        voltages.reduction_lines([("a", "b")], window=window, mark=mark)
 
 
 def test_missing_node_fails(tmp_path):
