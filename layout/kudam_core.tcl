@@ -17,7 +17,7 @@ kd::floorplan {
     {channel A {
         {0.4 LOP LON} {0.4 shp} {0.4 shn} {0.4 shg} {0.6 gp gn} {0.4 vgp} {1.0 VDD}
         {1.0} {0.4 XP} {1.0} {0.4 XN} {1.0} {1.0 VSS}
-        {0.4 gap} {0.4 mt} {0.4 gan} {0.4 gbp} {0.4 mb} {0.4 gbn}
+        {0.4 wxp wxn} {0.4 gap} {0.4 mt} {0.4 gan} {0.4 gbp} {0.4 mb} {0.4 gbn}
     }}
     {row     pair up}
     {row     bias down}
@@ -78,8 +78,12 @@ set devices {
 
     {xtgpp    pfet_01v8          {w 5.33 l 0.15 nf 12}      pair   <3}
     {xtgpn    nfet_01v8          {w 6 l 0.15 nf 8}          pair   <2.5}
+    {xwpx     pfet_01v8          {w 2 l 0.15 nf 1}          pair   <2.5}
+    {xwpv     pfet_01v8          {w 2 l 0.15 nf 1}          pair   <2.5}
     {xtgnp    pfet_01v8          {w 5.33 l 0.15 nf 12}      pair   >3}
     {xtgnn    nfet_01v8          {w 6 l 0.15 nf 8}          pair   >2.5}
+    {xwnx     pfet_01v8          {w 2 l 0.15 nf 1}          pair   >2.5}
+    {xwnv     pfet_01v8          {w 2 l 0.15 nf 1}          pair   >2.5}
 
     {xcbbp    cap_mim_m3_1       {w 49.85 l 49.85}          bias   -120}
     {xinvmn   nfet_01v8          {w 4 l 0.15 nf 1}          bias   >3}

@@ -81,13 +81,24 @@ xbp       XP   gbp  VSS  VSS sky130_fd_pr__nfet_01v8 W=86 L=1 nf=43 ad=12.76 as=
 xbn       XN   gbn  VSS  VSS sky130_fd_pr__nfet_01v8 W=86 L=1 nf=43 ad=12.76 as=12.76 pd=56.76 ps=56.76
 
 * receive diode connection
-* The PMOS halves of the mid-rail switches sit in their own wells, each tied to
-* the terminal that stays highest. With the well on VDD both halves are near
-* threshold at 0.8 V at ss_cold and 1.62 V, and the switch opens.
+* The PMOS halves sit in wells of their own. With a well on VDD both halves are
+* near threshold at 0.8 V at ss_cold and 1.62 V, so in receive each well is
+* switched onto its X. In transmit X swings under gap and gan with the baseband,
+* so while the bias line is high each well is switched onto VDD.
 xtgpn     XP   mb   gap  VSS sky130_fd_pr__nfet_01v8 W=48 L=0.15 nf=8 ad=6.96 as=8.7 pd=51.48 ps=64.32  $ wide, weak at mid-rail and its noise reaches X through pair a
-xtgpp     XP   mt   gap  XP  sky130_fd_pr__pfet_01v8 W=64 L=0.15 nf=12 ad=9.28 as=10.83 pd=74.1 ps=84.8
+xtgpp     XP   mt   gap  wxp sky130_fd_pr__pfet_01v8 W=64 L=0.15 nf=12 ad=9.28 as=10.83 pd=74.1 ps=84.8
 xtgnn     XN   mb   gan  VSS sky130_fd_pr__nfet_01v8 W=48 L=0.15 nf=8 ad=6.96 as=8.7 pd=51.48 ps=64.32
-xtgnp     XN   mt   gan  XN  sky130_fd_pr__pfet_01v8 W=64 L=0.15 nf=12 ad=9.28 as=10.83 pd=74.1 ps=84.8
+xtgnp     XN   mt   gan  wxn sky130_fd_pr__pfet_01v8 W=64 L=0.15 nf=12 ad=9.28 as=10.83 pd=74.1 ps=84.8
+
+* well switches
+* The X switch sits in the well that it drives, so its X terminal is never above
+* its body, and the VDD switch sits in a VDD well. Both are small, because a
+* wide X switch or a capacitor from well to X, which keep the well on X's ripple
+* in receive, also lift it over VDD at the mode edges or in transmit.
+xwpx      XP   mt   wxp  wxp sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ near threshold in receive at ss_cold, the well follows X at the IF
+xwpv      wxp  mb   VDD  VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ full gate drive, carries only the well's charge
+xwnx      XN   mt   wxn  wxn sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xwnv      wxn  mb   VDD  VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * receive bleed
 xbl       IBL  IBL  VSS  VSS sky130_fd_pr__nfet_01v8 W=8 L=1 nf=4 ad=1.16 as=1.74 pd=5.16 ps=7.74  $ four of pair b's 43 fingers at 100 uA, pair a keeps about 0.33 mA
