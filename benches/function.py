@@ -24,10 +24,10 @@ RECEIVE_OFFSET_DB = {"hg": 6.0, "hl": 0.0}
 
 FIRST_RECEIVE_START = 450e-9
 TRANSMIT_START = 1266e-9
-RECEIVE_START = 2881e-9
+RECEIVE_START = 2911e-9
 
 # the baseband at -14 dBm after the transmit window, read on its own as well
-TOP_SEGMENT = (1467e-9, 1670e-9)
+TOP_SEGMENT = (1500e-9, 1700e-9)
 TOP_MARK = "top_pair"
 
 

@@ -4,8 +4,8 @@
 vsupply vdd 0 {vdd}
 .include sequence.spice
 
-* windows 450-650 ns, 1266-1466 ns and 2881-3081 ns, and the -14 dBm segment
-* 1467-1670 ns. At ss_cold in the high-linearity range the transmit tone still
+* windows 450-650 ns, 1266-1466 ns and 2911-3111 ns, and the -14 dBm segment
+* 1500-1700 ns. At ss_cold in the high-linearity range the transmit tone still
 * grew by 0.5 dB 300 ns after the MODE edge, and the IF gain overshoots by
 * about 2 dB after the return, so transmit waits 600 ns and the return 1.2 us.
 * The run starts at zero, so the LO start counts for the device voltages.
@@ -13,7 +13,7 @@ vsupply vdd 0 {vdd}
 set wr_singlescale
 set wr_vecnames
 save v(ifp_load) v(ifn_load) v(rf) v(mode) v(range) v(xdut.xbias.tap_on) v(xdut.xbias.bias_on) v(xdut.tx)
-tran 10p 3081n 0 10p
+tran 10p 3111n 0 10p
 wrdata function.txt v(ifp_load) v(ifn_load) v(rf) v(mode) v(range) v(xdut.xbias.tap_on) v(xdut.xbias.bias_on) v(xdut.tx)
 .endc
 .end

@@ -3,10 +3,11 @@
 * ----------------------------------------------------------------------------
 * RF is gated off before each MODE edge, its 50 ohm source kept; BB runs only in transmit.
 * After the transmit gain window the baseband steps to the highest level of any row.
+* Its level changes at zero crossings, so that no step of the tone reaches X.
 .param bb_top_dbm=-14
 .param bb_top={pow(10, (bb_top_dbm - bb_dbm)/20)}
 vlogate lo_gate 0 1
-vrfgate rf_gate 0 pwl(0 1 655n 1 656n 0 1690n 0 1691n 1)
-vbbgate bb_gate 0 pwl(0 0 670n 0 671n 1 1466n 1 1467n {bb_top} 1670n {bb_top} 1671n 0)
-vmode mode_drive 0 pwl(0 0 665n 0 666n {vdd} 1680n {vdd} 1681n 0)
+vrfgate rf_gate 0 pwl(0 1 655n 1 656n 0 1720n 0 1721n 1)
+vbbgate bb_gate 0 pwl(0 0 670n 0 671n 1 1500n 1 1501n {bb_top} 1700n {bb_top} 1701n 0)
+vmode mode_drive 0 pwl(0 0 665n 0 666n {vdd} 1710n {vdd} 1711n 0)
 vrange range_drive 0 {range_level*vdd}
