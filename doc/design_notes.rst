@@ -228,6 +228,81 @@ simulations of the block in its own testbench at tt unless a run is named.
         - 1.88
         - 0.46
 
+1.22 Pair-a switch wells under X at the transmit 1 dB input
+   The PMOS halves of the transmission gates that diode-connect pair a (xtgpp, xtgnp) had their wells on X. At
+   -14 dBm of baseband, the level at which the transmit 1 dB rows are met, XN swings from 0.25 to 1.55 V at
+   ss_cold while gan stays near 1.0 to 1.1 V, so gan stood 0.83 V forward of its well on every baseband cycle. The
+   function bench read the junctions at -20 dBm only and passed. It now also holds the baseband at -14 dBm for two
+   cycles after its transmit window (section 7.7). The figures of that segment on the circuit before the fix are
+   given in the following table (signoff sim of function at each corner on commit 6fa152a, core and IF buffer
+   extracted). A scratch run at ss_cold held at -14 dBm for 1.5 us read 0.836 V (high gain) and 0.832 V (high
+   linearity), so two cycles read the steady figure within 0.03 V.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 14 18 18 18 16
+
+      * - Corner
+        - Junction, -14 dBm (V)
+        - Its device
+        - Junction, whole run (V)
+        - Device, -14 dBm (V)
+      * - tt
+        - 0.2651
+        - xtgnp, gan over XN
+        - 0.2651
+        - 1.8069
+      * - ss_cold
+        - 0.8279
+        - xtgnp, gan over XN
+        - 0.8279
+        - 1.9010
+      * - ff_hot
+        - 0.1267
+        - xsmn, VSS over mbn
+        - 0.1777
+        - 1.9856
+
+   Each well (wxp, wxn) is now switched: in receive onto its X by a W 2 um PMOS gated by mt, which sits in the
+   well that it drives, and while the bias line TX is high onto VDD by a W 2 um PMOS gated by mb in a VDD well.
+   mb falls before mt rises, so the VDD switch closes first. With the wells on VDD in transmit no junction of
+   the two gates comes forward, and the largest junction of the -14 dBm segment is 0.1411 V (tt), 0.1897 V
+   (ss_cold) and 0.1231 V (ff_hot), on the divider shunt switch and xsmn (section 7.8).
+
+1.23 Receive gain with the switched wells
+   In receive the W 2 um well switch is near threshold at ss_cold. The well then follows X at the IF but carries
+   only 24 mV of X's 59 mV ripple at 4.86 GHz, which changes how much of X's ripple the weak transmission gate
+   rectifies into pair a's gate. Pair a's gate moved 1.19 times as far as X at the IF against 1.12 times with
+   the well on X, and the receive gain fell by 0.45 dB at ss_cold and 0.01 dB at tt (schematic). Three ways to
+   keep the well on X's ripple were tried, each with the signoff sim of rx_gain or function with --schematic on
+   commit 6fa152a with the change applied. They are listed in the following table against the receive gain of
+   3.35 dB before the change at ss_cold, high-gain range.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 34 22 44
+
+      * - Well network
+        - Receive gain at ss_cold
+        - In transmit
+      * - W 2 um switches
+        - -0.45 dB
+        - the wells' junctions and device voltages stay under those of other devices (section 7.8)
+      * - 0.1 pF and 0.2 pF from each well to its X
+        - -0.17 dB and -0.10 dB
+        - the well carries X's ripple over VDD, 2.0733 V across xwnv at ff_hot, device_voltage missed
+      * - W 100 um X switch
+        - -0.07 dB (scratch run)
+        - mt kicks the well through the wide gate at the MODE edges, 2.0312 V across xwnv at ff_hot and XN
+          0.2977 V forward of its well at ss_cold
+
+   The small switches were kept. With the core drawn and extracted the receive gain at ss_cold moved from
+   3.83 to 3.65 dB in the high-gain range and from -2.06 to -2.17 dB in the high-linearity range, and at tt from
+   4.62 to 4.62 dB and -0.90 to -0.92 dB (signoff sim of rx_gain on commits 6fa152a and e46bc51, core and IF
+   buffer extracted). The noise figure estimate at tt moved from 21.145 to 21.150 dB and the transmit gain at tt
+   from -0.187 to -0.153 dB (same runs, noise and tx_gain). The VDD switch also takes the kick of mt through
+   xtgnp's gate at the receive to transmit edge, and the well stands up to 0.047 V over VDD at ff_hot.
+
 2 IF buffer
 ===========
 
@@ -346,8 +421,8 @@ simulations of the block in its own testbench at tt unless a run is named.
    The pair's transmit bias followed MODE at once while the tap switch turned over through an RC, so X fell to
    0.01 to 0.03 V at the receive to transmit edge and the wells of xtgpp and xtgnp were 0.8 to 0.93 V forward.
    MODE now drives two lines through inverters whose pull-up or pull-down leg carries a resistor. The tap line
-   tap_on closes the tap switch at once and opens it about 60 ns after MODE falls. The bias line TX applies the
-   transmit bias 60 to 150 ns after MODE rises and removes it at once. TX drives the core's mode input, the
+   tap_on closes the tap switch at once and opens it 61 to 173 ns after MODE falls. The bias line TX applies the
+   transmit bias 59 to 154 ns after MODE rises and removes it at once (section 3.18). TX drives the core's mode input, the
    buffer's HOLD input and the centre-tap source steering, so the pair's transmit state always lies inside the
    switch's. The order of the lines at each edge is given below.
 
@@ -360,7 +435,7 @@ simulations of the block in its own testbench at tt unless a run is named.
         - Transmit to receive
       * - Tap switch (pswg driven by an inverter)
         - first, at once
-        - last, about 60 ns after MODE
+        - last, 61 to 173 ns after MODE
       * - Centre-tap source to its trickle, IBP to 10 uA, HOLD
         - with TX, after the switch
         - with TX, at once
@@ -396,7 +471,51 @@ simulations of the block in its own testbench at tt unless a run is named.
 3.17 Receive return after transmit
    With the tap switch opening about 170 ns after MODE fell, the IF output at ss_cold was
    still falling by 0.5 dB inside the function bench's second receive window, 800 ns after the edge. Pair b's gate
-   is settled within tens of nanoseconds of the bias line, so the tap delay was cut to about 60 ns.
+   is settled within tens of nanoseconds of the bias line, so the tap delay was cut. It is 94 ns at tt, 173 ns at
+   ss_cold and 61 ns at ff_hot (section 3.18).
+
+3.18 Mode line delays at each corner
+   The documents gave about 60 ns for the tap line's fall, which holds at ff_hot only. The function bench prints
+   the delay of each line from the MODE pin crossing half the supply until the line has crossed half the supply for
+   the last time before the next edge. The delays are given in the following table (signoff sim of function at
+   each corner on commit e46bc51, core and IF buffer extracted). They are the same in both ranges, and the
+   commit before the well switches (6fa152a) reads the same to 0.01 ns. The lines were not retuned.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 16 14 14 14 14 14 14
+
+      * - Corner
+        - tap_on rises (ns)
+        - bias_on rises (ns)
+        - TX rises (ns)
+        - TX falls (ns)
+        - bias_on falls (ns)
+        - tap_on falls (ns)
+      * - tt
+        - 10.0
+        - 85.4
+        - 89.1
+        - 8.0
+        - 5.5
+        - 94.2
+      * - ss_cold
+        - 15.9
+        - 145.7
+        - 153.8
+        - 13.5
+        - 9.3
+        - 173.3
+      * - ff_hot
+        - 6.9
+        - 56.4
+        - 58.6
+        - 5.6
+        - 4.0
+        - 61.1
+
+   The tap switch therefore closes 79 ns (tt), 138 ns (ss_cold) and 52 ns (ff_hot) before TX applies the transmit
+   bias, and opens 86, 160 and 56 ns after TX has removed it, so the order holds at every corner.
 
 4 Receive noise
 ===============
@@ -777,3 +896,85 @@ below names its run. Every failing row is listed in ``signoff/pending``.
    The four settings of the power bench ran in series and took 1106 s at tt on a loaded machine, the longest job of
    CI. The bench is now a command bench that runs the four settings as four single-thread ngspice processes at
    once, from the same stimulus.
+
+7.7 Junctions read at -20 dBm only
+   The function bench read the device voltages and junctions of its sequence with the baseband at -20 dBm, while
+   the transmit 1 dB rows apply -14 dBm, so the junction of section 1.22 passed unseen. After its transmit gain
+   window the sequence now steps the baseband to -14 dBm from 1500 to 1700 ns, then stops it and lets MODE fall at
+   1710.5 ns. The bench prints the largest device voltage and junction of that segment on their own
+   (``top_max_volts``, ``top_max_forward_volts``) beside the figures of the whole run, which the rows judge. The
+   tone's level changes at its zero crossings. A first segment stopped the -14 dBm tone within 1 ns near its
+   peak, and in a trial with a capacitor from each well to X the well stood 0.23 V over VDD at ss_cold 2 ns
+   after the stop. The second receive window moved from 2681 to 2911 ns and the run from 2881 to
+   3111 ns (8 % longer). Scratch runs of the bench's decks at ss_cold held transmit 1 us longer at -20 dBm before
+   the -14 dBm segment and read each window again 1 us later (commit e46bc51, core and IF buffer extracted). The
+   second receive window reads within 0.0012 dB of the later one in both ranges. The transmit window reads 0.12 dB
+   above the later one in the high-gain range and 0.17 dB under it in the high-linearity range, and the same runs
+   on commit 6fa152a read 0.11 and 0.18 dB, so the transmit tone's slow drift at ss_cold (section 7.5) is not
+   changed by the segment or the well switches.
+
+7.8 Function bench after the well switches
+   The figures of the function bench with the switched wells are given in the following table (signoff sim of
+   function at each corner on commit e46bc51, core and IF buffer extracted). Gain is the lowest segment of the range
+   against its row. Device and junction are the largest of the whole run, and the last two columns those of the
+   -14 dBm segment alone.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 12 18 12 14 14 15 15
+
+      * - Corner
+        - Range
+        - Gain (dB)
+        - Device (V)
+        - Junction (V)
+        - Device, -14 dBm (V)
+        - Junction, -14 dBm (V)
+      * - tt
+        - high gain
+        - -1.38
+        - 1.8221
+        - 0.1684
+        - 1.8157
+        - 0.1411
+      * - tt
+        - high linearity
+        - -0.92
+        - 1.8181
+        - 0.1228
+        - 1.8154
+        - 0.0240
+      * - ss_cold
+        - high gain
+        - -2.35
+        - 1.9724
+        - 0.2439
+        - 1.9724
+        - 0.1896
+      * - ss_cold
+        - high linearity
+        - -2.17
+        - 1.9804
+        - 0.2315
+        - 1.9804
+        - 0.1897
+      * - ff_hot
+        - high gain
+        - -2.62
+        - 1.9976
+        - 0.1788
+        - 1.9914
+        - 0.1231
+      * - ff_hot
+        - high linearity
+        - -2.72
+        - 1.9935
+        - 0.0401
+        - 1.9911
+        - 0.0260
+
+   The largest junction of the run is the divider shunt switch xshs at ss_cold (section 1.21) and the input switch
+   xtanp (gtn over its well on gan) at tt and ff_hot. XN stands at most 0.18 V over its switched well, at ss_cold
+   in the high-linearity range. The highest device voltage at ss_cold is across the source and gate of the IF
+   buffer's xmpn in the -14 dBm segment, against 1.9010 V before the fix. At ff_hot the device voltage is set by the mode and range lines, as before, and the
+   well's VDD switch xwnv reaches 1.9914 V in the -14 dBm segment.

@@ -360,9 +360,10 @@ Its findings on transmit are listed below with the fix built and the bench that 
        their wells on X for 70 to 190 ns.
      - major
      - MODE drives two lines through inverters with a resistor in one leg. The tap line closes the tap switch at once
-       and opens it about 60 ns after MODE falls, and the bias line TX applies the pair's transmit bias 60 to 150 ns
-       after MODE rises and removes it at once. The wells of the pair-a switch PMOS stay on X, which no longer falls
-       under its receive level, and those of pair a's input switches moved to gap and gan.
+       and opens it 61 to 173 ns after MODE falls, and the bias line TX applies the pair's transmit bias 59 to 154 ns
+       after MODE rises and removes it at once. The wells of the pair-a switch PMOS stayed on X, which no longer falls
+       under its receive level, and are now switched (R22 in section 9). Those of pair a's input switches moved to
+       gap and gan.
      - function (own rows ``junction_forward`` and ``device_voltage``), both ranges, every corner
    * - R19
      - At -20 dBm of baseband at ss_cold XN swung down to 0.31 V through the quad's baseband impedance, and the
@@ -428,7 +429,7 @@ concern the power-down mode, which is not built yet.
        device at ff_hot).
      - major
      - The bias line TX falls with MODE, so the pair's transmit bias, the tap source steering and the buffer's hold
-       go first, and the tap switch opens about 60 ns later, after pair b's gate has settled (within tens of ns of
+       go first, and the tap switch opens 56 to 160 ns later, after pair b's gate has settled (within tens of ns of
        TX).
      - function (``junction_forward``, ``device_voltage``), both ranges, every corner
    * - P5
@@ -447,6 +448,8 @@ The transmit repair changes the architecture, so its plan (a transmit quad gate 
 set by the linearity, a balanced baseband drive, the IF buffer held off in transmit, and a timed order at each MODE
 edge) was reviewed before it was built, with only the specification and the changed plan as input. The review
 worked each case by hand at tt, ss_cold and ff_hot. The findings and the action taken on each are listed below.
+The built repair was reviewed again by running variant decks of the fixture on the extracted core and IF buffer,
+and its findings R22 and R25 close the table. That R22 is not the minor point of section 7.
 
 .. list-table::
    :header-rows: 1
@@ -481,7 +484,7 @@ worked each case by hand at tt, ss_cold and ff_hot. The findings and the action 
        divider switch and the IF buffer.
      - major
      - The tap switch's gate is driven by a stiff inverter and is on within about 13 ns, and the transmit bias
-       follows at least 60 ns later. The centre-tap source steering, the quad gate bias, the buffer's hold and the
+       follows at least 52 ns later (ff_hot). The centre-tap source steering, the quad gate bias, the buffer's hold and the
        divider shunt switch all follow the bias line.
      - function (``junction_forward``), every corner; design note 3.12
    * - T4
@@ -513,3 +516,23 @@ worked each case by hand at tt, ss_cold and ff_hot. The findings and the action 
      - minor
      - The rule is that X stays within 0.3 V of pair a's gate, which the junction row reads directly.
      - function (junction row), every corner
+   * - R22
+     - At ss_cold in transmit with -14 dBm of baseband, the level of the transmit 1 dB rows, XN swung from 0.25 to
+       1.55 V while gan sat near 1.0 to 1.1 V, so the p+ terminal of xtgnp stood 0.83 V forward of its well on XN.
+       The junction row passed because the function bench read its junctions at -20 dBm only.
+     - blocker
+     - The wells of xtgpp and xtgnp are switched, onto X in receive by a W 2 um PMOS in the well that it drives and
+       onto VDD by a W 2 um PMOS while TX is high. The function bench holds -14 dBm for two baseband cycles after
+       its transmit window and prints that segment on its own. The largest junction at ss_cold is 0.2439 V on the
+       divider shunt switch, as before the fix, and 0.19 V in the -14 dBm segment. Receive gain at ss_cold falls
+       0.18 dB (design notes, 1.22, 1.23, 7.7 and 7.8).
+     - function (own rows ``junction_forward`` and ``device_voltage``), both ranges, every corner, signoff sim on
+       commit e46bc51, core and IF buffer extracted
+   * - R25
+     - The tap line fell 173 ns after MODE at ss_cold and 61 ns at ff_hot, while the documents gave about 60 ns.
+     - minor
+     - The delays are stated at each corner and the lines are unchanged: tap_on falls 94, 173 and 61 ns after MODE at
+       tt, ss_cold and ff_hot, and TX rises 89, 154 and 59 ns after it. The function bench prints the delay of
+       tap_on, bias_on and TX after each MODE edge (design notes, 3.18).
+     - function (``tap_on_fall_ns``, ``tx_rise_ns`` and the other delays, printed and not judged), every corner,
+       signoff sim on commit e46bc51

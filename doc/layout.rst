@@ -83,11 +83,12 @@ against XN is 0.4 fF.
 3.1 Placement
 -------------
 
-The cell measures 504.5 um by 210.2 um (106,046 um\ :sup:`2`, GDS of commit e35c6d1). The devices added for the transmit edges lengthen the middle row to the right. The quad sits at the top in the middle, with the LO
+The cell measures 504.5 um by 211.1 um (106,464 um\ :sup:`2`, GDS of commit e46bc51). The devices added for the transmit edges lengthen the middle row to the right. The quad sits at the top in the middle, with the LO
 network of gp on its left (xclop, xcshp, xrshp, xrgp) and that of gn on its right in mirror order. Channel A below it
 carries X, the gates, the LO pins and the pair's gate nets. Under channel A hang pair b (left of the middle) and pair
 a (right), with the divider switch xshs between them and the receive switches of side P at the far left and of side
-N at the far right. The bias, mode and range devices with the two 5 pF transmit capacitors face channel B from
+N at the far right, each followed outwards by the two switches of its PMOS half's well (xwpx and xwpv, xwnx and
+xwnv). The well nets wxp and wxn share one track of channel A, wxp left and wxn right of the middle. The bias, mode and range devices with the two 5 pF transmit capacitors face channel B from
 above, and the baseband input network with its 10 pF and 3.5 pF capacitors faces it from below.
 
 The quad is one row of 16 units of six fingers (W 30 um each), with a dummy at each end whose terminals are all on
@@ -127,8 +128,8 @@ line.
 -------------------------
 
 The capacitances below are sums of Magic's wiring capacitance, read from ``build/extracted/kudam_core.spice`` as
-written by ``signoff extract layout/extraction.toml kudam_core`` (``make extract``) on 2026-12-22 at 01:28. The
-first table gives each node's total.
+written by ``signoff extract layout/extraction.toml kudam_core`` (``make extract``) on the layout of commit
+e46bc51. The first table gives each node's total.
 
 .. list-table::
    :header-rows: 1
@@ -138,11 +139,11 @@ first table gives each node's total.
      - Side P
      - Side N
    * - X (XP, XN)
-     - 193.2 fF
-     - 191.0 fF
+     - 189.7 fF
+     - 186.5 fF
    * - X to VSS and substrate
-     - 61.5 fF
-     - 64.4 fF
+     - 54.5 fF
+     - 58.0 fF
    * - Y (YP, YN)
      - 75.0 fF
      - 75.1 fF
@@ -167,7 +168,9 @@ The gate-to-Y capacitances, which set the layout's share of LO leakage, are give
      - 2.485 fF
      - 2.485 fF
 
-Each X node stands at about 192 fF, over the 150 fF that the transmit budget allows for. Removing each array from a
+Each X node stands at about 188 fF, over the 150 fF that the transmit budget allows for. It stood at about 192 fF
+while the receive switch's PMOS well was on X, and that well (wxp, wxn) now carries 25.9 and 24.2 fF, 12 fF of it
+to the substrate. Removing each array from a
 copy of the layout shows roughly where it sits: about a quarter each in the quad and in pair b, a tenth in pair a, a
 sixth in the receive switch, and a fifth in channel A and the stubs. Most of the share of the devices is the kit's own
 strips and contacts (drain strips beside gate fingers and source strips), not the routing. The layout costs 1.0 dB of
