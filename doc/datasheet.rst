@@ -193,12 +193,12 @@ switch is therefore fully on whenever the pair carries its transmit bias, and X 
      - Transmit to receive
    * - Centre-tap switch (tap line)
      - first, at once
-     - last, about 60 ns after MODE
+     - last, 94 ns (tt), 173 ns (ss_cold) and 61 ns (ff_hot) after MODE
    * - Centre-tap source to its trickle, buffer bias to 10 uA, boost held (TX line)
-     - 60 ns (tt) to 150 ns (ss_cold) after MODE
+     - 89 ns (tt), 154 ns (ss_cold) and 59 ns (ff_hot) after MODE
      - at once
    * - Quad transmit gate bias and pair transmit bias (TX line)
-     - 60 ns (tt) to 150 ns (ss_cold) after MODE
+     - 89 ns (tt), 154 ns (ss_cold) and 59 ns (ff_hot) after MODE
      - at once
    * - LO divider shunt switch opened
      - about 15 ns after the TX line

@@ -9,9 +9,10 @@
 * ----------------------------------------------------------------------
 * tap_on is high while the centre-tap switch must be on, and bias_on while the
 * pair carries its transmit bias. Each is the stiff inverter after a node that
-* is slowed in one direction only, so tap_on rises at once and falls about
-* 60 ns after MODE, and bias_on rises about 50 ns after MODE and falls at
-* once. The pair's transmit state therefore always lies inside the switch's.
+* is slowed in one direction only, so tap_on rises at once and falls 61 to
+* 173 ns after MODE (ff_hot to ss_cold), and bias_on rises 56 to 146 ns after
+* MODE and falls at once. The pair's transmit state therefore always lies
+* inside the switch's.
 xtsn    tap_slow MODE     VSS      VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ fast fall
 xtsp    tap_slow MODE     tap_rise VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrts    VDD      tap_rise VSS sky130_fd_pr__res_high_po_0p35 l=37.8                $ 40 kohm, pull-up leg only
