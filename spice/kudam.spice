@@ -11,8 +11,8 @@
 .subckt kudam VDD VSS RF LO BB IFP IFN MODE RANGE IREF
 xbrf  RF YP YN CT VSS                                    kudam_balun_rf
 xblo  LO LOP LON VSS                                     kudam_balun_lo
-xcore VDD VSS YP YN XP XN LOP LON BBP BBN IGP IBL ITX TX RANGE   kudam_core
-xifb  VDD VSS XP XN IFP IFN IBP TX                       kudam_ifbuf
-xbbb  VDD VSS BB BBP BBN IBT                             kudam_bbbalun
-xbias VDD VSS IREF MODE CT IGP IBL ITX IBP IBT TX        kudam_bias
+xcore VDD VSS YP YN XP XN LOP LON BBP BBN IGP IBL ITX TX RANGE SETTLE SETTLE_B    kudam_core
+xifb  VDD VSS XP XN IFP IFN IBP TX SETTLE SETTLE_B DIODE PRECHARGE_B  kudam_ifbuf
+xbbb  VDD VSS BB BBP BBN IBT IPRECHARGE PRECHARGE_B      kudam_bbbalun
+xbias VDD VSS IREF MODE CT IGP IBL ITX IBP IBT TX IPRECHARGE PRECHARGE_B SETTLE SETTLE_B DIODE kudam_bias
 .ends kudam

@@ -2,7 +2,7 @@
 * kudam_bbbalun.spice : baseband single-ended to differential stage
 * ======================================================================
 
-.subckt kudam_bbbalun VDD VSS BB BBP BBN IBT
+.subckt kudam_bbbalun VDD VSS BB BBP BBN IBT IPRECHARGE PRECHARGE_B
 
 * ----------------------------------------------------------------------
 * Bias string
@@ -23,6 +23,22 @@ xcin    BB       gate_in  sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2             $
 xrbin   input_cm gate_in  VSS sky130_fd_pr__res_high_po_0p35 l=49.3            $ 50 kohm
 xcref   gate_ref VSS      sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2             $ 1.5 pF
 xrbref  input_cm gate_ref VSS sky130_fd_pr__res_high_po_0p35 l=49.3            $ 50 kohm
+
+* ----------------------------------------------------------------------
+* Precharge
+* ----------------------------------------------------------------------
+* While PRECHARGE_B is low both input capacitors charge straight from input_cm,
+* and IPRECHARGE drives a copy of the lower string at three times the current
+* beside it, so input_cm and the tails settle about four times faster. The
+* switches are low-Vt, because a plain PMOS passes input_cm (1.03 V) at
+* ss_cold only above 10 kohm.
+xbyin   input_cm PRECHARGE_B gate_in  VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74   $ 1 kohm at ss_cold, 1/50 of xrbin
+xbyref  input_cm PRECHARGE_B gate_ref VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xbycm   input_cm PRECHARGE_B IPRECHARGE  VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xrpre1  IPRECHARGE  pre_ref  VSS sky130_fd_pr__res_high_po_0p35 l=11.6            $ three copies of xrcm
+xrpre2  IPRECHARGE  pre_ref  VSS sky130_fd_pr__res_high_po_0p35 l=11.6
+xrpre3  IPRECHARGE  pre_ref  VSS sky130_fd_pr__res_high_po_0p35 l=11.6
+xnpre   pre_ref  pre_ref  VSS VSS sky130_fd_pr__nfet_01v8 W=15 L=0.5 nf=3 ad=3.48 as=4.35 pd=25.74 ps=32.18      $ three copies of xntdio
 
 * ----------------------------------------------------------------------
 * Cascode pair with split tail

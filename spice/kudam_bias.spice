@@ -2,7 +2,7 @@
 * kudam_bias.spice : bias mirrors, centre-tap source and mode switches
 * ======================================================================
 
-.subckt kudam_bias VDD VSS IREF MODE CT IGP IBL ITX IBP IBT TX
+.subckt kudam_bias VDD VSS IREF MODE CT IGP IBL ITX IBP IBT TX IPRECHARGE PRECHARGE_B SETTLE SETTLE_B DIODE
 
 * ----------------------------------------------------------------------
 * Mode lines
@@ -43,6 +43,59 @@ xctxd   TX      VDD sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xctxs   TX      VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
 * ----------------------------------------------------------------------
+* Settle pulse
+* ----------------------------------------------------------------------
+* settle_rc starts at VSS after the supply ramp and charges through xrsr.
+* Until it trips the long inverter, SETTLE is high: the balun is precharged
+* and the IF buffer runs at its receive bias with its hold released.
+* SETTLE follows after a further delay (a resistor in the pull-up leg of
+* late_slow), so that pair a's gates and pair b's middle nodes are released
+* only once the balun has settled again. Pulling settle_rc to VSS starts the
+* same pulse again.
+xrsr    VDD       settle_rc VSS sky130_fd_pr__res_high_po_0p35 l=236              $ 250 kohm
+xcsr    settle_rc VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5                    $ 2 pF
+xsen    settle_n  settle_rc VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ long, little crowbar current on the slow input
+xsep    settle_n  settle_rc VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsbn    PRECHARGE_B  settle_n VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ stiff
+xsbp    PRECHARGE_B  settle_n VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xcsbd   PRECHARGE_B  VDD sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66                 $ 0.5 pF to each rail
+xcsbs   PRECHARGE_B  VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+
+xlsn    late_slow settle_n VSS     VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ fast fall
+xlsp    late_slow settle_n late_up VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrls    VDD       late_up  VSS sky130_fd_pr__res_high_po_0p35 l=94                $ 100 kohm, pull-up leg only
+xcls    late_slow VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5                   $ 2 pF, about 300 ns after SETTLE
+xlmn    late_n    late_slow VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlmp    late_n    late_slow VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlbn    SETTLE_B late_n VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlbp    SETTLE_B late_n VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xclbd   SETTLE_B VDD sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xclbs   SETTLE_B VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xlsn2   SETTLE SETTLE_B VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlsp2   SETTLE SETTLE_B VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xclsd   SETTLE VDD sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xclss   SETTLE VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+
+* ----------------------------------------------------------------------
+* Buffer diode line
+* ----------------------------------------------------------------------
+* DIODE closes the IF buffer's feedback switches with tap_on and opens them
+* about 150 ns after it, once X has fallen to its receive level, so that the
+* fall of X reaches the DC blocks and not the bare NMOS gates.
+xdsn    diode_slow tap_on   VSS     VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ fast fall
+xdsp    diode_slow tap_on   diode_up VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrds    VDD       diode_up  VSS sky130_fd_pr__res_high_po_0p35 l=94               $ 100 kohm, pull-up leg only
+xcds    diode_slow VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22                       $ 1 pF
+xdmn    diode_m   diode_slow VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdmp    diode_m   diode_slow VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdbn    diode_b   diode_m  VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdbp    diode_b   diode_m  VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xddn    DIODE     diode_b  VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ stiff
+xddp    DIODE     diode_b  VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xcddd   DIODE     VDD sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcdds   DIODE     VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+
+* ----------------------------------------------------------------------
 * Reference diode and NMOS sinks
 * ----------------------------------------------------------------------
 * unit finger W=4 L=1 at 10 uA
@@ -63,6 +116,7 @@ xnibpsw IBP        TXB   ibp_switch VSS sky130_fd_pr__nfet_01v8 W=4  L=0.15 nf=1
 xnictsw pbias_ct   TXB   ct_switch  VSS sky130_fd_pr__nfet_01v8 W=4  L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ fits under 0.4 V at ss_cold
 xnibpst VDD        TX    ibp_switch VSS sky130_fd_pr__nfet_01v8 W=4  L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as the receive switch
 xnictst VDD        TX    ct_switch  VSS sky130_fd_pr__nfet_01v8 W=4  L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as the receive switch
+
 
 * IBP keeps 10 uA in transmit, so the buffer idles near 0.2 mA a side with its
 * gates at defined levels behind their bias resistors. A smaller idle could not
@@ -105,6 +159,11 @@ xnitrsw pbias_ct   TX    trickle    VSS sky130_fd_pr__nfet_01v8 W=4  L=0.15 nf=1
 xcptx   pbias_tx VDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22                      $ 1 pF
 xptd    pbias_tx pbias_tx VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74        $ 4 units, 20 uA
 xpitx   ITX      pbias_tx VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9        $ 8 units, 40 uA
+xpitx2  ITX      pbias_tx VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=1 nf=16 ad=9.28 as=10.44 pd=68.6 ps=77.2      $ 16 units, 80 uA, stiffens ITX against the settle holds
 xpibt   IBT      pbias_tx VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74        $ 4 units, 20 uA
+
+* three times IBT for the balun's precharge, during the settle pulse only
+xpist   iset_src pbias_tx VDD VDD sky130_fd_pr__pfet_01v8 W=48 L=1 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06      $ 12 units, 60 uA
+xpisw   IPRECHARGE  PRECHARGE_B iset_src VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .ends kudam_bias

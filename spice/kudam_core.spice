@@ -1,7 +1,7 @@
 * ======================================================================
 * kudam_core.spice   PMOS switching quad over the shared NMOS pair
 * ======================================================================
-.subckt kudam_core VDD VSS YP YN XP XN LOP LON BBP BBN IGP IBL ITX MODE RANGE
+.subckt kudam_core VDD VSS YP YN XP XN LOP LON BBP BBN IGP IBL ITX MODE RANGE SETTLE SETTLE_B
 
 * ---- mode and range drivers ----------------------------------------
 * The mode lines hold the gates of the wide transmission gates at X, whose
@@ -104,6 +104,16 @@ xtapp     gap  mb   gtp  gap sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=2 ad=2.32 as
 xtann     gan  mt   gtn  VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtanp     gan  mb   gtn  gan sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
+* Settle holds
+* While SETTLE is high the coupler plates sit at ITX, so the balun's start-up
+* step never reaches pair a's gates. Both halves are low-Vt: a plain PMOS
+* passes ITX (0.94 V) at ss_cold only above 10 kohm. The NMOS half cancels the
+* PMOS half's gate feedthrough at the release.
+xhtp      ITX  SETTLE_B gtp VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74  $ 1.2 kohm at ss_cold, 1/30 of xrtp
+xhtpn     ITX  SETTLE   gtp VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ carries the hold at ff_hot
+xhtn      ITX  SETTLE_B gtn VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xhtnn     ITX  SETTLE   gtn VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+
 * pair b input
 * The baseband reaches pair b through two capacitors in series. In receive
 * their middle node is shorted to VSS, so the idle balun's supply ripple and
@@ -119,6 +129,8 @@ xcbn1     BBN  mbn  sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5
 xcbn2     mbn  gbn  sky130_fd_pr__cap_mim_m3_1 w=41.7 l=41.7
 xrmn      mbn  VSS  VSS sky130_fd_pr__res_high_po_0p35 l=94
 xsmn      mbn  mb   VSS  VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xhmp      mbp  SETTLE VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16  $ holds the middle nodes in transmit too during the pulse
+xhmn      mbn  SETTLE VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xrbn      gbn  IBL  VSS sky130_fd_pr__res_high_po_0p35 l=7.44
 
 * pair b bias
@@ -133,5 +145,8 @@ xiblo2    iblo mb   VSS  VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=
 
 * transmit bias diode
 xtxa      ITX  ITX  VSS  VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ one of pair a's 24 fingers, 1.2 mA in transmit
+* Two more fingers carry 80 uA more, so that ITX takes the start-up step of
+* the balun through the settle holds and recovers within tens of ns.
+xtxa2     ITX  ITX  VSS  VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 .ends kudam_core
