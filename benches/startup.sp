@@ -1,4 +1,4 @@
-* startup: supply ramp with the LO off in both modes, against the full-supply operating point
+* startup: supply ramp with the LO off, against the full-supply operating point
 .include fixture.spice
 .param ramp_from=1
 
@@ -10,27 +10,22 @@ vbbgate bb_gate 0 0
 vmode mode_drive 0 pwl(0 {ramp_from*mode_level*vdd} 20n {mode_level*vdd})
 vrange range_drive 0 pwl(0 {ramp_from*range_level*vdd} 20n {range_level*vdd})
 
-* each mode: the nodes from the operating point at full supply, then from a ramp out of zero
+* The nodes from the operating point at full supply, then from a ramp out of
+* zero. The bench runs this deck once in each mode and reads the settle lines
+* for the release times. reset drops every save, so the probes are saved again.
 .control
 set wr_singlescale
 set wr_vecnames
-set probes = ( v(ifp) v(ifn) v(xdut.xp) v(xdut.xn) v(xdut.ct) v(xdut.igp) v(xdut.ibl) v(xdut.itx) v(xdut.ibp) v(xdut.ibt) v(xdut.bbp) v(xdut.bbn) v(xdut.xifb.gnp) v(xdut.xifb.gnn) v(xdut.xifb.gpp) v(xdut.xifb.gpn) v(xdut.xifb.jp) v(xdut.xifb.jn) )
+set probes = ( v(ifp) v(ifn) v(xdut.xp) v(xdut.xn) v(xdut.ct) v(xdut.igp) v(xdut.ibl) v(xdut.itx) v(xdut.ibp) v(xdut.ibt) v(xdut.bbp) v(xdut.bbn) v(xdut.xifb.gnp) v(xdut.xifb.gnn) v(xdut.xifb.gpp) v(xdut.xifb.gpn) v(xdut.xifb.jp) v(xdut.xifb.jn) v(xdut.xcore.gtp) v(xdut.xcore.gtn) v(xdut.xcore.mbp) v(xdut.xcore.mbn) v(xdut.xbbb.input_cm) v(xdut.xbbb.gate_in) v(xdut.xbbb.gate_ref) )
+set lines = ( v(xdut.precharge_b) v(xdut.settle) v(xdut.diode) )
 save $probes
 op
-wrdata startup_rx_op.txt $probes
+wrdata startup_op.txt $probes
 alterparam ramp_from=0
 reset
+save $probes $lines
 tran 100p 1500n 0 1n
-wrdata startup_rx.txt $probes
-
-alterparam ramp_from=1
-alterparam mode_level=1
-reset
-op
-wrdata startup_tx_op.txt $probes
-alterparam ramp_from=0
-reset
-tran 100p 1500n 0 1n
-wrdata startup_tx.txt $probes
+wrdata startup.txt $probes
+wrdata startup_lines.txt $lines
 .endc
 .end

@@ -4,6 +4,7 @@
 import os
 import re
 import subprocess
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import voltages
@@ -64,3 +65,49 @@ def check_run_end(log_text, stop):
         raise CommandError(f"run_end {ends[0]!r} is not a number") from None
     if reached < 0.999 * stop:
         raise CommandError(f"the transient stopped at {reached:.4g} s, short of {stop:.4g} s")
+
+
+@dataclass(frozen=True)
+class Stimulus:
+    """A stimulus deck written out against the netlists that signoff simulates."""
+    header: Path
+    netlist: Path
+    title: str
+    body: str
+    devices: list
+    pairs: list
+    steps: list
+    tran: int
+    stop: float
+
+    def deck(self, path, steps):
+        """Writes the stimulus with its control block replaced by steps, and returns the path."""
+        control = re.search(r"^\.control\n(.*?)^\.endc\n", self.body, re.MULTILINE | re.DOTALL)
+        text = self.body[:control.start(1)] + "\n".join(steps) + "\n" + self.body[control.end(1):]
+        path = Path(path)
+        path.write_text(f"{self.title}\n.include {self.header}\n.include {self.netlist}\n{text}\n")
+        return path
+
+
+def read_stimulus(path):
+    """The stimulus at path with its includes written out, the transistors of the simulated
+    netlists and its control block, which must hold exactly one tran line."""
+    header = given_file("SIGNOFF_HEADER")
+    netlist = given_file("SIGNOFF_NETLIST")
+    try:
+        netlist_lines = voltages.logical_lines(netlist.read_text())
+        cells = set(voltages.subcircuits(netlist_lines)[0])
+        title, _, body = voltages.expand(path, cells).partition("\n")
+        devices = voltages.transistors(netlist_lines + voltages.logical_lines(body))
+        for device in devices:
+            voltages.polarity(device.model)
+    except voltages.NetlistError as error:
+        raise CommandError(str(error)) from None
+
+    control = re.search(r"^\.control\n(.*?)^\.endc\n", body, re.MULTILINE | re.DOTALL)
+    steps = control.group(1).rstrip("\n").splitlines() if control else []
+    tran = [index for index, line in enumerate(steps) if line.split()[:1] == ["tran"]]
+    if len(tran) != 1 or len(steps[tran[0]].split()) < 3:
+        raise CommandError(f"{path} needs a control block with exactly one tran line")
+    stop = spice_number(steps[tran[0]].split()[2])
+    return Stimulus(header, netlist, title, body, devices, voltages.terminal_pairs(devices), steps, tran[0], stop)

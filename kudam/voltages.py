@@ -314,3 +314,60 @@ def forward_text(volts, model, terminal):
     if volts > 0.0:
         return f"{volts:.4f} V forward, {junction_label(model, terminal)}"
     return f"reverse only, at least {-volts:.4f} V reverse ({junction_label(model, terminal)} at most {volts:.4f} V)"
+
+
+# --- stress of several runs ----------------------------------------------------------
+
+def stress_report(devices, extremes, names, listed=8):
+    """Device voltages and junctions of several runs of the same netlists.
+
+    extremes maps each run to its pair extremes and names each run to the words that
+    print it. Returns (lines, figures, table): the lines to print, the figures
+    max_volts_RUN, max_volts, max_forward_volts_RUN and max_forward_volts, and the rows
+    of a CSV table. A junction that never comes forward reads 0, because a negative
+    figure would meet a lone maximum by its sign alone.
+    """
+    nets = {device.name: dict(zip(TERMINALS, device.nets)) for device in devices}
+    models = {device.name: device.model for device in devices}
+    maxima = {run: device_maxima(devices, extremes[run]) for run in extremes}
+    forward = {run: forward_biases(devices, extremes[run]) for run in extremes}
+
+    def junction_nets(device, terminal):
+        return f"{terminal} on {nets[device][terminal]}, b on {nets[device]['b']}"
+
+    lines, figures = [], {}
+    stress = sorted(((volts, run, device, terminals) for run in extremes
+                     for device, (volts, terminals) in maxima[run].items()), reverse=True)
+    for volts, run, device, terminals in stress[:listed]:
+        lines.append(f"{volts:.4f} V {terminals} on {device}, {names[run]}")
+    volts, run, device, terminals = stress[0]
+    lines.append(f"highest {volts:.4f} V across {terminals} of {device}, {names[run]}")
+    for run in extremes:
+        figures[f"max_volts_{run}"] = worst_device(maxima[run])[1]
+    figures["max_volts"] = volts
+
+    junctions = sorted(((bias, run, device, terminal) for run in extremes
+                        for device, (bias, terminal) in forward[run].items() if terminal != "-"), reverse=True)
+    if not junctions:
+        raise NetlistError("no transistor has a drain or source off its body, so no junction was read")
+    for bias, run, device, terminal in junctions[:listed]:
+        lines.append(f"junction of {device} ({junction_nets(device, terminal)}): "
+                     f"{forward_text(bias, models[device], terminal)}, {names[run]}")
+    for run in extremes:
+        count = sum(1 for bias, terminal in forward[run].values() if terminal != "-" and bias <= 0.0)
+        lines.append(f"{count} of {len(devices)} transistors reverse only, {names[run]}")
+    bias, run, device, terminal = junctions[0]
+    lines.append(f"largest junction bias of {device} ({junction_nets(device, terminal)}): "
+                 f"{forward_text(bias, models[device], terminal)}, {names[run]}")
+    for run in extremes:
+        figures[f"max_forward_volts_{run}"] = max(0.0, max(value for value, _ in forward[run].values()))
+    figures["max_forward_volts"] = max(0.0, bias)
+
+    table = ["run,device,model,volts,terminals,forward_volts,junction"]
+    for run in extremes:
+        for device in devices:
+            volts, terminals = maxima[run][device.name]
+            bias, terminal = forward[run][device.name]
+            table.append(f"{run},{device.name},{device.model},{volts:.4f},{terminals},"
+                         f"{bias:.4f},{junction_label(device.model, terminal)}")
+    return lines, figures, table

@@ -27,6 +27,7 @@ kd::floorplan {
         {0.4 mb} {0.4 mt} {0.4 rt} {0.4 gbp} {0.4 ITX} {0.4 gbn} {1.0 VSS}
         {0.4 gap} {0.4 gan} {0.4 tbp} {0.4 tbn} {0.4 ofp} {0.4 ofn}
         {0.4 gtp} {0.4 gtn} {0.4 BBP} {0.4 BBN} {0.4 mbp} {0.4 mbn} {0.4 itb} {0.4 iblo}
+        {0.4 SETTLE} {0.4 SETTLE_B}
     }}
     {row     input up}
 }
@@ -122,7 +123,10 @@ set devices {
     {xiblo2   nfet_01v8          {w 4 l 0.15 nf 1}          bias   >2.5}
     {xbl      nfet_01v8          {w 2 l 1 nf 4}             bias   >2.5}
     {xtxa     nfet_01v8          {w 2 l 0.5 nf 1}           bias   >2.5}
+    {xtxa2    nfet_01v8          {w 2 l 0.5 nf 2}           bias   >2.5}
     {xsmp     nfet_01v8          {w 5 l 0.15 nf 4}          bias   >2.5}
+    {xhmp     nfet_01v8          {w 5 l 0.15 nf 2}          bias   >2.5}
+    {xhmn     nfet_01v8          {w 5 l 0.15 nf 2}          bias   >2.5}
     {xsmn     nfet_01v8          {w 5 l 0.15 nf 4}          bias   >2.5}
     {xrbp     res_high_po_0p35   {l 7.44}                   bias   >2.5}
     {xrbn     res_high_po_0p35   {l 7.44}                   bias   >2.5}
@@ -131,13 +135,17 @@ set devices {
     {xrtp     res_high_po_0p35   {l 37.8}                   input  -120}
     {xrmp     res_high_po_0p35   {l 94 segments 2}          input  >2.5}
     {xtapn    nfet_01v8          {w 4 l 0.15 nf 1}          input  >2.5}
-    {xtapp    pfet_01v8          {w 8 l 0.15 nf 2}          input  >2.5}
+    {xtapp    pfet_01v8_lvt      {w 4 l 0.35 nf 4}          input  >2.5}
+    {xhtp     pfet_01v8_lvt      {w 4 l 0.35 nf 4}          input  >2.5}
+    {xhtpn    nfet_01v8_lvt      {w 4 l 0.15 nf 1}          input  >2.5}
     {xcbp1    cap_mim_m3_1       {w 70.5 l 70.5}            input  >3}
     {xcbp2    cap_mim_m3_1       {w 41.7 l 41.7}            input  >3}
     {xcbn2    cap_mim_m3_1       {w 41.7 l 41.7}            input  >3}
     {xcbn1    cap_mim_m3_1       {w 70.5 l 70.5}            input  >3}
-    {xtanp    pfet_01v8          {w 8 l 0.15 nf 2}          input  >3}
+    {xtanp    pfet_01v8_lvt      {w 4 l 0.35 nf 4}          input  >3}
     {xtann    nfet_01v8          {w 4 l 0.15 nf 1}          input  >2.5}
+    {xhtnn    nfet_01v8_lvt      {w 4 l 0.15 nf 1}          input  >2.5}
+    {xhtn     pfet_01v8_lvt      {w 4 l 0.35 nf 4}          input  >2.5}
     {xrmn     res_high_po_0p35   {l 94 segments 2}          input  >2.5}
     {xrtn     res_high_po_0p35   {l 37.8}                   input  >2.5}
 }

@@ -13,9 +13,10 @@ kd::read_schematic spice/$cell.spice $cell
 kd::floorplan {
     {row     P down}
     {channel main {
-        {0.4 GPP} {0.4 GNP} {0.4 KP} {0.4 JP} {0.4 XP} {0.4 IFP}
-        {1.0 VDD} {1.0 VSS} {0.4 IBP} {0.4 HOLD}
-        {0.4 IFN} {0.4 XN} {0.4 JN} {0.4 KN} {0.4 GNN} {0.4 GPN}
+        {0.4 DP} {0.4 GPP} {0.4 GNP} {0.4 KP} {0.4 JP} {0.4 XP} {0.4 IFP}
+        {1.0 VDD} {1.0 VSS} {0.4 IBP} {0.4 HOLD} {0.4 CG} {0.4 DIODE} {0.4 PRECHARGE_B}
+        {0.4 SETTLE} {0.4 SETTLE_B}
+        {0.4 IFN} {0.4 XN} {0.4 JN} {0.4 KN} {0.4 GNN} {0.4 GPN} {0.4 DN}
     }}
     {row     N up}
 }
@@ -41,6 +42,12 @@ set devices {
     {xckp  cap_mim_m3_1          {w 7 l 7}                     P  >3}
     {xcjp  cap_mim_m3_1          {w 8.7 l 8.7}                 P  >3}
     {xmhp  nfet_01v8             {w 1 l 0.15 nf 1}             P  >2.5}
+    {xmcp  nfet_01v8             {w 5 l 0.15 nf 16}            P  >2.5}
+    {xrsp  res_high_po_0p35      {l 4.5}                       P  >2.5}
+    {xmdp  nfet_01v8_lvt         {w 4 l 0.15 nf 2}             P  >2.5}
+    {xmfp  pfet_01v8_lvt         {w 4 l 0.35 nf 4}             P  >2.5}
+    {xmgp  nfet_01v8_lvt         {w 4 l 0.15 nf 2}             P  >2.5}
+    {xmkp  pfet_01v8_lvt         {w 4 l 0.35 nf 4}             P  >2.5}
 
     {xcpn  cap_mim_m3_1          {w 44.5 l 44.5}               N  0}
     {xcnn  cap_mim_m3_1          {w 31.5 l 31.5}               N  >3}
@@ -55,9 +62,17 @@ set devices {
     {xmjn  nfet_01v8             {w 4.2 l 0.5 nf 1}            N  >2.5}
     {xrjn  res_high_po_0p35      {l 100 segments 4}            N  >2.5}
     {xcd   cap_mim_m3_1          {w 22 l 22}                   N  >3}
+    {xrcg  res_high_po_0p35      {l 47}                        N  >2.5}
+    {xccg  cap_mim_m3_1          {w 10 l 10}                   N  >3}
     {xckn  cap_mim_m3_1          {w 7 l 7}                     N  >3}
     {xcjn  cap_mim_m3_1          {w 8.7 l 8.7}                 N  >3}
     {xmhn  nfet_01v8             {w 1 l 0.15 nf 1}             N  >2.5}
+    {xmcn  nfet_01v8             {w 5 l 0.15 nf 16}            N  >2.5}
+    {xrsn  res_high_po_0p35      {l 4.5}                       N  >2.5}
+    {xmdn  nfet_01v8_lvt         {w 4 l 0.15 nf 2}             N  >2.5}
+    {xmfn  pfet_01v8_lvt         {w 4 l 0.35 nf 4}             N  >2.5}
+    {xmgn  nfet_01v8_lvt         {w 4 l 0.15 nf 2}             N  >2.5}
+    {xmkn  pfet_01v8_lvt         {w 4 l 0.35 nf 4}             N  >2.5}
 }
 kd::add_devices $devices
 

@@ -79,20 +79,20 @@ xclss   SETTLE VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 * ----------------------------------------------------------------------
 * Buffer diode line
 * ----------------------------------------------------------------------
-* DIODE closes the IF buffer's feedback switches with tap_on and opens them
-* about 150 ns after it, once X has fallen to its receive level, so that the
-* fall of X reaches the DC blocks and not the bare NMOS gates.
-xdsn    diode_slow tap_on   VSS     VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ fast fall
-xdsp    diode_slow tap_on   diode_up VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrds    VDD       diode_up  VSS sky130_fd_pr__res_high_po_0p35 l=94               $ 100 kohm, pull-up leg only
+* DIODE closes the IF buffer's feedback switches with the tap switch and opens
+* them about 150 ns after it, once X has fallen to its receive level, so that
+* the fall of X reaches the buffer's output node and not its bare NMOS gates.
+xdsp    diode_slow pswg     VDD       VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ fast rise
+xdsn    diode_slow pswg     diode_dn  VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrds    diode_dn  VSS       VSS sky130_fd_pr__res_high_po_0p35 l=94               $ 100 kohm, pull-down leg only
 xcds    diode_slow VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22                       $ 1 pF
-xdmn    diode_m   diode_slow VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdmn    diode_m   diode_slow VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ long, little crowbar current on the slow input
 xdmp    diode_m   diode_slow VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdbn    diode_b   diode_m  VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdbp    diode_b   diode_m  VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xddn    DIODE     diode_b  VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ stiff
-xddp    DIODE     diode_b  VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xcddd   DIODE     VDD sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcdmd   diode_m   VDD sky130_fd_pr__cap_mim_m3_1 w=7 l=7                          $ 0.1 pF to each rail
+xcdms   diode_m   VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xddn    DIODE     diode_m  VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ stiff
+xddp    DIODE     diode_m  VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xcddd   DIODE     VDD sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66                 $ 0.5 pF to each rail
 xcdds   DIODE     VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
 * ----------------------------------------------------------------------

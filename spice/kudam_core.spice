@@ -98,11 +98,13 @@ xcbbn     BBN  gtn  sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 xrtp      ITX  gtp  VSS sky130_fd_pr__res_high_po_0p35 l=37.8  $ 40 kohm, light load on the balun, tau 200 ns
 xrtn      ITX  gtn  VSS sky130_fd_pr__res_high_po_0p35 l=37.8
 xtapn     gap  mt   gtp  VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* The input switch wells sit on the pair gate side, which is at X in receive
-* and equal to gtp or gtn in transmit.
-xtapp     gap  mb   gtp  gap sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+* The input switch wells sit on VDD. A well on gtp put the drains 0.4 V
+* forward in the high-linearity range, and a well on gap put gtp 0.9 V forward
+* at power-up, while ITX rises ahead of X. A low-Vt device conducted during
+* the supply ramp, while mb is still at half the supply.
+xtapp     gap  mb   gtp  VDD sky130_fd_pr__pfet_01v8 W=48 L=0.15 nf=6 ad=6.96 as=8.12 pd=51.48 ps=60.06  $ 20 kohm at 0.94 V at ss_cold, as on gap with W=16
 xtann     gan  mt   gtn  VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtanp     gan  mb   gtn  gan sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xtanp     gan  mb   gtn  VDD sky130_fd_pr__pfet_01v8 W=48 L=0.15 nf=6 ad=6.96 as=8.12 pd=51.48 ps=60.06
 
 * Settle holds
 * While SETTLE is high the coupler plates sit at ITX, so the balun's start-up
@@ -110,9 +112,9 @@ xtanp     gan  mb   gtn  gan sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=2 ad=2.32 as
 * passes ITX (0.94 V) at ss_cold only above 10 kohm. The NMOS half cancels the
 * PMOS half's gate feedthrough at the release.
 xhtp      ITX  SETTLE_B gtp VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74  $ 1.2 kohm at ss_cold, 1/30 of xrtp
-xhtpn     ITX  SETTLE   gtp VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ carries the hold at ff_hot
+xhtpn     ITX  SETTLE   gtp VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ carries the hold at ff_hot
 xhtn      ITX  SETTLE_B gtn VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xhtnn     ITX  SETTLE   gtn VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xhtnn     ITX  SETTLE   gtn VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * pair b input
 * The baseband reaches pair b through two capacitors in series. In receive

@@ -50,9 +50,10 @@ XCJP  JP   VDD  sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7                          
 
 * HOLD is high while the core carries its transmit bias. It keeps the boost
 * off and holds the output at VSS, so the DC blocks sit empty in transmit and
-* need no charging after a transmit start-up.
+* need no charging after a transmit start-up. The output clamps turn on over
+* about 20 ns: a faster fall of IFP pulled KP 35 mV under VSS through XMIP.
 XMHP  KP   HOLD VSS  VSS  sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.290 as=0.290 pd=2.580 ps=2.580             $ far stronger than XMUP
-XMCP  IFP  HOLD VSS  VSS  sky130_fd_pr__nfet_01v8 W=80 L=0.15 nf=16 ad=11.600 as=12.760 pd=84.640 ps=93.100    $ near 13 ohm, takes the 0.2 mA idle and the DC block's discharge
+XMCP  IFP  CG   VSS  VSS  sky130_fd_pr__nfet_01v8 W=80 L=0.15 nf=16 ad=11.600 as=12.760 pd=84.640 ps=93.100    $ near 13 ohm, takes the 0.2 mA idle and the DC block's discharge
 
 * feedback switches
 * DIODE is high in transmit and for a while after it, and PRECHARGE_B low in
@@ -68,6 +69,10 @@ XMFP  IFP  PRECHARGE_B DP VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=4 ad=2.
 * bias diode's node, which recovers in tens of ns, and not GPP behind XRBP.
 XMGP  IBP  SETTLE   GPP VSS  sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 nf=2 ad=1.160 as=2.320 pd=8.580 ps=17.160     $ for IBP at 0.47 V in receive at ss_cold
 XMKP  IBP  SETTLE_B GPP VDD  sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=4 ad=2.320 as=3.480 pd=17.160 ps=25.740  $ for IBP at 1.28 V in transmit at ff_hot
+
+* clamp gate, both sides
+XRCG  HOLD CG   VSS  sky130_fd_pr__res_high_po_0p35 l=47                                                          $ 50 kohm
+XCCG  CG   VSS  sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                                             $ 0.2 pF, holds CG against the output swing in receive
 
 * ------------------------------------------------------------------------------
 * Side N (XN to IFN), a copy of side P
@@ -90,7 +95,7 @@ XMSN  IFN  JN   VDD  VDD  sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=8 ad=5.800 as=7
 XCKN  KN   VSS  sky130_fd_pr__cap_mim_m3_1 w=7 l=7                                                               $ as XCKP
 XCJN  JN   VDD  sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7                                                           $ as XCJP
 XMHN  KN   HOLD VSS  VSS  sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.290 as=0.290 pd=2.580 ps=2.580             $ as XMHP
-XMCN  IFN  HOLD VSS  VSS  sky130_fd_pr__nfet_01v8 W=80 L=0.15 nf=16 ad=11.600 as=12.760 pd=84.640 ps=93.100    $ as XMCP
+XMCN  IFN  CG   VSS  VSS  sky130_fd_pr__nfet_01v8 W=80 L=0.15 nf=16 ad=11.600 as=12.760 pd=84.640 ps=93.100    $ as XMCP
 
 XRSN  GNN  DN   VSS  sky130_fd_pr__res_high_po_0p35 l=4.5                                                         $ as XRSP
 XMDN  IFN  DIODE    DN VSS  sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 nf=2 ad=1.160 as=2.320 pd=8.580 ps=17.160     $ as XMDP
