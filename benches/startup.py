@@ -15,9 +15,10 @@ LISTED = 8
 FILES = ("startup_op.txt", "startup.txt", "startup_lines.txt")
 
 # each settle line and the edge that releases its bypasses
-RELEASES = {"v(xdut.precharge_b)": (True, "balun precharge and buffer feedback switches"),
-            "v(xdut.settle)": (False, "pair a gate holds, pair b middle-node holds and buffer PMOS gate holds"),
-            "v(xdut.diode)": (False, "buffer diode switches")}
+RELEASES = {"v(xdut.precharge_b)": (True, "balun precharge and the buffer's feedback switches"),
+            "v(xdut.settle)": (False, "pair a's gate holds and pair b's middle-node holds"),
+            "v(xdut.buffer_settle)": (False, "buffer's PMOS gate holds"),
+            "v(xdut.diode)": (False, "buffer's diode switches")}
 
 
 def fail(message):

@@ -17,7 +17,7 @@ vrange range_drive 0 pwl(0 {ramp_from*range_level*vdd} 20n {range_level*vdd})
 set wr_singlescale
 set wr_vecnames
 set probes = ( v(ifp) v(ifn) v(xdut.xp) v(xdut.xn) v(xdut.ct) v(xdut.igp) v(xdut.ibl) v(xdut.itx) v(xdut.ibp) v(xdut.ibt) v(xdut.bbp) v(xdut.bbn) v(xdut.xifb.gnp) v(xdut.xifb.gnn) v(xdut.xifb.gpp) v(xdut.xifb.gpn) v(xdut.xifb.jp) v(xdut.xifb.jn) v(xdut.xcore.gtp) v(xdut.xcore.gtn) v(xdut.xcore.mbp) v(xdut.xcore.mbn) v(xdut.xbbb.input_cm) v(xdut.xbbb.gate_in) v(xdut.xbbb.gate_ref) )
-set lines = ( v(xdut.precharge_b) v(xdut.settle) v(xdut.diode) )
+set lines = ( v(xdut.precharge_b) v(xdut.settle) v(xdut.buffer_settle) v(xdut.diode) )
 save $probes
 op
 wrdata startup_op.txt $probes

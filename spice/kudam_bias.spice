@@ -2,7 +2,7 @@
 * kudam_bias.spice : bias mirrors, centre-tap source and mode switches
 * ======================================================================
 
-.subckt kudam_bias VDD VSS IREF MODE CT IGP IBL ITX IBP IBT TX IPRECHARGE PRECHARGE_B SETTLE SETTLE_B DIODE
+.subckt kudam_bias VDD VSS IREF MODE CT IGP IBL ITX IBP IBT TX IPRECHARGE PRECHARGE_B SETTLE SETTLE_B BUFFER_SETTLE DIODE
 
 * ----------------------------------------------------------------------
 * Mode lines
@@ -75,6 +75,21 @@ xlsn2   SETTLE SETTLE_B VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 
 xlsp2   SETTLE SETTLE_B VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xclsd   SETTLE VDD sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xclss   SETTLE VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+
+* BUFFER_SETTLE ends about 150 ns after SETTLE, so that the buffer's PMOS gates
+* stay on the bias diode until X has followed pair a's released gates.
+xbfp    buffer_slow SETTLE_B VDD      VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ fast rise
+xbfn    buffer_slow SETTLE_B buffer_dn VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrbf    buffer_dn VSS       VSS sky130_fd_pr__res_high_po_0p35 l=44               $ 47 kohm, pull-down leg only
+xcbf    buffer_slow VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22                      $ 1 pF
+xbmn    buffer_m  buffer_slow VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbmp    buffer_m  buffer_slow VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcbmd   buffer_m  VDD sky130_fd_pr__cap_mim_m3_1 w=7 l=7                          $ 0.1 pF to each rail
+xcbms   buffer_m  VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xbsn2   BUFFER_SETTLE buffer_m VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ stiff
+xbsp2   BUFFER_SETTLE buffer_m VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xcbsd   BUFFER_SETTLE VDD sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcbss   BUFFER_SETTLE VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
 * ----------------------------------------------------------------------
 * Buffer diode line

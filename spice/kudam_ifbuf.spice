@@ -2,7 +2,7 @@
 * kudam_ifbuf.spice : class-AB IF buffers driving 50 ohm
 * ==============================================================================
 
-.subckt kudam_ifbuf VDD VSS XP XN IFP IFN IBP HOLD SETTLE SETTLE_B DIODE PRECHARGE_B
+.subckt kudam_ifbuf VDD VSS XP XN IFP IFN IBP HOLD SETTLE DIODE PRECHARGE_B
 
 * ------------------------------------------------------------------------------
 * PMOS bias diode
@@ -48,11 +48,12 @@ XMSP  IFP  JP   VDD  VDD  sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=8 ad=5.800 as=7
 XCKP  KP   VSS  sky130_fd_pr__cap_mim_m3_1 w=7 l=7                                                               $ 100 fF
 XCJP  JP   VDD  sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7                                                           $ 150 fF
 
-* HOLD is high while the core carries its transmit bias. It keeps the boost
-* off and holds the output at VSS, so the DC blocks sit empty in transmit and
-* need no charging after a transmit start-up. The output clamps turn on over
-* about 20 ns: a faster fall of IFP pulled KP 35 mV under VSS through XMIP.
-XMHP  KP   HOLD VSS  VSS  sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.290 as=0.290 pd=2.580 ps=2.580             $ far stronger than XMUP
+* HOLD is high while the core carries its transmit bias. Through CG it keeps
+* the boost off and holds the output at VSS, so the DC blocks sit empty in
+* transmit and need no charging after a transmit start-up. CG rises over about
+* 20 ns: a faster edge pulled KP 35 mV under VSS, by the channel charge of
+* XMHP and through XMIP as the output fell.
+XMHP  KP   CG   VSS  VSS  sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.290 as=0.290 pd=2.580 ps=2.580             $ far stronger than XMUP
 XMCP  IFP  CG   VSS  VSS  sky130_fd_pr__nfet_01v8 W=80 L=0.15 nf=16 ad=11.600 as=12.760 pd=84.640 ps=93.100    $ near 13 ohm, takes the 0.2 mA idle and the DC block's discharge
 
 * feedback switches
@@ -67,8 +68,7 @@ XMFP  IFP  PRECHARGE_B DP VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=4 ad=2.
 
 * During the settle pulse GPP sits on IBP, so X's start-up swing moves the
 * bias diode's node, which recovers in tens of ns, and not GPP behind XRBP.
-XMGP  IBP  SETTLE   GPP VSS  sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 nf=2 ad=1.160 as=2.320 pd=8.580 ps=17.160     $ for IBP at 0.47 V in receive at ss_cold
-XMKP  IBP  SETTLE_B GPP VDD  sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=4 ad=2.320 as=3.480 pd=17.160 ps=25.740  $ for IBP at 1.28 V in transmit at ff_hot
+XMGP  IBP  SETTLE   GPP VSS  sky130_fd_pr__nfet_01v8_lvt W=16 L=0.15 nf=4 ad=2.320 as=3.480 pd=17.160 ps=25.740   $ IBP at most 1.28 V, at ff_hot in transmit
 
 * clamp gate, both sides
 XRCG  HOLD CG   VSS  sky130_fd_pr__res_high_po_0p35 l=47                                                          $ 50 kohm
@@ -94,13 +94,12 @@ XRJN  VDD  JN   VSS  sky130_fd_pr__res_high_po_0p35 l=100                       
 XMSN  IFN  JN   VDD  VDD  sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=8 ad=5.800 as=7.250 pd=42.320 ps=52.900           $ as XMSP
 XCKN  KN   VSS  sky130_fd_pr__cap_mim_m3_1 w=7 l=7                                                               $ as XCKP
 XCJN  JN   VDD  sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7                                                           $ as XCJP
-XMHN  KN   HOLD VSS  VSS  sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.290 as=0.290 pd=2.580 ps=2.580             $ as XMHP
+XMHN  KN   CG   VSS  VSS  sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.290 as=0.290 pd=2.580 ps=2.580             $ as XMHP
 XMCN  IFN  CG   VSS  VSS  sky130_fd_pr__nfet_01v8 W=80 L=0.15 nf=16 ad=11.600 as=12.760 pd=84.640 ps=93.100    $ as XMCP
 
 XRSN  GNN  DN   VSS  sky130_fd_pr__res_high_po_0p35 l=4.5                                                         $ as XRSP
 XMDN  IFN  DIODE    DN VSS  sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 nf=2 ad=1.160 as=2.320 pd=8.580 ps=17.160     $ as XMDP
 XMFN  IFN  PRECHARGE_B DN VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=4 ad=2.320 as=3.480 pd=17.160 ps=25.740  $ as XMFP
-XMGN  IBP  SETTLE   GPN VSS  sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 nf=2 ad=1.160 as=2.320 pd=8.580 ps=17.160     $ as XMGP
-XMKN  IBP  SETTLE_B GPN VDD  sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=4 ad=2.320 as=3.480 pd=17.160 ps=25.740  $ as XMKP
+XMGN  IBP  SETTLE   GPN VSS  sky130_fd_pr__nfet_01v8_lvt W=16 L=0.15 nf=4 ad=2.320 as=3.480 pd=17.160 ps=25.740   $ as XMGP
 
 .ends kudam_ifbuf
