@@ -135,14 +135,14 @@ set devices {
     {xrtp     res_high_po_0p35   {l 37.8}                   input  -120}
     {xrmp     res_high_po_0p35   {l 94 segments 2}          input  >2.5}
     {xtapn    nfet_01v8          {w 4 l 0.15 nf 1}          input  >2.5}
-    {xtapp    pfet_01v8          {w 8 l 0.15 nf 6}          input  >2.5}
+    {xtapp    pfet_01v8_lvt      {w 4 l 0.5 nf 1}           input  >2.5}
     {xhtp     pfet_01v8_lvt      {w 4 l 0.35 nf 4}          input  >2.5}
     {xhtpn    nfet_01v8_lvt      {w 4 l 0.15 nf 1}          input  >2.5}
     {xcbp1    cap_mim_m3_1       {w 70.5 l 70.5}            input  >3}
     {xcbp2    cap_mim_m3_1       {w 41.7 l 41.7}            input  >3}
     {xcbn2    cap_mim_m3_1       {w 41.7 l 41.7}            input  >3}
     {xcbn1    cap_mim_m3_1       {w 70.5 l 70.5}            input  >3}
-    {xtanp    pfet_01v8          {w 8 l 0.15 nf 6}          input  >3}
+    {xtanp    pfet_01v8_lvt      {w 4 l 0.5 nf 1}           input  >3}
     {xtann    nfet_01v8          {w 4 l 0.15 nf 1}          input  >2.5}
     {xhtnn    nfet_01v8_lvt      {w 4 l 0.15 nf 1}          input  >2.5}
     {xhtn     pfet_01v8_lvt      {w 4 l 0.35 nf 4}          input  >2.5}

@@ -98,13 +98,13 @@ xcbbn     BBN  gtn  sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 xrtp      ITX  gtp  VSS sky130_fd_pr__res_high_po_0p35 l=37.8  $ 40 kohm, light load on the balun, tau 200 ns
 xrtn      ITX  gtn  VSS sky130_fd_pr__res_high_po_0p35 l=37.8
 xtapn     gap  mt   gtp  VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* The input switch wells sit on VDD. A well on gtp put the drains 0.4 V
-* forward in the high-linearity range, and a well on gap put gtp 0.9 V forward
-* at power-up, while ITX rises ahead of X. A low-Vt device conducted during
-* the supply ramp, while mb is still at half the supply.
-xtapp     gap  mb   gtp  VDD sky130_fd_pr__pfet_01v8 W=48 L=0.15 nf=6 ad=6.96 as=8.12 pd=51.48 ps=60.06  $ 20 kohm at 0.94 V at ss_cold, as on gap with W=16
+* The input switch PMOS are low-Vt with their wells on VDD. A well on gtp put
+* the drains 0.4 V forward in the high-linearity range, a well on gap put gtp
+* 0.9 V forward at power-up, while ITX rises ahead of X, and a plain PMOS on
+* VDD is near threshold at 0.94 V at ss_cold.
+xtapp     gap  mb   gtp  VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ near 7 kohm at 0.94 V at ss_cold, L 0.5 against conduction during the supply ramp
 xtann     gan  mt   gtn  VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtanp     gan  mb   gtn  VDD sky130_fd_pr__pfet_01v8 W=48 L=0.15 nf=6 ad=6.96 as=8.12 pd=51.48 ps=60.06
+xtanp     gan  mb   gtn  VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Settle holds
 * While SETTLE is high the coupler plates sit at ITX, so the balun's start-up

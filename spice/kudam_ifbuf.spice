@@ -52,7 +52,9 @@ XCJP  JP   VDD  sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7                          
 * the boost off and holds the output at VSS, so the DC blocks sit empty in
 * transmit and need no charging after a transmit start-up. CG rises over about
 * 20 ns: a faster edge pulled KP 35 mV under VSS, by the channel charge of
-* XMHP and through XMIP as the output fell.
+* XMHP and through XMIP as the output fell. It falls at once through XMRG: a
+* slow fall let the output rise while the boost was still held, and JN was
+* pushed 25 mV over VDD through XMSN.
 XMHP  KP   CG   VSS  VSS  sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.290 as=0.290 pd=2.580 ps=2.580             $ far stronger than XMUP
 XMCP  IFP  CG   VSS  VSS  sky130_fd_pr__nfet_01v8 W=80 L=0.15 nf=16 ad=11.600 as=12.760 pd=84.640 ps=93.100    $ near 13 ohm, takes the 0.2 mA idle and the DC block's discharge
 
@@ -72,6 +74,7 @@ XMGP  IBP  SETTLE   GPP VSS  sky130_fd_pr__nfet_01v8_lvt W=16 L=0.15 nf=4 ad=2.3
 
 * clamp gate, both sides
 XRCG  HOLD CG   VSS  sky130_fd_pr__res_high_po_0p35 l=47                                                          $ 50 kohm
+XMRG  CG   CG   HOLD VSS  sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.580 as=0.580 pd=4.580 ps=4.580             $ CG falls at once, so the boost is free as the output is
 XCCG  CG   VSS  sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                                             $ 0.2 pF, holds CG against the output swing in receive
 
 * ------------------------------------------------------------------------------
