@@ -14,7 +14,7 @@ rmtx    logic_high mode_tx 1k
 
 .subckt model_copy vdd yp yn xp xn bb bbp bbn range_pin mode_pin lo_pin ifp_load ifn_load
 xcore  vdd 0 yp yn xp xn lop lon bbp bbn igp ibl itx tx range_pin settle settle_b kudam_core
-xifb   vdd 0 xp xn ifp ifn ibp tx buffer_settle diode precharge_b         kudam_ifbuf
+xifb   vdd 0 xp xn ifp ifn ibp buffer_settle diode precharge_b            kudam_ifbuf
 xbbb   vdd 0 bb bbp bbn ibt iprecharge precharge_b                       kudam_bbbalun
 xbias  vdd 0 iref mode_pin ct igp ibl itx ibp ibt tx iprecharge precharge_b settle settle_b buffer_settle diode kudam_bias
 xblo   lo_pin lop lon 0                                                  kudam_balun_lo
@@ -32,7 +32,7 @@ rln    ifn_load 0 50
 * in transmit depends on what Y sees at the LO.
 .subckt model_copy_rf vdd rf xp xn bb bbp bbn range_pin mode_pin lo_pin
 xcore  vdd 0 yp yn xp xn lop lon bbp bbn igp ibl itx tx range_pin settle settle_b kudam_core
-xifb   vdd 0 xp xn ifp ifn ibp tx buffer_settle diode precharge_b         kudam_ifbuf
+xifb   vdd 0 xp xn ifp ifn ibp buffer_settle diode precharge_b            kudam_ifbuf
 xbbb   vdd 0 bb bbp bbn ibt iprecharge precharge_b                       kudam_bbbalun
 xbias  vdd 0 iref mode_pin ct igp ibl itx ibp ibt tx iprecharge precharge_b settle settle_b buffer_settle diode kudam_bias
 xblo   lo_pin lop lon 0                                                  kudam_balun_lo

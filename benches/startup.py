@@ -15,10 +15,10 @@ LISTED = 8
 FILES = ("startup_op.txt", "startup.txt", "startup_lines.txt")
 
 # each settle line and the edge that releases its bypasses
-RELEASES = {"v(xdut.precharge_b)": (True, "balun precharge and the buffer's feedback switches"),
+RELEASES = {"v(xdut.precharge_b)": (True, "the balun's precharge and the buffer's feedback switches"),
             "v(xdut.settle)": (False, "pair a's gate holds and pair b's middle-node holds"),
-            "v(xdut.buffer_settle)": (False, "buffer's PMOS gate holds"),
-            "v(xdut.diode)": (False, "buffer's diode switches")}
+            "v(xdut.buffer_settle)": (False, "the buffer's PMOS gate holds"),
+            "v(xdut.diode)": (False, "the buffer's diode switches")}
 
 
 def fail(message):
@@ -66,13 +66,15 @@ for mode in MODES:
 # release times
 # ----------------------------------------------------------------------------
 for mode, words in MODE_NAMES.items():
-    lines = post.wave(f"startup_{mode}_lines.txt", list(RELEASES))
+    settle_lines = post.wave(f"startup_{mode}_lines.txt", list(RELEASES))
     for line, (rising, bypasses) in RELEASES.items():
-        edges = figures.edge_times(lines["time"], lines[line], vdd / 2, rising)
+        edges = figures.edge_times(settle_lines["time"], settle_lines[line], vdd / 2, rising)
         if edges:
-            print(f"startup: {words}, {line} releases the {bypasses} at {1e9 * edges[-1]:.1f} ns")
+            print(f"startup: {words}, {line} releases {bypasses} at {1e9 * edges[-1]:.1f} ns")
+        elif (settle_lines[line][-1] > vdd / 2) == rising:
+            print(f"startup: {words}, {line} leaves {bypasses} open through the run")
         else:
-            print(f"startup: {words}, {line} releases nothing in the run")
+            print(f"startup: {words}, {line} holds {bypasses} through the run")
 
 # ----------------------------------------------------------------------------
 # settling

@@ -16,7 +16,7 @@ kd::floorplan {
     {row     P down}
     {channel main {
         {0.4 DP} {0.4 GNP} {0.4 GPP} {0.4 XP} {0.4 IFP} {0.4 JP} {0.4 KP}
-        {1.0 VDD} {1.0 VSS} {0.4 IBP} {0.4 HOLD} {0.4 CG} {0.4 DIODE} {0.4 PRECHARGE_B}
+        {1.0 VDD} {1.0 VSS} {0.4 IBP} {0.4 CG} {0.4 DIODE} {0.4 PRECHARGE_B}
         {0.4 SETTLE}
         {0.4 KN} {0.4 JN} {0.4 IFN} {0.4 XN} {0.4 GPN} {0.4 GNN} {0.4 DN}
     }}
@@ -42,7 +42,7 @@ set devices {
     {xrjp  res_high_po_0p35      {l 100 segments 4}            P  >2.5}
     {xmd   pfet_01v8             {w 7 l 0.18 nf 1}             P  >2.5}
     {xckp  cap_mim_m3_1          {w 7 l 7}                     P  >3}
-    {xcjp  cap_mim_m3_1          {w 8.7 l 8.7}                 P  >3}
+    {xcjp  cap_mim_m3_1          {w 12.3 l 12.3}               P  >3}
     {xmhp  nfet_01v8             {w 1 l 0.15 nf 1}             P  >2.5}
     {xmcp  nfet_01v8             {w 5 l 0.15 nf 16}            P  >2.5}
     {xrsp  res_high_po_0p35      {l 4.5}                       P  >2.5}
@@ -67,7 +67,7 @@ set devices {
     {xmrg  nfet_01v8             {w 2 l 0.15 nf 1}             N  >2.5}
     {xccg  cap_mim_m3_1          {w 10 l 10}                   N  >3}
     {xckn  cap_mim_m3_1          {w 7 l 7}                     N  >3}
-    {xcjn  cap_mim_m3_1          {w 8.7 l 8.7}                 N  >3}
+    {xcjn  cap_mim_m3_1          {w 12.3 l 12.3}               N  >3}
     {xmhn  nfet_01v8             {w 1 l 0.15 nf 1}             N  >2.5}
     {xmcn  nfet_01v8             {w 5 l 0.15 nf 16}            N  >2.5}
     {xrsn  res_high_po_0p35      {l 4.5}                       N  >2.5}

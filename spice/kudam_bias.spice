@@ -46,14 +46,15 @@ xctxs   TX      VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 * Settle pulse
 * ----------------------------------------------------------------------
 * settle_rc starts at VSS after the supply ramp and charges through xrsr.
-* Until it trips the long inverter, SETTLE is high: the balun is precharged
-* and the IF buffer runs at its receive bias with its hold released.
-* SETTLE follows after a further delay (a resistor in the pull-up leg of
-* late_slow), so that pair a's gates and pair b's middle nodes are released
-* only once the balun has settled again. Pulling settle_rc to VSS starts the
-* same pulse again.
+* Until it trips the long inverter, PRECHARGE_B is low: the balun's input
+* capacitors are precharged and the buffer's feedback resistors bypassed.
+* SETTLE follows about 300 ns later (a resistor in the pull-up leg of
+* late_slow) and releases pair a's gates and pair b's middle nodes once the
+* balun has settled. BUFFER_SETTLE follows SETTLE. The pulse starts again
+* whenever settle_rc is pulled to VSS, and no current flows if xrsr is opened
+* at its VDD end at the same time.
 xrsr    VDD       settle_rc VSS sky130_fd_pr__res_high_po_0p35 l=236              $ 250 kohm
-xcsr    settle_rc VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5                    $ 2 pF
+xcsr    settle_rc VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5                    $ 2 pF, PRECHARGE_B rises near 270, 350 and 220 ns at tt, ss_cold and ff_hot
 xsen    settle_n  settle_rc VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ long, little crowbar current on the slow input
 xsep    settle_n  settle_rc VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsbn    PRECHARGE_B  settle_n VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ stiff
@@ -64,7 +65,7 @@ xcsbs   PRECHARGE_B  VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xlsn    late_slow settle_n VSS     VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ fast fall
 xlsp    late_slow settle_n late_up VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrls    VDD       late_up  VSS sky130_fd_pr__res_high_po_0p35 l=94                $ 100 kohm, pull-up leg only
-xcls    late_slow VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5                   $ 2 pF, about 300 ns after SETTLE
+xcls    late_slow VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5                   $ 2 pF
 xlmn    late_n    late_slow VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlmp    late_n    late_slow VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlbn    SETTLE_B late_n VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -131,7 +132,6 @@ xnibpsw IBP        TXB   ibp_switch VSS sky130_fd_pr__nfet_01v8 W=4  L=0.15 nf=1
 xnictsw pbias_ct   TXB   ct_switch  VSS sky130_fd_pr__nfet_01v8 W=4  L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ fits under 0.4 V at ss_cold
 xnibpst VDD        TX    ibp_switch VSS sky130_fd_pr__nfet_01v8 W=4  L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as the receive switch
 xnictst VDD        TX    ct_switch  VSS sky130_fd_pr__nfet_01v8 W=4  L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as the receive switch
-
 
 * IBP keeps 10 uA in transmit, so the buffer idles near 0.2 mA a side with its
 * gates at defined levels behind their bias resistors. A smaller idle could not

@@ -2,7 +2,7 @@
 * kudam_ifbuf.spice : class-AB IF buffers driving 50 ohm
 * ==============================================================================
 
-.subckt kudam_ifbuf VDD VSS XP XN IFP IFN IBP HOLD SETTLE DIODE PRECHARGE_B
+.subckt kudam_ifbuf VDD VSS XP XN IFP IFN IBP SETTLE DIODE PRECHARGE_B
 
 * ------------------------------------------------------------------------------
 * PMOS bias diode
@@ -44,17 +44,18 @@ XMSP  IFP  JP   VDD  VDD  sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=8 ad=5.800 as=7
 
 * IFP steps by 0.4 to 0.5 V at each MODE edge and carries the LO ripple of X
 * in transmit. Through the gate overlaps of XMIP and XMSP this pushed KP under
-* VSS and JP over VDD, so both get a capacitor to their own rail.
+* VSS and JP over VDD, so both get a capacitor to their own rail. JP's is
+* 300 fF, because the output's rise at the release of the transmit clamp took
+* it 23 mV over VDD with 150 fF.
 XCKP  KP   VSS  sky130_fd_pr__cap_mim_m3_1 w=7 l=7                                                               $ 100 fF
-XCJP  JP   VDD  sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7                                                           $ 150 fF
+XCJP  JP   VDD  sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3                                                         $ 300 fF
 
-* HOLD is high while the core carries its transmit bias. Through CG it keeps
-* the boost off and holds the output at VSS, so the DC blocks sit empty in
-* transmit and need no charging after a transmit start-up. CG rises over about
-* 20 ns: a faster edge pulled KP 35 mV under VSS, by the channel charge of
-* XMHP and through XMIP as the output fell. It falls at once through XMRG: a
-* slow fall let the output rise while the boost was still held, and JN was
-* pushed 25 mV over VDD through XMSN.
+* DIODE is high from the closing of the centre-tap switch until X has fallen
+* back after transmit. Through CG it keeps the boost off and holds the output
+* at VSS, so the DC blocks sit empty in transmit and need no charging after a
+* transmit start-up. CG rises over about 20 ns, because a faster edge pulled KP
+* 35 mV under VSS through the channel charge of XMHP. It falls at once through
+* XMRG, so that the boost is free as soon as the output is.
 XMHP  KP   CG   VSS  VSS  sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.290 as=0.290 pd=2.580 ps=2.580             $ far stronger than XMUP
 XMCP  IFP  CG   VSS  VSS  sky130_fd_pr__nfet_01v8 W=80 L=0.15 nf=16 ad=11.600 as=12.760 pd=84.640 ps=93.100    $ near 13 ohm, takes the 0.2 mA idle and the DC block's discharge
 
@@ -73,8 +74,8 @@ XMFP  IFP  PRECHARGE_B DP VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=4 ad=2.
 XMGP  IBP  SETTLE   GPP VSS  sky130_fd_pr__nfet_01v8_lvt W=16 L=0.15 nf=4 ad=2.320 as=3.480 pd=17.160 ps=25.740   $ IBP at most 1.28 V, at ff_hot in transmit
 
 * clamp gate, both sides
-XRCG  HOLD CG   VSS  sky130_fd_pr__res_high_po_0p35 l=47                                                          $ 50 kohm
-XMRG  CG   CG   HOLD VSS  sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.580 as=0.580 pd=4.580 ps=4.580             $ CG falls at once, so the boost is free as the output is
+XRCG  DIODE CG  VSS  sky130_fd_pr__res_high_po_0p35 l=47                                                          $ 50 kohm
+XMRG  CG   CG   DIODE VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.580 as=0.580 pd=4.580 ps=4.580             $ fast fall of CG
 XCCG  CG   VSS  sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                                             $ 0.2 pF, holds CG against the output swing in receive
 
 * ------------------------------------------------------------------------------
@@ -96,7 +97,7 @@ XMJN  JN   KN   VSS  VSS  sky130_fd_pr__nfet_01v8 W=4.2 L=0.5 nf=1 ad=1.218 as=1
 XRJN  VDD  JN   VSS  sky130_fd_pr__res_high_po_0p35 l=100                                                         $ as XRJP
 XMSN  IFN  JN   VDD  VDD  sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=8 ad=5.800 as=7.250 pd=42.320 ps=52.900           $ as XMSP
 XCKN  KN   VSS  sky130_fd_pr__cap_mim_m3_1 w=7 l=7                                                               $ as XCKP
-XCJN  JN   VDD  sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7                                                           $ as XCJP
+XCJN  JN   VDD  sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3                                                         $ as XCJP
 XMHN  KN   CG   VSS  VSS  sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.290 as=0.290 pd=2.580 ps=2.580             $ as XMHP
 XMCN  IFN  CG   VSS  VSS  sky130_fd_pr__nfet_01v8 W=80 L=0.15 nf=16 ad=11.600 as=12.760 pd=84.640 ps=93.100    $ as XMCP
 
