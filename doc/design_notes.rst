@@ -196,6 +196,29 @@ simulations of the block in its own testbench at tt unless a run is named.
       * - Row four with 50 uA on IBP in transmit, tt and ss_cold
         - 1279 ns at tt, X settles at 1444 ns and IFP reads 0.906 V against 0.894 V at 1490 ns at ss_cold
 
+   The settle network resolves this (notes 1.22 to 1.24, 2.11 to 2.14 and 3.18 to 3.20). After the supply ramp
+   a pulse precharges the balun's input capacitors, holds pair a's coupler plates at ITX and pair b's middle
+   nodes at VSS until the balun has settled, and then releases them, and in transmit the IF outputs are held at
+   VSS, so that the DC blocks need no charge. The settle times to 10 mV of all 25 probed nodes are given below
+   (signoff sim of startup on commit fbd9bd3, core and IF buffer extracted).
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 25 25 25 25
+
+      * - Mode
+        - tt (ns)
+        - ss_cold (ns)
+        - ff_hot (ns)
+      * - Receive
+        - 590
+        - 855
+        - 534
+      * - Transmit
+        - 681
+        - 797
+        - 523
+
 1.21 Quad gate bias in transmit
    The quad's transmit gate bias and LO swing are given below for each corner. They were read from scratch
    transients of the schematic at -20 dBm, with A the LO amplitude at one gate and Y the centre tap. At
@@ -227,6 +250,31 @@ simulations of the block in its own testbench at tt unless a run is named.
         - 0.46
         - 1.88
         - 0.46
+
+1.22 Settle holds that do not conduct at ss_cold
+   At ss_cold and 1.62 V ITX sits at 0.94 V, so an NMOS switch from ITX to gtp is off and a plain PMOS needs
+   more than 10 kohm even with its well on the held node. A W 64 um PMOS with its well on gtp held gtp up to 90 mV
+   under ITX while the balun's outputs fell. The holds are low-Vt transmission gates with their wells on VDD,
+   a PMOS of W 16 um and L 0.35 um (1.2 kohm at ss_cold) and an NMOS whose gate feedthrough cancels part of the
+   PMOS's at the release. With the NMOS at W 4, 8 and 12 um, X was 1.6, 2.9 and 4.2 mV off at 1000 ns at
+   ss_cold and -2.0, -1.6 and -1.2 mV at tt (scratch transients of the schematic between commits c1803e7 and
+   62bd32b), so it is W 4 um.
+
+1.23 ITX pulled down by the settle holds
+   The balun's outputs fall by about 0.45 V while the holds tie ten pF of coupler plates to ITX, and the 40 uA
+   diode cannot source that current. ITX fell 105 mV at ss_cold and recovered with a time constant of about
+   55 ns, and X, which follows pair a's gates about 50 times there, was still 0.35 V high at 500 ns (scratch
+   transients of the schematic before commit c1803e7). Two more diode fingers (xtxa2) and 80 uA more from the always-on mirror (xpitx2) hold the
+   dip to 40 mV. The pair's current is unchanged, because the diode's current density is.
+
+1.24 Pair a input switch wells at power-up
+   With the wells of xtapp and xtanp on gap and gan, gtp stood 0.93 V forward of gap for 7 to 300 ns after the
+   supply ramp at ss_cold, because ITX comes up before X (scratch transient of the schematic of commit 0f703ec,
+   receive). The wells are on VDD. A plain PMOS there is near threshold at 0.94 V at ss_cold and cost 0.9 dB of
+   transmit gain. A low-Vt PMOS of W 16 um and L 0.35 um conducted during the supply ramp, while mb sits at half
+   the supply, and held gap 0.46 V over XP at ff_hot. The switches are low-Vt, W 4 um and L 0.5 um: gap stands at
+   most 0.09 V over XP at ff_hot during the ramp, and the transmit gain at ss_cold is 2.58 dB against 2.75 dB
+   before (scratch transients of the schematic as in commit 351eb58, against commit 0f703ec).
 
 2 IF buffer
 ===========
@@ -285,6 +333,40 @@ simulations of the block in its own testbench at tt unless a run is named.
    HOLD, asserted with the pair's transmit bias, holds KP and KN low so that the start-up boost stays off at
    the lower idle. A 2.5 uA idle could not pull IBP back after X's rise had kicked the PMOS gates up through
    the 4 pF coupling capacitors, and transmit start-up ran past 1500 ns.
+
+2.11 Start-up boost at the transmit idle
+   The plan released HOLD during the settle pulse, so that the boost would charge the DC blocks in transmit too.
+   At the transmit idle the boost's reference is 0.6 uA, JP falls by only about 0.1 V and IFP stayed 0.32 V low
+   at tt through the pulse. With the receive bias kept on IBP during the pulse instead, the DC blocks charged to
+   the receive level, 0.11 V over the transmit level, and after the pulse came down through the diode-connected
+   NMOS at 0.2 mA with a time constant of 320 ns at ss_cold. Neither settles by 1000 ns. In transmit the outputs
+   are now held at VSS by XMCP and XMCN, so the DC blocks sit empty and the PMOS idle flows into the clamps.
+   HOLD is no longer needed: the clamps and the boost hold follow the diode line through CG.
+
+2.12 Feedback switch in receive
+   With the switch across each feedback resistor closed until SETTLE, the receive output approached its level
+   first-order, with a time constant of about 140 ns at ss_cold, and receive read 834 ns there against 803 ns
+   with no switch and 784 ns with a switch that opens with PRECHARGE_B, while the boost still charges the DC
+   blocks (scratch transients of the schematic before commit c1803e7). It opens with PRECHARGE_B. It is a low-Vt PMOS alone, because in receive the
+   output sits at 0.82 to 0.89 V, and the diode switch takes transmit.
+
+2.13 PMOS gates dragged by X
+   During the pulse X comes down from about 1.4 V to its transmit level, and through the 4 pF couplers it pulled
+   GPP and GPN 0.1 to 0.2 V down. They recovered through 18 kohm with X behind them, and at ss_cold GPP was still
+   9.7 mV off at 1000 ns on the schematic. GPP and GPN now sit on IBP during the pulse. Released with SETTLE,
+   GPP was 8 mV off at 1000 ns with the core and buffer extracted, because X was still moving. They are released
+   by BUFFER_SETTLE, 140 ns (ss_cold) to 50 ns (ff_hot) after SETTLE, once X has followed pair a's released
+   gates.
+
+2.14 Boost nodes past the rails at the clamp edges
+   Driven at once from HOLD, XMHP's channel charge pulled KP and KN 35 to 39 mV under VSS at ff_hot as transmit
+   asserted, and in the first layout KP also ran beside GNP (4.6 fF), which follows X's steps in transmit.
+   With the clamps released by the bias line's fall, X's fall pushed the PMOS gates down and IFN up by 0.4 V in
+   1 ns, and JN reached 2.012 V. CG now rises over about 20 ns and falls at once through XMRG, it follows the
+   diode line, so the clamps let go only after X has fallen, KP and KN run beside VDD, and JP and JN have
+   300 fF to VDD. In the receive, transmit and receive sequence at ff_hot JN reaches 1.995 V and KN -0.1 mV
+   (scratch transient of the function bench's high-gain sequence on commit fbd9bd3, core and IF buffer
+   extracted).
 
 3 Baseband balun and bias
 =========================
@@ -397,6 +479,58 @@ simulations of the block in its own testbench at tt unless a run is named.
    With the tap switch opening about 170 ns after MODE fell, the IF output at ss_cold was
    still falling by 0.5 dB inside the function bench's second receive window, 800 ns after the edge. Pair b's gate
    is settled within tens of nanoseconds of the bias line, so the tap delay was cut to about 60 ns.
+
+3.18 Balun bias string with its input resistors bypassed
+   With xrbin and xrbref bypassed, the 20 uA of IBT charges both input capacitors through the string, and
+   input_cm approached its level with a time constant of 60 to 80 ns after about 250 ns at ss_cold. BBP was
+   85 mV off at 500 ns. A copy of the lower string at three times the current (IPRECHARGE, three xrcm bodies
+   and a diode of three xntdio fingers) drives input_cm beside the string during the first part of the pulse,
+   and input_cm is within 3.4 mV at 250 ns at ss_cold. A copy at six times the current was slower (BBP 3.3 mV off
+   at 600 ns against 1.1 mV).
+
+3.19 Settle switches near threshold at ss_cold
+   At ss_cold and 1.62 V the levels to pass are 0.94 V (ITX), 1.03 V (input_cm) and 0.79 to 0.89 V (the IF
+   output). An NMOS W 4 um switch there has 27 kohm at 0.8 V and is off above 0.9 V, and a plain PMOS with its
+   well on VDD has 0.6 Mohm at 0.9 V. Every bypass is a low-Vt PMOS with its well on VDD, with an NMOS half
+   where the level falls low enough, so that no well sits on a signal node. The on-resistances at ss_cold
+   are given in the table below, read from operating points of single devices at the node levels.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 30 25 20 25
+
+      * - Bypass
+        - Level at ss_cold (V)
+        - On (kohm)
+        - Resistor bypassed (kohm)
+      * - Pair a gate hold (xhtp, xhtn)
+        - 0.94
+        - 1.2
+        - 40
+      * - Balun input (xbyin, xbyref, xbycm)
+        - 1.03
+        - 1.0
+        - 50
+      * - Buffer feedback in receive (XMFP, XMFN)
+        - 0.89
+        - 1.7
+        - 40
+      * - Buffer diode in transmit (XMDP, XMDN)
+        - 0.79
+        - 1.5, with 5 kohm in series
+        - 40
+      * - Buffer PMOS gate hold (XMGP, XMGN)
+        - 0.59
+        - 0.12
+        - 18
+
+3.20 Weak nodes of the settle lines
+   The first diode line ran through a minimum inverter, whose output was pushed 52 mV over VDD at ff_hot when
+   DIODE fell (2.033 V on its stiff driver). The line now starts from pswg, which is already the tap line's
+   complement, and the long inverter's output carries 0.1 pF to each rail, as tap_on does. The same capacitors
+   on settle_n and late_n delayed PRECHARGE_B and SETTLE by 70 and 150 ns at ss_cold, because the long inverter
+   turns over slowly on its RC input, so those nodes have none. No device of the start-up bench exceeds
+   1.998 V at ff_hot.
 
 4 Receive noise
 ===============

@@ -387,9 +387,8 @@ Its findings on transmit are listed below with the fix built and the bench that 
        8 of 18 nodes had not settled at 1500 ns at ss_cold.
      - minor
      - The transmit operating point with the LO off is defined, with the pair saturated and X at 1.31 V (tt), 0.71 V
-       (ss_cold) and 1.58 V (ff_hot). The start-up bench ramps the supply in both modes and holds both to the row.
-       Transmit still does not settle within 1500 ns at any corner, so the row is open in signoff/pending (design
-       notes, 1.20), and the own row if_buffer_startup_rx holds receive.
+       (ss_cold) and 1.58 V (ff_hot). The start-up bench ramps the supply in both modes and holds both to the row,
+       which transmit meets since the settle network of R24.
      - startup (``if_buffer_startup``), both modes, every corner
    * - R22
      - Each IF pin carries -22 dBm of common mode at 4.86 GHz, above the -28 dBm of wanted IF per pin at -30 dBm of
@@ -513,3 +512,90 @@ worked each case by hand at tt, ss_cold and ff_hot. The findings and the action 
      - minor
      - The rule is that X stays within 0.3 V of pair a's gate, which the junction row reads directly.
      - function (junction row), every corner
+
+10 Findings on the transmit circuit
+===================================
+
+The circuit with the timed mode lines, the lower transmit bias and the buffer's transmit hold was reviewed with
+variant decks of the fixture on the extracted core and IF buffer. The finding on start-up is listed below with the
+fix built and the bench that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 32 23
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R24
+     - Transmit start-up with the LO off did not settle in 1500 ns. X moves 7 to 12 times as far as pair a's gates,
+       which recover through 40 kohm and 5 pF after the balun has settled near 1030 ns at ss_cold, pair b's middle
+       node takes 1.35 us, and the DC blocks recharge at 0.2 to 0.3 V/us on the transmit idle.
+     - major
+     - A settle pulse from an RC and inverters in the bias network precharges the balun's input capacitors,
+       holds pair a's coupler plates at ITX and pair b's middle nodes at VSS, and releases them once the balun has
+       settled. In transmit the IF outputs are held at VSS, so the DC blocks need no charge (section 11, design
+       notes 1.20). Both modes settle in 681 ns at tt, 855 ns at ss_cold and 534 ns at ff_hot (signoff sim of startup on commit fbd9bd3, core and IF buffer extracted).
+     - startup (``if_buffer_startup``), both modes, every corner, with the own rows ``startup_device_voltage``
+       and ``startup_junction_forward``
+
+11 Review of the settle network
+===============================
+
+The settle network of R24 changes the architecture, so its plan was reviewed before it was built, by one reviewer
+who had only the specification and the changed plan and worked the cases by hand. The findings and the action
+taken on each are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 32 23
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Action
+     - Covered by
+   * - S1
+     - At ss_cold and 1.62 V NMOS bypasses do not conduct at the levels that they must pass: ITX at 0.86 V or more,
+       the balun's input common mode near 1.0 V and the IF output at 0.8 V or more, with 0.62 to 0.82 V of gate
+       drive against a threshold of 0.88 to 0.96 V.
+     - blocker
+     - Every bypass is a low-Vt PMOS with its well on VDD, with an NMOS half where the level allows, so no well
+       sits on a signal node. Their on-resistances at ss_cold are 0.12 to 1.7 kohm, 1/20 to 1/330 of the resistor
+       bypassed (design note 3.19). Pair a's input switches are low-Vt too (design note 1.24).
+     - startup at ss_cold, which prints the release time of each line and the settle time of each node; the
+       on-resistances come from operating points of single devices at the node levels, not of the whole IP
+   * - S2
+     - All bypasses were released together before the balun had settled. With its input resistors shorted, BBP
+       settles to 10 mV at 634 ns at ss_cold, while the pulse ends near 500 ns, so X is 41 to 263 mV off at
+       1000 ns.
+     - blocker
+     - The release is staged: PRECHARGE_B ends the balun's precharge, which now drives a copy of the lower string
+       at three times the current beside it (design note 3.18), at 270, 350 and 220 ns (tt, ss_cold, ff_hot);
+       SETTLE releases pair a's and pair b's holds at 445, 655 and 345 ns, and BUFFER_SETTLE the buffer's PMOS
+       gates at 525, 793 and 397 ns. ITX carries 120 uA, so that the holds do not pull it down (design note 1.23).
+     - startup (``if_buffer_startup``), every corner, signoff sim of startup on commit fbd9bd3, core and IF buffer extracted
+   * - S3
+     - With power-down shorting the RC capacitor, the RC resistor would carry 3 to 6 uA against the 1 uA
+       power-down row.
+     - major
+     - Not built with this change, which adds no power-down pin. The pulse starts again whenever settle_rc is
+       pulled to VSS, and xrsr's VDD end is left for the series switch that opens it in power-down.
+     - the power-down bench, once power-down is built
+   * - S4
+     - From transmit to receive the transmit line opens the new feedback switch before X falls by about 1 V, and
+       the 2 pF coupler takes the switch's n+ diffusion on GNP 0.38 to 0.48 V forward.
+     - major
+     - The buffer's diode switches follow DIODE, which closes with the centre-tap switch and opens about 150 ns
+       after the tap line falls, once X has fallen. Each switch sits behind a 5 kohm resistor, so its diffusion is
+       on DP, which stays near the output, and not on GNP. GNP itself carries no diffusion.
+     - function (``junction_forward``, ``device_voltage``), ff_hot and tt, core and IF buffer extracted
+   * - S5
+     - A closed feedback switch in transmit puts the 2 pF coupler on X into the buffer's output, up to 68 ohm and
+       756 fF against the 150 fF budget, and one schematic point at tt was the only evidence.
+     - minor
+     - 5 kohm (XRSP, XRSN) in series with each diode switch, which still passes X's 2 pC step in about 10 ns.
+       Transmit gain reads -2.75 dB at ff_hot and 1.60 dB at ss_cold, against -2.70 and 1.89 dB before.
+     - tx_gain at ff_hot and ss_cold, core and IF buffer extracted

@@ -65,7 +65,7 @@ set devices {
     {xcd   cap_mim_m3_1          {w 22 l 22}                   N  >3}
     {xrcg  res_high_po_0p35      {l 47}                        N  >2.5}
     {xmrg  nfet_01v8             {w 2 l 0.15 nf 1}             N  >2.5}
-    {xccg  cap_mim_m3_1          {w 10 l 10}                   N  >3}
+    {xccg  cap_mim_m3_1          {w 17.3 l 17.3}               N  >3}
     {xckn  cap_mim_m3_1          {w 7 l 7}                     N  >3}
     {xcjn  cap_mim_m3_1          {w 12.3 l 12.3}               N  >3}
     {xmhn  nfet_01v8             {w 1 l 0.15 nf 1}             N  >2.5}

@@ -76,7 +76,7 @@ XMGP  IBP  SETTLE   GPP VSS  sky130_fd_pr__nfet_01v8_lvt W=16 L=0.15 nf=4 ad=2.3
 * clamp gate, both sides
 XRCG  DIODE CG  VSS  sky130_fd_pr__res_high_po_0p35 l=47                                                          $ 50 kohm
 XMRG  CG   CG   DIODE VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.580 as=0.580 pd=4.580 ps=4.580             $ fast fall of CG
-XCCG  CG   VSS  sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                                             $ 0.2 pF, holds CG against the output swing in receive
+XCCG  CG   VSS  sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3                                                         $ 0.6 pF, holds CG against the output swing and the clamps' drains
 
 * ------------------------------------------------------------------------------
 * Side N (XN to IFN), a copy of side P
