@@ -524,6 +524,12 @@ simulations of the block in its own testbench at tt unless a run is named.
         - 0.12
         - 18
 
+   In the circuit, a transmit start-up at ss_cold read the holds of pair a's gates at 1.24 kohm (0.24 V of
+   overdrive) at 640 ns, the balun's bypasses at 0.81 kohm (0.34 V) at 300 ns, the diode switch at 70 ohm and the
+   PMOS gate hold at 0.10 kohm (scratch transient of the schematic of commit fbd9bd3). In a receive start-up
+   at ss_cold the buffer's output is still at 0.58 V at 300 ns, so its feedback switch is then 0.16 V under
+   threshold, and the receive loop settles through the feedback resistor, as it did before the settle network.
+
 3.20 Weak nodes of the settle lines
    The first diode line ran through a minimum inverter, whose output was pushed 52 mV over VDD at ff_hot when
    DIODE fell (2.033 V on its stiff driver). The line now starts from pswg, which is already the tap line's

@@ -565,8 +565,10 @@ taken on each are listed below.
      - Every bypass is a low-Vt PMOS with its well on VDD, with an NMOS half where the level allows, so no well
        sits on a signal node. Their on-resistances at ss_cold are 0.12 to 1.7 kohm, 1/20 to 1/330 of the resistor
        bypassed (design note 3.19). Pair a's input switches are low-Vt too (design note 1.24).
-     - startup at ss_cold, which prints the release time of each line and the settle time of each node; the
-       on-resistances come from operating points of single devices at the node levels, not of the whole IP
+     - startup at ss_cold, which prints the release time of each line and the settle time of each node; a
+       transient of the whole IP at ss_cold read each hold's overdrive and on-resistance while it was closed
+       (design note 3.19), with the pulse lines of the circuit rather than an operating point with SETTLE
+       forced high
    * - S2
      - All bypasses were released together before the balun had settled. With its input resistors shorted, BBP
        settles to 10 mV at 634 ns at ss_cold, while the pulse ends near 500 ns, so X is 41 to 263 mV off at

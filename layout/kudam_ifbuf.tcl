@@ -63,7 +63,7 @@ set devices {
     {xmjn  nfet_01v8             {w 4.2 l 0.5 nf 1}            N  >2.5}
     {xrjn  res_high_po_0p35      {l 100 segments 4}            N  >2.5}
     {xcd   cap_mim_m3_1          {w 22 l 22}                   N  >3}
-    {xrcg  res_high_po_0p35      {l 47}                        N  >2.5}
+    {xrcg  res_high_po_0p35      {l 47 segments 3}             N  >2.5}
     {xmrg  nfet_01v8             {w 2 l 0.15 nf 1}             N  >2.5}
     {xccg  cap_mim_m3_1          {w 17.3 l 17.3}               N  >3}
     {xckn  cap_mim_m3_1          {w 7 l 7}                     N  >3}

@@ -206,3 +206,44 @@ def test_unknown_polarity_fails():
     device = Transistor("m1", "nch", ("a", "b", "c", "d"))
     with pytest.raises(NetlistError, match="polarity"):
         voltages.forward_biases([device], {})
+
+
+# --- stress of several runs ------------------------------------------------------------
+
+STRESS_DEVICES = [Transistor("xn", "sky130_fd_pr__nfet_01v8", ("d", "g", "0", "0")),
+                  Transistor("xp", "sky130_fd_pr__pfet_01v8", ("d", "g", "s", "w"))]
+
+
+def stress_extremes(high, forward):
+    """Extremes in which xn sees high volts from drain to source and xp's source stands
+    forward of its well by forward."""
+    return {("0", "d"): (0.0, -high), ("0", "g"): (0.0, -1.0), ("d", "g"): (0.5, 0.0),
+            ("d", "s"): (0.2, 0.0), ("d", "w"): (0.0, -0.3), ("g", "s"): (0.0, -0.4),
+            ("g", "w"): (0.0, -0.5), ("s", "w"): (forward, -0.1)}
+
+
+@pytest.mark.parametrize("order", [("rx", "tx"), ("tx", "rx")])
+def test_stress_report_picks_the_worse_run_in_both_orders(order):
+    runs = {"rx": stress_extremes(1.2, 0.1), "tx": stress_extremes(1.9, 0.25)}
+    extremes = {run: runs[run] for run in order}
+    lines, figures, table = voltages.stress_report(STRESS_DEVICES, extremes, {"rx": "receive", "tx": "transmit"})
+    assert figures["max_volts"] == pytest.approx(1.9)
+    assert figures["max_volts_rx"] == pytest.approx(1.2)
+    assert figures["max_forward_volts"] == pytest.approx(0.25)
+    assert figures["max_forward_volts_rx"] == pytest.approx(0.1)
+    assert "highest 1.9000 V across d-s of xn, transmit" in lines
+    assert any(line.startswith("largest junction bias of xp (s on s, b on w): 0.2500 V forward") for line in lines)
+    assert len(table) == 1 + 2 * len(STRESS_DEVICES)
+
+
+def test_stress_report_reads_reverse_junctions_as_zero():
+    extremes = {"rx": stress_extremes(1.0, -0.2)}
+    lines, figures, _ = voltages.stress_report(STRESS_DEVICES, extremes, {"rx": "receive"})
+    assert figures["max_forward_volts"] == 0.0
+    assert "2 of 2 transistors reverse only, receive" in lines
+
+
+def test_stress_report_with_no_junction_fails():
+    device = Transistor("xtie", "sky130_fd_pr__nfet_01v8", ("0", "g", "0", "0"))
+    with pytest.raises(NetlistError, match="no junction"):
+        voltages.stress_report([device], {"rx": {("0", "g"): (0.0, -1.0)}}, {"rx": "receive"})
