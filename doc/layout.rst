@@ -28,7 +28,7 @@ lines.
 2.1 Placement
 -------------
 
-The cell measures 275.3 um by 121.4 um (33,429 um\ :sup:`2`, GDS of commit 06853f1). Side P is placed above a single channel and side N
+The cell measures 278.3 um by 113.6 um (31,617 um\ :sup:`2`, GDS of commit bb7bd34). Side P is placed above a single channel and side N
 below it, each device of side N under its twin of side P. The row order from the left is given in the following
 table.
 
@@ -87,7 +87,7 @@ against XN is 0.4 fF.
 3.1 Placement
 -------------
 
-The cell measures 520.1 um by 211.8 um (110,190 um\ :sup:`2`, GDS of commit 06853f1). The devices added for the transmit edges lengthen the middle row to the right, and the settle holds sit in both rows beside channel B, the middle-node holds beside xsmp and xsmn and the low-Vt gate holds beside pair a's input switches. The quad sits at the top in the middle, with the LO
+The cell measures 520.1 um by 211.8 um (110,190 um\ :sup:`2`, GDS of commit bb7bd34). The devices added for the transmit edges lengthen the middle row to the right, and the settle holds sit in both rows beside channel B, the middle-node holds beside xsmp and xsmn and the low-Vt gate holds beside pair a's input switches. The quad sits at the top in the middle, with the LO
 network of gp on its left (xclop, xcshp, xrshp, xrgp) and that of gn on its right in mirror order. Channel A below it
 carries X, the gates, the LO pins and the pair's gate nets. Under channel A hang pair b (left of the middle) and pair
 a (right), with the divider switch xshs between them and the receive switches of side P at the far left and of side
