@@ -196,11 +196,11 @@ simulations of the block in its own testbench at tt unless a run is named.
       * - Row four with 50 uA on IBP in transmit, tt and ss_cold
         - 1279 ns at tt, X settles at 1444 ns and IFP reads 0.906 V against 0.894 V at 1490 ns at ss_cold
 
-   The settle network resolves this (notes 1.22 to 1.24, 2.11 to 2.14 and 3.18 to 3.20). After the supply ramp
+   The settle network resolves this (notes 1.22 to 1.24, 2.11 to 2.15 and 3.18 to 3.20). After the supply ramp
    a pulse precharges the balun's input capacitors, holds pair a's coupler plates at ITX and pair b's middle
    nodes at VSS until the balun has settled, and then releases them, and in transmit the IF outputs are held at
    VSS, so that the DC blocks need no charge. The settle times to 10 mV of all 25 probed nodes are given below
-   (signoff sim of startup on commit fbd9bd3, core and IF buffer extracted).
+   (signoff sim of startup on commit bb7bd34, core and IF buffer extracted).
 
    .. list-table::
       :header-rows: 1
@@ -213,11 +213,11 @@ simulations of the block in its own testbench at tt unless a run is named.
       * - Receive
         - 590
         - 855
-        - 534
+        - 533
       * - Transmit
-        - 681
+        - 675
         - 797
-        - 523
+        - 522
 
 1.21 Quad gate bias in transmit
    The quad's transmit gate bias and LO swing are given below for each corner. They were read from scratch
@@ -360,13 +360,23 @@ simulations of the block in its own testbench at tt unless a run is named.
 
 2.14 Boost nodes past the rails at the clamp edges
    Driven at once from HOLD, XMHP's channel charge pulled KP and KN 35 to 39 mV under VSS at ff_hot as transmit
-   asserted, and in the first layout KP also ran beside GNP (4.6 fF), which follows X's steps in transmit.
-   With the clamps released by the bias line's fall, X's fall pushed the PMOS gates down and IFN up by 0.4 V in
-   1 ns, and JN reached 2.012 V. CG now rises over about 20 ns and falls at once through XMRG, it follows the
-   diode line, so the clamps let go only after X has fallen, KP and KN run beside VDD, and JP and JN have
-   300 fF to VDD. In the receive, transmit and receive sequence at ff_hot JN reaches 1.995 V and KN -0.1 mV
-   (scratch transient of the function bench's high-gain sequence on commit fbd9bd3, core and IF buffer
+   asserted, and in the first layout KP also ran beside GNP (4.6 fF), which follows X's steps in transmit. With
+   the clamps released by the bias line's fall, X's fall pushed the PMOS gates down and IFN up by 0.4 V in 1 ns,
+   and JN reached 2.012 V. CG now rises over about 20 ns and falls at once through XMRG, it follows the diode
+   line, so that the clamps let go only after X has fallen, KP and KN run beside VDD, and JP and JN have 300 fF
+   to VDD. CG itself was then pushed 21 mV over VDD by the clamps' drains as X fell, so it has 0.6 pF to VSS.
+   In the receive, transmit and receive sequence at ff_hot JN reaches 1.996 V, CG 1.993 V and KN -0.1 mV
+   (scratch transient of the function bench's high-gain sequence on commit 06853f1, core and IF buffer
    extracted).
+
+2.15 Transmit power with the output clamps
+   With the outputs clamped at VSS the PMOS idle sees the whole supply, and its channel-length modulation raises
+   it from about 0.2 to 0.33 mA a side. Transmit at tt takes 10.89 mW from 1.5 to 2 us with the LO running,
+   against 10.28 mW before: 0.48 mW for the clamps and 0.14 mW for the stiffer ITX (scratch transients of the
+   power bench's transmit high-gain setting on commit bb7bd34, core and IF buffer extracted, and on the schematic
+   for the parts). Receive takes 10.33 mW. Both are under the 12 mW row, but transmit is 0.09 mW over the
+   10.8 mW that the plan allows. ITX at 80 uA instead of 120 uA saves 0.07 mW and slows transmit start-up at
+   ss_cold from 797 to 832 ns; at 40 uA transmit start-up takes 1189 ns there.
 
 3 Baseband balun and bias
 =========================
@@ -489,8 +499,8 @@ simulations of the block in its own testbench at tt unless a run is named.
    at 600 ns against 1.1 mV).
 
 3.19 Settle switches near threshold at ss_cold
-   At ss_cold and 1.62 V the levels to pass are 0.94 V (ITX), 1.03 V (input_cm) and 0.79 to 0.89 V (the IF
-   output). An NMOS W 4 um switch there has 27 kohm at 0.8 V and is off above 0.9 V, and a plain PMOS with its
+   At ss_cold and 1.62 V the levels to pass are 0.94 V (ITX), 1.03 V (input_cm) and 0.89 V (the IF output in
+   receive). An NMOS W 4 um switch there has 27 kohm at 0.8 V and is off above 0.9 V, and a plain PMOS with its
    well on VDD has 0.6 Mohm at 0.9 V. Every bypass is a low-Vt PMOS with its well on VDD, with an NMOS half
    where the level falls low enough, so that no well sits on a signal node. The on-resistances at ss_cold
    are given in the table below, read from operating points of single devices at the node levels.
@@ -516,8 +526,8 @@ simulations of the block in its own testbench at tt unless a run is named.
         - 1.7
         - 40
       * - Buffer diode in transmit (XMDP, XMDN)
-        - 0.79
-        - 1.5, with 5 kohm in series
+        - 0, the output clamped
+        - 0.07, with 5 kohm in series
         - 40
       * - Buffer PMOS gate hold (XMGP, XMGN)
         - 0.59

@@ -537,7 +537,7 @@ fix built and the bench that covers it.
      - A settle pulse from an RC and inverters in the bias network precharges the balun's input capacitors,
        holds pair a's coupler plates at ITX and pair b's middle nodes at VSS, and releases them once the balun has
        settled. In transmit the IF outputs are held at VSS, so the DC blocks need no charge (section 11, design
-       notes 1.20). Both modes settle in 681 ns at tt, 855 ns at ss_cold and 534 ns at ff_hot (signoff sim of startup on commit fbd9bd3, core and IF buffer extracted).
+       notes 1.20). Both modes settle in 675 ns at tt, 855 ns at ss_cold and 533 ns at ff_hot (signoff sim of startup on commit bb7bd34, core and IF buffer extracted).
      - startup (``if_buffer_startup``), both modes, every corner, with the own rows ``startup_device_voltage``
        and ``startup_junction_forward``
 
@@ -578,7 +578,7 @@ taken on each are listed below.
        at three times the current beside it (design note 3.18), at 270, 350 and 220 ns (tt, ss_cold, ff_hot);
        SETTLE releases pair a's and pair b's holds at 445, 655 and 345 ns, and BUFFER_SETTLE the buffer's PMOS
        gates at 525, 793 and 397 ns. ITX carries 120 uA, so that the holds do not pull it down (design note 1.23).
-     - startup (``if_buffer_startup``), every corner, signoff sim of startup on commit fbd9bd3, core and IF buffer extracted
+     - startup (``if_buffer_startup``), every corner, signoff sim of startup on commit bb7bd34, core and IF buffer extracted
    * - S3
      - With power-down shorting the RC capacitor, the RC resistor would carry 3 to 6 uA against the 1 uA
        power-down row.
@@ -599,5 +599,6 @@ taken on each are listed below.
        756 fF against the 150 fF budget, and one schematic point at tt was the only evidence.
      - minor
      - 5 kohm (XRSP, XRSN) in series with each diode switch, which still passes X's 2 pC step in about 10 ns.
-       Transmit gain reads -2.75 dB at ff_hot and 1.60 dB at ss_cold, against -2.70 and 1.89 dB before.
+       Transmit gain reads -2.75 dB at ff_hot and 1.60 dB at ss_cold, against -2.70 and 1.89 dB before
+       (signoff sim of tx_gain on commit bb7bd34, core and IF buffer extracted).
      - tx_gain at ff_hot and ss_cold, core and IF buffer extracted

@@ -8,8 +8,9 @@
 * PMOS bias diode
 * ------------------------------------------------------------------------------
 * IBP sinks 50 uA in receive and 10 uA in transmit, where both sides idle
-* near 0.2 mA with every gate and output at a defined level. Gates left floating
-* in transmit were carried past VDD by the step of X and stayed there.
+* near 0.2 mA into the output clamps with every gate at a defined level. Gates
+* left floating in transmit were carried past VDD by the step of X and stayed
+* there.
 XMD   IBP  IBP  VDD  VDD  sky130_fd_pr__pfet_01v8 W=7 L=0.18 nf=1 ad=2.030 as=2.030 pd=14.580 ps=14.580             $ one finger of XMPP, 1:21
 XCD   IBP  VDD  sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                                             $ 1 pF to VDD, absorbs the MODE-edge kick through both 18 kohm
 
@@ -33,8 +34,7 @@ XMPP  IFP  GPP  VDD  VDD  sky130_fd_pr__pfet_01v8 W=147 L=0.18 nf=21 ad=22.330 a
 * receive. While IFP is below one NMOS threshold (tracking the output level)
 * XMSP sources several mA into it. Above that XMIP takes the 3 uA reference,
 * XMJP releases JP and XMSP is off with no static current. In transmit the
-* idling outputs sit above the trip level, so the boost is off once the DC
-* blocks have settled after the MODE edge.
+* boost is held off while the outputs are clamped.
 XMUP  KP   IBP  VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 nf=1 ad=0.122 as=0.122 pd=1.420 ps=1.420          $ 3 uA reference
 XMIP  KP   IFP  VSS  VSS  sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ad=1.740 as=1.740 pd=12.580 ps=12.580              $ trips 75 mV or more under IFP at full swing
 XMBP  KP   KP   VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.122 as=0.122 pd=1.420 ps=1.420            $ holds KP low when idle
@@ -66,7 +66,7 @@ XMCP  IFP  CG   VSS  VSS  sky130_fd_pr__nfet_01v8 W=80 L=0.15 nf=16 ad=11.600 as
 * the coupling capacitor from loading X at RF. The PMOS is low-Vt, because the
 * receive output sits at 0.89 V at ss_cold.
 XRSP  GNP  DP   VSS  sky130_fd_pr__res_high_po_0p35 l=4.5                                                         $ 5 kohm
-XMDP  IFP  DIODE    DP VSS  sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 nf=2 ad=1.160 as=2.320 pd=8.580 ps=17.160     $ 1.5 kohm at ss_cold in transmit
+XMDP  IFP  DIODE    DP VSS  sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 nf=2 ad=1.160 as=2.320 pd=8.580 ps=17.160     $ 70 ohm with the output clamped, 1.5 kohm at 0.79 V at ss_cold
 XMFP  IFP  PRECHARGE_B DP VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=4 ad=2.320 as=3.480 pd=17.160 ps=25.740  $ 1.7 kohm at ss_cold in receive
 
 * During the settle pulse GPP sits on IBP, so X's start-up swing moves the
