@@ -261,11 +261,12 @@ simulations of the block in its own testbench at tt unless a run is named.
    62bd32b), so it is W 4 um.
 
 1.23 ITX pulled down by the settle holds
-   The balun's outputs fall by about 0.45 V while the holds tie ten pF of coupler plates to ITX, and the 40 uA
+   The balun's outputs fall by about 0.45 V while the holds tie 10 pF of coupler plates to ITX, and the 40 uA
    diode cannot source that current. ITX fell 105 mV at ss_cold and recovered with a time constant of about
    55 ns, and X, which follows pair a's gates about 50 times there, was still 0.35 V high at 500 ns (scratch
-   transients of the schematic before commit c1803e7). Two more diode fingers (xtxa2) and 80 uA more from the always-on mirror (xpitx2) hold the
-   dip to 40 mV. The pair's current is unchanged, because the diode's current density is.
+   transients of the schematic before commit c1803e7). Two more diode fingers (xtxa2) and 80 uA more from the
+   always-on mirror (xpitx2) hold the dip to 40 mV. The pair's current is unchanged, because the diode's current
+   density is.
 
 1.24 Pair a input switch wells at power-up
    With the wells of xtapp and xtanp on gap and gan, gtp stood 0.93 V forward of gap for 7 to 300 ns after the
@@ -347,8 +348,9 @@ simulations of the block in its own testbench at tt unless a run is named.
    With the switch across each feedback resistor closed until SETTLE, the receive output approached its level
    first-order, with a time constant of about 140 ns at ss_cold, and receive read 834 ns there against 803 ns
    with no switch and 784 ns with a switch that opens with PRECHARGE_B, while the boost still charges the DC
-   blocks (scratch transients of the schematic before commit c1803e7). It opens with PRECHARGE_B. It is a low-Vt PMOS alone, because in receive the
-   output sits at 0.82 to 0.89 V, and the diode switch takes transmit.
+   blocks (scratch transients of the schematic before commit c1803e7). The switch opens with PRECHARGE_B. It is
+   a low-Vt PMOS alone, because in receive the output sits at 0.82 to 0.89 V, and the diode switch takes
+   transmit.
 
 2.13 PMOS gates dragged by X
    During the pulse X comes down from about 1.4 V to its transmit level, and through the 4 pF couplers it pulled

@@ -537,7 +537,8 @@ fix built and the bench that covers it.
      - A settle pulse from an RC and inverters in the bias network precharges the balun's input capacitors,
        holds pair a's coupler plates at ITX and pair b's middle nodes at VSS, and releases them once the balun has
        settled. In transmit the IF outputs are held at VSS, so the DC blocks need no charge (section 11, design
-       notes 1.20). Both modes settle in 675 ns at tt, 855 ns at ss_cold and 533 ns at ff_hot (signoff sim of startup on commit bb7bd34, core and IF buffer extracted).
+       notes 1.20). Both modes settle in 675 ns at tt, 855 ns at ss_cold and 533 ns at ff_hot (signoff sim of
+       startup on commit bb7bd34, core and IF buffer extracted).
      - startup (``if_buffer_startup``), both modes, every corner, with the own rows ``startup_device_voltage``
        and ``startup_junction_forward``
 
@@ -563,7 +564,7 @@ taken on each are listed below.
        drive against a threshold of 0.88 to 0.96 V.
      - blocker
      - Every bypass is a low-Vt PMOS with its well on VDD, with an NMOS half where the level allows, so no well
-       sits on a signal node. Their on-resistances at ss_cold are 0.12 to 1.7 kohm, 1/20 to 1/330 of the resistor
+       sits on a signal node. Their on-resistances at ss_cold are 0.12 to 1.7 kohm, at most 1/23 of the resistor
        bypassed (design note 3.19). Pair a's input switches are low-Vt too (design note 1.24).
      - startup at ss_cold, which prints the release time of each line and the settle time of each node; a
        transient of the whole IP at ss_cold read each hold's overdrive and on-resistance while it was closed
@@ -578,7 +579,8 @@ taken on each are listed below.
        at three times the current beside it (design note 3.18), at 270, 350 and 220 ns (tt, ss_cold, ff_hot);
        SETTLE releases pair a's and pair b's holds at 445, 655 and 345 ns, and BUFFER_SETTLE the buffer's PMOS
        gates at 525, 793 and 397 ns. ITX carries 120 uA, so that the holds do not pull it down (design note 1.23).
-     - startup (``if_buffer_startup``), every corner, signoff sim of startup on commit bb7bd34, core and IF buffer extracted
+     - startup (``if_buffer_startup``), which prints the release times, every corner, core and IF buffer
+       extracted
    * - S3
      - With power-down shorting the RC capacitor, the RC resistor would carry 3 to 6 uA against the 1 uA
        power-down row.
@@ -592,7 +594,10 @@ taken on each are listed below.
      - major
      - The buffer's diode switches follow DIODE, which closes with the centre-tap switch and opens about 150 ns
        after the tap line falls, once X has fallen. Each switch sits behind a 5 kohm resistor, so its diffusion is
-       on DP, which stays near the output, and not on GNP. GNP itself carries no diffusion.
+       on DP, which stays near the output, and not on GNP. GNP itself carries no diffusion, and falls to -0.54 V
+       as X falls at ff_hot. Across both MODE edges the largest junction forward bias is 0.084 V at ff_hot and
+       0.087 V at tt, and the largest device voltage 1.996 V and 1.818 V (signoff sim of function on commit
+       bb7bd34, core and IF buffer extracted).
      - function (``junction_forward``, ``device_voltage``), ff_hot and tt, core and IF buffer extracted
    * - S5
      - A closed feedback switch in transmit puts the 2 pF coupler on X into the buffer's output, up to 68 ohm and
