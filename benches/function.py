@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # function.py  Mode sequence in both ranges: gain, voltages, junctions
 # ----------------------------------------------------------------------------
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -29,25 +30,53 @@ def fail(message):
     sys.exit(f"function: {message}")
 
 
+def junction_nets(device, terminal):
+    """The junction's own nets, because extracted device names say little."""
+    return f"{terminal} on {nets[device][terminal]}, b on {nets[device]['b']}"
+
+
 # ----------------------------------------------------------------------------
 # decks from the simulated netlists
 # ----------------------------------------------------------------------------
 try:
-    stimulus = command.read_stimulus(STIMULUS)
+    header = command.given_file("SIGNOFF_HEADER")
+    netlist = command.given_file("SIGNOFF_NETLIST")
+    netlist_lines = voltages.logical_lines(netlist.read_text())
+    cells = set(voltages.subcircuits(netlist_lines)[0])
+    title, _, body = voltages.expand(STIMULUS, cells).partition("\n")
+    devices = voltages.transistors(netlist_lines + voltages.logical_lines(body))
+    for device in devices:
+        voltages.polarity(device.model)
+except (command.CommandError, voltages.NetlistError) as error:
+    fail(error)
+pairs = voltages.terminal_pairs(devices)
+models = {device.name: device.model for device in devices}
+nets = {device.name: dict(zip(voltages.TERMINALS, device.nets)) for device in devices}
+folder = post.folder()
+
+control = re.search(r"^\.control\n(.*?)^\.endc\n", body, re.MULTILINE | re.DOTALL)
+lines = control.group(1).rstrip("\n").splitlines() if control else []
+tran = [index for index, line in enumerate(lines) if line.split()[:1] == ["tran"]]
+if len(tran) != 1 or len(lines[tran[0]].split()) < 3:
+    fail(f"{STIMULUS} needs a control block with exactly one tran line")
+try:
+    stop = command.spice_number(lines[tran[0]].split()[2])
 except command.CommandError as error:
     fail(error)
-folder = post.folder()
 
 
 def range_deck(name, level):
     """The stimulus with RANGE set, the terminal nets saved and their extremes printed."""
-    steps = [line.replace("function.txt", f"function_{name}.txt") for line in stimulus.steps]
-    steps[stimulus.tran:stimulus.tran] = voltages.save_lines(stimulus.pairs)
+    steps = [line.replace("function.txt", f"function_{name}.txt") for line in lines]
+    steps[tran[0]:tran[0]] = voltages.save_lines(pairs)
 
     # reset drops every save before it, so RANGE is set ahead of the stimulus's own saves
     steps[0:0] = [f"alterparam range_level={level}", "reset"]
-    steps += ["let run_end = vecmax(time)", "echo run_end $&run_end", *voltages.reduction_lines(stimulus.pairs)]
-    return stimulus.deck(folder / f"function_{name}.cir", steps)
+    steps += ["let run_end = vecmax(time)", "echo run_end $&run_end", *voltages.reduction_lines(pairs)]
+    text = body[:control.start(1)] + "\n".join(steps) + "\n" + body[control.end(1):]
+    deck = folder / f"function_{name}.cir"
+    deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n{text}\n")
+    return deck
 
 
 # ----------------------------------------------------------------------------
@@ -63,8 +92,8 @@ extremes, sequences = {}, {}
 for name, level in RANGES.items():
     try:
         text = runs[name].result()
-        command.check_run_end(text, stimulus.stop)
-        extremes[name] = voltages.read_extremes(text, stimulus.pairs)
+        command.check_run_end(text, stop)
+        extremes[name] = voltages.read_extremes(text, pairs)
     except (command.CommandError, voltages.NetlistError) as error:
         fail(f"{RANGE_NAMES[name]}: {error}")
     sequences[name] = post.wave(f"function_{name}.txt", WAVES)
@@ -122,14 +151,52 @@ for change, times in changes.items():
 # ----------------------------------------------------------------------------
 # device voltages and junctions
 # ----------------------------------------------------------------------------
-try:
-    lines, stress, table = voltages.stress_report(stimulus.devices, extremes, RANGE_NAMES, LISTED)
-except voltages.NetlistError as error:
-    fail(error)
-(folder / "function_devices.csv").write_text("\n".join(table) + "\n")
-for line in lines:
-    print(f"function: {line}")
-for name, value in stress.items():
-    post.report(name, value)
-post.report("transistors", float(len(stimulus.devices)))
-post.report("terminal_pairs", float(len(stimulus.pairs)))
+maxima, forward = {}, {}
+for name in RANGES:
+    try:
+        maxima[name] = voltages.device_maxima(devices, extremes[name])
+        forward[name] = voltages.forward_biases(devices, extremes[name])
+    except voltages.NetlistError as error:
+        fail(error)
+
+with (folder / "function_devices.csv").open("w") as table:
+    table.write("range,device,model,volts,terminals,forward_volts,junction\n")
+    for name in RANGES:
+        for device in devices:
+            volts, terminals = maxima[name][device.name]
+            bias, terminal = forward[name][device.name]
+            table.write(f"{name},{device.name},{device.model},{volts:.4f},{terminals},"
+                        f"{bias:.4f},{voltages.junction_label(device.model, terminal)}\n")
+
+stress = sorted(((volts, name, device, terminals) for name in RANGES
+                 for device, (volts, terminals) in maxima[name].items()), reverse=True)
+for volts, name, device, terminals in stress[:LISTED]:
+    print(f"function: {volts:.4f} V {terminals} on {device}, {RANGE_NAMES[name]}")
+volts, name, device, terminals = stress[0]
+print(f"function: highest {volts:.4f} V across {terminals} of {device}, {RANGE_NAMES[name]}")
+for name in RANGES:
+    post.report(f"max_volts_{name}", voltages.worst_device(maxima[name])[1])
+post.report("max_volts", volts)
+
+junctions = sorted(((bias, name, device, terminal) for name in RANGES
+                    for device, (bias, terminal) in forward[name].items() if terminal != "-"), reverse=True)
+for bias, name, device, terminal in junctions[:LISTED]:
+    print(f"function: junction of {device} ({junction_nets(device, terminal)}): "
+          f"{voltages.forward_text(bias, models[device], terminal)}, {RANGE_NAMES[name]}")
+for name in RANGES:
+    count = sum(1 for bias, terminal in forward[name].values() if terminal != "-" and bias <= 0.0)
+    print(f"function: {count} of {len(devices)} transistors reverse only, {RANGE_NAMES[name]}")
+if not junctions:
+    fail("no transistor has a drain or source off its body, so no junction was read")
+
+# A junction that never comes forward reads 0, because a negative figure would meet the row's
+# lone maximum by its sign alone.
+bias, name, device, terminal = junctions[0]
+print(f"function: largest junction bias of {device} ({junction_nets(device, terminal)}): "
+      f"{voltages.forward_text(bias, models[device], terminal)}, {RANGE_NAMES[name]}")
+for range_name in RANGES:
+    post.report(f"max_forward_volts_{range_name}",
+                max(0.0, max(value for value, _ in forward[range_name].values())))
+post.report("max_forward_volts", max(0.0, bias))
+post.report("transistors", float(len(devices)))
+post.report("terminal_pairs", float(len(pairs)))
