@@ -196,7 +196,7 @@ simulations of the block in its own testbench at tt unless a run is named.
       * - Row four with 50 uA on IBP in transmit, tt and ss_cold
         - 1279 ns at tt, X settles at 1444 ns and IFP reads 0.906 V against 0.894 V at 1490 ns at ss_cold
 
-   The settle network resolves this (notes 1.22 to 1.24, 2.11 to 2.15 and 3.18 to 3.20). After the supply ramp
+   The settle network resolves this (notes 1.24 to 1.26, 2.11 to 2.15 and 3.22 to 3.24). After the supply ramp
    a pulse precharges the balun's input capacitors, holds pair a's coupler plates at ITX and pair b's middle
    nodes at VSS until the balun has settled, and then releases them, and in transmit the IF outputs are held at
    VSS, so that the DC blocks need no charge. The settle times to 10 mV of all 25 probed nodes are given below
@@ -251,7 +251,7 @@ simulations of the block in its own testbench at tt unless a run is named.
         - 1.88
         - 0.46
 
-1.22 Settle holds that do not conduct at ss_cold
+1.24 Settle holds that do not conduct at ss_cold
    At ss_cold and 1.62 V ITX sits at 0.94 V, so an NMOS switch from ITX to gtp is off and a plain PMOS needs
    more than 10 kohm even with its well on the held node. A W 64 um PMOS with its well on gtp held gtp up to 90 mV
    under ITX while the balun's outputs fell. The holds are low-Vt transmission gates with their wells on VDD,
@@ -260,7 +260,7 @@ simulations of the block in its own testbench at tt unless a run is named.
    ss_cold and -2.0, -1.6 and -1.2 mV at tt (scratch transients of the schematic between commits c1803e7 and
    62bd32b), so it is W 4 um.
 
-1.23 ITX pulled down by the settle holds
+1.25 ITX pulled down by the settle holds
    The balun's outputs fall by about 0.45 V while the holds tie 10 pF of coupler plates to ITX, and the 40 uA
    diode cannot source that current. ITX fell 105 mV at ss_cold and recovered with a time constant of about
    55 ns, and X, which follows pair a's gates about 50 times there, was still 0.35 V high at 500 ns (scratch
@@ -268,7 +268,7 @@ simulations of the block in its own testbench at tt unless a run is named.
    always-on mirror (xpitx2) hold the dip to 40 mV. The pair's current is unchanged, because the diode's current
    density is.
 
-1.24 Pair a input switch wells at power-up
+1.26 Pair a input switch wells at power-up
    With the wells of xtapp and xtanp on gap and gan, gtp stood 0.93 V forward of gap for 7 to 300 ns after the
    supply ramp at ss_cold, because ITX comes up before X (scratch transient of the schematic of commit 0f703ec,
    receive). The wells are on VDD. A plain PMOS there is near threshold at 0.94 V at ss_cold and cost 0.9 dB of
@@ -492,7 +492,7 @@ simulations of the block in its own testbench at tt unless a run is named.
    still falling by 0.5 dB inside the function bench's second receive window, 800 ns after the edge. Pair b's gate
    is settled within tens of nanoseconds of the bias line, so the tap delay was cut to about 60 ns.
 
-3.18 Balun bias string with its input resistors bypassed
+3.22 Balun bias string with its input resistors bypassed
    With xrbin and xrbref bypassed, the 20 uA of IBT charges both input capacitors through the string, and
    input_cm approached its level with a time constant of 60 to 80 ns after about 250 ns at ss_cold. BBP was
    85 mV off at 500 ns. A copy of the lower string at three times the current (IPRECHARGE, three xrcm bodies
@@ -500,7 +500,7 @@ simulations of the block in its own testbench at tt unless a run is named.
    and input_cm is within 3.4 mV at 250 ns at ss_cold. A copy at six times the current was slower (BBP 3.3 mV off
    at 600 ns against 1.1 mV).
 
-3.19 Settle switches near threshold at ss_cold
+3.23 Settle switches near threshold at ss_cold
    At ss_cold and 1.62 V the levels to pass are 0.94 V (ITX), 1.03 V (input_cm) and 0.89 V (the IF output in
    receive). An NMOS W 4 um switch there has 27 kohm at 0.8 V and is off above 0.9 V, and a plain PMOS with its
    well on VDD has 0.6 Mohm at 0.9 V. Every bypass is a low-Vt PMOS with its well on VDD, with an NMOS half
@@ -542,7 +542,7 @@ simulations of the block in its own testbench at tt unless a run is named.
    at ss_cold the buffer's output is still at 0.58 V at 300 ns, so its feedback switch is then 0.16 V under
    threshold, and the receive loop settles through the feedback resistor, as it did before the settle network.
 
-3.20 Weak nodes of the settle lines
+3.24 Weak nodes of the settle lines
    The first diode line ran through a minimum inverter, whose output was pushed 52 mV over VDD at ff_hot when
    DIODE fell (2.033 V on its stiff driver). The line now starts from pswg, which is already the tap line's
    complement, and the long inverter's output carries 0.1 pF to each rail, as tap_on does. The same capacitors

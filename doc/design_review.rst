@@ -565,10 +565,10 @@ taken on each are listed below.
      - blocker
      - Every bypass is a low-Vt PMOS with its well on VDD, with an NMOS half where the level allows, so no well
        sits on a signal node. Their on-resistances at ss_cold are 0.12 to 1.7 kohm, at most 1/23 of the resistor
-       bypassed (design note 3.19). Pair a's input switches are low-Vt too (design note 1.24).
+       bypassed (design note 3.23). Pair a's input switches are low-Vt too (design note 1.26).
      - startup at ss_cold, which prints the release time of each line and the settle time of each node; a
        transient of the whole IP at ss_cold read each hold's overdrive and on-resistance while it was closed
-       (design note 3.19), with the pulse lines of the circuit rather than an operating point with SETTLE
+       (design note 3.23), with the pulse lines of the circuit rather than an operating point with SETTLE
        forced high
    * - S2
      - All bypasses were released together before the balun had settled. With its input resistors shorted, BBP
@@ -576,9 +576,9 @@ taken on each are listed below.
        1000 ns.
      - blocker
      - The release is staged: PRECHARGE_B ends the balun's precharge, which now drives a copy of the lower string
-       at three times the current beside it (design note 3.18), at 270, 350 and 220 ns (tt, ss_cold, ff_hot);
+       at three times the current beside it (design note 3.22), at 270, 350 and 220 ns (tt, ss_cold, ff_hot);
        SETTLE releases pair a's and pair b's holds at 445, 655 and 345 ns, and BUFFER_SETTLE the buffer's PMOS
-       gates at 525, 793 and 397 ns. ITX carries 120 uA, so that the holds do not pull it down (design note 1.23).
+       gates at 525, 793 and 397 ns. ITX carries 120 uA, so that the holds do not pull it down (design note 1.25).
      - startup (``if_buffer_startup``), which prints the release times, every corner, core and IF buffer
        extracted
    * - S3
