@@ -2,7 +2,7 @@
 * kudam_bbbalun.spice : baseband single-ended to differential stage
 * ======================================================================
 
-.subckt kudam_bbbalun VDD VSS BB BBP BBN IBT ITAIL
+.subckt kudam_bbbalun VDD VSS BB BBP BBN IBT ITAIL IPRECHARGE PRECHARGE_B
 
 * ----------------------------------------------------------------------
 * Bias legs
@@ -26,6 +26,22 @@ xcin    BB       gate_in  sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2             $
 xrbin   IBT      gate_in  VSS sky130_fd_pr__res_high_po_0p35 l=49.3            $ 50 kohm
 xcref   gate_ref VSS      sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2             $ 1.5 pF
 xrbref  IBT      gate_ref VSS sky130_fd_pr__res_high_po_0p35 l=49.3            $ 50 kohm
+
+* ----------------------------------------------------------------------
+* Precharge
+* ----------------------------------------------------------------------
+* While PRECHARGE_B is low both input capacitors charge straight from IBT,
+* and IPRECHARGE drives a copy of the common-mode leg at three times the
+* current beside it, so IBT and the input gates settle about four times
+* faster. The switches are low-Vt, because a plain PMOS passes IBT (1.03 V)
+* at ss_cold only above 10 kohm.
+xbyin   IBT      PRECHARGE_B gate_in  VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74   $ 1 kohm at ss_cold, 1/50 of xrbin
+xbyref  IBT      PRECHARGE_B gate_ref VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xbycm   IBT      PRECHARGE_B IPRECHARGE  VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xrpre1  IPRECHARGE  pre_diode VSS sky130_fd_pr__res_high_po_0p35 l=16.13          $ three copies of xrcm
+xrpre2  IPRECHARGE  pre_diode VSS sky130_fd_pr__res_high_po_0p35 l=16.13
+xrpre3  IPRECHARGE  pre_diode VSS sky130_fd_pr__res_high_po_0p35 l=16.13
+xnpre   pre_diode pre_diode VSS VSS sky130_fd_pr__nfet_01v8 W=30 L=1 nf=6 ad=4.35 as=5.22 pd=31.74 ps=37.38      $ three copies of xncm
 
 * ----------------------------------------------------------------------
 * Cascode pair with split tail

@@ -2,7 +2,7 @@
 * kudam_bias.spice : bias mirrors, centre-tap source and mode switches
 * ======================================================================
 
-.subckt kudam_bias VDD VSS IREF MODE CT IGP IBL ITX IBP IBT ITAIL TX
+.subckt kudam_bias VDD VSS IREF MODE CT IGP IBL ITX IBP IBT ITAIL TX IPRECHARGE PRECHARGE_B SETTLE SETTLE_B BUFFER_SETTLE DIODE
 
 * ----------------------------------------------------------------------
 * Mode lines
@@ -42,6 +42,75 @@ xbtn    TX      TXB      VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16
 xbtp    TX      TXB      VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xctxd   TX      VDD sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xctxs   TX      VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+
+* ----------------------------------------------------------------------
+* Settle pulse
+* ----------------------------------------------------------------------
+* settle_rc starts at VSS after the supply ramp and charges through xrsr.
+* Until it trips the long inverter, PRECHARGE_B is low: the balun's input
+* capacitors are precharged and the buffer's feedback resistors bypassed.
+* SETTLE follows about 300 ns later (a resistor in the pull-up leg of
+* late_slow) and releases pair a's gates and pair b's middle nodes once the
+* balun has settled. BUFFER_SETTLE follows SETTLE. The pulse starts again
+* whenever settle_rc is pulled to VSS, and no current flows if xrsr is opened
+* at its VDD end at the same time.
+xrsr    VDD       settle_rc VSS sky130_fd_pr__res_high_po_0p35 l=236              $ 250 kohm
+xcsr    settle_rc VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5                    $ 2 pF, PRECHARGE_B rises near 270, 350 and 220 ns at tt, ss_cold and ff_hot
+xsen    settle_n  settle_rc VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ long, little crowbar current on the slow input
+xsep    settle_n  settle_rc VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsbn    PRECHARGE_B  settle_n VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ stiff
+xsbp    PRECHARGE_B  settle_n VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xcsbd   PRECHARGE_B  VDD sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66                 $ 0.5 pF to each rail
+xcsbs   PRECHARGE_B  VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+
+xlsn    late_slow settle_n VSS     VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ fast fall
+xlsp    late_slow settle_n late_up VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrls    VDD       late_up  VSS sky130_fd_pr__res_high_po_0p35 l=94                $ 100 kohm, pull-up leg only
+xcls    late_slow VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5                   $ 2 pF
+xlmn    late_n    late_slow VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlmp    late_n    late_slow VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlbn    SETTLE_B late_n VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlbp    SETTLE_B late_n VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xclbd   SETTLE_B VDD sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xclbs   SETTLE_B VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xlsn2   SETTLE SETTLE_B VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlsp2   SETTLE SETTLE_B VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xclsd   SETTLE VDD sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xclss   SETTLE VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+
+* BUFFER_SETTLE ends about 150 ns after SETTLE, so that the buffer's PMOS gates
+* stay on the bias diode until X has followed pair a's released gates.
+xbfp    buffer_slow SETTLE_B VDD      VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ fast rise
+xbfn    buffer_slow SETTLE_B buffer_dn VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrbf    buffer_dn VSS       VSS sky130_fd_pr__res_high_po_0p35 l=44               $ 47 kohm, pull-down leg only
+xcbf    buffer_slow VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22                      $ 1 pF
+xbmn    buffer_m  buffer_slow VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbmp    buffer_m  buffer_slow VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcbmd   buffer_m  VDD sky130_fd_pr__cap_mim_m3_1 w=7 l=7                          $ 0.1 pF to each rail
+xcbms   buffer_m  VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xbsn2   BUFFER_SETTLE buffer_m VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ stiff
+xbsp2   BUFFER_SETTLE buffer_m VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xcbsd   BUFFER_SETTLE VDD sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcbss   BUFFER_SETTLE VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+
+* ----------------------------------------------------------------------
+* Buffer diode line
+* ----------------------------------------------------------------------
+* DIODE closes the IF buffer's feedback switches with the tap switch and opens
+* them about 150 ns after it, once X has fallen to its receive level, so that
+* the fall of X reaches the buffer's output node and not its bare NMOS gates.
+xdsp    diode_slow pswg     VDD       VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ fast rise
+xdsn    diode_slow pswg     diode_dn  VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrds    diode_dn  VSS       VSS sky130_fd_pr__res_high_po_0p35 l=94               $ 100 kohm, pull-down leg only
+xcds    diode_slow VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22                       $ 1 pF
+xdmn    diode_m   diode_slow VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ long, little crowbar current on the slow input
+xdmp    diode_m   diode_slow VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcdmd   diode_m   VDD sky130_fd_pr__cap_mim_m3_1 w=7 l=7                          $ 0.1 pF to each rail
+xcdms   diode_m   VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xddn    DIODE     diode_m  VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ stiff
+xddp    DIODE     diode_m  VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xcddd   DIODE     VDD sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66                 $ 0.5 pF to each rail
+xcdds   DIODE     VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
 * ----------------------------------------------------------------------
 * Reference diode and NMOS sinks
@@ -106,7 +175,12 @@ xnitrsw pbias_ct   TX    trickle    VSS sky130_fd_pr__nfet_01v8 W=4  L=0.15 nf=1
 xcptx   pbias_tx VDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22                      $ 1 pF
 xptd    pbias_tx pbias_tx VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74        $ 4 units, 20 uA
 xpitx   ITX      pbias_tx VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9        $ 8 units, 40 uA
+xpitx2  ITX      pbias_tx VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=1 nf=16 ad=9.28 as=10.44 pd=68.6 ps=77.2      $ 16 units, 80 uA, stiffens ITX against the settle holds
 xpibt   IBT      pbias_tx VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74        $ 4 units, 20 uA
 xpitl   ITAIL    pbias_tx VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74        $ 4 units, 20 uA, the balun's tail leg
+
+* three times IBT for the balun's precharge, during the settle pulse only
+xpist   iset_src pbias_tx VDD VDD sky130_fd_pr__pfet_01v8 W=48 L=1 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06      $ 12 units, 60 uA
+xpisw   IPRECHARGE  PRECHARGE_B iset_src VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .ends kudam_bias
