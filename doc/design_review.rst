@@ -548,6 +548,13 @@ and its findings R22, R23 and R25 close the table. That R22 is not the minor poi
        tap_on, bias_on and TX after each MODE edge (design notes, 3.21).
      - function (``tap_on_fall_ns``, ``tx_rise_ns`` and the other delays, printed and not judged), every corner,
        signoff sim on commit e46bc51
+   * - R26
+     - The datasheet said that each receive gain of the function rows is taken less 6 dB, while the function bench
+       takes 6 dB off the high-gain receive gains only and nothing off the high-linearity ones, which is right.
+     - minor
+     - The datasheet's results section now gives the offset of each range (6 dB in the high-gain range, none in the
+       high-linearity range), as the function bench applies it.
+     - function (``RECEIVE_OFFSET_DB`` in benches/function.py) and doc/datasheet.rst section 6
 
 10 Findings on the transmit circuit
 ===================================
