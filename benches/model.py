@@ -3,19 +3,16 @@
 # ----------------------------------------------------------------------------
 import json
 import math
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import numpy as np
 
 from kudam import blocks as fits
-from kudam import command, figures, model, post, tones, voltages, waves
+from kudam import block_benches, figures, model, post, tones
+from kudam.block_benches import BenchError
 
 SPICE_INIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
-IF_PERIODS = 20
-IF_RAMP_END = 2e-6
 LEVEL_STEP = 0.1
 BB_FIRST_DBM = -33.0
 BB_STEP_DB = 3.0
@@ -26,7 +23,6 @@ QUAD_SWEEP = (250e-9, 650e-9)
 LO_WINDOW = 10 / post.LO_HZ
 POWERS = np.arange(-40.0, 5.01, 0.25)
 TX_POINTS = (-30, -20, -14, -10, -8, -6)
-RX_POINTS = (-20, -12, -8, -6, -4, -2)
 TX_START = 300e-9
 RX_OFFSET_VOLTS = 1e-3
 TX_OFFSET_SHARE = 0.01
@@ -36,67 +32,27 @@ def fail(message):
     sys.exit(f"model: {message}")
 
 
-# --- decks --------------------------------------------------------------------
-
-def write_deck(name, header, netlist, cells, folder, replace=None, label=None):
+def simulate(name, replace=None, label=None):
     try:
-        title, _, body = voltages.expand(Path("benches") / f"{name}.sp", cells).partition("\n")
-    except voltages.NetlistError as error:
-        fail(str(error))
-    for pattern, text in (replace or {}).items():
-        body, count = re.subn(pattern, text, body, flags=re.MULTILINE)
-        if count != 1:
-            fail(f"{name}.sp: expected one line matching {pattern!r}, found {count}")
-    deck = folder / f"{label or name}.cir"
-    deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n{body}\n")
-    return deck
-
-
-def simulate(deck):
-    try:
-        return command.run_ngspice(deck)
-    except command.CommandError as error:
+        return decks.run(name, replace, label)
+    except BenchError as error:
         fail(str(error))
 
 
-def printed(text, names):
-    found = {}
-    for name in names:
-        values = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
-        if len(values) != 1:
-            fail(f"{name} printed {len(values)} times, expected once")
-        try:
-            found[name] = float(values[0])
-        except ValueError:
-            fail(f"{name} = {values[0]!r} is not a number")
-        if not math.isfinite(found[name]):
-            fail(f"{name} is not finite")
-    return found
-
-
-def clipped(inputs, outputs, stage):
+def table(name, vectors):
     try:
-        return fits.clip_level(inputs, outputs)
-    except ValueError as error:
-        fail(f"{stage}: {error} in its ramp, an expansion the model has no term for")
-
-
-def table(folder, name, vectors):
-    try:
-        return waves.read(folder / name, vectors)
-    except waves.WaveError as error:
+        return decks.table(name, vectors)
+    except BenchError as error:
         fail(str(error))
 
 
 # --- run ----------------------------------------------------------------------
 
 try:
-    header = command.given_file("SIGNOFF_HEADER")
-    netlist = command.given_file("SIGNOFF_NETLIST")
-    cells = command.netlist_cells(netlist)
-except command.CommandError as error:
+    decks = block_benches.Decks.from_environment()
+except BenchError as error:
     fail(str(error))
-folder = post.folder()
+folder = decks.folder
 (folder / ".spiceinit").write_text(SPICE_INIT)
 
 # --- transistors, beside the block benches ------------------------------------
@@ -106,8 +62,7 @@ def transistor_sweep(deck, tag, points, replace, reading):
     outputs = []
     for point in points:
         label = f"{deck}_{tag}_{point:+d}".replace("+", "p").replace("-", "m")
-        simulate(write_deck(deck, header, netlist, cells, folder,
-                            {**replace(point), rf"^wrdata {deck}\.txt": f"wrdata {label}.txt"}, label))
+        simulate(deck, {**replace(point), rf"^wrdata {deck}\.txt": f"wrdata {label}.txt"}, label)
         outputs.append(reading(label, point))
         if len(outputs) >= 2 and figures.input_1db_dbm(points[:len(outputs)], outputs)[1]:
             break
@@ -117,62 +72,37 @@ def transistor_sweep(deck, tag, points, replace, reading):
 
 
 # The transistor runs need no model parameter, so each chain runs as its own
-# single-thread ngspice process while the block benches run.
-pool = ThreadPoolExecutor(max_workers=4)
-sweeps = {"rx_point": pool.submit(simulate, write_deck("model_rx", header, netlist, cells, folder))}
+# single-thread ngspice process while the block benches run. The receive 1 dB
+# point is compared with the transistors in the rx_compression bench, which
+# runs them anyway.
+pool = ThreadPoolExecutor(max_workers=3)
+sweeps = {"rx_point": pool.submit(simulate, "model_rx")}
 for level, name in ((0, "hg"), (1, "hl")):
     sweeps[name] = pool.submit(
         transistor_sweep, "model_tx_point", name, TX_POINTS,
         lambda power, level=level: {r"^alterparam range_level=0$": f"alterparam range_level={level}",
                                     r"^alterparam bb_dbm=-30$": f"alterparam bb_dbm={power}"},
         lambda label, power: post.tx_gain_db(post.wave(f"{label}.txt", ["v(rf)"]), bb_dbm=power, start=TX_START) + power)
-sweeps["rx"] = pool.submit(
-    transistor_sweep, "model_rx_point", "hl", RX_POINTS,
-    lambda power: {r"^alterparam rf_dbm=-20$": f"alterparam rf_dbm={power}"},
-    lambda label, power: post.rx_gain_db(post.wave(f"{label}.txt", ["v(ifp_load)", "v(ifn_load)"]), rf_dbm=power) + power)
 
 
-blocks_text = simulate(write_deck("model_blocks", header, netlist, cells, folder))
-found = printed(blocks_text, [
-    "side_current_rx", "x_level_hg", "x_level_hl",
-    "z_x_hg_re", "z_x_hl_re", "a_buf_hg_mag", "a_buf_hl_mag", "a_lo",
-    "y_q_re", "y_q_im", "z_th_re", "z_th_im", "z_t_re", "z_t_im", "x_load_re", "x_load_im"])
-
-simulate(write_deck("model_sweep", header, netlist, cells, folder))
-sweep = table(folder, "model_sweep.txt", ["v-sweep", "v(xphg)", "v(xphl)"])
-knees, falls = {}, {}
-for name in model.RANGES:
-    knees[name], falls[name] = fits.run_out(sweep["v-sweep"], sweep[f"v(xp{name})"])
-    if knees[name] is None or falls[name] is None:
-        fail(f"pair a does not run out inside the sweep in the {name} range")
-
-ramp_values = {r"^\.param x_level=\S+ x_source=\S+$":
-               f".param x_level={found['x_level_hl']:.4f} x_source={found['z_x_hl_re']:.2f}"}
-simulate(write_deck("model_ramp", header, netlist, cells, folder, ramp_values))
-ramp = table(folder, "model_ramp.txt", ["x_diff", "if_diff"])
-if ramp["time"][-1] < 0.999 * IF_RAMP_END:
-    fail("the IF buffer's ramp did not reach its end")
-# the first period holds the start from the operating point
-x_in = fits.per_period(ramp, "x_diff", 0.0, IF_PERIODS, post.IF_HZ)[1:]
-if_out = fits.per_period(ramp, "if_diff", 0.0, IF_PERIODS, post.IF_HZ)[1:]
-
-# a clip level that the ramp never reached leaves the buffer linear in the model
-buf_clip = clipped(x_in, if_out, "IF buffer")
-bounds = {"IF buffer": (buf_clip, if_out.max(), "V differential")}
-buf_clip = math.inf if buf_clip is None else buf_clip / 2.0
+try:
+    receive = block_benches.read_receive(decks)
+except BenchError as error:
+    fail(str(error))
+found = receive.values
 
 # pair with X held, LO off
 volts = post.supply_volts()
 # a fine grid up to VDD, because q(X) bends sharply near the rest of X, which lies 1.2 to 1.55 V over corners
 levels = [round(LEVEL_STEP * index, 3) for index in range(1, int((volts - 0.05) / LEVEL_STEP) + 1)] + [volts]
 loop = {r"^foreach level .*$": "foreach level " + " ".join(f"{level:g}" for level in levels)}
-simulate(write_deck("model_pair", header, netlist, cells, folder, loop))
+simulate("model_pair", loop)
 period = 1.0 / post.IF_HZ
 pair_swing = {name: [] for name in model.RANGES}
 rests = {name: [] for name in model.RANGES}
 gates = {}
 for level in levels:
-    held = table(folder, f"model_pair_{level:g}.txt", ["i(vxphg)", "i(vxnhg)", "i(vxphl)", "i(vxnhl)"])
+    held = table(f"model_pair_{level:g}.txt", ["i(vxphg)", "i(vxnhg)", "i(vxphl)", "i(vxnhl)"])
     if held["time"][-1] < TONE_START + 2 * BB_STEPS * period - 1e-12:
         fail(f"the pair run with X at {level:g} V did not reach its end")
     for name in model.RANGES:
@@ -190,8 +120,8 @@ for level in levels:
 steps_dbm = [BB_FIRST_DBM + BB_STEP_DB * step for step in range(BB_STEPS)]
 
 # quad with the LO running
-simulate(write_deck("model_quad", header, netlist, cells, folder))
-quad = table(folder, "model_quad.txt", ["v(xp_drive)", "v(xn)", "v(rf)", "i(vxp)", "tap"])
+simulate("model_quad")
+quad = table("model_quad.txt", ["v(xp_drive)", "v(xn)", "v(rf)", "i(vxp)", "tap"])
 if quad["time"][-1] < 0.999 * QUAD_SWEEP[1]:
     fail("the quad sweep did not reach its end")
 try:
@@ -232,17 +162,7 @@ for name in model.RANGES:
     imbalance[name] = abs(plus) / abs(minus)
 
 blocks = model.Blocks(
-    z_th=complex(found["z_th_re"], found["z_th_im"]),
-    z_t=complex(found["z_t_re"], found["z_t_im"]),
-    y_quad=complex(found["y_q_re"], found["y_q_im"]),
-    side_current=found["side_current_rx"],
-    lo_gate_per_volt=found["a_lo"],
-    r_x={"hg": found["z_x_hg_re"], "hl": found["z_x_hl_re"]},
-    run_out=knees,
-    x_fall=falls,
-    x_level={name: found[f"x_level_{name}"] for name in model.RANGES},
-    a_buf={name: found[f"a_buf_{name}_mag"] for name in model.RANGES},
-    buf_clip=buf_clip,
+    **receive.fields,
     a_bb=a_bb,
     g_m=g_m,
     side_current_tx=side_current_tx,
@@ -260,7 +180,6 @@ blocks = model.Blocks(
 sweeps["rx_point"].result()
 transistor_db = post.rx_gain_db(post.wave("model_rx.txt", ["v(ifp_load)", "v(ifn_load)"]), rf_dbm=-30)
 transistor_tx = {name: sweeps[name].result() for name in ("hg", "hl")}
-transistor_rx = sweeps["rx"].result()
 pool.shutdown()
 
 # --- figures ------------------------------------------------------------------
@@ -286,11 +205,7 @@ for name in model.RANGES:
     for power, output, low, high in zip(steps_dbm, outputs, lows, highs):
         print(f"model: transmit {name} {power:+.0f} dBm out {tones.dbm(output, model.LOAD_OHMS):+.2f} dBm, "
               f"X from {low:.3f} to {high:.3f} V")
-for name, (clip, largest, unit) in bounds.items():
-    if clip is None:
-        print(f"model: {name} kept its gain within 1 dB up to an output of {largest:.3g} {unit}, so it is linear in the model")
-    else:
-        print(f"model: {name} is 1 dB down at {clip:.3g} {unit}")
+print(f"model: {block_benches.buffer_text(receive)}")
 
 tx_outputs = {name: model.tx_steps(blocks, name)[0] for name in model.RANGES}
 gains = {name: model.rx_gain_db(blocks, name) for name in model.RANGES}
@@ -314,17 +229,6 @@ for name in model.RANGES:
         post.report(f"{mode}_ip1db_{name}_direction", float(direction))
 
 
-def error_db(gain, points, measured, what):
-    """The model read at the transistors' own powers by the same rule, against them."""
-    point, reached, _ = figures.input_1db_dbm(points, [gain(power) + power for power in points])
-    if not measured[1]:
-        print(f"model: {what}: the transistors did not compress 1 dB up to {measured[0]:+.1f} dBm, "
-              "so the error is read against that bound")
-    print(f"model: {what}: at the transistors' powers the model's 1 dB point is {point:+.2f} dBm"
-          + ("" if reached else ", a bound"))
-    return model.ip1db_error_db((point, reached), measured)
-
-
 tx_errors = {}
 for name in model.RANGES:
     done, outputs, point, reached, direction = transistor_tx[name]
@@ -338,21 +242,12 @@ for name in model.RANGES:
     post.report(f"transistor_tx_ip1db_{name}_direction", float(direction))
     post.report(f"transistor_tx_gain_small_{name}_db", small)
     post.report(f"transistor_tx_op1db_{name}_dbm", point + small + (direction or -1))
-    tx_errors[name] = error_db(lambda p, n=name: model.tx_gain_db(blocks, n, p, tx_outputs[n]), TX_POINTS, (point, reached),
-                               f"transmit {name}")
+    (_, _, tx_errors[name]), lines = block_benches.model_ip1db(
+        lambda p, n=name: model.tx_gain_db(blocks, n, p, tx_outputs[n]), TX_POINTS, (point, reached), f"transmit {name}")
+    for line in lines:
+        print(f"model: {line}")
     post.report(f"tx_ip1db_{name}_error_db", tx_errors[name])
 post.report("tx_ip1db_error_db", max(tx_errors.values()))
-
-done, outputs, point, reached, direction = transistor_rx
-for power, output, move in zip(done, outputs, figures.gain_moves_db(done, outputs)):
-    print(f"transistors: receive hl {power:+d} dBm gain moved {move:+.2f} dB")
-if not reached:
-    print(f"transistors: receive hl kept its gain within 1 dB up to {point:+d} dBm, a lower bound")
-post.report("transistor_rx_ip1db_hl_dbm", point)
-post.report("transistor_rx_ip1db_hl_reached", float(reached))
-post.report("transistor_rx_ip1db_hl_direction", float(direction))
-post.report("rx_ip1db_hl_error_db", error_db(lambda p: model.rx_gain_db(blocks, "hl", p), RX_POINTS,
-                                             (point, reached), "receive hl"))
 
 post.report("rx_lo_isolation_1mv_db", model.rx_lo_isolation_db(blocks, RX_OFFSET_VOLTS))
 post.report("tx_lo_isolation_1pct_db", model.tx_lo_isolation_db(blocks, TX_OFFSET_SHARE))

@@ -706,7 +706,8 @@ The drawn core and IF buffer are shown below, plotted from the GDS of commit 536
 
 The Python model in ``kudam/model.py`` follows the receive and transmit chains stage by stage, with one short
 function a stage. Its parameters come from block benches at each corner, run by the command bench ``model`` on the
-same netlists as the rows (core and IF buffer extracted). The block benches are listed in the following table.
+same netlists as the rows (core and IF buffer extracted). The command bench ``rx_compression`` runs the three receive
+block benches again beside its transistor points. The block benches are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -736,11 +737,10 @@ same netlists as the rows (core and IF buffer extracted). The block benches are 
        50 mV over 400 ns, XN left at its bias
      - current that the quad supplies to X over the pair's bias at each level, the part of it that reaches the RF
        port (read from the tone at the LO), the rest level of X and the side current
-   * - ``model_rx.sp``, ``model_rx_point.sp``, ``model_tx_point.sp``
-     - the whole IP: receive at -30 dBm in the high-gain range, receive in the high-linearity range at up to six RF
-       powers from -20 dBm, transmit in each range at up to six baseband powers from -30 dBm, each settled as in
-       rx_gain or tx_gain
-     - the transistors' figures that the model is compared with
+   * - ``model_rx.sp``, ``model_tx_point.sp``
+     - the whole IP: receive at -30 dBm in the high-gain range, transmit in each range at up to six baseband powers
+       from -30 dBm, each settled as in rx_gain or tx_gain
+     - the transistors' figures that the model is compared with in the model bench
 
 The receive chain starts from the RF balun's Thevenin source at Y, whose open-circuit voltage is z_t/50 of the
 source voltage by reciprocity, into the quad's admittance. The quad is a square-law switch pair on each side: its
@@ -784,8 +784,9 @@ that step's gain. LO feedthrough comes from offsets: a threshold offset between 
 shifts Y by that offset while the switch conducts, and a current offset between the pair's sides is commutated to
 the LO at 4/pi.
 
-The model bench compares each of its 1 dB points with the transistors' at the transistors' own powers and by the
-same rule, so that both are read through the same interpolation. Where the transistors do not compress 1 dB inside
+Each 1 dB point of the model is compared with the transistors' at the transistors' own powers and by the same
+rule, so that both are read through the same interpolation. The model bench does so in transmit, and the
+rx_compression bench in receive at the six RF powers of its own points. Where the transistors do not compress 1 dB inside
 their powers, only a model point under that bound counts as an error. The figures at the three corners are given in
 the following table.
 
@@ -813,11 +814,11 @@ the following table.
      - 0.47 dB
      - 0.65 dB
      - 0.81 dB
-   * - Receive input 1 dB point, high-linearity range, transistors (``transistor_rx_ip1db_hl_dbm``)
+   * - Receive input 1 dB point, high-linearity range, transistors (``rx_compression.ip1db_dbm``)
      - -3.06 dBm
      - -3.21 dBm
      - -2.67 dBm
-   * - Receive input 1 dB point, high-linearity range, model, at the transistors' powers
+   * - Receive input 1 dB point, high-linearity range, model, at the transistors' powers (``rx_compression.model_ip1db_dbm``)
      - -4.94 dBm
      - -5.34 dBm
      - -4.53 dBm
@@ -833,8 +834,9 @@ the following table.
 The table is from the model bench in the CI run of commit e35c6d1, with the core and the IF buffer extracted. The transistors compress
 in transmit at -12.37 dBm at tt and -11.19 dBm at ff_hot, and at -14.75 dBm at ss_cold, 0.75 dB under the -14 dBm of
 ``tx_ip1db``. The model's square-law quad compresses the receive path 1.9 to 2.1 dB before the transistors do
-(design notes, section 6.12), and ``model_rx_compression`` is open at ss_cold. The bench runs its transistor chains
-(at most nineteen transients) beside its block benches, each as its own single-thread ngspice process.
+(design notes, section 6.12), and ``model_rx_compression`` is open at ss_cold. The model bench runs its transistor
+chains (at most thirteen transients) beside its block benches, each as its own single-thread ngspice process, and
+the rx_compression bench runs its six points in three such chains beside the receive block benches.
 
 The planted fault ``tap_source_short_of_fingers`` draws the centre-tap source with 48 groups of eight fingers in
 place of 56. At tt it moves the model's high-gain receive gain from 3.93 to 7.40 dB and its step from 5.03 to

@@ -49,6 +49,8 @@ class Blocks:
                        read from the RF tone at the LO, at each held level
     x_load             admittance on each X node at the baseband in transmit beyond its value
                        at 100 kHz, the IF buffer's coupling capacitors mostly
+
+    The transmit fields, from a_bb on, may be None in blocks read for receive only.
     """
     z_th: complex
     z_t: complex
@@ -61,15 +63,15 @@ class Blocks:
     x_level: dict
     a_buf: dict
     buf_clip: float
-    a_bb: dict
-    g_m: dict
-    side_current_tx: dict
-    x_grid: list
-    bb_steps_dbm: list
-    pair_swing: dict
-    quad_supply: dict
-    quad_converted: list
-    x_load: complex
+    a_bb: dict = None
+    g_m: dict = None
+    side_current_tx: dict = None
+    x_grid: list = None
+    bb_steps_dbm: list = None
+    pair_swing: dict = None
+    quad_supply: dict = None
+    quad_converted: list = None
+    x_load: complex = None
 
 
 # --- sources and harmonics ---------------------------------------------------

@@ -76,8 +76,6 @@ MODEL_SKIPPED = {
     "tx_ip1db_hg_error_db":           "one range of the model_tx_compression figure",
     "tx_ip1db_hl_error_db":           "one range of the model_tx_compression figure",
     "tx_ip1db_error_db":              "the figure of the model_tx_compression row",
-    "transistor_rx_ip1db_hl_dbm":     "the transistors' point that model_rx_compression compares with",
-    "rx_ip1db_hl_error_db":           "the figure of the model_rx_compression row",
 }
 REACHED = "_reached"
 DIRECTION = "_direction"
@@ -261,6 +259,12 @@ def worst_of(row_name, values, figures):
     return value, place(where)
 
 
+def is_model_figure(figure):
+    """A figure of the model bench, or one of another bench that compares the model with it."""
+    bench, _, name = figure.partition(".")
+    return bench == "model" or name.startswith("model_")
+
+
 def status_of(row, report):
     name = row["name"]
     item = report["items"].get(name)
@@ -304,7 +308,7 @@ def table_rows(config, report, values, model, main):
             worst, where = worst_of(name, found, report["figures"])
             if row.get("corners") == ["tt"]:
                 worst, where = None, "tt only"
-        is_model = row.get("figure", "").startswith("model.")
+        is_model = is_model_figure(row.get("figure", ""))
         rows.append({
             "label": f"{label} ({where_from})",
             "limit": limit_text(row),

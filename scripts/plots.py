@@ -75,7 +75,7 @@ def log_lines(path):
 
 def receive_points(spec, corner):
     """RF power and gain of each point of the compression bench, high-linearity range."""
-    path = spec / "rx_compression" / corner / "post.log"
+    path = spec / "rx_compression" / corner / "command.log"
     lines = log_lines(path)
     moves, small = [], None
     for line in lines:

@@ -107,11 +107,29 @@ def test_model_expansion_and_bound_are_named(run):
     assert "Input 1 dB point, receive, high-linearity range, a bound where not reached, model" in rows
 
 
+def test_model_row_of_another_bench_is_the_models():
+    rows, _ = rows_by_label(CASE / "run")
+    compression = rows["Model against transistors, receive 1 dB point, high-linearity range"]
+    assert (compression["typical"], compression["worst"], compression["where"]) == ("0.41 dB", "0.57 dB", "ss_cold")
+    assert compression["source"] == "model, against core extracted"
+    assert rows["Down-conversion gain, high-gain range"]["source"] == "core extracted"
+
+
+@pytest.mark.parametrize("figure, expected", [
+    ("model.rx_gain_error_db", True),
+    ("rx_compression.model_ip1db_error_db", True),
+    ("rx_compression.ip1db_dbm", False),
+    ("model_rx.gain_db", False),
+])
+def test_model_figures_by_bench_and_name(figure, expected):
+    assert datasheet_table.is_model_figure(figure) is expected
+
+
 def test_run_without_the_model_bench(run):
     shutil.rmtree(run / "small" / "spec" / "model")
     rows, _ = rows_by_label(run)
     assert not any(row["source"] == "model" for row in rows.values())
-    assert len(rows) == 8
+    assert len(rows) == 9
 
 
 # --- documents ---------------------------------------------------------------

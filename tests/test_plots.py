@@ -94,9 +94,18 @@ def test_garbled_bench_line_fails(inputs, capsys):
 # --- transistor points ---------------------------------------------------------
 
 def test_receive_points_are_the_small_signal_gain_plus_the_move():
+    # the model's lines and figures beside them are not points
     powers, gains = plots.receive_points(CASE / "run" / "kudam" / "spec", "tt")
     assert list(powers) == [-20, -8, -2]
     assert gains == pytest.approx([-1.0, -1.25, -2.5])
+
+
+def test_garbled_receive_point_fails(inputs):
+    case, _ = inputs
+    log = case / "run" / "kudam" / "spec" / "rx_compression" / "tt" / "command.log"
+    log.write_text(log.read_text() + "rx_compression: -4 dBm  gain moved n/a\n")
+    with pytest.raises(plots.Unreadable, match="unparsed line"):
+        plots.receive_points(case / "run" / "kudam" / "spec", "tt")
 
 
 def test_receive_points_of_another_corner_are_missing():

@@ -13,3 +13,9 @@ figure = "startup.settle_ns"
 max    = 1000.0
 unit   = "ns"
 about  = "Settled after the supply ramp"
+
+[[spec]]
+name   = "model_rx_compression"
+figure = "rx_compression.model_ip1db_error_db"
+max    = 2.0
+unit   = "dB"

@@ -114,7 +114,9 @@ off does not settle within its 1500 ns run, so `if_buffer_startup` is open in `s
 frozen at its peak and the conversion gain from a transient, so it leaves out the noise of the switch transitions.
 
 The Python model (`kudam/model.py`) takes its parameters from block benches that the `model` command bench runs at
-each corner on the same netlists. Its high-gain receive gain lies 0.69, 0.21 and 0.65 dB from the transistors at tt, ss_cold and ff_hot, its transmit 1 dB point 0.47, 0.65 and 0.81 dB, and its high-linearity receive 1 dB point 1.88, 2.13 and 1.85 dB (CI run of commit e35c6d1), so `model_rx_compression` is open at ss_cold. Its sweeps, too long for CI, are in `doc/records` and drawn in
+each corner on the same netlists. The rx_compression bench runs the receive block benches again beside its six
+transistor points and compares the model's receive 1 dB point with them there, so that no bench simulates the
+points twice. Its high-gain receive gain lies 0.69, 0.21 and 0.65 dB from the transistors at tt, ss_cold and ff_hot, its transmit 1 dB point 0.47, 0.65 and 0.81 dB, and its high-linearity receive 1 dB point 1.88, 2.13 and 1.85 dB (CI run of commit e35c6d1), so `model_rx_compression` is open at ss_cold. Its sweeps, too long for CI, are in `doc/records` and drawn in
 `doc/datasheet.rst`, section 8, and its equations and limits are described in section 9.
 
 ## Simulation time
@@ -155,7 +157,7 @@ CI runs `.ci/run`, which installs its system packages and calls `make test`.
 | `benches/` | one ngspice deck and one post-script a bench, `fixture.spice` with the sources and loads, and `sequence.spice` with the receive, transmit, receive sequence |
 | `layout/` | Magic Tcl scripts of the drawn cells, their shared placement and routing procedures, and the plot script |
 | `scripts/` | the crossing runs, the model's records, the datasheet's results table and its curves |
-| `kudam/` | measurement code (waveform tables, coherent tones, gain, compression, rejection, isolation, peaking, settling, device voltages), the Python model in `model.py`, the reading of its block benches in `blocks.py` and the shared steps of the command benches in `command.py` |
+| `kudam/` | measurement code (waveform tables, coherent tones, gain, compression, rejection, isolation, peaking, settling, device voltages), the Python model in `model.py`, its block decks and receive blocks in `block_benches.py`, the fits of their results in `blocks.py` and the shared steps of the command benches in `command.py` |
 | `tests/` | pytest cases for the measurement code, `cases/` with its input files, `faults/` with planted faults |
 | `signoff/` | the sign-off configuration, one configuration for each drawn cell, the locked limits and the list of open items |
 | `doc/` | the datasheet, the design review table, the design notes, the crossing runs and the layout |
