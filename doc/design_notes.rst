@@ -978,6 +978,20 @@ row (note 1.15).
    block benches of signoff sim of the model bench at tt and ss_cold on commit 0f703ec, core and IF buffer
    extracted). The small-signal gain is unchanged, because the slope at rest is the same.
 
+6.15 Receive transistor points simulated twice
+   The model bench ran the six high-linearity receive points of the rx_compression bench again, each from its own
+   operating point, only to read the model's receive 1 dB point against them. At ss_cold the model bench took
+   1417 CPU seconds and rx_compression 500 (user and system time of signoff sim of each bench at ss_cold on commit
+   c2d4b92, core and IF buffer extracted). The comparison now runs in rx_compression, a command bench that runs its
+   six points in three single-thread chains beside the three receive block benches (model_blocks, model_sweep and
+   model_ramp), and both benches read those blocks through ``kudam/block_benches.py``. At ss_cold the model bench
+   now takes 896 CPU seconds and rx_compression 507, and their wall times fall from 505 to 330 s and from 499 to
+   163 s (signoff sim of each bench at ss_cold on commit acaf7ce, core and IF buffer extracted, each bench alone
+   except the old rx_compression, which ran beside its tt run). The transistor waveforms are byte for byte those
+   of the old bench at tt and ss_cold, so ``ip1db_dbm`` reads -3.0001 and -3.1075 dBm as before. The model's
+   error, now ``rx_compression.model_ip1db_error_db``, reads 0.9804 and 0.5725 dB, as ``model.rx_ip1db_hl_error_db``
+   did at tt and ss_cold on commit c2d4b92.
+
 7 Benches on the circuit before the transmit repair
 ===================================================
 
