@@ -7,7 +7,7 @@
 .param x_level=0.8 x_source=300
 
 vsupply vdd 0 {vdd}
-xbuf vdd 0 xp xn ifp ifn ibp 0 0 vdd kudam_ifbuf
+xbuf vdd 0 xp xn ifp ifn ibp 0 0 kudam_ifbuf
 ibias ibp 0 50u
 
 * differential source at X

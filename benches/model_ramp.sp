@@ -5,8 +5,8 @@
 .param x_level=0.98 x_source=123
 
 * IF buffer driven from the impedance of X, differential about X's level
-xifb   vdd 0 xbp xbn ifbp ifbn ibp buffer_settle diode precharge_b kudam_ifbuf
-xbias  vdd 0 iref mode_rx ctb igp ibl itx ibp ibt itail tx iprecharge precharge_b settle settle_b buffer_settle diode kudam_bias
+xifb   vdd 0 xbp xbn ifbp ifbn ibp buffer_settle diode kudam_ifbuf
+xbias  vdd 0 iref mode_rx ctb igp ibl itx ibp ibt itail tx iprecharge iholdp iholdn precharge_b settle settle_b buffer_settle diode kudam_bias
 iref   vdd iref 20u
 rctb   ctb 0 1k
 bxp    xop 0 v = {x_level} + {if_ramp} * time / {ramp_end} * sin(2 * pi * 10e6 * time)

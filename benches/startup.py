@@ -15,7 +15,7 @@ LISTED = 8
 FILES = ("startup_op.txt", "startup.txt", "startup_lines.txt")
 
 # each settle line and the edge that releases its bypasses
-RELEASES = {"v(xdut.precharge_b)": (True, "the balun's precharge and the buffer's feedback switches"),
+RELEASES = {"v(xdut.precharge_b)": (True, "the balun's precharge"),
             "v(xdut.settle)": (False, "pair a's gate holds and pair b's middle-node holds"),
             "v(xdut.buffer_settle)": (False, "the buffer's PMOS gate holds"),
             "v(xdut.diode)": (False, "the buffer's diode switches")}

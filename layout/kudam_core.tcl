@@ -17,7 +17,7 @@ kd::floorplan {
     {channel A {
         {0.4 LOP LON} {0.4 shp} {0.4 shn} {0.4 shg} {0.6 gp gn} {0.4 vgp} {1.0 VDD}
         {1.0} {0.4 XP} {1.0} {0.4 XN} {1.0} {1.0 VSS}
-        {0.4 wxp wxn} {0.4 gap} {0.4 mt} {0.4 gan} {0.4 gbp} {0.4 mb} {0.4 gbn}
+        {0.4 wxp wxn} {0.4 wpm wnm} {0.4 SETTLE} {0.4 SETTLE_B} {0.4 gap} {0.4 mt} {0.4 gan} {0.4 gbp} {0.4 mb} {0.4 gbn}
     }}
     {row     pair up}
     {row     bias down}
@@ -27,7 +27,7 @@ kd::floorplan {
         {0.4 mb} {0.4 mt} {0.4 rt} {0.4 gbp} {0.4 ITX} {0.4 gbn} {1.0 VSS}
         {0.4 gap} {0.4 gan} {0.4 tbp} {0.4 tbn} {0.4 ofp} {0.4 ofn}
         {0.4 gtp} {0.4 gtn} {0.4 BBP} {0.4 BBN} {0.4 mbp} {0.4 mbn} {0.4 itb} {0.4 iblo}
-        {0.4 SETTLE} {0.4 SETTLE_B}
+        {0.4 SETTLE} {0.4 hold_n} {0.4 settle_d} {0.4 hold_d} {0.4 wtp wtn} {0.4 hdp hdn} {0.4 IHOLDP IHOLDN}
     }}
     {row     input up}
 }
@@ -79,12 +79,16 @@ set devices {
 
     {xtgpp    pfet_01v8          {w 5.33 l 0.15 nf 12}      pair   <3}
     {xtgpn    nfet_01v8          {w 6 l 0.15 nf 8}          pair   <2.5}
-    {xwpx     pfet_01v8          {w 2 l 0.15 nf 1}          pair   <2.5}
+    {xwpx     pfet_01v8          {w 4 l 0.15 nf 1}          pair   <2.5}
     {xwpv     pfet_01v8          {w 2 l 0.15 nf 1}          pair   <2.5}
+    {xwps     pfet_01v8          {w 4 l 0.15 nf 1}          pair   <2.5}
+    {xwpvs    pfet_01v8          {w 8 l 0.15 nf 2}          pair   <2.5}
     {xtgnp    pfet_01v8          {w 5.33 l 0.15 nf 12}      pair   >3}
     {xtgnn    nfet_01v8          {w 6 l 0.15 nf 8}          pair   >2.5}
-    {xwnx     pfet_01v8          {w 2 l 0.15 nf 1}          pair   >2.5}
+    {xwnx     pfet_01v8          {w 4 l 0.15 nf 1}          pair   >2.5}
     {xwnv     pfet_01v8          {w 2 l 0.15 nf 1}          pair   >2.5}
+    {xwns     pfet_01v8          {w 4 l 0.15 nf 1}          pair   >2.5}
+    {xwnvs    pfet_01v8          {w 8 l 0.15 nf 2}          pair   >2.5}
 
     {xcbbp    cap_mim_m3_1       {w 49.85 l 49.85}          bias   -120}
     {xinvmn   nfet_01v8          {w 4 l 0.15 nf 1}          bias   >3}
@@ -127,10 +131,9 @@ set devices {
     {xiblo2   nfet_01v8          {w 4 l 0.15 nf 1}          bias   >2.5}
     {xbl      nfet_01v8          {w 2 l 1 nf 4}             bias   >2.5}
     {xtxa     nfet_01v8          {w 2 l 0.5 nf 1}           bias   >2.5}
-    {xtxa2    nfet_01v8          {w 2 l 0.5 nf 2}           bias   >2.5}
     {xsmp     nfet_01v8          {w 5 l 0.15 nf 4}          bias   >2.5}
-    {xhmp     nfet_01v8          {w 5 l 0.15 nf 2}          bias   >2.5}
-    {xhmn     nfet_01v8          {w 5 l 0.15 nf 2}          bias   >2.5}
+    {xhmp     nfet_01v8          {w 2 l 0.15 nf 1}          bias   >2.5}
+    {xhmn     nfet_01v8          {w 2 l 0.15 nf 1}          bias   >2.5}
     {xsmn     nfet_01v8          {w 5 l 0.15 nf 4}          bias   >2.5}
     {xrbp     res_high_po_0p35   {l 7.44}                   bias   >2.5}
     {xrbn     res_high_po_0p35   {l 7.44}                   bias   >2.5}
@@ -139,17 +142,37 @@ set devices {
     {xrtp     res_high_po_0p35   {l 37.8}                   input  -120}
     {xrmp     res_high_po_0p35   {l 94 segments 2}          input  >2.5}
     {xtapn    nfet_01v8          {w 4 l 0.15 nf 1}          input  >2.5}
-    {xtapp    pfet_01v8_lvt      {w 4 l 0.5 nf 1}           input  >2.5}
-    {xhtp     pfet_01v8_lvt      {w 4 l 0.35 nf 4}          input  >2.5}
-    {xhtpn    nfet_01v8_lvt      {w 4 l 0.15 nf 1}          input  >2.5}
+    {xtapp    pfet_01v8          {w 8 l 0.15 nf 2}          input  >2.5}
+    {xwtpg    pfet_01v8          {w 2 l 0.15 nf 1}          input  >2.5}
+    {xwtpv    pfet_01v8          {w 2 l 0.15 nf 1}          input  >2.5}
+    {xcwtp    cap_mim_m3_1       {w 7 l 7}                  input  >3}
+    {xhsp     pfet_01v8          {w 8 l 0.15 nf 2}          input  >2.5}
+    {xhdp     nfet_01v8          {w 2 l 0.5 nf 1}           input  >2.5}
+    {xhgp     nfet_01v8          {w 8 l 0.15 nf 4}          input  >2.5}
+    {xhup     nfet_01v8          {w 4 l 0.15 nf 1}          input  >2.5}
+    {xhin     nfet_01v8          {w 2 l 0.15 nf 1}          input  >2.5}
+    {xhip     pfet_01v8          {w 4 l 0.15 nf 1}          input  >2.5}
+    {xhbn     nfet_01v8          {w 4 l 0.15 nf 2}          input  >2.5}
+    {xhbp     pfet_01v8          {w 4 l 0.15 nf 2}          input  >2.5}
+    {xhcn     nfet_01v8          {w 4 l 0.15 nf 1}          input  >2.5}
+    {xhcp     pfet_01v8          {w 4 l 0.15 nf 2}          input  >2.5}
+    {xcsdd    cap_mim_m3_1       {w 7 l 7}                  input  >3}
+    {xcsds    cap_mim_m3_1       {w 7 l 7}                  input  >3}
+    {xchdd    cap_mim_m3_1       {w 7 l 7}                  input  >3}
+    {xchds    cap_mim_m3_1       {w 7 l 7}                  input  >3}
     {xcbp1    cap_mim_m3_1       {w 70.5 l 70.5}            input  >3}
     {xcbp2    cap_mim_m3_1       {w 41.7 l 41.7}            input  >3}
     {xcbn2    cap_mim_m3_1       {w 41.7 l 41.7}            input  >3}
     {xcbn1    cap_mim_m3_1       {w 70.5 l 70.5}            input  >3}
-    {xtanp    pfet_01v8_lvt      {w 4 l 0.5 nf 1}           input  >3}
+    {xhun     nfet_01v8          {w 4 l 0.15 nf 1}          input  >3}
+    {xhgn     nfet_01v8          {w 8 l 0.15 nf 4}          input  >2.5}
+    {xhdn     nfet_01v8          {w 2 l 0.5 nf 1}           input  >2.5}
+    {xhsn     pfet_01v8          {w 8 l 0.15 nf 2}          input  >2.5}
+    {xcwtn    cap_mim_m3_1       {w 7 l 7}                  input  >3}
+    {xwtnv    pfet_01v8          {w 2 l 0.15 nf 1}          input  >3}
+    {xwtng    pfet_01v8          {w 2 l 0.15 nf 1}          input  >2.5}
+    {xtanp    pfet_01v8          {w 8 l 0.15 nf 2}          input  >2.5}
     {xtann    nfet_01v8          {w 4 l 0.15 nf 1}          input  >2.5}
-    {xhtnn    nfet_01v8_lvt      {w 4 l 0.15 nf 1}          input  >2.5}
-    {xhtn     pfet_01v8_lvt      {w 4 l 0.35 nf 4}          input  >2.5}
     {xrmn     res_high_po_0p35   {l 94 segments 2}          input  >2.5}
     {xrtn     res_high_po_0p35   {l 37.8}                   input  >2.5}
 }

@@ -16,7 +16,7 @@ kd::floorplan {
     {row     P down}
     {channel main {
         {0.4 DP} {0.4 GNP} {0.4 GPP} {0.4 XP} {0.4 IFP} {0.4 JP} {0.4 KP}
-        {1.0 VDD} {1.0 VSS} {0.4 IBP} {0.4 CG} {0.4 DIODE} {0.4 PRECHARGE_B}
+        {1.0 VDD} {1.0 VSS} {0.4 IBP} {0.4 CG} {0.4 DIODE}
         {0.4 SETTLE}
         {0.4 KN} {0.4 JN} {0.4 IFN} {0.4 XN} {0.4 GPN} {0.4 GNN} {0.4 DN}
     }}
@@ -46,9 +46,8 @@ set devices {
     {xmhp  nfet_01v8             {w 1 l 0.15 nf 1}             P  >2.5}
     {xmcp  nfet_01v8             {w 5 l 0.15 nf 16}            P  >2.5}
     {xrsp  res_high_po_0p35      {l 4.5}                       P  >2.5}
-    {xmdp  nfet_01v8_lvt         {w 4 l 0.15 nf 2}             P  >2.5}
-    {xmfp  pfet_01v8_lvt         {w 4 l 0.35 nf 4}             P  >2.5}
-    {xmgp  nfet_01v8_lvt         {w 4 l 0.15 nf 4}             P  >2.5}
+    {xmdp  nfet_01v8             {w 4 l 0.15 nf 2}             P  >2.5}
+    {xmgp  nfet_01v8             {w 4 l 0.15 nf 8}             P  >2.5}
 
     {xcpn  cap_mim_m3_1          {w 44.5 l 44.5}               N  0}
     {xcnn  cap_mim_m3_1          {w 31.5 l 31.5}               N  >3}
@@ -71,9 +70,8 @@ set devices {
     {xmhn  nfet_01v8             {w 1 l 0.15 nf 1}             N  >2.5}
     {xmcn  nfet_01v8             {w 5 l 0.15 nf 16}            N  >2.5}
     {xrsn  res_high_po_0p35      {l 4.5}                       N  >2.5}
-    {xmdn  nfet_01v8_lvt         {w 4 l 0.15 nf 2}             N  >2.5}
-    {xmfn  pfet_01v8_lvt         {w 4 l 0.35 nf 4}             N  >2.5}
-    {xmgn  nfet_01v8_lvt         {w 4 l 0.15 nf 4}             N  >2.5}
+    {xmdn  nfet_01v8             {w 4 l 0.15 nf 2}             N  >2.5}
+    {xmgn  nfet_01v8             {w 4 l 0.15 nf 8}             N  >2.5}
 }
 kd::add_devices $devices
 

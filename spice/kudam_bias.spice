@@ -2,7 +2,7 @@
 * kudam_bias.spice : bias mirrors, centre-tap source and mode switches
 * ======================================================================
 
-.subckt kudam_bias VDD VSS IREF MODE CT IGP IBL ITX IBP IBT ITAIL TX IPRECHARGE PRECHARGE_B SETTLE SETTLE_B BUFFER_SETTLE DIODE
+.subckt kudam_bias VDD VSS IREF MODE CT IGP IBL ITX IBP IBT ITAIL TX IPRECHARGE IHOLDP IHOLDN PRECHARGE_B SETTLE SETTLE_B BUFFER_SETTLE DIODE
 
 * ----------------------------------------------------------------------
 * Mode lines
@@ -175,12 +175,36 @@ xnitrsw pbias_ct   TX    trickle    VSS sky130_fd_pr__nfet_01v8 W=4  L=0.15 nf=1
 xcptx   pbias_tx VDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22                      $ 1 pF
 xptd    pbias_tx pbias_tx VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74        $ 4 units, 20 uA
 xpitx   ITX      pbias_tx VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9        $ 8 units, 40 uA
-xpitx2  ITX      pbias_tx VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=1 nf=16 ad=9.28 as=10.44 pd=68.6 ps=77.2      $ 16 units, 80 uA, stiffens ITX against the settle holds
 xpibt   IBT      pbias_tx VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74        $ 4 units, 20 uA
 xpitl   ITAIL    pbias_tx VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74        $ 4 units, 20 uA, the balun's tail leg
 
-* three times IBT for the balun's precharge, during the settle pulse only
-xpist   iset_src pbias_tx VDD VDD sky130_fd_pr__pfet_01v8 W=48 L=1 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06      $ 12 units, 60 uA
-xpisw   IPRECHARGE  PRECHARGE_B iset_src VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* ----------------------------------------------------------------------
+* Settle currents
+* ----------------------------------------------------------------------
+* The balun's precharge and pair a's holds are copies of the always-on
+* mirror on a gate line of their own. Each output is switched at its far
+* end, where its drain then rises to VDD and its gate charge changes. Hung on
+* pbias_tx, the hold outputs kicked it by 13 mV just as pair a's gates were
+* released, and ITX, IBT and ITAIL dipped. settle_bias therefore follows
+* pbias_tx through a transmission gate that SETTLE opens just ahead of the
+* holds, and it keeps its level on its own gates until they have opened. A
+* separate sink from IREF instead kicked IREF when it was switched off.
+xsgn    settle_bias SETTLE   pbias_tx VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ pbias_tx sits 1.27 V under VDD at ss_cold
+xsgp    settle_bias SETTLE_B pbias_tx VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ and near VDD early in the ramp
+
+* After BUFFER_SETTLE the mirror is turned off slowly, and each output line has
+* a pull-up, because a fast rise of settle_bias kicked a bare line 0.5 V over
+* VDD through the gate-drain capacitance.
+xpsu    settle_bias BUFFER_SETTLE VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ slow, over tens of ns
+xcpre   IPRECHARGE  VDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22                  $ 1 pF on each output line, so that it rises
+xcphp   IHOLDP      VDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22                  $ over tens of ns when its far end opens
+xcphn   IHOLDN      VDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xpup    IPRECHARGE  BUFFER_SETTLE VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpuhp   IHOLDP      BUFFER_SETTLE VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpuhn   IHOLDN      BUFFER_SETTLE VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+xpist   IPRECHARGE  settle_bias VDD VDD sky130_fd_pr__pfet_01v8 W=48 L=1 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06  $ 12 units, 60 uA, three times IBT
+xphp    IHOLDP      settle_bias VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9     $ 8 units, 40 uA, as xpitx
+xphn    IHOLDN      settle_bias VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 
 .ends kudam_bias

@@ -1,7 +1,7 @@
 * ======================================================================
 * kudam_core.spice   PMOS switching quad over the shared NMOS pair
 * ======================================================================
-.subckt kudam_core VDD VSS YP YN XP XN LOP LON BBP BBN IGP IBL ITX MODE RANGE SETTLE SETTLE_B
+.subckt kudam_core VDD VSS YP YN XP XN LOP LON BBP BBN IGP IBL ITX MODE RANGE SETTLE SETTLE_B IHOLDP IHOLDN
 
 * ---- mode and range drivers ----------------------------------------
 * The mode lines hold the gates of the wide transmission gates at X, whose
@@ -91,14 +91,21 @@ xtgnn     XN   mb   gan  VSS sky130_fd_pr__nfet_01v8 W=48 L=0.15 nf=8 ad=6.96 as
 xtgnp     XN   mt   gan  wxn sky130_fd_pr__pfet_01v8 W=64 L=0.15 nf=12 ad=9.28 as=10.83 pd=74.1 ps=84.8
 
 * well switches
-* The X switch sits in the well that it drives, so its X terminal is never above
-* its body, and the VDD switch sits in a VDD well. Both are small, because a
-* wide X switch or a capacitor from well to X, which keep the well on X's ripple
-* in receive, also lift it over VDD at the mode edges or in transmit.
-xwpx      XP   mt   wxp  wxp sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ near threshold in receive at ss_cold, the well follows X at the IF
+* The X switches sit in the well that they drive, so their X terminal is never
+* above its body, and the VDD switches sit in a VDD well. All are small,
+* because a wide X switch or a capacitor from well to X, which keep the well on
+* X's ripple in receive, also lift it over VDD at the mode edges or in transmit.
+* During the settle pulse the wells sit on VDD as well: at a transmit
+* power-up the tap switch lifts X by 0.7 V in 1.5 ns, and a well on X lagged
+* 0.35 V behind it at ss_cold.
+xwpx      XP   mt   wpm  wxp sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ near threshold in receive at ss_cold, the well follows X at the IF
+xwps      wpm  SETTLE wxp wxp sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ in series, the pair as one W 2 switch
 xwpv      wxp  mb   VDD  VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ full gate drive, carries only the well's charge
-xwnx      XN   mt   wxn  wxn sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xwpvs     wxp  SETTLE_B VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16  $ wide, X's step pushes the well through xtgpp
+xwnx      XN   mt   wnm  wxn sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xwns      wnm  SETTLE wxn wxn sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xwnv      wxn  mb   VDD  VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xwnvs     wxn  SETTLE_B VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * receive bleed
 xbl       IBL  IBL  VSS  VSS sky130_fd_pr__nfet_01v8 W=8 L=1 nf=4 ad=1.16 as=1.74 pd=5.16 ps=7.74  $ four of pair b's 43 fingers at 100 uA, pair a keeps about 0.33 mA
@@ -109,23 +116,55 @@ xcbbn     BBN  gtn  sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 xrtp      ITX  gtp  VSS sky130_fd_pr__res_high_po_0p35 l=37.8  $ 40 kohm, light load on the balun, tau 200 ns
 xrtn      ITX  gtn  VSS sky130_fd_pr__res_high_po_0p35 l=37.8
 xtapn     gap  mt   gtp  VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* The input switch PMOS are low-Vt with their wells on VDD. A well on gtp put
-* the drains 0.4 V forward in the high-linearity range, a well on gap put gtp
-* 0.9 V forward at power-up, while ITX rises ahead of X, and a plain PMOS on
-* VDD is near threshold at 0.94 V at ss_cold.
-xtapp     gap  mb   gtp  VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ near 7 kohm at 0.94 V at ss_cold, L 0.5 against conduction during the supply ramp
+* The input switch PMOS sit in switched wells, on gtp and gtn while the bias
+* line is high and on VDD otherwise. A well on gtp put the drains 0.4 V forward
+* in the high-linearity range, and a well on gap put gtp 0.9 V forward at
+* power-up, while ITX rises ahead of X.
+xtapp     gap  mb   gtp  wtp sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16  $ drives only pair a's gate, 0.08 dB at 10 MHz at ss_cold
 xtann     gan  mt   gtn  VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtanp     gan  mb   gtn  VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtanp     gan  mb   gtn  wtn sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xwtpg     gtp  mb   wtp  wtp sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ in the well that it drives
+xwtpv     wtp  mt   VDD  VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xwtng     gtn  mb   wtn  wtn sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xwtnv     wtn  mt   VDD  VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* During the supply ramp mb and mt sit near half the supply and both well
+* switches are weak, while the balun's first rise lifts gtp. The capacitors
+* carry the wells up with gtp and gtn.
+xcwtp     wtp  gtp  sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ 0.1 pF, shorted by xwtpg in transmit
+xcwtn     wtn  gtn  sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * Settle holds
-* While SETTLE is high the coupler plates sit at ITX, so the balun's start-up
-* step never reaches pair a's gates. Both halves are low-Vt: a plain PMOS
-* passes ITX (0.94 V) at ss_cold only above 10 kohm. The NMOS half cancels the
-* PMOS half's gate feedthrough at the release.
-xhtp      ITX  SETTLE_B gtp VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74  $ 1.2 kohm at ss_cold, 1/30 of xrtp
-xhtpn     ITX  SETTLE   gtp VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ carries the hold at ff_hot
-xhtn      ITX  SETTLE_B gtn VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xhtnn     ITX  SETTLE   gtn VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* While SETTLE is high each coupler plate is its own copy of the ITX diode: a
+* finger of xtxa takes the 40 uA of IHOLDP through switches at the rails, so
+* the balun's start-up step never reaches pair a's gates. A switch from ITX
+* to gtp would pass 0.94 V at ss_cold, where it is near threshold.
+xhsp      gtp  hold_d IHOLDP IHOLDP sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16  $ in series with the current source, its well on its source
+xhdp      gtp  gtp  hdp  VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xtxa
+xhgp      hdp  settle_d VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74  $ 1 mV at 40 uA
+xhup      IHOLDP hold_d hdp VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ lifts the source a threshold under hold_d, the diode is off at once
+xhsn      gtn  hold_d IHOLDN IHOLDN sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xhdn      gtn  gtn  hdn  VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhgn      hdn  settle_d VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xhun      IHOLDN hold_d hdn VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Both switches of a hold open within tens of ps: the diode switches from
+* settle_d and the current switches from hold_d, a gate later, because a PMOS
+* whose source sits near 1 V opens early in its gate's rise. Gated from SETTLE
+* and a local inverter, whose edges take 1 ns and 0.2 ns, the current switches
+* opened 0.2 ns ahead of the diode switches, and the diodes took about 50 fC
+* off gtp.
+xhin      hold_n   SETTLE   VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhip      hold_n   SETTLE   VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xhbn      settle_d hold_n   VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xhbp      settle_d hold_n   VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xhcn      hold_d   settle_d VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xhcp      hold_d   settle_d VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* 0.1 pF to each rail, as on the other switch gate lines. Bare, hold_d rose
+* 80 mV over VDD at ff_hot as hdp and hdn were pulled up.
+xcsdd     settle_d VDD sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsds     settle_d VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xchdd     hold_d   VDD sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xchds     hold_d   VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * pair b input
 * The baseband reaches pair b through two capacitors in series. In receive
@@ -142,8 +181,8 @@ xcbn1     BBN  mbn  sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5
 xcbn2     mbn  gbn  sky130_fd_pr__cap_mim_m3_1 w=41.7 l=41.7
 xrmn      mbn  VSS  VSS sky130_fd_pr__res_high_po_0p35 l=94
 xsmn      mbn  mb   VSS  VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xhmp      mbp  SETTLE VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16  $ holds the middle nodes in transmit too during the pulse
-xhmn      mbn  SETTLE VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xhmp      mbp  settle_d VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ holds the middle nodes in transmit too during the pulse, small for its charge at the release
+xhmn      mbn  settle_d VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrbn      gbn  IBL  VSS sky130_fd_pr__res_high_po_0p35 l=7.44
 
 * pair b bias
@@ -158,8 +197,5 @@ xiblo2    iblo mb   VSS  VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=
 
 * transmit bias diode
 xtxa      ITX  ITX  VSS  VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ one of pair a's 24 fingers, 1.2 mA in transmit
-* Two more fingers carry 80 uA more, so that ITX takes the start-up step of
-* the balun through the settle holds and recovers within tens of ns.
-xtxa2     ITX  ITX  VSS  VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 .ends kudam_core

@@ -2,7 +2,7 @@
 * kudam_ifbuf.spice : class-AB IF buffers driving 50 ohm
 * ==============================================================================
 
-.subckt kudam_ifbuf VDD VSS XP XN IFP IFN IBP SETTLE DIODE PRECHARGE_B
+.subckt kudam_ifbuf VDD VSS XP XN IFP IFN IBP SETTLE DIODE
 
 * ------------------------------------------------------------------------------
 * PMOS bias diode
@@ -60,18 +60,16 @@ XMHP  KP   CG   VSS  VSS  sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.290 as=0.
 XMCP  IFP  CG   VSS  VSS  sky130_fd_pr__nfet_01v8 W=80 L=0.15 nf=16 ad=11.600 as=12.760 pd=84.640 ps=93.100    $ near 13 ohm, takes the 0.2 mA idle and the DC block's discharge
 
 * feedback switches
-* DIODE is high in transmit and for a while after it, and PRECHARGE_B low in
-* the first part of the settle pulse. Either closes the feedback resistor, so
-* that a step of X reaches the output node and not a bare NMOS gate. XRSP keeps
-* the coupling capacitor from loading X at RF. The PMOS is low-Vt, because the
-* receive output sits at 0.89 V at ss_cold.
+* DIODE is high in transmit and for a while after it, and closes the feedback
+* resistor, so that a step of X reaches the output node and not a bare NMOS
+* gate. The output is then clamped at VSS, so a plain NMOS has full drive.
+* XRSP keeps the coupling capacitor from loading X at RF.
 XRSP  GNP  DP   VSS  sky130_fd_pr__res_high_po_0p35 l=4.5                                                         $ 5 kohm
-XMDP  IFP  DIODE    DP VSS  sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 nf=2 ad=1.160 as=2.320 pd=8.580 ps=17.160     $ 70 ohm with the output clamped, 1.5 kohm at 0.79 V at ss_cold
-XMFP  IFP  PRECHARGE_B DP VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=4 ad=2.320 as=3.480 pd=17.160 ps=25.740  $ 1.7 kohm at ss_cold in receive
+XMDP  IFP  DIODE    DP VSS  sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.160 as=2.320 pd=8.580 ps=17.160         $ about 0.1 kohm with the output clamped
 
 * During the settle pulse GPP sits on IBP, so X's start-up swing moves the
 * bias diode's node, which recovers in tens of ns, and not GPP behind XRBP.
-XMGP  IBP  SETTLE   GPP VSS  sky130_fd_pr__nfet_01v8_lvt W=16 L=0.15 nf=4 ad=2.320 as=3.480 pd=17.160 ps=25.740   $ IBP at most 1.28 V, at ff_hot in transmit
+XMGP  IBP  SETTLE   GPP VSS  sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=8 ad=4.640 as=5.800 pd=34.320 ps=42.900      $ IBP at most 1.28 V, at ff_hot in transmit
 
 * clamp gate, both sides
 XRCG  DIODE CG  VSS  sky130_fd_pr__res_high_po_0p35 l=47                                                          $ 50 kohm
@@ -102,8 +100,7 @@ XMHN  KN   CG   VSS  VSS  sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.290 as=0.
 XMCN  IFN  CG   VSS  VSS  sky130_fd_pr__nfet_01v8 W=80 L=0.15 nf=16 ad=11.600 as=12.760 pd=84.640 ps=93.100    $ as XMCP
 
 XRSN  GNN  DN   VSS  sky130_fd_pr__res_high_po_0p35 l=4.5                                                         $ as XRSP
-XMDN  IFN  DIODE    DN VSS  sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 nf=2 ad=1.160 as=2.320 pd=8.580 ps=17.160     $ as XMDP
-XMFN  IFN  PRECHARGE_B DN VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=4 ad=2.320 as=3.480 pd=17.160 ps=25.740  $ as XMFP
-XMGN  IBP  SETTLE   GPN VSS  sky130_fd_pr__nfet_01v8_lvt W=16 L=0.15 nf=4 ad=2.320 as=3.480 pd=17.160 ps=25.740   $ as XMGP
+XMDN  IFN  DIODE    DN VSS  sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.160 as=2.320 pd=8.580 ps=17.160         $ as XMDP
+XMGN  IBP  SETTLE   GPN VSS  sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=8 ad=4.640 as=5.800 pd=34.320 ps=42.900      $ as XMGP
 
 .ends kudam_ifbuf
