@@ -28,7 +28,7 @@ lines.
 2.1 Placement
 -------------
 
-The cell measures 278.3 um by 113.6 um (31,617 um\ :sup:`2`, GDS of commit bb7bd34). Side P is placed above a single channel and side N
+The cell measures 273.5 um by 112.8 um (30,850 um\ :sup:`2`, GDS of commit 415bda4). Side P is placed above a single channel and side N
 below it, each device of side N under its twin of side P. The row order from the left is given in the following
 table.
 
@@ -46,9 +46,12 @@ table.
      - start-up sense XMU, XMI, XMB, XMJ, the 100 kohm pull-up XRJ (four bodies), the capacitors XCK and XCJ, and
        the shared PMOS diode XMD (above) and its capacitor XCD (below)
    * - far right
-     - transmit clamp XMC (16 fingers), the 5 kohm series resistor XRS, the low-Vt diode and feedback switches XMD
-       and XMF and the PMOS gate hold XMG, and below them the clamp gate's resistor XRCG, its fast-fall device
-       XMRG and its capacitor XCCG
+     - transmit clamp XMC (16 fingers), the 5 kohm series resistor XRS, the diode switch XMDP or XMDN (standard
+       NMOS, W 8 um) and the PMOS gate hold XMGP or XMGN (standard NMOS, W 32 um in eight fingers), and below them
+       the clamp gate's resistor XRCG, its fast-fall device XMRG and its capacitor XCCG
+
+Since commit 2a5cb50 the buffer holds no low-Vt device. The feedback switches XMFP and XMFN and the PRECHARGE_B port
+and track are gone, and the PMOS gate holds are twice as wide as their low-Vt predecessors.
 
 .. image:: kudam_ifbuf_layout.png
    :width: 50 %
@@ -87,13 +90,23 @@ against XN is 0.4 fF.
 3.1 Placement
 -------------
 
-The cell measures 520.1 um by 211.8 um (110,190 um\ :sup:`2`, GDS of commit bb7bd34). The devices added for the transmit edges lengthen the middle row to the right, and the settle holds sit in both rows beside channel B, the middle-node holds beside xsmp and xsmn and the low-Vt gate holds beside pair a's input switches. The quad sits at the top in the middle, with the LO
-network of gp on its left (xclop, xcshp, xrshp, xrgp) and that of gn on its right in mirror order. Channel A below it
-carries X, the gates, the LO pins and the pair's gate nets. Under channel A hang pair b (left of the middle) and pair
-a (right), with the divider switch xshs between them and the receive switches of side P at the far left and of side
-N at the far right, each followed outwards by the two switches of its PMOS half's well (xwpx and xwpv, xwnx and
-xwnv). The well nets wxp and wxn share one track of channel A, wxp left and wxn right of the middle. The bias, mode and range devices with the two 5 pF transmit capacitors face channel B from
-above, and the baseband input network with its 10 pF and 3.5 pF capacitors faces it from below.
+The cell measures 514.7 um by 221.3 um (113,884 um\ :sup:`2`, GDS of commit 415bda4). The devices added for the
+transmit edges lengthen the middle row to the right. The quad sits at the top in the middle, with the LO network of
+gp on its left (xclop, xcshp, xrshp, xrgp) and that of gn on its right in mirror order. Channel A below it carries X,
+the gates, the LO pins and the pair's gate nets. Under channel A hang pair b (left of the middle) and pair a
+(right), with the divider switch xshs between them and the receive switches of side P at the far left and of side N
+at the far right, each followed outwards by the four switches of its PMOS half's well: the X switch xwpx and its
+series switch xwps, which SETTLE opens, the VDD switch xwpv and the wide VDD switch xwpvs, which SETTLE_B closes
+(xwnx, xwns, xwnv and xwnvs on side N). The well nets wxp and wxn share one track of channel A, wxp left and wxn
+right of the middle, and the nodes between the series switches (wpm, wnm) another. The bias, mode and range devices
+with the two 5 pF transmit capacitors face channel B from above, with the middle-node holds xhmp and xhmn (W 2 um)
+beside xsmp and xsmn. The baseband input network with its 10 pF and 3.5 pF capacitors faces channel B from below.
+In that row each side's input switch (xtapp, xtanp, standard PMOS of W 16 um) sits with its two well switches and
+its 0.1 pF well capacitor (xwtpg, xwtpv and xcwtp on side P), and beside them the replica hold of that side's
+coupler plate (xhsp, xhdp, xhgp and xhup on side P, xhsn, xhdn, xhgn and xhun on side N). The hold's local
+inverters (xhin and xhip, xhbn and xhbp, xhcn and xhcp) and the four 0.1 pF capacitors of settle_d and hold_d sit
+between side P's hold and the baseband capacitors. Since commit 2a5cb50 the core holds no low-Vt device: the low-Vt
+gate holds xhtp, xhtpn, xhtn and xhtnn and the ITX finger xtxa2 are gone.
 
 The quad is one row of 16 units of six fingers (W 30 um each), with a dummy at each end whose terminals are all on
 VDD. Its pattern is given below, and each device's centroid lies at the middle of the row. The right half repeats the
@@ -122,8 +135,8 @@ lines at the right end. X leaves the quad by two stubs a side at mirrored points
 In both pairs XP runs at the top of the body and XN at the bottom, and the gate lines follow: gap above and gan below
 pair a, gbp above and gbn below pair b. XP thus meets gap and gbp exactly as XN meets gan and gbn. In channel A the XP
 and XN tracks lie between VDD and VSS, 1 um from each and from each other. The spines that carry the pair's gates
-between the channels are ordered VDD, gap, gan, VSS, gbp, gbn, mb, so that each gate runs beside its twin and a quiet
-line.
+between the channels are ordered VDD, gap, gan, VSS, gbp, gbn, mb, mt, so that each gate runs beside its twin and a
+quiet line.
 
 .. image:: kudam_core_layout.png
    :width: 100 %
@@ -189,8 +202,8 @@ schematic gives 124.6 dB and 170.3 dB.
 3.4 Simulated netlist
 ---------------------
 
-Magic extracts every gate finger as a transistor of its own, 378 in the core against 41 in its schematic, and a
-transient of the whole IP then runs about four times longer. ``make extract`` therefore extracts both cells with
+Magic extracts every gate finger as a transistor of its own, 424 in the core against 75 in its schematic (layout
+of commit 415bda4), and a transient of the whole IP then runs about four times longer. ``make extract`` therefore extracts both cells with
 ``signoff extract`` and writes each parallel group of fingers back as one transistor with its total width, its
 finger count and its summed junction areas (``layout/merge_fingers.py``), keeping every extracted capacitor. The
 configurations simulate these merged netlists (``build/extracted/CELL_merged.spice``), and signoff checks that each
@@ -198,7 +211,7 @@ still matches its schematic and holds Magic's wiring capacitance. A merged trans
 schematic, so the difference between the two is the wiring alone.
 
 The core's row read from both netlists of the same layout is given in the following table (``signoff sim`` of
-``core_gain``, 2026-12-22). The two agree within 0.05 dB at tt and ff_hot. At ss_cold the finger-by-finger netlist
+``core_gain``, 2026-12-22, on the layout of that day). The two agree within 0.05 dB at tt and ff_hot. At ss_cold the finger-by-finger netlist
 reads 0.18 dB lower, which comes from the kit's models of one finger on its own against many fingers of one device,
 not from the wiring.
 
@@ -242,19 +255,23 @@ specification and one row on the block alone. The results of the runs are given 
      - ``ifbuf_gain``, at least -2.3 dB
      - 0 errors
      - match
-     - -2.02 dB at ff_hot (-1.82 dB at tt, -1.32 dB at ss_cold)
+     - -2.10 dB at ff_hot (-1.90 dB at tt, -1.39 dB at ss_cold)
    * - ``signoff/kudam_core.toml``
      - ``core_gain``, at least 2 dB
      - 0 errors
      - match
-     - 3.85 dB at ss_cold (4.67 dB at tt, 4.79 dB at ff_hot)
+     - 3.56 dB at ss_cold (4.65 dB at tt, 4.75 dB at ff_hot)
 
 The IF buffer's row is its gain from X into the two 50 ohm loads at 10 MHz, with X driven through 300 ohm, and its
 bound is the budget's gain of 0.8 less the 0.4 dB of the DC blocks. The core's row is its down-conversion gain in the
 high-gain range at -30 dBm, through the RF and LO balun models into the IF buffer and its loads. Both rows simulate
 the merged extracted netlist of the drawn cell (section 3.4). The figures are those of ``signoff run
-signoff/kudam_ifbuf.toml`` and ``signoff run signoff/kudam_core.toml`` under ``.ci/run`` in a clean clone of commit
-8c834a8 on 2026-12-22, both ending in SIGNOFF PASS, after the IF buffer's feedback resistors were changed to 40 kohm.
+signoff/kudam_ifbuf.toml`` and ``signoff run signoff/kudam_core.toml`` on commit 415bda4, both ending in SIGNOFF
+PASS, with the settle network on standard devices. LVS matched 43 devices and 9 ports in the IF buffer and 113
+devices and 19 ports in the core. The same runs on commit 8c834a8 (2026-12-22, under ``.ci/run`` in a clean clone,
+after the IF buffer's feedback resistors were changed to 40 kohm) read -2.02 dB at ff_hot for the IF buffer and
+3.85 dB at ss_cold for the core. The circuit changed in several steps between the two commits (the output clamps,
+the settle network, the switched wells), and these two runs do not separate them.
 
 5 Planted fault
 ===============
