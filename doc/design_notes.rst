@@ -196,28 +196,45 @@ simulations of the block in its own testbench at tt unless a run is named.
       * - Row four with 50 uA on IBP in transmit, tt and ss_cold
         - 1279 ns at tt, X settles at 1444 ns and IFP reads 0.906 V against 0.894 V at 1490 ns at ss_cold
 
-   The settle network resolves this (notes 1.24 to 1.26, 2.11 to 2.15 and 3.22 to 3.24). After the supply ramp
-   a pulse precharges the balun's input capacitors, holds pair a's coupler plates at ITX and pair b's middle
-   nodes at VSS until the balun has settled, and then releases them, and in transmit the IF outputs are held at
-   VSS, so that the DC blocks need no charge. The settle times to 10 mV of all 25 probed nodes are given below
-   (signoff sim of startup on commit bb7bd34, core and IF buffer extracted).
+   The settle network resolves this at tt and ff_hot (notes 1.24 to 1.29, 2.11 to 2.15 and 3.22 to 3.25). After
+   the supply ramp a pulse precharges the balun's input capacitors, holds pair a's coupler plates at the level of
+   ITX and pair b's middle nodes at VSS until the balun has settled, and then releases them, and in transmit the IF
+   outputs are held at VSS, so that the DC blocks need no charge. The settle times to 10 mV of the probed nodes are
+   given below, for the first settle network on low-Vt devices (25 nodes, signoff sim of startup on commit bb7bd34,
+   core and IF buffer extracted) and for the present one on standard devices (26 nodes, signoff run of commit
+   415bda4, core and IF buffer extracted). The bench now probes ITAIL and tail_ref instead of input_cm, which is
+   no longer a node (note 3.22). The present circuit misses the 1000 ns row in transmit at ss_cold, where XP
+   settles last at 1114 ns after the release of pair a's holds (note 1.27).
 
    .. list-table::
       :header-rows: 1
-      :widths: 25 25 25 25
+      :widths: 34 22 22 22
 
       * - Mode
         - tt (ns)
         - ss_cold (ns)
         - ff_hot (ns)
-      * - Receive
+      * - Receive, low-Vt (bb7bd34)
         - 590
         - 855
         - 533
-      * - Transmit
+      * - Transmit, low-Vt (bb7bd34)
         - 675
         - 797
         - 522
+      * - Receive, standard (415bda4)
+        - 654
+        - 878
+        - 500
+      * - Transmit, standard (415bda4)
+        - 684
+        - 1114
+        - 608
+
+   The lines release at the same times in both modes, and within 4 ns of the first circuit's: PRECHARGE_B at 269,
+   347 and 224 ns (tt, ss_cold, ff_hot), SETTLE at 445, 655 and 345 ns and BUFFER_SETTLE at 525, 793 and 397 ns
+   (signoff run of commit 415bda4). The slowest nodes in transmit are the buffer's PMOS gates GPN and GPP at tt and
+   ff_hot, and XP and XN at ss_cold.
 
 1.21 Quad gate bias in transmit
    The quad's transmit gate bias and LO swing are given below for each corner. They were read from scratch
@@ -290,7 +307,9 @@ simulations of the block in its own testbench at tt unless a run is named.
    well that it drives, and while the bias line TX is high onto VDD by a W 2 um PMOS gated by mb in a VDD well.
    mb falls before mt rises, so the VDD switch closes first. With the wells on VDD in transmit no junction of
    the two gates comes forward, and the largest junction of the -14 dBm segment is 0.1411 V (tt), 0.1897 V
-   (ss_cold) and 0.1231 V (ff_hot), on the divider shunt switch and xsmn (section 7.8).
+   (ss_cold) and 0.1231 V (ff_hot), on the divider shunt switch and xsmn (section 7.8). Since commit 2a5cb50 the X
+   switch is two W 4 um switches in series, one of which SETTLE opens, and a wide VDD switch holds the well during
+   the settle pulse (note 1.28).
 
 1.23 Receive gain with the switched wells
    In receive the W 2 um well switch is near threshold at ss_cold. The well then follows X at the IF but carries
@@ -329,28 +348,96 @@ simulations of the block in its own testbench at tt unless a run is named.
 1.24 Settle holds that do not conduct at ss_cold
    At ss_cold and 1.62 V ITX sits at 0.94 V, so an NMOS switch from ITX to gtp is off and a plain PMOS needs
    more than 10 kohm even with its well on the held node. A W 64 um PMOS with its well on gtp held gtp up to 90 mV
-   under ITX while the balun's outputs fell. The holds are low-Vt transmission gates with their wells on VDD,
-   a PMOS of W 16 um and L 0.35 um (1.2 kohm at ss_cold) and an NMOS whose gate feedthrough cancels part of the
-   PMOS's at the release. With the NMOS at W 4, 8 and 12 um, X was 1.6, 2.9 and 4.2 mV off at 1000 ns at
-   ss_cold and -2.0, -1.6 and -1.2 mV at tt (scratch transients of the schematic between commits c1803e7 and
-   62bd32b), so it is W 4 um.
+   under ITX while the balun's outputs fell. The first holds were low-Vt transmission gates from ITX with their
+   wells on VDD, a PMOS of W 16 um and L 0.35 um (1.2 kohm at ss_cold) and an NMOS of W 4 um whose gate
+   feedthrough cancelled part of the PMOS's at the release (with the NMOS at W 4, 8 and 12 um, X was 1.6, 2.9 and
+   4.2 mV off at 1000 ns at ss_cold and -2.0, -1.6 and -1.2 mV at tt, scratch transients of the schematic between
+   commits c1803e7 and 62bd32b).
+
+   Since commit 2a5cb50 no switch of a hold passes a mid-rail level, and no hold touches ITX. While SETTLE is
+   high each coupler plate is its own copy of the ITX diode: a finger like xtxa (xhdp, xhdn, W 2 um and L 0.5 um)
+   is switched to VSS by xhgp or xhgn (W 32 um) and fed 40 uA from IHOLDP or IHOLDN, copies of xpitx in kudam_bias
+   (note 3.25), through the PMOS switches xhsp and xhsn (W 16 um), whose wells sit on their sources. At the
+   release xhup and xhun lift the diode sources to a threshold under hold_d, so that each diode turns off at once.
+   In operating points of single devices at ss_cold (note 3.23) the diode switch drops 0.9 mV and the current
+   switch 0.12 V at 40 uA, each plate sits 0.4 mV over ITX, and the diode's small-signal resistance is 3.4 kohm,
+   1/12 of the 40 kohm of xrtp. The timing of the two switches of a hold is note 1.27.
 
 1.25 ITX pulled down by the settle holds
-   The balun's outputs fall by about 0.45 V while the holds tie 10 pF of coupler plates to ITX, and the 40 uA
-   diode cannot source that current. ITX fell 105 mV at ss_cold and recovered with a time constant of about
-   55 ns, and X, which follows pair a's gates about 50 times there, was still 0.35 V high at 500 ns (scratch
+   The first holds tied 10 pF of coupler plates to ITX while the balun's outputs fell by about 0.45 V, and the
+   40 uA diode could not source that current. ITX fell 105 mV at ss_cold and recovered with a time constant of
+   about 55 ns, and X, which follows pair a's gates about 50 times there, was still 0.35 V high at 500 ns (scratch
    transients of the schematic before commit c1803e7). Two more diode fingers (xtxa2) and 80 uA more from the
-   always-on mirror (xpitx2) hold the dip to 40 mV. The pair's current is unchanged, because the diode's current
-   density is.
+   always-on mirror (xpitx2) then held the dip to 40 mV, with the pair's current unchanged, because the diode's
+   current density was. Since commit 2a5cb50 the holds do not load ITX at all: each plate takes the balun's step
+   into its own diode and 40 uA (note 1.24). xtxa2 and xpitx2 are gone, and ITX carries its 40 uA through the one
+   finger xtxa again. In the start-up bench ITX settles at 226 ns at ss_cold in transmit, before the release of the
+   holds at 655 ns (signoff run of commit 415bda4, core and IF buffer extracted).
 
 1.26 Pair a input switch wells at power-up
    With the wells of xtapp and xtanp on gap and gan, gtp stood 0.93 V forward of gap for 7 to 300 ns after the
    supply ramp at ss_cold, because ITX comes up before X (scratch transient of the schematic of commit 0f703ec,
-   receive). The wells are on VDD. A plain PMOS there is near threshold at 0.94 V at ss_cold and cost 0.9 dB of
-   transmit gain. A low-Vt PMOS of W 16 um and L 0.35 um conducted during the supply ramp, while mb sits at half
-   the supply, and held gap 0.46 V over XP at ff_hot. The switches are low-Vt, W 4 um and L 0.5 um: gap stands at
-   most 0.09 V over XP at ff_hot during the ramp, and the transmit gain at ss_cold is 2.58 dB against 2.75 dB
-   before (scratch transients of the schematic as in commit 351eb58, against commit 0f703ec).
+   receive). The wells were then put on VDD. A plain PMOS there is near threshold at 0.94 V at ss_cold and cost
+   0.9 dB of transmit gain. A low-Vt PMOS of W 16 um and L 0.35 um conducted during the supply ramp, while mb sits
+   at half the supply, and held gap 0.46 V over XP at ff_hot. Low-Vt switches of W 4 um and L 0.5 um on VDD wells
+   were used until commit 2a5cb50: gap stood at most 0.09 V over XP at ff_hot during the ramp, and the transmit gain
+   at ss_cold was 2.58 dB against 2.75 dB before (scratch transients of the schematic as in commit 351eb58, against
+   commit 0f703ec).
+
+   The switches are now standard PMOS of W 16 um and L 0.15 um in switched wells wtp and wtn: on gtp and gtn while
+   the bias line is high, through xwtpg and xwtng (gated by mb, each in the well that it drives), and on VDD
+   otherwise, through xwtpv and xwtnv (gated by mt). With its well on gtp, xtapp has no body effect in transmit and
+   reads 10.0 kohm at 0.94 V at ss_cold (note 3.23), and it drives only pair a's gate. The transmit gain reads
+   -1.09 dB at tt, 0.91 dB at ss_cold and -3.30 dB at ff_hot (signoff run of commit 415bda4, core and IF buffer
+   extracted), against -0.99, 1.00 and -3.32 dB on commit f04cbd8 (note 3.20), whose circuit differs in more than
+   these switches. In receive the well of xtapp sits on VDD,
+   so no junction of it comes forward when gap follows X. During the supply ramp mb and mt sit near half the supply
+   and both well switches are weak while the balun's first rise lifts gtp, so 0.1 pF from each well to its gate
+   node (xcwtp, xcwtn) carries the well up with it. The largest junction of the start-up bench is then the p+
+   terminals of xtanp and xwtng on gtn over wtn, 0.1156 V (tt), 0.1286 V (ss_cold) and 0.0829 V (ff_hot) forward,
+   against the 0.3 V row (signoff run of commit 415bda4, core and IF buffer extracted). Across the MODE edges of
+   the function bench no junction of the input switches or their wells is among the largest of the run, which are
+   0.1187 V at tt and 0.1099 V at ff_hot (pair b's middle node mbp under VSS, on xsmp and xhmp) and 0.2425 V at
+   ss_cold (the divider shunt switch xshs, as in section 7.8) (same run).
+
+1.27 Charge at the release of the replica holds
+   The two switches of a hold (note 1.24) must open together. Gated from SETTLE and one local inverter, whose edges
+   take 1 ns and 0.2 ns, the current switches opened 0.2 ns ahead of the diode switches, because a PMOS whose source
+   sits near 1 V opens early in its gate's rise, and the diodes took about 50 fC off gtp. The diode switches now
+   follow settle_d and the current switches hold_d, a gate later, from local inverters (hold_n, settle_d and hold_d),
+   and both open within tens of ps. Bare, hold_d rose 80 mV over VDD at ff_hot as hdp and hdn were pulled up, so
+   settle_d and hold_d have 0.1 pF to each rail. Pair b's middle-node holds xhmp and xhmn follow settle_d as well
+   and are W 2 um instead of 10 um, small for their charge at the release. The start-up bench steps at 0.1 ns,
+   because the releases are charge events of a fraction of a nanosecond, which a 1 ns step misjudged by several mV
+   on pair a's gates (device and bench comments of commit 2a5cb50).
+
+   What is left still sets the transmit start-up at ss_cold, which misses the 1000 ns row. In the start-up bench
+   pair a's gates are within 0.2 mV at 600 ns, before the release at 655 ns. At the release XP falls to 76 mV
+   under its level (656 ns), gtp is left 2.9 mV high at 700 ns and gtn 0.5 mV, and the middle nodes mbp and mbn
+   1.6 and 1.0 mV low. gtp recovers with a time constant near 300 ns (1.1 mV high at 1000 ns) and the middle nodes
+   through 100 kohm and 13.5 pF (1.35 us). XP is 23.6 mV low at 800 ns and 13.8 mV at 1000 ns and settles to
+   10 mV at 1114 ns, XN at 932 ns (signoff run of commit 415bda4, core and IF buffer extracted). Side P's gate is
+   left about five times as far off as side N's. The run does not separate the schematic from the layout, and no
+   fix is built.
+
+1.28 Pair-a switch wells behind X at a transmit power-up
+   At a transmit power-up the tap switch lifts X by 0.7 V in 1.5 ns, and a well on X, through the W 2 um X switch
+   of note 1.22, lagged 0.35 V behind it at ss_cold. During the settle pulse the wells now sit on VDD: each X
+   switch (xwpx, xwnx, now W 4 um) has a W 4 um switch in series that SETTLE opens (xwps, xwns), so that the pair
+   acts as one W 2 um switch in receive, and a W 16 um VDD switch that SETTLE_B closes (xwpvs, xwnvs), wide because
+   X's step pushes the well through xtgpp and xtgnp (device comments of commit 2a5cb50). The receive gain at ss_cold
+   reads 3.63 dB in the high-gain range and -2.18 dB in the high-linearity range, against 3.65 and -2.17 dB with
+   the single switch on commit e46bc51 (note 1.23; signoff run of commit 415bda4, core and IF buffer extracted).
+
+1.29 Series well switches over the device row at ff_hot
+   After the settle pulse SETTLE sits at VSS, and the series switches xwps and xwns of note 1.28 keep their gates
+   there while their well and drain sit on wxp or wxn. In transmit the well is held on VDD by the W 2 um switch
+   alone, because the wide one opens at the end of the pulse, and X's steps push it over VDD through xtgpp and
+   xtgnp, as in note 1.23. In the function bench at ff_hot wxn and the node wnm between the series switches stand
+   41 mV over VDD, so xwns carries 2.0206 V from drain to gate and xwps 2.0132 V, over the 2.0 V of the
+   device_voltage row (signoff run of commit 415bda4, core and IF buffer extracted). The largest device voltage of
+   that run is 1.8442 V at tt, on xwps, and 1.8730 V at ss_cold, from a quad device's well to its gate. No fix is
+   built.
 
 2 IF buffer
 ===========
@@ -423,9 +510,16 @@ simulations of the block in its own testbench at tt unless a run is named.
    With the switch across each feedback resistor closed until SETTLE, the receive output approached its level
    first-order, with a time constant of about 140 ns at ss_cold, and receive read 834 ns there against 803 ns
    with no switch and 784 ns with a switch that opens with PRECHARGE_B, while the boost still charges the DC
-   blocks (scratch transients of the schematic before commit c1803e7). The switch opens with PRECHARGE_B. It is
-   a low-Vt PMOS alone, because in receive the output sits at 0.82 to 0.89 V, and the diode switch takes
-   transmit.
+   blocks (scratch transients of the schematic before commit c1803e7). A low-Vt PMOS that opened with PRECHARGE_B
+   (XMFP, XMFN) was then added, because in receive the output sits at 0.82 to 0.89 V, where a plain PMOS is near
+   threshold at ss_cold. In the circuit it did little: at 300 ns of a receive start-up at ss_cold the output was
+   still at 0.58 V and the switch 0.16 V under threshold (note 3.23). Since commit 2a5cb50 the switch and the
+   buffer's PRECHARGE_B port are gone. In receive the output's loop settles through the 40 kohm feedback resistor
+   alone, and the diode switches XMDP and XMDN, standard NMOS on DIODE, close the feedback in transmit only, where
+   the output is clamped at VSS. Receive start-up reads 654 ns at tt, 878 ns at ss_cold and 500 ns at ff_hot, with
+   IFP and IFN last at tt and ss_cold and GNP and GNN last at ff_hot (signoff run of commit 415bda4, core and IF
+   buffer extracted), against 590, 855 and 533 ns with the low-Vt switch (signoff sim of startup on commit bb7bd34,
+   core and IF buffer extracted). The runs differ in more than the switch (note 1.20).
 
 2.13 PMOS gates dragged by X
    During the pulse X comes down from about 1.4 V to its transmit level, and through the 4 pF couplers it pulled
@@ -452,8 +546,13 @@ simulations of the block in its own testbench at tt unless a run is named.
    against 10.28 mW before: 0.48 mW for the clamps and 0.14 mW for the stiffer ITX (scratch transients of the
    power bench's transmit high-gain setting on commit bb7bd34, core and IF buffer extracted, and on the schematic
    for the parts). Receive takes 10.33 mW. Both are under the 12 mW row, but transmit is 0.09 mW over the
-   10.8 mW that the plan allows. ITX at 80 uA instead of 120 uA saves 0.07 mW and slows transmit start-up at
-   ss_cold from 797 to 832 ns; at 40 uA transmit start-up takes 1189 ns there.
+   10.8 mW that the plan allows. ITX at 80 uA instead of 120 uA saved 0.07 mW and slowed transmit start-up at
+   ss_cold from 797 to 832 ns; at 40 uA transmit start-up took 1189 ns there, with the first holds on ITX. Since
+   commit 2a5cb50 the holds have their own currents, which settle_bias turns off after the pulse (note 3.25), and
+   ITX carries 40 uA again (note 1.25). The power bench reads 10.81 mW in transmit and 10.25 mW in receive at tt,
+   both ranges alike within 0.01 mW, so transmit is 0.01 mW over the plan's 10.8 mW and under the 12 mW row
+   (signoff run of commit 415bda4, core and IF buffer extracted). Transmit start-up at ss_cold takes 1114 ns
+   (note 1.27).
 
 3 Baseband balun and bias
 =========================
@@ -672,62 +771,122 @@ simulations of the block in its own testbench at tt unless a run is named.
    bias, and opens 86, 160 and 56 ns after TX has removed it, so the order holds at every corner.
 
 3.22 Balun bias string with its input resistors bypassed
-   With xrbin and xrbref bypassed, the 20 uA of IBT charges both input capacitors through the string, and
-   input_cm approached its level with a time constant of 60 to 80 ns after about 250 ns at ss_cold. BBP was
-   85 mV off at 500 ns. A copy of the lower string at three times the current (IPRECHARGE, three xrcm bodies
-   and a diode of three xntdio fingers) drives input_cm beside the string during the first part of the pulse,
-   and input_cm is within 3.4 mV at 250 ns at ss_cold. A copy at six times the current was slower (BBP 3.3 mV off
-   at 600 ns against 1.1 mV).
+   With xrbin and xrbref bypassed, the 20 uA of IBT charges both input capacitors through the string. In the
+   circuit of the settle network's first version, whose input common mode was the node input_cm between the
+   cascode resistor and the tail string, input_cm approached its level with a time constant of 60 to 80 ns after
+   about 250 ns at ss_cold, and BBP was 85 mV off at 500 ns. A copy of the lower string at three times the current
+   (IPRECHARGE, three xrcm bodies and a diode of three xntdio fingers) then drove input_cm through a low-Vt switch
+   (xbycm) during the first part of the pulse, and input_cm was within 3.4 mV at 250 ns at ss_cold. A copy at six
+   times the current was slower (BBP 3.3 mV off at 600 ns against 1.1 mV).
+
+   input_cm is no longer a node: since commit 18c30b4 IBT itself sets the input common mode, 17 kohm (xrcm) over
+   the diode xncm, and the tails hang on ITAIL (note 3.18). Since commit 2a5cb50 the precharge adds its current
+   into IBT at the rails. While PRECHARGE_B is low, xpisw, a W 4 um PMOS with its well on its source, passes the
+   60 uA of IPRECHARGE into IBT, and a copy of the common-mode leg at three times the current (xrpre1 to xrpre3,
+   three xrcm bodies, over xnpre, W 30 um, three xncm units) takes it through xnpsw, a W 32 um NMOS at VSS. IBT
+   thus keeps its level while it charges both input capacitors straight through the bypasses xbyin and xbyref
+   (note 3.23). The copy's switch follows the local inverter output precharge and the current's switch
+   precharge_n, a gate later, so that both open together, and 1 pF on IBT (xcibt) takes the charge of the copy's
+   release. In operating points of single devices at ss_cold (note 3.23) xpisw passes 58 uA with IPRECHARGE at
+   1.26 V and IBT at 1.085 V, and xnpsw drops 1.4 mV at 60 uA. In the start-up bench IBT settles at 377 ns and BBP
+   at 459 ns at ss_cold, after the release of the precharge at 347 ns and before that of the holds at 655 ns
+   (signoff run of commit 415bda4, core and IF buffer extracted).
 
 3.23 Settle switches near threshold at ss_cold
-   At ss_cold and 1.62 V the levels to pass are 0.94 V (ITX), 1.03 V (input_cm) and 0.89 V (the IF output in
-   receive). An NMOS W 4 um switch there has 27 kohm at 0.8 V and is off above 0.9 V, and a plain PMOS with its
-   well on VDD has 0.6 Mohm at 0.9 V. Every bypass is a low-Vt PMOS with its well on VDD, with an NMOS half
-   where the level falls low enough, so that no well sits on a signal node. The on-resistances at ss_cold
-   are given in the table below, read from operating points of single devices at the node levels.
+   At ss_cold and 1.62 V the levels to pass are 0.94 V (ITX), 1.085 V (IBT) and, before the feedback switch of
+   note 2.12 was removed, 0.89 V (the IF output in receive). An NMOS W 4 um switch there has 27 kohm at 0.8 V and is
+   off above 0.9 V, and a plain PMOS with its well on VDD has 0.6 Mohm at 0.9 V. The first settle network used
+   low-Vt PMOS with their wells on VDD for every bypass, with an NMOS half where the level allowed. Read from
+   operating points of single devices they had 1.2 kohm (pair a's holds), 1.0 kohm (the balun's bypasses) and
+   1.7 kohm (the buffer's feedback switches) at ss_cold, and a transmit start-up at ss_cold read pair a's holds at
+   1.24 kohm with 0.24 V of overdrive at 640 ns (scratch transient of the schematic of commit fbd9bd3).
+
+   Since commit 2a5cb50 every settle switch is a standard device that either sits at a rail or sits in a well on
+   the node that it passes, so that it has no body effect: pair a's gates are held by copies of the ITX diode
+   switched at VSS (note 1.24), the balun's bypasses sit in the well wby, which xwbi switches onto IBT during the
+   precharge and xwbv onto VDD after it, and the current switches xhsp, xhsn and xpisw have their wells on their
+   sources. The on-resistances at ss_cold are given in the table below, read from operating points of single
+   devices at the node levels, with 10 mV across each switch and its gate and well as in the circuit, in a scratch
+   deck on the ss models at 1.62 V and -40 C with R and C high. The levels are those of the start-up bench's
+   operating point at ss_cold in the signoff run of commit 415bda4 (ITX and gtp 0.9376 V, IBT 1.0850 V, IBP
+   0.5896 V in transmit and 0.4744 V in receive). The hold's diode is given as its small-signal resistance at
+   40 uA. The current switches bypass nothing and are given at the level of the node that they feed, and they drop
+   0.12 V (xhsp at 40 uA) and 0.18 V (xpisw at 58 uA) at the current that they carry (notes 1.24 and 3.22).
 
    .. list-table::
       :header-rows: 1
-      :widths: 30 25 20 25
+      :widths: 34 20 24 22
 
-      * - Bypass
+      * - Switch
         - Level at ss_cold (V)
         - On (kohm)
         - Resistor bypassed (kohm)
-      * - Pair a gate hold (xhtp, xhtn)
+      * - Pair a gate hold, diode (xhdp, xhdn) at 40 uA
         - 0.94
-        - 1.2
+        - 3.37
         - 40
-      * - Balun input (xbyin, xbyref, xbycm)
-        - 1.03
-        - 1.0
+      * - Pair a gate hold, diode switch at VSS (xhgp, xhgn)
+        - 0
+        - 0.023
+        - in series with the diode
+      * - Pair a gate hold, current switch (xhsp, xhsn)
+        - 0.94
+        - 8.4
+        - in series with 40 uA
+      * - Pair b middle-node hold (xhmp, xhmn)
+        - 0
+        - 0.39
+        - 100
+      * - Balun input (xbyin, xbyref)
+        - 1.085
+        - 1.46
         - 50
-      * - Buffer feedback in receive (XMFP, XMFN)
-        - 0.89
-        - 1.7
-        - 40
+      * - Balun precharge current switch (xpisw)
+        - 1.085
+        - 5.3
+        - in series with 60 uA
+      * - Balun precharge copy switch at VSS (xnpsw)
+        - 0
+        - 0.023
+        - in series with the copy
       * - Buffer diode in transmit (XMDP, XMDN)
         - 0, the output clamped
-        - 0.07, with 5 kohm in series
+        - 0.095, with 5 kohm in series
         - 40
       * - Buffer PMOS gate hold (XMGP, XMGN)
-        - 0.59
-        - 0.12
+        - 0.59 (transmit), 0.47 (receive)
+        - 0.094 and 0.054
         - 18
 
-   In the circuit, a transmit start-up at ss_cold read the holds of pair a's gates at 1.24 kohm (0.24 V of
-   overdrive) at 640 ns, the balun's bypasses at 0.81 kohm (0.34 V) at 300 ns, the diode switch at 70 ohm and the
-   PMOS gate hold at 0.10 kohm (scratch transient of the schematic of commit fbd9bd3). In a receive start-up
-   at ss_cold the buffer's output is still at 0.58 V at 300 ns, so its feedback switch is then 0.16 V under
-   threshold, and the receive loop settles through the feedback resistor, as it did before the settle network.
+   Each bypass is at most 1/12 of the resistor that it bypasses, the hold's diode being the highest, and the
+   balun's bypasses are 1/34. The balun's bypasses are steep in the level: at 1.03 V they read 2.6 kohm. The same
+   deck gives pair a's input switch xtapp, which is no bypass, 10.0 kohm at 0.94 V with its well on gtp (note
+   1.26).
 
 3.24 Weak nodes of the settle lines
    The first diode line ran through a minimum inverter, whose output was pushed 52 mV over VDD at ff_hot when
    DIODE fell (2.033 V on its stiff driver). The line now starts from pswg, which is already the tap line's
    complement, and the long inverter's output carries 0.1 pF to each rail, as tap_on does. The same capacitors
    on settle_n and late_n delayed PRECHARGE_B and SETTLE by 70 and 150 ns at ss_cold, because the long inverter
-   turns over slowly on its RC input, so those nodes have none. No device of the start-up bench exceeds
-   1.998 V at ff_hot.
+   turns over slowly on its RC input, so those nodes have none. The local lines of commit 2a5cb50 carry 0.1 pF to
+   each rail: hold_d rose 80 mV over VDD at ff_hot without them (note 1.27), and the balun's precharge_n overshot
+   VDD by 24 mV at ff_hot (device comments of commit 2a5cb50). In the start-up bench the largest device voltage is
+   1.8230 V (tt), 1.7053 V (ss_cold) and 1.9982 V (ff_hot), against the 2.0 V row (signoff run of commit 415bda4,
+   core and IF buffer extracted). At tt it lies across the hold inverter's PMOS xhcp, whose output hold_d falls
+   23 mV under VSS, at ss_cold across xpitl, while ITAIL falls 85 mV under VSS at the end of the supply ramp, and at
+   ff_hot from the mode line mb, 18 mV over VDD, to VSS.
+
+3.25 Settle currents on a gate line of their own
+   The balun's precharge and pair a's holds are copies of the always-on PMOS mirror. Each is switched at its far
+   end, where its drain then rises to VDD and its gate charge changes. Hung on pbias_tx, the hold outputs kicked it
+   by 13 mV just as pair a's gates were released, and ITX, IBT and ITAIL dipped. A separate sink from IREF instead
+   kicked IREF when it was switched off. The copies (xpist, 60 uA, and xphp and xphn, 40 uA each) now hang on
+   settle_bias, which follows pbias_tx through a transmission gate (xsgn, xsgp) while SETTLE is high and keeps its
+   level on its own gates after SETTLE has opened the gate, just ahead of the holds. After BUFFER_SETTLE, xpsu
+   (W 0.42 um, L 1 um) turns the copies off over tens of ns, and each output line (IPRECHARGE, IHOLDP, IHOLDN) has a
+   pull-up and 1 pF to VDD, because a fast rise of settle_bias kicked a bare line 0.5 V over VDD through the
+   gate-drain capacitance (device comments of commit 2a5cb50). With pbias_tx at 0.34 V, 1.28 V under VDD at
+   ss_cold, the copies pass 58 uA into IBT and 39 uA into each hold (operating point of single devices, note 3.23).
 
 4 Receive noise
 ===============

@@ -389,7 +389,8 @@ Its findings on transmit are listed below with the fix built and the bench that 
      - minor
      - The transmit operating point with the LO off is defined, with the pair saturated and X at 1.31 V (tt), 0.71 V
        (ss_cold) and 1.58 V (ff_hot). The start-up bench ramps the supply in both modes and holds both to the row,
-       which transmit meets since the settle network of R24.
+       which transmit met with the first settle network of R24 and misses at ss_cold since commit 2a5cb50
+       (1114 ns, signoff run of commit 415bda4, core and IF buffer extracted).
      - startup (``if_buffer_startup``), both modes, every corner
    * - R22
      - Each IF pin carries -22 dBm of common mode at 4.86 GHz, above the -28 dBm of wanted IF per pin at -30 dBm of
@@ -578,10 +579,13 @@ fix built and the bench that covers it.
        node takes 1.35 us, and the DC blocks recharge at 0.2 to 0.3 V/us on the transmit idle.
      - major
      - A settle pulse from an RC and inverters in the bias network precharges the balun's input capacitors,
-       holds pair a's coupler plates at ITX and pair b's middle nodes at VSS, and releases them once the balun has
-       settled. In transmit the IF outputs are held at VSS, so the DC blocks need no charge (section 11, design
-       notes 1.20). Both modes settle in 675 ns at tt, 855 ns at ss_cold and 533 ns at ff_hot (signoff sim of
-       startup on commit bb7bd34, core and IF buffer extracted).
+       holds pair a's coupler plates at the level of ITX and pair b's middle nodes at VSS, and releases them once
+       the balun has settled. In transmit the IF outputs are held at VSS, so the DC blocks need no charge (section
+       11, design notes 1.20). On low-Vt devices both modes settled in 675 ns at tt, 855 ns at ss_cold and 533 ns
+       at ff_hot (signoff sim of startup on commit bb7bd34, core and IF buffer extracted). On standard devices
+       (commit 2a5cb50) they settle in 684 ns at tt and 608 ns at ff_hot, but transmit takes 1114 ns at ss_cold,
+       over the row, because XP is still moving after the release of pair a's holds (signoff run of commit
+       415bda4, core and IF buffer extracted; design note 1.27). Open at ss_cold.
      - startup (``if_buffer_startup``), both modes, every corner, with the own rows ``startup_device_voltage``
        and ``startup_junction_forward``
 
@@ -606,22 +610,30 @@ taken on each are listed below.
        the balun's input common mode near 1.0 V and the IF output at 0.8 V or more, with 0.62 to 0.82 V of gate
        drive against a threshold of 0.88 to 0.96 V.
      - blocker
-     - Every bypass is a low-Vt PMOS with its well on VDD, with an NMOS half where the level allows, so no well
-       sits on a signal node. Their on-resistances at ss_cold are 0.12 to 1.7 kohm, at most 1/23 of the resistor
-       bypassed (design note 3.23). Pair a's input switches are low-Vt too (design note 1.26).
-     - startup at ss_cold, which prints the release time of each line and the settle time of each node; a
-       transient of the whole IP at ss_cold read each hold's overdrive and on-resistance while it was closed
-       (design note 3.23), with the pulse lines of the circuit rather than an operating point with SETTLE
-       forced high
+     - The first network used low-Vt PMOS with their wells on VDD, with an NMOS half where the level allowed.
+       Since commit 2a5cb50 every settle switch is a standard device at a rail or in a well on the node that it
+       passes: pair a's coupler plates are held by their own copies of the ITX diode, switched at VSS and fed
+       40 uA through a PMOS with its well on its source (design notes 1.24, 1.27), the balun's bypasses sit in a
+       well switched onto IBT during the precharge, whose current enters IBT at the rails (3.22), and the buffer's
+       diode switches and PMOS gate holds are standard NMOS at 0 V and 0.47 to 0.59 V. The buffer's feedback
+       switch on PRECHARGE_B is gone (2.12). At ss_cold the bypasses read 0.023 to 1.46 kohm and the hold's diode
+       3.4 kohm, at most 1/12 of the resistor bypassed (design note 3.23). Pair a's input switches are standard
+       PMOS in wells switched onto gtp and gtn in transmit (design note 1.26).
+     - startup at ss_cold, which prints the release time of each line and the settle time of each node, with its
+       own junction and device rows; operating points of single devices at the levels of the start-up bench's
+       operating point at ss_cold read each switch's on-resistance (design note 3.23)
    * - S2
      - All bypasses were released together before the balun had settled. With its input resistors shorted, BBP
        settles to 10 mV at 634 ns at ss_cold, while the pulse ends near 500 ns, so X is 41 to 263 mV off at
        1000 ns.
      - blocker
-     - The release is staged: PRECHARGE_B ends the balun's precharge, which now drives a copy of the lower string
-       at three times the current beside it (design note 3.22), at 270, 350 and 220 ns (tt, ss_cold, ff_hot);
-       SETTLE releases pair a's and pair b's holds at 445, 655 and 345 ns, and BUFFER_SETTLE the buffer's PMOS
-       gates at 525, 793 and 397 ns. ITX carries 120 uA, so that the holds do not pull it down (design note 1.25).
+     - The release is staged: PRECHARGE_B ends the balun's precharge, which adds 60 uA into IBT at the rails and
+       takes it through a copy of the common-mode leg at three times the current (design note 3.22), at 269, 347
+       and 224 ns (tt, ss_cold, ff_hot); SETTLE releases pair a's and pair b's holds at 445, 655 and 345 ns, and
+       BUFFER_SETTLE the buffer's PMOS gates at 525, 793 and 397 ns (signoff run of commit 415bda4, core and IF
+       buffer extracted). The holds no longer load ITX: each coupler plate has its own diode and 40 uA, so xtxa2
+       and xpitx2, which gave ITX 120 uA against the first holds, are gone and ITX carries 40 uA (design note
+       1.25).
      - startup (``if_buffer_startup``), which prints the release times, every corner, core and IF buffer
        extracted
    * - S3
@@ -638,9 +650,12 @@ taken on each are listed below.
      - The buffer's diode switches follow DIODE, which closes with the centre-tap switch and opens about 150 ns
        after the tap line falls, once X has fallen. Each switch sits behind a 5 kohm resistor, so its diffusion is
        on DP, which stays near the output, and not on GNP. GNP itself carries no diffusion, and falls to -0.54 V
-       as X falls at ff_hot. Across both MODE edges the largest junction forward bias is 0.084 V at ff_hot and
+       as X falls at ff_hot. Across both MODE edges the largest junction forward bias was 0.084 V at ff_hot and
        0.087 V at tt, and the largest device voltage 1.996 V and 1.818 V (signoff sim of function on commit
-       bb7bd34, core and IF buffer extracted).
+       bb7bd34, core and IF buffer extracted). The diode switches are standard NMOS since commit 2a5cb50. In the
+       signoff run of commit 415bda4 (core and IF buffer extracted) the largest junction is 0.1099 V at ff_hot and
+       0.1187 V at tt, on pair b's middle node and not on the diode switches, and the largest device voltage
+       2.0206 V at ff_hot, over the row on the series well switch xwns (design note 1.29), and 1.8442 V at tt.
      - function (``junction_forward``, ``device_voltage``), ff_hot and tt, core and IF buffer extracted
    * - S5
      - A closed feedback switch in transmit puts the 2 pF coupler on X into the buffer's output, up to 68 ohm and
