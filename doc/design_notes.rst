@@ -204,7 +204,8 @@ simulations of the block in its own testbench at tt unless a run is named.
    core and IF buffer extracted) and for the present one on standard devices (26 nodes, signoff run of commit
    415bda4, core and IF buffer extracted). The bench now probes ITAIL and tail_ref instead of input_cm, which is
    no longer a node (note 3.22). The present circuit misses the 1000 ns row in transmit at ss_cold, where XP
-   settles last at 1114 ns after the release of pair a's holds (note 1.27).
+   settles last at 1114 ns after the release of pair a's holds (note 1.27). That run ends in SIGNOFF FAIL on two
+   rows, if_buffer_startup and device_voltage (note 1.29); the start-up bench's own device and junction rows pass.
 
    .. list-table::
       :header-rows: 1
