@@ -16,8 +16,8 @@ kd::floorplan {
     {row     quad down}
     {channel A {
         {0.4 LOP LON} {0.4 shp} {0.4 shn} {0.4 shg} {0.6 gp gn} {0.4 vgp} {1.0 VDD}
-        {1.0} {0.4 XP} {1.0} {0.4 XN} {1.0} {1.0 VSS}
-        {0.4 wxp wxn} {0.4 wpm wnm} {0.4 SETTLE} {0.4 SETTLE_B} {0.4 gap} {0.4 mt} {0.4 gan} {0.4 gbp} {0.4 mb} {0.4 gbn}
+        {1.0} {0.4 XP} {1.0} {0.4 XN} {1.0} {0.4 wxp wxn} {0.4 wpm wnm} {0.4 SETTLE} {0.4 SETTLE_B}
+        {1.0 VSS} {0.4 gap} {0.4 mt} {0.4 gan} {0.4 gbp} {0.4 mb} {0.4 gbn}
     }}
     {row     pair up}
     {row     bias down}

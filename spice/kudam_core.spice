@@ -98,12 +98,15 @@ xtgnp     XN   mt   gan  wxn sky130_fd_pr__pfet_01v8 W=64 L=0.15 nf=12 ad=9.28 a
 * During the settle pulse the wells sit on VDD as well: at a transmit
 * power-up the tap switch lifts X by 0.7 V in 1.5 ns, and a well on X lagged
 * 0.35 V behind it at ss_cold.
-xwpx      XP   mt   wpm  wxp sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ near threshold in receive at ss_cold, the well follows X at the IF
-xwps      wpm  SETTLE wxp wxp sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ in series, the pair as one W 2 switch
+* The mode switch of each pair sits on the well side. With the settle switch
+* there instead, its gate at VSS and the well kicked over VDD by mt at the
+* receive to transmit edge put 2.02 V across it at ff_hot.
+xwps      XP   SETTLE wpm wxp sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ in series, the pair as one W 2 switch
+xwpx      wpm  mt   wxp  wxp sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ near threshold in receive at ss_cold, the well follows X at the IF
 xwpv      wxp  mb   VDD  VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ full gate drive, carries only the well's charge
 xwpvs     wxp  SETTLE_B VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16  $ wide, X's step pushes the well through xtgpp
-xwnx      XN   mt   wnm  wxn sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xwns      wnm  SETTLE wxn wxn sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xwns      XN   SETTLE wnm wxn sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xwnx      wnm  mt   wxn  wxn sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xwnv      wxn  mb   VDD  VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xwnvs     wxn  SETTLE_B VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
