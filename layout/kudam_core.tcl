@@ -83,12 +83,14 @@ set devices {
     {xwpv     pfet_01v8          {w 2 l 0.15 nf 1}          pair   <2.5}
     {xwps     pfet_01v8          {w 4 l 0.15 nf 1}          pair   <2.5}
     {xwpvs    pfet_01v8          {w 8 l 0.15 nf 2}          pair   <2.5}
+    {xcwxp    cap_mim_m3_1       {w 10 l 10}                pair   <3}
     {xtgnp    pfet_01v8          {w 5.33 l 0.15 nf 12}      pair   >3}
     {xtgnn    nfet_01v8          {w 6 l 0.15 nf 8}          pair   >2.5}
     {xwnx     pfet_01v8          {w 4 l 0.15 nf 1}          pair   >2.5}
     {xwnv     pfet_01v8          {w 2 l 0.15 nf 1}          pair   >2.5}
     {xwns     pfet_01v8          {w 4 l 0.15 nf 1}          pair   >2.5}
     {xwnvs    pfet_01v8          {w 8 l 0.15 nf 2}          pair   >2.5}
+    {xcwxn    cap_mim_m3_1       {w 10 l 10}                pair   >3}
 
     {xcbbp    cap_mim_m3_1       {w 49.85 l 49.85}          bias   -120}
     {xinvmn   nfet_01v8          {w 4 l 0.15 nf 1}          bias   >3}

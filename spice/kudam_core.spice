@@ -98,17 +98,19 @@ xtgnp     XN   mt   gan  wxn sky130_fd_pr__pfet_01v8 W=64 L=0.15 nf=12 ad=9.28 a
 * During the settle pulse the wells sit on VDD as well: at a transmit
 * power-up the tap switch lifts X by 0.7 V in 1.5 ns, and a well on X lagged
 * 0.35 V behind it at ss_cold.
-* The mode switch of each pair sits on the well side. With the settle switch
-* there instead, its gate at VSS and the well kicked over VDD by mt at the
-* receive to transmit edge put 2.02 V across it at ff_hot.
 xwps      XP   SETTLE wpm wxp sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ in series, the pair as one W 2 switch
 xwpx      wpm  mt   wxp  wxp sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ near threshold in receive at ss_cold, the well follows X at the IF
 xwpv      wxp  mb   VDD  VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ full gate drive, carries only the well's charge
 xwpvs     wxp  SETTLE_B VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16  $ wide, X's step pushes the well through xtgpp
+* At the receive to transmit edge mt rises in about 1.5 ns and pushes each well
+* up through the gate of xtgpp or xtgnp faster than the VDD switch can follow,
+* and bare, the well stood 45 mV over VDD at ff_hot.
+xcwxp     wxp  VDD  sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 0.2 pF, takes most of that kick
 xwns      XN   SETTLE wnm wxn sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xwnx      wnm  mt   wxn  wxn sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xwnv      wxn  mb   VDD  VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xwnvs     wxn  SETTLE_B VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xcwxn     wxn  VDD  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * receive bleed
 xbl       IBL  IBL  VSS  VSS sky130_fd_pr__nfet_01v8 W=8 L=1 nf=4 ad=1.16 as=1.74 pd=5.16 ps=7.74  $ four of pair b's 43 fingers at 100 uA, pair a keeps about 0.33 mA
