@@ -9,6 +9,7 @@ vsupply vdd 0 {vdd}
 * grew by 0.5 dB 300 ns after the MODE edge, and the IF gain overshoots by
 * about 2 dB after the return, so transmit waits 600 ns and the return 1.2 us.
 * The run starts at zero, so the LO start counts for the device voltages.
+* The steps stay at 10 ps, so that the peaks at the LO rate are not missed.
 .control
 set wr_singlescale
 set wr_vecnames

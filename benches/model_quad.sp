@@ -23,7 +23,7 @@ lxp    xp_choke xp_drive 100n
 set wr_singlescale
 set wr_vecnames
 save v(xp_drive) v(xn) v(rf) i(vxp) i(v.xtx.vctm)
-tran 10p 650n 0 10p
+tran 20p 650n 0 20p
 let tap = i(v.xtx.vctm)
 wrdata model_quad.txt v(xp_drive) v(xn) v(rf) i(vxp) tap
 .endc

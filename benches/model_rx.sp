@@ -13,7 +13,7 @@ vrange range_drive 0 0
 set wr_singlescale
 set wr_vecnames
 save v(ifp_load) v(ifn_load)
-tran 10p 650n 440n 10p
+tran 20p 650n 440n 20p
 wrdata model_rx.txt v(ifp_load) v(ifn_load)
 .endc
 .end

@@ -20,7 +20,7 @@ rfreezen freeze_off xdut.xcore.gn {1 + (1 - frozen) * 1e12}
 set wr_singlescale
 set wr_vecnames
 save v(ifp_load) v(ifn_load)
-tran 10p 650n 440n 10p
+tran 20p 650n 440n 20p
 wrdata noise_gain.txt v(ifp_load) v(ifn_load)
 alterparam lo_running=0
 alterparam frozen=1

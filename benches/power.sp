@@ -15,7 +15,7 @@ vrange range_drive 0 {range_level*vdd}
 set wr_singlescale
 set wr_vecnames
 save i(vsupply)
-tran 10p 2u 1.5u 10p
+tran 20p 2u 1.5u 20p
 wrdata power.txt i(vsupply)
 .endc
 .end

@@ -16,7 +16,7 @@ set wr_vecnames
 save v(ifp_load) v(ifn_load)
 alterparam rf_dbm=-20
 reset
-tran 10p 650n 440n 10p
+tran 20p 650n 440n 20p
 wrdata rx_compression.txt v(ifp_load) v(ifn_load)
 .endc
 .end

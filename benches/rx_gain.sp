@@ -13,11 +13,11 @@ vrange range_drive 0 {range_level*vdd}
 set wr_singlescale
 set wr_vecnames
 save v(ifp_load) v(ifn_load)
-tran 10p 650n 440n 10p
+tran 20p 650n 440n 20p
 wrdata rx_gain_hg.txt v(ifp_load) v(ifn_load)
 alterparam range_level=1
 reset
-tran 10p 650n 440n 10p
+tran 20p 650n 440n 20p
 wrdata rx_gain_hl.txt v(ifp_load) v(ifn_load)
 .endc
 .end

@@ -10,6 +10,7 @@ vmode mode_drive 0 {mode_level*vdd}
 vrange range_drive 0 {range_level*vdd}
 
 * the LO start moves the transmit bias by a little, settled within 300 ns, then 200 ns
+* 10 ps steps, because at 20 ps the RF tone read 0.08 dB low at ss_cold
 .control
 set wr_singlescale
 set wr_vecnames
