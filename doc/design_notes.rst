@@ -418,8 +418,16 @@ simulations of the block in its own testbench at tt unless a run is named.
    1.6 and 1.0 mV low. gtp recovers with a time constant near 300 ns (1.1 mV high at 1000 ns) and the middle nodes
    through 100 kohm and 13.5 pF (1.35 us). XP is 23.6 mV low at 800 ns and 13.8 mV at 1000 ns and settles to
    10 mV at 1114 ns, XN at 932 ns (signoff run of commit 415bda4, core and IF buffer extracted). Side P's gate is
-   left about five times as far off as side N's. The run does not separate the schematic from the layout, and no
-   fix is built.
+   left about five times as far off as side N's.
+
+   The schematic reads 797.8 ns there, with XP and XN alike (signoff sim of startup at ss_cold with
+   ``--schematic`` on commit 415bda4), so the kick came from the layout. In channel A the track of SETTLE_B ran
+   beside that of gap, and the extraction gave 14.5 fF between them against none to gan. SETTLE_B rises by 1.62 V
+   at the release, and gap rose 16 mV in the 5 ns around it, which xtapp then passed into gtp. The settle lines and
+   the well nets now run on the far side of the VSS track from the pair's gate lines, and gap and gan have no
+   coupling to either settle line in the extraction. Transmit start-up then reads 692.7, 840.4 and 616.1 ns and
+   receive 653.9, 878.7 and 500.5 ns at tt, ss_cold and ff_hot (signoff sim of startup at each corner on commit
+   a7da31e, core and IF buffer extracted).
 
 1.28 Pair-a switch wells behind X at a transmit power-up
    At a transmit power-up the tap switch lifts X by 0.7 V in 1.5 ns, and a well on X, through the W 2 um X switch
@@ -430,15 +438,27 @@ simulations of the block in its own testbench at tt unless a run is named.
    reads 3.63 dB in the high-gain range and -2.18 dB in the high-linearity range, against 3.65 and -2.17 dB with
    the single switch on commit e46bc51 (note 1.23; signoff run of commit 415bda4, core and IF buffer extracted).
 
-1.29 Series well switches over the device row at ff_hot
+1.29 Well switches over the device row at ff_hot
    After the settle pulse SETTLE sits at VSS, and the series switches xwps and xwns of note 1.28 keep their gates
    there while their well and drain sit on wxp or wxn. In transmit the well is held on VDD by the W 2 um switch
-   alone, because the wide one opens at the end of the pulse, and X's steps push it over VDD through xtgpp and
-   xtgnp, as in note 1.23. In the function bench at ff_hot wxn and the node wnm between the series switches stand
-   41 mV over VDD, so xwns carries 2.0206 V from drain to gate and xwps 2.0132 V, over the 2.0 V of the
-   device_voltage row (signoff run of commit 415bda4, core and IF buffer extracted). The largest device voltage of
-   that run is 1.8442 V at tt, on xwps, and 1.8730 V at ss_cold, from a quad device's well to its gate. No fix is
-   built.
+   alone, because the wide one opens at the end of the pulse. In the function bench at ff_hot wxn and the node
+   wnm between the series switches stand 41 mV over VDD, so xwns carries 2.0206 V from drain to gate and xwps
+   2.0132 V, over the 2.0 V of the device_voltage row (signoff run of commit 415bda4, core and IF buffer
+   extracted). The largest device voltage of that run is 1.8442 V at tt, on xwps, and 1.8730 V at ss_cold, from a
+   quad device's well to its gate.
+
+   With the settle switch of each pair moved to the X side, the same device read 2.0241 V from its well to its
+   gate (signoff sim of function at ff_hot on commit a7da31e), because the well itself stood over VDD. A transient
+   with the wells saved showed the cause: at the receive to transmit edge mt rises in about 1.5 ns, and through the
+   gate of xtgnp it lifted wxn from 1.16 V to 1.95 V within 1 ns, faster than the W 2 um VDD switch, which mb
+   turns on only a nanosecond earlier. The well peaked at 2.025 V at 727 ns, 45 mV over VDD (same run, with the
+   well nets saved). Each well now has 0.2 pF to VDD (xcwxp, xcwxn), which takes most of that kick. The largest
+   device voltage at ff_hot is then 1.9955 V, across the source and drain of an IF buffer device, and the wells'
+   switches read at most 1.9943 V (signoff sim of function at ff_hot on commit 3694ee8, core and IF buffer
+   extracted). The capacitors slow the well in following X, so the largest junction at ff_hot is now XN over wxn,
+   0.1965 V forward, against 0.1099 V before, and the first high-gain receive gain at ss_cold reads 3.57 dB against
+   3.63 dB (signoff sim of function at ff_hot and ss_cold on commit 3694ee8, against the signoff run of commit
+   415bda4).
 
 2 IF buffer
 ===========
