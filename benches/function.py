@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -12,8 +11,10 @@ from kudam import command, figures, post, voltages
 from kudam.waves import WaveError
 
 STIMULUS = Path("benches/function.sp")
-RANGES = {"hg": 0, "hl": 1}
-RANGE_NAMES = {"hg": "high-gain range", "hl": "high-linearity range"}
+# The high-gain range runs up to the RANGE edge at the end of transmit, and the high-linearity
+# range from it, so each part of the run is read as its range.
+RANGE_EDGE = 1705.5e-9
+PARTS = {"hg": "high-gain range", "hl": "high-linearity range"}
 WAVES = ["v(ifp_load)", "v(ifn_load)", "v(rf)", "v(mode)", "v(range)"]
 LINES = {"tap_on": "v(xdut.xbias.tap_on)", "bias_on": "v(xdut.xbias.bias_on)", "tx": "v(xdut.tx)"}
 LISTED = 8
@@ -70,58 +71,49 @@ except command.CommandError as error:
     fail(error)
 
 
-def range_deck(name, level):
-    """The stimulus with RANGE set, the terminal nets saved and their extremes printed."""
-    steps = [line.replace("function.txt", f"function_{name}.txt") for line in lines]
+def sequence_deck():
+    """The stimulus with the terminal nets saved and their extremes printed over each part."""
+    steps = list(lines)
     steps[tran[0]:tran[0]] = voltages.save_lines(pairs)
-
-    # reset drops every save before it, so RANGE is set ahead of the stimulus's own saves
-    steps[0:0] = [f"alterparam range_level={level}", "reset"]
-    steps += ["let run_end = vecmax(time)", "echo run_end $&run_end", *voltages.reduction_lines(pairs),
-              *voltages.reduction_lines(pairs, window=TOP_SEGMENT, mark=TOP_MARK)]
+    steps += ["let run_end = vecmax(time)", "echo run_end $&run_end"]
+    for name, window in WINDOWS.items():
+        steps += voltages.reduction_lines(pairs, window=window, mark=name)
     text = body[:control.start(1)] + "\n".join(steps) + "\n" + body[control.end(1):]
-    deck = folder / f"function_{name}.cir"
+    deck = folder / "function.cir"
     deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n{text}\n")
     return deck
 
 
 # ----------------------------------------------------------------------------
-# simulation, both ranges side by side
+# simulation
 # ----------------------------------------------------------------------------
-# Each range is its own single-thread ngspice process, so the bench takes the
-# time of one sequence rather than two.
+WINDOWS = {"part_hg": (0.0, RANGE_EDGE), "part_hl": (RANGE_EDGE, stop), TOP_MARK: TOP_SEGMENT}
 vdd = post.supply_volts()
-decks = {name: range_deck(name, level) for name, level in RANGES.items()}
-with ThreadPoolExecutor(max_workers=len(decks)) as pool:
-    runs = {name: pool.submit(command.run_ngspice, deck) for name, deck in decks.items()}
-extremes, top_extremes, sequences = {}, {}, {}
-for name, level in RANGES.items():
-    try:
-        text = runs[name].result()
-        command.check_run_end(text, stop)
-        extremes[name] = voltages.read_extremes(text, pairs)
-        top_extremes[name] = voltages.read_extremes(text, pairs, mark=TOP_MARK)
-    except (command.CommandError, voltages.NetlistError) as error:
-        fail(f"{RANGE_NAMES[name]}: {error}")
-    sequences[name] = post.wave(f"function_{name}.txt", WAVES + list(LINES.values()))
-    held = sequences[name]["v(range)"]
-    if np.max(np.abs(held - level * vdd)) > 0.05 * vdd:
-        fail(f"RANGE is not held at {level * vdd:.2f} V in the {RANGE_NAMES[name]} run")
+try:
+    text = command.run_ngspice(sequence_deck())
+    command.check_run_end(text, stop)
+    extremes = {name: voltages.read_extremes(text, pairs, mark=f"part_{name}") for name in PARTS}
+    top_extremes = voltages.read_extremes(text, pairs, mark=TOP_MARK)
+except (command.CommandError, voltages.NetlistError) as error:
+    fail(error)
+wave = post.wave("function.txt", WAVES + list(LINES.values()))
+held = wave["v(range)"]
+for name, level, inside in (("hg", 0, wave["time"] < RANGE_EDGE - 5e-9),
+                            ("hl", 1, wave["time"] > RANGE_EDGE + 5e-9)):
+    if np.max(np.abs(held[inside] - level * vdd)) > 0.05 * vdd:
+        fail(f"RANGE is not held at {level * vdd:.2f} V in the {PARTS[name]} part of the run")
 
 # ----------------------------------------------------------------------------
 # gains
 # ----------------------------------------------------------------------------
-segments = {}
-for name, wave in sequences.items():
-    first = post.rx_gain_db(wave, rf_dbm=-30, start=FIRST_RECEIVE_START)
-    transmit = post.tx_gain_db(wave, bb_dbm=-20, start=TRANSMIT_START)
-    second = post.rx_gain_db(wave, rf_dbm=-30, start=RECEIVE_START)
-    post.report(f"rx_first_{name}_db", first)
-    post.report(f"tx_{name}_db", transmit)
-    post.report(f"rx_second_{name}_db", second)
-    segments[f"rx_first_{name}"] = first - RECEIVE_OFFSET_DB[name]
-    segments[f"tx_{name}"] = transmit
-    segments[f"rx_second_{name}"] = second - RECEIVE_OFFSET_DB[name]
+first = post.rx_gain_db(wave, rf_dbm=-30, start=FIRST_RECEIVE_START)
+transmit = post.tx_gain_db(wave, bb_dbm=-20, start=TRANSMIT_START)
+second = post.rx_gain_db(wave, rf_dbm=-30, start=RECEIVE_START)
+post.report("rx_first_hg_db", first)
+post.report("tx_db", transmit)
+post.report("rx_second_hl_db", second)
+segments = {"rx_first_hg": first - RECEIVE_OFFSET_DB["hg"], "tx": transmit,
+            "rx_second_hl": second - RECEIVE_OFFSET_DB["hl"]}
 
 lowest, value = figures.worst(segments)
 print(f"function: lowest segment {lowest}, {value:.4f} dB against the receive and transmit rows")
@@ -134,57 +126,47 @@ post.report("worst_gain_db", value)
 # transmit, the differential IF in receive), read in windows of one IF period sliding by
 # 1 ns, stays within 1 dB of its amplitude in the gain window that follows.
 period = 1.0 / post.IF_HZ
-changes = {"rx_to_tx": {}, "tx_to_rx": {}}
-for name, wave in sequences.items():
-    rising = figures.edge_times(wave["time"], wave["v(mode)"], vdd / 2, rising=True)
-    falling = figures.edge_times(wave["time"], wave["v(mode)"], vdd / 2, rising=False)
-    if len(rising) != 1 or len(falling) != 1 or not rising[0] < falling[0] < RECEIVE_START:
-        fail(f"MODE should rise once and fall once, found rising {rising} and falling {falling}")
-    if not (rising[0] < TRANSMIT_START and TOP_SEGMENT[1] < falling[0]):
-        fail(f"the transmit window and the -14 dBm segment must lie between the MODE edges at "
-             f"{1e9 * rising[0]:.1f} and {1e9 * falling[0]:.1f} ns")
-    differential = wave["v(ifp_load)"] - wave["v(ifn_load)"]
-    try:
-        changes["rx_to_tx"][name] = figures.tone_settle_time(
-            wave["time"], wave["v(rf)"], post.RF_HZ, rising[0], TRANSMIT_START, post.WINDOW, period)
-        changes["tx_to_rx"][name] = figures.tone_settle_time(
-            wave["time"], differential, post.IF_HZ, falling[0], RECEIVE_START, post.WINDOW, period)
-    except WaveError as error:
-        fail(f"{RANGE_NAMES[name]}: {error}")
-    print(f"function: MODE edges at {1e9 * rising[0]:.1f} ns and {1e9 * falling[0]:.1f} ns, {RANGE_NAMES[name]}")
-
-for change, times in changes.items():
-    for name, seconds in times.items():
-        post.report(f"{change}_{name}_ns", 1e9 * seconds)
-    post.report(f"{change}_ns", 1e9 * figures.worst(times, lowest=False)[1])
+rising = figures.edge_times(wave["time"], wave["v(mode)"], vdd / 2, rising=True)
+falling = figures.edge_times(wave["time"], wave["v(mode)"], vdd / 2, rising=False)
+if len(rising) != 1 or len(falling) != 1 or not rising[0] < falling[0] < RECEIVE_START:
+    fail(f"MODE should rise once and fall once, found rising {rising} and falling {falling}")
+if not (rising[0] < TRANSMIT_START and TOP_SEGMENT[1] < falling[0] and rising[0] < RANGE_EDGE < falling[0]):
+    fail(f"the transmit window, the RANGE edge and the -14 dBm segment must lie between the MODE edges at "
+         f"{1e9 * rising[0]:.1f} and {1e9 * falling[0]:.1f} ns")
+rising, falling = rising[0], falling[0]
+differential = wave["v(ifp_load)"] - wave["v(ifn_load)"]
+try:
+    rx_to_tx = figures.tone_settle_time(
+        wave["time"], wave["v(rf)"], post.RF_HZ, rising, TRANSMIT_START, post.WINDOW, period)
+    tx_to_rx = figures.tone_settle_time(
+        wave["time"], differential, post.IF_HZ, falling, RECEIVE_START, post.WINDOW, period)
+except WaveError as error:
+    fail(error)
+print(f"function: MODE edges at {1e9 * rising:.1f} ns, from the high-gain range, "
+      f"and {1e9 * falling:.1f} ns, into the high-linearity range")
+post.report("rx_to_tx_ns", 1e9 * rx_to_tx)
+post.report("tx_to_rx_ns", 1e9 * tx_to_rx)
 
 # ----------------------------------------------------------------------------
 # mode line delays
 # ----------------------------------------------------------------------------
 # Time from the MODE pin crossing half the supply until each line has crossed it for
-# the last time before the next edge, the later of the two ranges.
-delays = {}
-for name, wave in sequences.items():
-    rising = figures.edge_times(wave["time"], wave["v(mode)"], vdd / 2, rising=True)[0]
-    falling = figures.edge_times(wave["time"], wave["v(mode)"], vdd / 2, rising=False)[0]
-    for line, node in LINES.items():
-        try:
-            up = figures.line_delay(wave["time"], wave[node], vdd / 2, rising, falling, rising=True)
-            down = figures.line_delay(wave["time"], wave[node], vdd / 2, falling, wave["time"][-1], rising=False)
-        except WaveError as error:
-            fail(f"{line}, {RANGE_NAMES[name]}: {error}")
-        print(f"function: {line} rises {1e9 * up:.1f} ns and falls {1e9 * down:.1f} ns after MODE, {RANGE_NAMES[name]}")
-        for direction, seconds in (("rise", up), ("fall", down)):
-            key = f"{line}_{direction}_ns"
-            delays[key] = max(delays.get(key, 0.0), 1e9 * seconds)
-for key, value in delays.items():
-    post.report(key, value)
+# the last time before the next edge.
+for line, node in LINES.items():
+    try:
+        up = figures.line_delay(wave["time"], wave[node], vdd / 2, rising, falling, rising=True)
+        down = figures.line_delay(wave["time"], wave[node], vdd / 2, falling, wave["time"][-1], rising=False)
+    except WaveError as error:
+        fail(f"{line}: {error}")
+    print(f"function: {line} rises {1e9 * up:.1f} ns and falls {1e9 * down:.1f} ns after MODE")
+    post.report(f"{line}_rise_ns", 1e9 * up)
+    post.report(f"{line}_fall_ns", 1e9 * down)
 
 # ----------------------------------------------------------------------------
 # device voltages and junctions
 # ----------------------------------------------------------------------------
 maxima, forward = {}, {}
-for name in RANGES:
+for name in PARTS:
     try:
         maxima[name] = voltages.device_maxima(devices, extremes[name])
         forward[name] = voltages.forward_biases(devices, extremes[name])
@@ -193,31 +175,31 @@ for name in RANGES:
 
 with (folder / "function_devices.csv").open("w") as table:
     table.write("range,device,model,volts,terminals,forward_volts,junction\n")
-    for name in RANGES:
+    for name in PARTS:
         for device in devices:
             volts, terminals = maxima[name][device.name]
             bias, terminal = forward[name][device.name]
             table.write(f"{name},{device.name},{device.model},{volts:.4f},{terminals},"
                         f"{bias:.4f},{voltages.junction_label(device.model, terminal)}\n")
 
-stress = sorted(((volts, name, device, terminals) for name in RANGES
+stress = sorted(((volts, name, device, terminals) for name in PARTS
                  for device, (volts, terminals) in maxima[name].items()), reverse=True)
 for volts, name, device, terminals in stress[:LISTED]:
-    print(f"function: {volts:.4f} V {terminals} on {device}, {RANGE_NAMES[name]}")
+    print(f"function: {volts:.4f} V {terminals} on {device}, {PARTS[name]}")
 volts, name, device, terminals = stress[0]
-print(f"function: highest {volts:.4f} V across {terminals} of {device}, {RANGE_NAMES[name]}")
-for name in RANGES:
+print(f"function: highest {volts:.4f} V across {terminals} of {device}, {PARTS[name]}")
+for name in PARTS:
     post.report(f"max_volts_{name}", voltages.worst_device(maxima[name])[1])
 post.report("max_volts", volts)
 
-junctions = sorted(((bias, name, device, terminal) for name in RANGES
+junctions = sorted(((bias, name, device, terminal) for name in PARTS
                     for device, (bias, terminal) in forward[name].items() if terminal != "-"), reverse=True)
 for bias, name, device, terminal in junctions[:LISTED]:
     print(f"function: junction of {device} ({junction_nets(device, terminal)}): "
-          f"{voltages.forward_text(bias, models[device], terminal)}, {RANGE_NAMES[name]}")
-for name in RANGES:
+          f"{voltages.forward_text(bias, models[device], terminal)}, {PARTS[name]}")
+for name in PARTS:
     count = sum(1 for bias, terminal in forward[name].values() if terminal != "-" and bias <= 0.0)
-    print(f"function: {count} of {len(devices)} transistors reverse only, {RANGE_NAMES[name]}")
+    print(f"function: {count} of {len(devices)} transistors reverse only, {PARTS[name]}")
 if not junctions:
     fail("no transistor has a drain or source off its body, so no junction was read")
 
@@ -225,8 +207,8 @@ if not junctions:
 # lone maximum by its sign alone.
 bias, name, device, terminal = junctions[0]
 print(f"function: largest junction bias of {device} ({junction_nets(device, terminal)}): "
-      f"{voltages.forward_text(bias, models[device], terminal)}, {RANGE_NAMES[name]}")
-for range_name in RANGES:
+      f"{voltages.forward_text(bias, models[device], terminal)}, {PARTS[name]}")
+for range_name in PARTS:
     post.report(f"max_forward_volts_{range_name}",
                 max(0.0, max(value for value, _ in forward[range_name].values())))
 post.report("max_forward_volts", max(0.0, bias))
@@ -234,27 +216,22 @@ post.report("max_forward_volts", max(0.0, bias))
 # ----------------------------------------------------------------------------
 # the -14 dBm segment on its own
 # ----------------------------------------------------------------------------
-top_maxima, top_forward = {}, {}
-for name in RANGES:
-    try:
-        top_maxima[name] = voltages.device_maxima(devices, top_extremes[name])
-        top_forward[name] = voltages.forward_biases(devices, top_extremes[name])
-    except voltages.NetlistError as error:
-        fail(error)
+try:
+    top_maxima = voltages.device_maxima(devices, top_extremes)
+    top_forward = voltages.forward_biases(devices, top_extremes)
+except voltages.NetlistError as error:
+    fail(error)
 start, end = (1e9 * time for time in TOP_SEGMENT)
-for name in RANGES:
-    device, volts, terminals = voltages.worst_device(top_maxima[name])
-    print(f"function: {start:.0f} to {end:.0f} ns at -14 dBm, highest {volts:.4f} V across {terminals} "
-          f"of {device}, {RANGE_NAMES[name]}")
-    junction_devices = {key: value for key, value in top_forward[name].items() if value[1] != "-"}
-    device = max(junction_devices, key=lambda key: junction_devices[key][0])
-    bias, terminal = junction_devices[device]
-    print(f"function: {start:.0f} to {end:.0f} ns at -14 dBm, largest junction bias of {device} "
-          f"({junction_nets(device, terminal)}): {voltages.forward_text(bias, models[device], terminal)}, "
-          f"{RANGE_NAMES[name]}")
-    post.report(f"top_max_volts_{name}", volts)
-    post.report(f"top_max_forward_volts_{name}", max(0.0, bias))
-post.report("top_max_volts", max(voltages.worst_device(top_maxima[name])[1] for name in RANGES))
-post.report("top_max_forward_volts", max(0.0, *(value for name in RANGES for value, _ in top_forward[name].values())))
+device, volts, terminals = voltages.worst_device(top_maxima)
+print(f"function: {start:.0f} to {end:.0f} ns at -14 dBm, highest {volts:.4f} V across {terminals} of {device}")
+post.report("top_max_volts", volts)
+junction_devices = {key: value for key, value in top_forward.items() if value[1] != "-"}
+if not junction_devices:
+    fail("no transistor has a drain or source off its body in the -14 dBm segment")
+device = max(junction_devices, key=lambda key: junction_devices[key][0])
+bias, terminal = junction_devices[device]
+print(f"function: {start:.0f} to {end:.0f} ns at -14 dBm, largest junction bias of {device} "
+      f"({junction_nets(device, terminal)}): {voltages.forward_text(bias, models[device], terminal)}")
+post.report("top_max_forward_volts", max(0.0, bias))
 post.report("transistors", float(len(devices)))
 post.report("terminal_pairs", float(len(pairs)))

@@ -12,7 +12,7 @@ from kudam import command, figures, post, voltages
 
 STIMULUS = Path("benches/power.sp")
 SETTINGS = {"rx_hg": (0, 0), "rx_hl": (0, 1), "tx_hg": (1, 0), "tx_hl": (1, 1)}
-START, STOP = 1.5e-6, 2.0e-6
+START, STOP = 1.0e-6, 1.5e-6
 
 # ngspice saves from its first step at or after the start, so the runs may begin one step late
 STEP = 20e-12
