@@ -1398,3 +1398,82 @@ below names its run. Every failing row is listed in ``signoff/pending``.
    in the high-linearity range. The highest device voltage at ss_cold is across the source and gate of the IF
    buffer's xmpn in the -14 dBm segment, against 1.9010 V before the fix. At ff_hot the device voltage is set by the mode and range lines, as before, and the
    well's VDD switch xwnv reaches 1.9914 V in the -14 dBm segment.
+
+8 Simulation time
+=================
+
+8.1 Every transient at 10 ps steps
+   The CI run of commit ed58781 took 1687 s and 12018 CPU-seconds on 8 cores with the start-up bench failing at
+   once, over the 9,600 CPU-seconds aimed at, so that CI stays within 120 minutes on a machine of 2 cores. Every
+   transient stepped at its maximum step of 10 ps, which binds throughout: the function bench writes 311,152
+   points for its 3111 ns (signoff run of commit 415bda4, ss_cold). The receive benches and the power
+   bench now step at 20 ps. Their figures at 20 ps, against the same commit at 10 ps, are given in the following
+   table (signoff sim of each bench at 20 ps on a copy of commit 415bda4, against the signoff run of commit
+   415bda4, core and IF buffer extracted).
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 46 18 18 18
+
+      * - Figure
+        - 10 ps
+        - 20 ps
+        - Corner
+      * - Receive gain, high-gain range (``rx_gain.gain_hg_db``)
+        - 3.6311 dB
+        - 3.6221 dB
+        - ss_cold
+      * - Receive gain, high-linearity range (``rx_gain.gain_hl_db``)
+        - -2.1824 dB
+        - -2.1991 dB
+        - ss_cold
+      * - Receive 1 dB point (``rx_compression.ip1db_dbm``)
+        - -3.1227 dBm
+        - -3.1191 dBm
+        - ss_cold
+      * - Supply rejection, worst of 8 samples (``rx_supply.rejection_db``)
+        - 38.15 dB
+        - 38.34 dB
+        - ss_cold
+      * - Noise figure estimate (``noise.nf_db``)
+        - 22.005 dB
+        - 22.014 dB
+        - ss_cold
+      * - Supply power, worst setting (``power.power_mw``)
+        - 10.807 mW
+        - 10.813 mW
+        - tt
+      * - Model against transistors, receive gain (``model.rx_gain_error_db``)
+        - 0.0854 dB
+        - 0.0764 dB
+        - ss_cold
+      * - Transmit gain (``tx_gain.gain_db``)
+        - 0.9095 dB
+        - 0.8298 dB
+        - ss_cold
+      * - Transmit 1 dB point (``model.transistor_tx_ip1db_hg_dbm``)
+        - -12.823 dBm
+        - -12.773 dBm
+        - ss_cold
+
+   The transmit figures move by 0.05 to 0.08 dB, because the RF tone passes the resonant RF balun, so the
+   transmit benches and the model's transmit points stay at 10 ps. The function bench stays at 10 ps too, so that
+   its device voltages and junctions do not miss peaks at the LO rate.
+
+8.2 CI over the CPU budget with the receive benches at 20 ps
+   The CI run of commit 42d10d2 ended SIGNOFF PASS on every configuration in 1576 s, but took 11122 CPU-seconds.
+   The function bench then ran one sequence in each range, 6.2 us of transient at 10 ps a corner, the largest
+   share of the run. Its two runs read their largest device voltages and junctions in the high-gain range at every
+   corner (0.2112, 0.2426 and 0.1965 V of junction and 1.8180, 1.8734 and 1.9955 V at tt, ss_cold and ff_hot),
+   and the slower receive to transmit edge in the high-linearity range (260, 364 and 203 ns against 171, 262 and
+   156 ns) (same run). The bench now runs one sequence: receive in the high-gain range, transmit with the -14 dBm
+   segment, RANGE raised 5 ns before MODE falls, and receive in the high-linearity range, so the receive to
+   transmit time is read from the high-gain range only. At ff_hot the one run reads 1.9946 V of device voltage,
+   against 1.9955 V of the two runs, whose highest lay across an IF buffer device in the high-gain return, and
+   the same junction, 0.1965 V, in 479 CPU-seconds (signoff sim of function at ff_hot on commit 0e4191d, core and IF
+   buffer extracted). The power bench reads its mean from 1 to 1.5 us and stops
+   at 1.5 us: in a run to 2 us the mean from 1 to 1.5 us lay within 0.001 mW of that from 1.5 to 2 us in every
+   setting (signoff sim of power at tt on a copy of commit 42d10d2 that saved from 1 us). The isolation bench steps
+   at 20 ps, where each of the 10 samples at tt reads 0.01 to 0.07 dB more isolation than at 10 ps, against a
+   worst sample of 54.61 dB and the 35 dB row (signoff sim of isolation at tt on a copy of commit 42d10d2 at
+   20 ps, against the CI run of commit 42d10d2).
