@@ -26,7 +26,7 @@ is no logic beyond the local inverters that drive the mode and range switches.
                           |                                              |
                          VSS      MODE, RANGE, IREF --> bias and mode network
 
-The IP is made of the cells in the following table, with the sizes of the layout of commit e35c6d1. The RF and LO
+The IP is made of the cells in the following table, with the sizes of the layout of commit 1e544b4. The RF and LO
 baluns are lumped transformer models with a Q of 10, because Magic extracts no inductance, and stay outside the
 drawn core.
 
@@ -39,10 +39,10 @@ drawn core.
      - Layout
    * - ``kudam_core``
      - PMOS switching quad, shared pair, mode and range switches, LO coupling
-     - drawn, 504.5 um by 210.2 um
+     - drawn, 514.7 um by 221.5 um
    * - ``kudam_ifbuf``
      - two class-AB inverter amplifiers with resistive feedback, driving 50 ohm
-     - drawn, 206.8 um by 109.6 um
+     - drawn, 273.5 um by 112.8 um
    * - ``kudam_bbbalun``
      - baseband active balun, cascode differential pair with one input AC-grounded
      - schematic
@@ -177,8 +177,8 @@ current, so pair a runs at about 0.33 mA a side. In the high-linearity range pai
 whole 1.4 mA side current. In transmit the centre tap is fed from VDD through a switch, and the quad works in triode
 on its own transmit gate bias (0.28, 0.60 and 0.91 V at ss_cold, tt and ff_hot), low enough that the switches stay
 in triode through the LO crossings, so that X is a low impedance for the baseband. Both parts of the pair, near
-2.1 mA a side, convert the baseband current into the RF balun. The IF buffer idles on 10 uA of IBP in transmit, with
-its start-up boost held off, so that its nodes stay at defined levels.
+2.1 mA a side, convert the baseband current into the RF balun. In transmit the IF buffer's outputs are clamped at
+VSS, so the DC blocks sit empty and the IF pins are quiet, and its PMOS idle flows into the clamps.
 
 MODE acts through two lines of the bias network, each made by an inverter with a resistor in one leg and driven by
 stiff inverters decoupled to both rails. The order that they give at each edge is listed below. The centre-tap
@@ -194,7 +194,7 @@ switch is therefore fully on whenever the pair carries its transmit bias, and X 
    * - Centre-tap switch (tap line)
      - first, at once
      - last, 94 ns (tt), 173 ns (ss_cold) and 61 ns (ff_hot) after MODE
-   * - Centre-tap source to its trickle, buffer bias to 10 uA, boost held (TX line)
+   * - Centre-tap source to its trickle, IF outputs clamped, boost held (TX line)
      - 89 ns (tt), 154 ns (ss_cold) and 59 ns (ff_hot) after MODE
      - at once
    * - Quad transmit gate bias and pair transmit bias (TX line)
@@ -205,9 +205,9 @@ switch is therefore fully on whenever the pair carries its transmit bias, and X 
      - closed with the TX line
 
 The supply power of each setting is given in the following table. It was read by the power bench (LO running from
-the start, no RF or baseband tone, mean supply current from 1.5 to 2 us of a transient) at tt and 1.80 V in the
-CI run of commit e35c6d1, with the core and the IF buffer extracted and the other blocks from their schematics. Every setting lies
-under 10.8 mW, 10 % under the 12 mW of the row.
+the start, no RF or baseband tone, mean supply current from 1 to 1.5 us of a transient) at tt and 1.80 V in the
+CI run of commit 1e544b4, with the core and the IF buffer extracted and the other blocks from their schematics. Every
+setting lies at least 9 % under the 12 mW of the row.
 
 .. list-table::
    :header-rows: 1
@@ -221,23 +221,23 @@ under 10.8 mW, 10 % under the 12 mW of the row.
    * - Receive, high gain
      - 0
      - 0
-     - 10.19 mW
-     - 5.66 mA
+     - 10.25 mW
+     - 5.69 mA
    * - Receive, high linearity
      - 0
      - 1
-     - 10.20 mW
-     - 5.67 mA
+     - 10.26 mW
+     - 5.70 mA
    * - Transmit, high gain
      - 1
      - 0
-     - 10.27 mW
-     - 5.71 mA
+     - 10.81 mW
+     - 6.01 mA
    * - Transmit, high linearity
      - 1
      - 1
-     - 10.27 mW
-     - 5.71 mA
+     - 10.81 mW
+     - 6.01 mA
 
 5 Mode-change and start-up times
 ================================
@@ -245,17 +245,19 @@ under 10.8 mW, 10 % under the 12 mW of the row.
 A mode-change time is the time from the MODE pin crossing half the supply until the output tone, read in windows of
 one IF period (100 ns) that slide by 1 ns, stays within 1 dB of its amplitude in the gain window that follows. The
 time is taken at the end of the first window that stays within 1 dB. The output tone is the 2.44 GHz upper sideband
-at RF in transmit and the differential 10 MHz IF in receive. The function bench applies receive, transmit and
-receive with live MODE edges at 665.5 ns and 1480.5 ns, once in each range. Its RF tone stops 10 ns before the first
-edge and returns 10 ns after the second, and its baseband runs from 5 ns after the first edge to 10 ns before the
-second, so the times include these gaps. The gain windows are 450 to 650 ns, 1266 to 1466 ns and 2681 to 2881 ns.
+at RF in transmit and the differential 10 MHz IF in receive. The function bench applies receive in the high-gain
+range, transmit and receive in the high-linearity range, with live MODE edges at 665.5 ns and 1710.5 ns and RANGE
+raised at 1705.5 ns. Its RF tone stops 10 ns before the first edge and returns 10 ns after the second, and its
+baseband runs from 5 ns after the first edge to 10 ns before the second, at -20 dBm and from 1500 to 1700 ns at
+-14 dBm, so the times include these gaps. The gain windows are 450 to 650 ns, 1266 to 1466 ns and 2911 to 3111 ns.
 The bench fails when the tone still moves inside its gain window, since such a time is not a figure.
 
 The start-up time is that of the startup bench (row ``if_buffer_startup``). The supply ramps from 0 to its full
 value in 20 ns with the LO off, MODE and RANGE ramp with it, and the time runs until every self-biased node and both
-IF outputs are within 10 mV of their operating point. The bench runs in both modes. Transmit does not settle within
-the 1500 ns run at any corner, so the row is open in ``signoff/pending`` and the receive time is also held by the
-own row ``if_buffer_startup_rx``. The times are given in the following table, the slower range of each transition.
+IF outputs are within 10 mV of their operating point. The bench runs in both modes. A settle pulse from an RC and
+inverters in the bias network precharges the baseband balun's input capacitors, holds pair a's coupler plates on
+copies of the ITX diode and pair b's middle nodes at VSS, and releases them in stages, and in transmit the IF outputs
+are clamped at VSS. The times are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -266,26 +268,26 @@ own row ``if_buffer_startup_rx``. The times are given in the following table, th
      - ss_cold
      - ff_hot
    * - Receive to transmit (``function.rx_to_tx_ns``)
-     - 263 ns
-     - 367 ns
-     - 207 ns
+     - 171 ns
+     - 262 ns
+     - 156 ns
    * - Transmit to receive (``function.tx_to_rx_ns``)
-     - 522 ns
-     - 626 ns
-     - 419 ns
+     - 748 ns
+     - 1044 ns
+     - 579 ns
    * - Start-up in receive (``startup.settle_rx_ns``)
-     - 729 ns
-     - 915 ns
-     - 588 ns
+     - 656 ns
+     - 880 ns
+     - 500 ns
    * - Start-up in transmit (``startup.settle_tx_ns``)
-     - over 1500 ns
-     - over 1500 ns
-     - over 1500 ns
+     - 695 ns
+     - 841 ns
+     - 628 ns
 
-The times are those of the function and startup benches in the CI run of commit e35c6d1.
-
-Note that the IF outputs are not quiet in transmit. The buffer idles there and its outputs carry X's baseband and
-the step at each edge through its coupling capacitors.
+The times are those of the function and startup benches in the CI run of commit 1e544b4. The receive to transmit
+time is read from the high-gain range. In the two-range runs of the CI run of commit 42d10d2 the same edge from the
+high-linearity range took 260, 364 and 203 ns, against 171, 262 and 156 ns from the high-gain range (design notes,
+8.2).
 
 6 Results
 =========
@@ -298,7 +300,7 @@ transistor through receive, transmit and receive with the LO on.
 
 .. results table written by scripts/datasheet_table.py
 
-The table below is generated by ``scripts/datasheet_table.py`` from the CI run of commit e35c6d1 (SIGNOFF OPEN on
+The table below is generated by ``scripts/datasheet_table.py`` from the CI run of commit 1e544b4 (SIGNOFF PASS on
 ``signoff/kudam.toml``, SIGNOFF PASS on ``signoff/kudam_core.toml``, SIGNOFF PASS on ``signoff/kudam_ifbuf.toml``).
 The tt column is the typical corner and Worst the worst of the corners, or of the fixed-seed samples for a row with
 mismatch, which has no single typical figure. In the rows of ``signoff/kudam.toml`` the core and IF buffer are
@@ -319,211 +321,225 @@ the Python model, not of transistors.
      - Status
    * - Down-conversion gain, high-gain range (``rx_gain``)
      - at least 2 dB
-     - 4.62 dB
-     - 3.83 dB
+     - 4.50 dB
+     - 3.56 dB
      - ss_cold
      - core and IF buffer extracted
      - met
    * - Up-conversion gain (``tx_gain``)
      - at least -4 dB
-     - -0.19 dB
-     - -2.70 dB
+     - -1.09 dB
+     - -3.31 dB
      - ff_hot
      - core and IF buffer extracted
      - met
    * - Receive gain step (``rx_gain_step``)
      - 4.5 to 7.5 dB
      - 5.52 dB
-     - 5.22 dB
+     - 5.21 dB
      - ff_hot
      - core and IF buffer extracted
      - met
    * - Input 1 dB point, high-linearity range (``rx_ip1db``)
      - at least -8 dBm
-     - -3.06 dBm
-     - -3.21 dBm
+     - -3.01 dBm
+     - -3.09 dBm
      - ss_cold
      - core and IF buffer extracted
      - met
    * - Supply rejection, 8 samples (``rx_supply_rejection``)
      - at least 30 dB
      -
-     - 41.55 dB
-     - ss_cold, sample 8
+     - 39.32 dB
+     - ss_cold, sample 6
      - core and IF buffer extracted
      - met
    * - LO-to-RF isolation, 10 samples (``lo_rf_isolation``)
      - at least 35 dB
      -
-     - 46.47 dB
-     - ss_cold, sample 10
+     - 52.66 dB
+     - ss_cold, sample 5
      - core and IF buffer extracted
      - met
    * - Supply power, worst setting (``supply_power``)
      - at most 12 mW
-     - 10.27 mW
+     - 10.81 mW
      -
      - tt only
      - core and IF buffer extracted
      - met
    * - Noise figure estimate (``rx_noise_figure``)
      - at most 16 dB
-     - 21.15 dB
-     - 21.95 dB
-     - ff_hot
+     - 21.18 dB
+     - 22.08 dB
+     - ss_cold
      - core and IF buffer extracted
      - missed, stretch, gates nothing
    * - Whole circuit across MODE edges, typical (``function_typ``)
      - at least -4 dB
-     - -1.38 dB
+     - -1.48 dB
      -
      - tt only
      - core and IF buffer extracted
      - met
    * - Whole circuit across MODE edges (``function``)
      - at least -4 dB
-     - -1.38 dB
-     - -2.75 dB
+     - -1.48 dB
+     - -3.22 dB
      - ff_hot
      - core and IF buffer extracted
      - met
    * - IF buffer peaking (``if_buffer_stability``)
      - at most 1 dB
-     - 0.11 dB
+     - 0.10 dB
      - 0.22 dB
      - ff_hot
      - core and IF buffer extracted
      - met
    * - Start-up settling (``if_buffer_startup``)
      - at most 1000 ns
-     - 1500 ns
-     - 1500 ns
-     - tt
+     - 695 ns
+     - 880 ns
+     - ss_cold
      - core and IF buffer extracted
-     - pending
+     - met
    * - Model against transistors, receive gain (``model_agreement``)
      - at most 1 dB
-     - 0.69 dB
-     - 0.69 dB
+     - 0.66 dB
+     - 0.66 dB
      - tt
      - model, against core and IF buffer extracted
      - met
    * - Up-conversion gain, high-linearity range (``tx_gain_hl``)
      - at least -4 dB
-     - -0.19 dB
-     - -2.70 dB
+     - -1.10 dB
+     - -3.31 dB
+     - ff_hot
+     - core and IF buffer extracted
+     - met
+   * - Baseband balun output balance (``tx_balun_balance``)
+     - at most 1.15
+     - 1.06
+     - 1.06
      - ff_hot
      - core and IF buffer extracted
      - met
    * - Transmit input 1 dB point, transistors (``tx_ip1db``)
      - at least -14 dBm
-     - -12.37 dBm
-     - -14.75 dBm
+     - -10.20 dBm
+     - -12.83 dBm
      - ss_cold
      - model, against core and IF buffer extracted
-     - pending
+     - met
    * - Transmit input 1 dB point, high-linearity range, transistors (``tx_ip1db_hl``)
      - at least -14 dBm
-     - -12.37 dBm
-     - -14.75 dBm
+     - -10.20 dBm
+     - -12.83 dBm
      - ss_cold
      - model, against core and IF buffer extracted
-     - pending
+     - met
    * - Model against transistors, transmit 1 dB point (``model_tx_compression``)
      - at most 2 dB
-     - 0.47 dB
-     - 0.81 dB
-     - ff_hot
+     - 0.45 dB
+     - 0.45 dB
+     - tt
      - model, against core and IF buffer extracted
      - met
    * - Model against transistors, receive 1 dB point, high-linearity range (``model_rx_compression``)
      - at most 2 dB
-     - 1.88 dB
-     - 2.13 dB
-     - ss_cold
+     - 0.99 dB
+     - 0.99 dB
+     - tt
      - model, against core and IF buffer extracted
-     - pending
+     - met
    * - Largest device voltage (``device_voltage``)
      - at most 2 V
-     - 1.8181 V
-     - 1.9975 V
+     - 1.8180 V
+     - 1.9946 V
      - ff_hot
      - core and IF buffer extracted
      - met
    * - Largest junction forward bias (``junction_forward``)
      - at most 0.3 V
-     - 0.1683 V
-     - 0.2439 V
+     - 0.2112 V
+     - 0.2426 V
      - ss_cold
      - core and IF buffer extracted
      - met
-   * - Start-up settling, receive (``if_buffer_startup_rx``)
-     - at most 1000 ns
-     - 729 ns
-     - 915 ns
+   * - Largest device voltage through start-up (``startup_device_voltage``)
+     - at most 2 V
+     - 1.8294 V
+     - 1.9982 V
+     - ff_hot
+     - core and IF buffer extracted
+     - met
+   * - Largest junction forward bias through start-up (``startup_junction_forward``)
+     - at most 0.3 V
+     - 0.1168 V
+     - 0.1286 V
      - ss_cold
      - core and IF buffer extracted
      - met
    * - Down-conversion gain, high-gain range, model (``model.rx_gain_hg_db``)
      - at least 2 dB
-     - 3.93 dB
-     - 3.62 dB
+     - 3.84 dB
+     - 3.55 dB
      - ss_cold
      - model
      - model figure, not judged
    * - Down-conversion gain, high-linearity range, model (``model.rx_gain_hl_db``)
      -
-     - -1.10 dB
-     - -1.67 dB
+     - -1.18 dB
+     - -1.75 dB
      - ss_cold
      - model
      - model figure, not judged
    * - Receive gain step, model (``model.rx_step_db``)
      - 4.5 to 7.5 dB
-     - 5.03 dB
+     - 5.02 dB
      -
      -
      - model
      - model figure, not judged
    * - Up-conversion gain, model (``model.tx_gain_hg_db``)
      - at least -4 dB
-     - -0.71 dB
-     - -3.16 dB
+     - -1.65 dB
+     - -3.75 dB
      - ff_hot
      - model
      - model figure, not judged
    * - Up-conversion gain, high-linearity range, model (``model.tx_gain_hl_db``)
      - at least -4 dB
-     - -0.71 dB
-     - -3.16 dB
+     - -1.65 dB
+     - -3.75 dB
      - ff_hot
      - model
      - model figure, not judged
    * - Input 1 dB point, receive, high-gain range, an expansion at ff_hot, ss_cold, tt, model (``model.rx_ip1db_hg_dbm``)
      -
-     - -14.45 dBm
-     - -15.29 dBm
+     - -14.54 dBm
+     - -15.37 dBm
      - ss_cold
      - model
      - model figure, not judged
    * - Input 1 dB point, transmit, model (``model.tx_ip1db_hg_dbm``)
      - at least -14 dBm
-     - -11.28 dBm
-     - -14.41 dBm
+     - -9.48 dBm
+     - -12.63 dBm
      - ss_cold
      - model
      - model figure, not judged
    * - Input 1 dB point, receive, high-linearity range, model (``model.rx_ip1db_hl_dbm``)
      - at least -8 dBm
-     - -4.74 dBm
-     - -5.20 dBm
+     - -2.02 dBm
+     - -2.45 dBm
      - ss_cold
      - model
      - model figure, not judged
    * - Input 1 dB point, transmit, high-linearity range, model (``model.tx_ip1db_hl_dbm``)
      - at least -14 dBm
-     - -11.28 dBm
-     - -14.41 dBm
+     - -9.48 dBm
+     - -12.63 dBm
      - ss_cold
      - model
      - model figure, not judged
@@ -536,22 +552,22 @@ the Python model, not of transistors.
      - model figure, not judged
    * - LO-to-RF isolation, transmit, 1 % pair offset, model (``model.tx_lo_isolation_1pct_db``)
      -
-     - 48.90 dB
-     - 48.81 dB
+     - 48.88 dB
+     - 48.66 dB
      - ff_hot
      - model
      - model figure, not judged
    * - Core gain, core alone (``core_gain``, ``signoff/kudam_core.toml``)
      - at least 2 dB
-     - 4.69 dB
-     - 3.80 dB
+     - 4.62 dB
+     - 3.48 dB
      - ss_cold
      - core extracted
      - met
    * - IF buffer gain, buffer alone (``ifbuf_gain``, ``signoff/kudam_ifbuf.toml``)
      - at least -2.3 dB
-     - -1.82 dB
-     - -2.02 dB
+     - -1.90 dB
+     - -2.10 dB
      - ff_hot
      - IF buffer extracted
      - met
@@ -566,7 +582,7 @@ of commit 561cedb.
 The transmit 1 dB point is read by the same rule in the model bench from up to six baseband powers from -30 dBm in
 each range (-30, -20, -14, -10, -8 and -6 dBm, the sweep stopping once the gain has moved 1 dB), against the gain at
 -30 dBm. Both ranges read the same in transmit. The points and the output power at each are given below, from the
-CI run of commit e35c6d1.
+CI run of commit 1e544b4.
 
 .. list-table::
    :header-rows: 1
@@ -577,26 +593,25 @@ CI run of commit e35c6d1.
      - ss_cold
      - ff_hot
    * - Input 1 dB point, high-gain range
-     - -12.37 dBm
-     - -14.75 dBm
-     - -11.19 dBm
+     - -10.20 dBm
+     - -12.83 dBm
+     - -9.47 dBm
    * - Input 1 dB point, high-linearity range
-     - -12.37 dBm
-     - -14.75 dBm
-     - -11.20 dBm
+     - -10.20 dBm
+     - -12.83 dBm
+     - -9.47 dBm
    * - Output 1 dB point at the RF port, high-gain range
-     - -13.58 dBm
-     - -13.84 dBm
-     - -14.87 dBm
+     - -12.32 dBm
+     - -12.95 dBm
+     - -13.76 dBm
    * - Gain at -30 dBm, high-gain range
-     - -0.20 dB
-     - 1.91 dB
-     - -2.68 dB
+     - -1.11 dB
+     - 0.88 dB
+     - -3.29 dB
 
-At ss_cold the point lies 0.75 dB under the -14 dBm of the own rows ``tx_ip1db`` and ``tx_ip1db_hl``, which are open
-in ``signoff/pending`` after three recorded attempts. The baseband balun still drives BBN about 1.6 times as hard
-as BBP, because the input's signal reaches the tail diode through the bias string, and XN swings down to about
-0.25 V at -14 dBm there (design notes, 1.16 and 3.16).
+Every corner meets the -14 dBm of the own rows ``tx_ip1db`` and ``tx_ip1db_hl``. The tails of the baseband balun
+have a bias leg of their own, so that BBN and BBP are within 1.064 of each other at every corner
+(``tx_balun_balance``, design notes, 3.18 to 3.20).
 
 Each IF pin also carries a tone at twice the LO (4.86 GHz) in receive, in phase on both pins, so it cancels in the
 differential output. The receive gain bench reads it into each 50 ohm load at -30 dBm of RF in the high-gain range.
@@ -610,19 +625,19 @@ differential output. The receive gain bench reads it into each 50 ohm load at -3
      - ss_cold
      - ff_hot
    * - 4.86 GHz on IFP
-     - -22.60 dBm
-     - -20.94 dBm
-     - -23.48 dBm
+     - -23.81 dBm
+     - -21.99 dBm
+     - -24.66 dBm
    * - 4.86 GHz on IFN
-     - -22.65 dBm
-     - -20.90 dBm
-     - -23.60 dBm
+     - -23.98 dBm
+     - -22.04 dBm
+     - -24.94 dBm
    * - Wanted 10 MHz IF on IFP
-     - -28.39 dBm
-     - -29.17 dBm
-     - -28.27 dBm
+     - -28.52 dBm
+     - -29.44 dBm
+     - -28.36 dBm
 
-The levels are those of the rx_gain bench in the CI run of commit e35c6d1.
+The levels are those of the rx_gain bench in the CI run of commit 1e544b4.
 
 7 Noise figure
 ==============
@@ -659,8 +674,8 @@ the thermal noise of pair b's gate bias resistors, which are kept small for the 
 ========
 
 The IF buffer's closed-loop response from X into its real load is shown below at the three corners, from the
-ifbuf_loop bench of the CI run of commit e35c6d1 (core and IF buffer extracted). The response is read as output over X with a
-differential test current into X, and its peaking against 10 MHz is 0.11 dB at tt and 0.22 dB at its worst corner. The fall below a few MHz comes from the
+ifbuf_loop bench of the CI run of commit 1e544b4 (core and IF buffer extracted). The response is read as output over X with a
+differential test current into X, and its peaking against 10 MHz is 0.10 dB at tt and 0.22 dB at its worst corner. The fall below a few MHz comes from the
 buffer's coupling capacitors and the 1 nF DC blocks into 50 ohm.
 
 .. image:: ifbuf_response.png
@@ -668,8 +683,8 @@ buffer's coupling capacitors and the 1 nF DC blocks into 50 ohm.
 
 The receive gain against RF power in both ranges is shown below. The curves are the model's at tt, from the
 records that ``scripts/records.py`` wrote from the model bench's parameters at tt in the CI run of commit e35c6d1, and the points are
-the transistors of the rx_compression bench at tt in the same run (high-linearity range, core and IF buffer
-extracted). In the high-gain range pair a runs out near -15 dBm and the gain expands.
+the transistors of the rx_compression bench at tt in the CI run of commit 1e544b4 (high-linearity range, core and IF
+buffer extracted). The records were not rewritten for the model's present quad (design notes, 6.14). In the high-gain range pair a runs out near -15 dBm and the gain expands.
 
 .. image:: rx_gain_vs_rf_power.png
    :width: 640
@@ -688,12 +703,12 @@ at an LO of -6 dBm, as the switch pairs steer less of the current.
 
 The model's LO-to-RF isolation against the offset that sets it is shown below: a threshold offset between the two
 switches of one side of the quad in receive, and a current offset between the pair's sides in transmit. The
-isolation row's worst sample reads 46.47 dB (ss_cold, sample 10) in the CI run of commit e35c6d1.
+isolation row's worst sample reads 52.66 dB (ss_cold, sample 5) in the CI run of commit 1e544b4.
 
 .. image:: lo_feedthrough_vs_offset.png
    :width: 640
 
-The drawn core and IF buffer are shown below, plotted from the GDS of commit 536a1bc, whose layout is that of commit e35c6d1.
+The drawn core and IF buffer are shown below, plotted from the GDS of commit 1e544b4.
 
 .. image:: kudam_core_layout.png
    :width: 100 %
@@ -799,42 +814,43 @@ the following table.
      - ss_cold
      - ff_hot
    * - Transmit input 1 dB point, transistors, either range (``transistor_tx_ip1db_hg_dbm``)
-     - -12.37 dBm
-     - -14.75 dBm
-     - -11.19 dBm
+     - -10.20 dBm
+     - -12.83 dBm
+     - -9.47 dBm
    * - Transmit output 1 dB point, transistors, at the RF port (``transistor_tx_op1db_hg_dbm``)
-     - -13.58 dBm
-     - -13.84 dBm
-     - -14.87 dBm
+     - -12.32 dBm
+     - -12.95 dBm
+     - -13.76 dBm
    * - Transmit input 1 dB point, model, at the transistors' powers
-     - -11.91 dBm
-     - -15.40 dBm
-     - -10.38 dBm
+     - -9.76 dBm
+     - -13.10 dBm
+     - -9.40 dBm
    * - Transmit error, worse range (``model_tx_compression``, at most 2 dB)
-     - 0.47 dB
-     - 0.65 dB
-     - 0.81 dB
+     - 0.45 dB
+     - 0.27 dB
+     - 0.07 dB
    * - Receive input 1 dB point, high-linearity range, transistors (``rx_compression.ip1db_dbm``)
-     - -3.06 dBm
-     - -3.21 dBm
-     - -2.67 dBm
+     - -3.01 dBm
+     - -3.09 dBm
+     - -2.66 dBm
    * - Receive input 1 dB point, high-linearity range, model, at the transistors' powers (``rx_compression.model_ip1db_dbm``)
-     - -4.94 dBm
-     - -5.34 dBm
-     - -4.53 dBm
+     - -2.02 dBm
+     - -2.54 dBm
+     - -2.00 dBm
    * - Receive error (``model_rx_compression``, at most 2 dB)
-     - 1.88 dB
-     - 2.13 dB, missed
-     - 1.85 dB
+     - 0.99 dB
+     - 0.56 dB
+     - 0.66 dB
    * - Receive gain error, high-gain range (``model_agreement``, at most 1 dB)
-     - 0.69 dB
-     - 0.21 dB
+     - 0.66 dB
+     - 0.01 dB
      - 0.65 dB
 
-The table is from the model bench in the CI run of commit e35c6d1, with the core and the IF buffer extracted. The transistors compress
-in transmit at -12.37 dBm at tt and -11.19 dBm at ff_hot, and at -14.75 dBm at ss_cold, 0.75 dB under the -14 dBm of
-``tx_ip1db``. The model's square-law quad compresses the receive path 1.9 to 2.1 dB before the transistors do
-(design notes, section 6.12), and ``model_rx_compression`` is open at ss_cold. The model bench runs its transistor
+The table is from the model bench and the rx_compression bench in the CI run of commit 1e544b4, with the core and
+the IF buffer extracted. The transistors compress in transmit at -10.20 dBm at tt, -12.83 dBm at ss_cold and
+-9.47 dBm at ff_hot, over the -14 dBm of ``tx_ip1db`` at every corner. The model's quad holds the mean of its
+side currents (design notes, 6.14), and the model's receive 1 dB point lies within the 2 dB of ``model_rx_compression``
+at every corner. The model bench runs its transistor
 chains (at most thirteen transients) beside its block benches, each as its own single-thread ngspice process, and
 the rx_compression bench runs its six points in three such chains beside the receive block benches.
 

@@ -203,9 +203,11 @@ simulations of the block in its own testbench at tt unless a run is named.
    given below, for the first settle network on low-Vt devices (25 nodes, signoff sim of startup on commit bb7bd34,
    core and IF buffer extracted) and for the present one on standard devices (26 nodes, signoff run of commit
    415bda4, core and IF buffer extracted). The bench now probes ITAIL and tail_ref instead of input_cm, which is
-   no longer a node (note 3.22). The present circuit misses the 1000 ns row in transmit at ss_cold, where XP
-   settles last at 1114 ns after the release of pair a's holds (note 1.27). That run ends in SIGNOFF FAIL on two
-   rows, if_buffer_startup and device_voltage (note 1.29); the start-up bench's own device and junction rows pass.
+   no longer a node (note 3.22). That circuit missed the 1000 ns row in transmit at ss_cold, where XP settled last
+   at 1114 ns after the release of pair a's holds, and that run ended in SIGNOFF FAIL on if_buffer_startup and
+   device_voltage. Both were mended in the layout and at the wells (notes 1.27 and 1.29), and in the CI run of
+   commit 1e544b4 both modes settle in 695, 880 and 628 ns at tt, ss_cold and ff_hot, the slower
+   mode, with SIGNOFF PASS on every configuration.
 
    .. list-table::
       :header-rows: 1
@@ -572,8 +574,8 @@ simulations of the block in its own testbench at tt unless a run is named.
    commit 2a5cb50 the holds have their own currents, which settle_bias turns off after the pulse (note 3.25), and
    ITX carries 40 uA again (note 1.25). The power bench reads 10.81 mW in transmit and 10.25 mW in receive at tt,
    both ranges alike within 0.01 mW, so transmit is 0.01 mW over the plan's 10.8 mW and under the 12 mW row
-   (signoff run of commit 415bda4, core and IF buffer extracted). Transmit start-up at ss_cold takes 1114 ns
-   (note 1.27).
+   (signoff run of commit 415bda4, core and IF buffer extracted). Transmit start-up at ss_cold took 1114 ns in
+   that run, for a reason in the layout (note 1.27).
 
 3 Baseband balun and bias
 =========================
@@ -1476,4 +1478,5 @@ below names its run. Every failing row is listed in ``signoff/pending``.
    setting (signoff sim of power at tt on a copy of commit 42d10d2 that saved from 1 us). The isolation bench steps
    at 20 ps, where each of the 10 samples at tt reads 0.01 to 0.07 dB more isolation than at 10 ps, against a
    worst sample of 54.61 dB and the 35 dB row (signoff sim of isolation at tt on a copy of commit 42d10d2 at
-   20 ps, against the CI run of commit 42d10d2).
+   20 ps, against the CI run of commit 42d10d2). The CI run of commit 1e544b4 then took 1376 s and 9,002
+   CPU-seconds with nothing else running.

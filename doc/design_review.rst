@@ -389,8 +389,8 @@ Its findings on transmit are listed below with the fix built and the bench that 
      - minor
      - The transmit operating point with the LO off is defined, with the pair saturated and X at 1.31 V (tt), 0.71 V
        (ss_cold) and 1.58 V (ff_hot). The start-up bench ramps the supply in both modes and holds both to the row,
-       which transmit met with the first settle network of R24 and misses at ss_cold since commit 2a5cb50
-       (1114 ns, signoff run of commit 415bda4, core and IF buffer extracted).
+       which both modes meet with the settle network of R24 (695, 880 and 628 ns at tt, ss_cold
+       and ff_hot, the slower mode, CI run of commit 1e544b4).
      - startup (``if_buffer_startup``), both modes, every corner
    * - R22
      - Each IF pin carries -22 dBm of common mode at 4.86 GHz, above the -28 dBm of wanted IF per pin at -30 dBm of
@@ -439,7 +439,9 @@ concern the power-down mode, which is not built yet.
      - One function transient per range prints the gains, the mode-change times, the device voltages and the
        junctions, so the device_voltage bench is gone. The model bench runs the one transistor compression sweep that
        the transmit rows judge, so the transmit compression bench is gone.
-     - CI time printed by ``.ci/run``, 3393 s in the CI run of commit e35c6d1, open in signoff/pending
+     - CI time printed by ``.ci/run``: 1376 s and 9,002 CPU-seconds in the CI run of commit 1e544b4, with the function
+       bench as one sequence across both ranges and the receive, power and isolation benches at 20 ps steps (design
+       notes, section 8)
 
 9 Review of the transmit repair
 ===============================
@@ -583,9 +585,10 @@ fix built and the bench that covers it.
        the balun has settled. In transmit the IF outputs are held at VSS, so the DC blocks need no charge (section
        11, design notes 1.20). On low-Vt devices both modes settled in 675 ns at tt, 855 ns at ss_cold and 533 ns
        at ff_hot (signoff sim of startup on commit bb7bd34, core and IF buffer extracted). On standard devices
-       (commit 2a5cb50) they settle in 684 ns at tt and 608 ns at ff_hot, but transmit takes 1114 ns at ss_cold,
-       over the row, because XP is still moving after the release of pair a's holds (signoff run of commit
-       415bda4, core and IF buffer extracted; design note 1.27). Open at ss_cold.
+       (commit 2a5cb50) transmit first took 1114 ns at ss_cold, because the SETTLE_B track ran beside gap in the
+       drawn core (signoff run of commit 415bda4; design note 1.27). With the tracks moved apart both modes settle
+       in 695, 880 and 628 ns at tt, ss_cold and ff_hot, the slower mode (CI run of commit 1e544b4,
+       core and IF buffer extracted).
      - startup (``if_buffer_startup``), both modes, every corner, with the own rows ``startup_device_voltage``
        and ``startup_junction_forward``
 

@@ -90,7 +90,7 @@ against XN is 0.4 fF.
 3.1 Placement
 -------------
 
-The cell measures 514.7 um by 221.3 um (113,884 um\ :sup:`2`, GDS of commit 415bda4). The devices added for the
+The cell measures 514.7 um by 221.5 um (113,992 um\ :sup:`2`, GDS of commit 1e544b4). The devices added for the
 transmit edges lengthen the middle row to the right. The quad sits at the top in the middle, with the LO network of
 gp on its left (xclop, xcshp, xrshp, xrgp) and that of gn on its right in mirror order. Channel A below it carries X,
 the gates, the LO pins and the pair's gate nets. Under channel A hang pair b (left of the middle) and pair a
