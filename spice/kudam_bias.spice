@@ -48,7 +48,7 @@ xctxs   TX      VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 * ----------------------------------------------------------------------
 * settle_rc starts at VSS after the supply ramp and charges through xrsr.
 * Until it trips the long inverter, PRECHARGE_B is low: the balun's input
-* capacitors are precharged and the buffer's feedback resistors bypassed.
+* capacitors are precharged from IPRECHARGE.
 * SETTLE follows about 300 ns later (a resistor in the pull-up leg of
 * late_slow) and releases pair a's gates and pair b's middle nodes once the
 * balun has settled. BUFFER_SETTLE follows SETTLE. The pulse starts again
