@@ -135,6 +135,11 @@ on each pin through 1 nF, whose loss of about 0.4 dB at 10 MHz is part of every 
      - 20
      -
      - uA
+   * - Supply ramp for the start-up time, 0 V to VDD, as in the start-up bench
+     -
+     - 20
+     -
+     - ns
 
 The sign-off corners combine process, supply, temperature and the passive corner as given below.
 
@@ -254,7 +259,9 @@ The bench fails when the tone still moves inside its gain window, since such a t
 
 The start-up time is that of the startup bench (row ``if_buffer_startup``). The supply ramps from 0 to its full
 value in 20 ns with the LO off, MODE and RANGE ramp with it, and the time runs until every self-biased node and both
-IF outputs are within 10 mV of their operating point. The bench runs in both modes. A settle pulse from an RC and
+IF outputs are within 10 mV of their operating point. The settle pulse fires only on a fast supply ramp such as this
+one. After a slow ramp (10 us) or a short dropout of the supply it does not fire, and the transmit mode then fails
+to settle within 1000 ns. The bench runs in both modes. A settle pulse from an RC and
 inverters in the bias network precharges the baseband balun's input capacitors, holds pair a's coupler plates on
 copies of the ITX diode and pair b's middle nodes at VSS, and releases them in stages, and in transmit the IF outputs
 are clamped at VSS. The times are given in the following table.

@@ -911,6 +911,14 @@ simulations of the block in its own testbench at tt unless a run is named.
    gate-drain capacitance (device comments of commit 2a5cb50). With pbias_tx at 0.34 V, 1.28 V under VDD at
    ss_cold, the copies pass 58 uA into IBT and 39 uA into each hold (operating point of single devices, note 3.23).
 
+3.26 Settle pulse on a slow supply ramp
+   The settle pulse starts when settle_rc, charged from VDD through xrsr (250 kohm) into xcsr (2 pF), crosses the
+   first inverter's threshold. When the supply ramps more slowly than this RC, or comes back after a short dropout,
+   settle_rc follows VDD and the pulse never fires. Transmit then settles through pair b's middle nodes (100 kohm
+   and 13.5 pF) and misses 1000 ns, while receive still settles within it (variant decks of the start-up bench with
+   the core and IF buffer extracted, outside CI). No row sets the supply ramp, so the circuit is unchanged, and the
+   datasheet gives the 20 ns ramp of the start-up bench as an operating condition.
+
 4 Receive noise
 ===============
 

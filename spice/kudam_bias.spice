@@ -46,7 +46,8 @@ xctxs   TX      VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 * ----------------------------------------------------------------------
 * Settle pulse
 * ----------------------------------------------------------------------
-* settle_rc starts at VSS after the supply ramp and charges through xrsr.
+* After a fast supply ramp settle_rc starts at VSS and charges through xrsr.
+* On a ramp slower than this RC it follows VDD, and no pulse fires.
 * Until it trips the long inverter, PRECHARGE_B is low: the balun's input
 * capacitors are precharged from IPRECHARGE.
 * SETTLE follows about 300 ns later (a resistor in the pull-up leg of

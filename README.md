@@ -27,9 +27,9 @@ The step between the ranges is near 6 dB. In transmit the centre tap is fed from
 works in triode with its own, lower gate bias and a larger LO swing, so that X stays a low impedance for the
 baseband, and both parts of the pair, near 2.1 mA a side, convert the baseband current into the RF balun. In
 transmit the IF buffer's outputs are clamped at VSS. MODE acts through two timed lines, so that the centre-tap switch is
-fully on whenever the pair carries its transmit bias. RANGE acts in receive only. After the supply ramp a settle
-pulse from the bias network precharges and holds the slow nodes, so that both modes settle within 1000 ns. The baluns are lumped transformer
-models with a Q of 10, outside the drawn core.
+fully on whenever the pair carries its transmit bias. RANGE acts in receive only. After a supply ramp as fast as the
+start-up bench's 20 ns, a settle pulse from the bias network precharges and holds the slow nodes, so that both modes
+settle within 1000 ns. The baluns are lumped transformer models with a Q of 10, outside the drawn core.
 
 ## Results
 
@@ -114,9 +114,9 @@ bias of any source or drain junction (terminal over body for a pfet, body over t
 device, nets and range. A device whose junctions are never forward biased is printed as reverse only and counts as
 0 V. The function bench also prints the mode-change times, from the MODE edge until the output tone stays within
 1 dB of its final amplitude. The power bench runs the four settings side by side and reads the mean supply current
-from 1 to 1.5 us with the LO running from the start. The start-up bench ramps the supply in both modes with the LO
-off, and a settle pulse from the bias network precharges the baseband balun, holds pair a's coupler plates and pair
-b's middle nodes, and releases them in stages, so both modes settle within 1000 ns at every corner
+from 1 to 1.5 us with the LO running from the start. The start-up bench ramps the supply in 20 ns in both modes with
+the LO off, and a settle pulse from the bias network precharges the baseband balun, holds pair a's coupler plates
+and pair b's middle nodes, and releases them in stages, so both modes settle within 1000 ns at every corner
 (`if_buffer_startup`, 695 ns at tt, 880 ns at ss_cold and 628 ns at ff_hot, the slower mode).
 The noise figure is a single-sideband estimate from `.noise` with the LO frozen at its peak and the conversion gain
 from a transient, so it leaves out the noise of the switch transitions.
