@@ -131,9 +131,11 @@ ss_cold and ff_hot, its transmit 1 dB point 0.45, 0.27 and 0.07 dB, and its high
 
 ## Simulation time
 
-The whole `.ci/run` of commit 1e544b4 took 1376 s and 9,002 CPU-seconds on 8 cores in a clean clone with an empty
+The whole `.ci/run` of commit ee4b6b1 took 1841 s and 11,865 CPU-seconds on 8 cores in a clean clone with an empty
 HOME and nothing else running, against the 30 minutes and 9,600 CPU-seconds aimed at; `.ci/run` prints both. The
-rows of `signoff/kudam.toml` took 1137 s and its planted faults 115 s. The receive, power and isolation
+rows of `signoff/kudam.toml` took 1510 s and its planted faults 145 s. The run of commit 1e544b4, whose benches and
+netlists differ from it in comments only, took 1376 s and 9,002 CPU-seconds on another day, so the speed of the
+machine varies by about a third between runs. The miss is listed in `signoff/pending`. The receive, power and isolation
 benches step at 20 ps, and the transmit benches, the model's transmit points and the function bench at 10 ps,
 where the transmit figures differ by up to 0.08 dB (`doc/design_notes.rst`, section 8). `make sim` runs the benches
 side by side, up to the number of cores, and prints each bench's figures in the order of its list. In a fresh
