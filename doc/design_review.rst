@@ -564,7 +564,7 @@ and its findings R22, R23 and R25 close the table. That R22 is not the minor poi
 
 The circuit with the timed mode lines, the lower transmit bias and the buffer's transmit hold was reviewed with
 variant decks of the fixture on the extracted core and IF buffer. The findings on start-up are listed below with the
-action taken and the bench that covers each.
+action taken and the bench or run that covers each.
 
 .. list-table::
    :header-rows: 1
@@ -592,10 +592,10 @@ action taken and the bench that covers each.
      - startup (``if_buffer_startup``), both modes, every corner, with the own rows ``startup_device_voltage``
        and ``startup_junction_forward``
    * - R27
-     - After a 10 us supply ramp or a short dropout the settle pulse does not fire, and transmit misses 1000 ns.
+     - After a 10 us ramp or short supply dropout the pulse does not fire, and transmit misses 1000 ns.
      - major
-     - Circuit unchanged. Datasheet sections 3 and 5 and the README state the 20 ns ramp.
-     - no bench
+     - Unchanged. Datasheet and README state the 20 ns ramp.
+     - Variant start-up decks, extracted core and buffer, outside CI
 
 11 Review of the settle network
 ===============================
