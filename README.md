@@ -139,8 +139,9 @@ machine varies by about a third between runs. The miss is listed in `signoff/pen
 benches step at 20 ps, and the transmit benches, the model's transmit points and the function bench at 10 ps,
 where the transmit figures differ by up to 0.08 dB (`doc/design_notes.rst`, section 8). `make sim` runs the benches
 side by side, up to the number of cores, and prints each bench's figures in the order of its list. In a fresh
-clone with an empty HOME it took 690 s on commit deabc73, over the 10 minutes aimed at, because the function bench's
-one transient alone takes about 8 minutes at tt; the miss is listed in `signoff/pending`.
+clone with an empty HOME and nothing else running it took 909 s on commit 487f779, over the 10 minutes aimed at,
+because the function bench's one transient alone takes about 8 minutes at tt; the miss is listed in
+`signoff/pending`.
 
 ## Use
 
